@@ -1,0 +1,349 @@
+// Sessions, worker pool and library files
+
+use crate::config::{self, Corner};
+use crate::header::{self, Header};
+use crate::liberty::{self, CellModel};
+use crate::logic::{self, Logic};
+use crate::netlist::{self, FlatCell};
+use crate::ngspice::RunFolder;
+use crate::plan::{self, DeckOptions, Grid};
+use crate::tables::{self, LeakageState, OperatingPoint};
+use crate::verilog;
+use anyhow::{Context, Result, anyhow, bail};
+use std::io::IsTerminal;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Mutex};
+use std::time::{Duration, Instant};
+
+/// Kit locations, read once.
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub pdk_root: PathBuf,
+    pub flow_home: PathBuf,
+}
+
+impl Kit {
+    pub fn from_env() -> Result<Kit> {
+        let pdk_root = config::env_path("PDK_ROOT")?;
+        let flow_home = config::env_path("FLOW_HOME")?;
+        let probe = pdk_root.join("asap7/netlist");
+        if !probe.is_dir() {
+            bail!("$PDK_ROOT is {}, which has no asap7/netlist folder", pdk_root.display());
+        }
+        Ok(Kit { pdk_root, flow_home })
+    }
+
+    pub fn netlist(&self, cell: &str) -> Result<PathBuf> {
+        let flavour = config::flavour_of(cell)?;
+        Ok(netlist::kit_netlist(&self.pdk_root, config::flavour_suffix(flavour)))
+    }
+}
+
+/// The cell as the kit's netlist gives it, and its recognised logic.
+pub fn load_cell(kit: &Kit, cell: &str) -> Result<(FlatCell, Logic)> {
+    let path = kit.netlist(cell)?;
+    let flat = netlist::read_cell(&path, cell)?;
+    let logic = logic::recognise(&flat)?;
+    Ok((flat, logic))
+}
+
+/// Header and this cell's grid at a corner's process.
+pub fn cell_grid(kit: &Kit, cell: &str, corner: &Corner) -> Result<(Header, Grid, f64)> {
+    let flavour = config::flavour_of(cell)?;
+    let files = header::family_files(&kit.flow_home, flavour, corner.process)?;
+    let header = header::read_header(&files)?;
+    let grid = header::cell_grid(&files, cell)?;
+    let area = header::lef_area(&header::lef_file(&kit.flow_home, flavour)?, cell)?;
+    Ok((header, Grid { slews_ps: grid.index_1, loads_ff: grid.index_2 }, area))
+}
+
+/// Counters the progress line reads.
+#[derive(Default)]
+pub struct Progress {
+    pub points_done: AtomicUsize,
+    pub points_total: AtomicUsize,
+    pub sessions_done: AtomicUsize,
+}
+
+/// One cell at one corner: arcs, pin capacitance and leakage, each in its own ngspice session.
+pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, progress: &Progress) -> Result<CellModel> {
+    let (flat, logic) = load_cell(kit, cell)?;
+    let (header, grid, area) = cell_grid(kit, cell, corner)?;
+    let models = config::model_file(&kit.pdk_root, corner.process);
+    if !models.is_file() {
+        bail!("model file {} is missing", models.display());
+    }
+    let osdi = config::osdi_file(&kit.pdk_root);
+    if !osdi.is_file() {
+        bail!("BSIM-CMG model {} is missing", osdi.display());
+    }
+    let dir = root.join("build/runs").join(&corner.name).join(cell);
+    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
+
+    // arcs
+    let deck = plan::arc_deck(&flat, &logic, &grid, &header, corner, &models, &DeckOptions::default())?;
+    let points = deck.blocks.len() * deck.slew_indexes.len() * deck.load_indexes.len();
+    progress.points_total.fetch_add(points, Ordering::Relaxed);
+    let log = folder.run("arc.sp", &deck.text)?;
+    progress.points_done.fetch_add(points, Ordering::Relaxed);
+    let arcs = tables::arc_tables(cell, &logic, &grid, &deck, &log).with_context(|| format!("{cell} at {}", corner.name))?;
+
+    // pin capacitance on the slowest edge of the grid and its smallest load
+    let mut cap_states = Vec::new();
+    for arc in &logic.arcs {
+        for state in &arc.states {
+            cap_states.push((arc.pin.clone(), state.side.clone()));
+        }
+    }
+    let slowest = *grid.slews_ps.last().ok_or_else(|| anyhow!("{cell}: empty slew grid"))?;
+    let smallest = grid.loads_ff[0];
+    let cap_deck = plan::pin_cap_deck(&flat, &logic.inputs, &cap_states, slowest, smallest, &header, corner, &models)?;
+    let cap_log = folder.run("pin_cap.sp", &cap_deck.text)?;
+    let capacitances = tables::pin_capacitances(cell, &cap_deck, &cap_log).with_context(|| format!("{cell} at {}", corner.name))?;
+
+    let leakage = leakage_states(&folder, &flat, &logic, corner, &models).with_context(|| format!("{cell} at {}", corner.name))?;
+
+    Ok(CellModel {
+        name: cell.to_string(),
+        area,
+        logic,
+        arcs,
+        capacitances,
+        leakage,
+        slews: grid.slews_ps,
+        loads: grid.loads_ff,
+    })
+}
+
+/// Leakage of every input vector, climbing the solver ladder for vectors that fail.
+pub fn leakage_states(folder: &RunFolder, flat: &FlatCell, logic: &Logic, corner: &Corner, models: &Path) -> Result<Vec<LeakageState>> {
+    let count = 1usize << logic.inputs.len();
+    let mut results: Vec<Option<LeakageState>> = vec![None; count];
+    let mut reasons: Vec<Vec<String>> = vec![Vec::new(); count];
+    for (rung, (rung_name, _)) in plan::LEAKAGE_RUNGS.iter().enumerate() {
+        let pending: Vec<usize> = (0..count).filter(|&v| results[v].is_none()).collect();
+        if pending.is_empty() {
+            break;
+        }
+        let deck = plan::leakage_deck(flat, logic, &pending, rung, corner, models)?;
+        let log = folder.run(&format!("leakage_{rung_name}.sp"), &deck)?;
+        for &vector in &pending {
+            match operating_point(flat, logic, &log, vector).and_then(|point| tables::accept_operating_point(&point, corner.vdd)) {
+                Ok(power) => {
+                    results[vector] = Some(LeakageState {
+                        when: logic::when_of(&logic.vector(vector)),
+                        power_pw: power,
+                        rung: rung_name.to_string(),
+                    })
+                }
+                Err(reason) => reasons[vector].push(format!("{rung_name}: {reason}")),
+            }
+        }
+    }
+    let mut out = Vec::new();
+    for (vector, result) in results.into_iter().enumerate() {
+        match result {
+            Some(state) => out.push(state),
+            None => bail!(
+                "leakage at {} failed every solver rung ({})",
+                logic::when_of(&logic.vector(vector)),
+                reasons[vector].join("; ")
+            ),
+        }
+    }
+    Ok(out)
+}
+
+fn operating_point(flat: &FlatCell, logic: &Logic, log: &crate::ngspice::SessionLog, vector: usize) -> std::result::Result<OperatingPoint, String> {
+    let id = vector.to_string();
+    let mut names = vec![format!("v{id}_i_vdd"), format!("v{id}_i_vss")];
+    for pin in &logic.inputs {
+        names.push(format!("v{id}_i_{}", pin.to_ascii_lowercase()));
+    }
+    for out in &flat.outputs {
+        names.push(format!("v{id}_v_{}", out.to_ascii_lowercase()));
+    }
+    let values = log.values(&id, &names)?;
+    let levels = logic.vector(vector);
+    let inputs = logic
+        .inputs
+        .iter()
+        .enumerate()
+        .map(|(k, pin)| (pin.clone(), levels[k].1, values[2 + k]))
+        .collect();
+    let outputs = flat
+        .outputs
+        .iter()
+        .enumerate()
+        .map(|(k, out)| {
+            let expected = logic.outputs.iter().find(|o| o.name == *out).map(|o| o.truth[vector]).unwrap_or(false);
+            (out.clone(), expected, values[2 + logic.inputs.len() + k])
+        })
+        .collect();
+    Ok(OperatingPoint { i_vdd: values[0], i_vss: values[1], inputs, outputs })
+}
+
+pub struct Summary {
+    pub written: Vec<PathBuf>,
+    pub failures: Vec<String>,
+    pub sessions: usize,
+    pub points: usize,
+    pub seconds: f64,
+}
+
+fn provenance(command: &str) -> String {
+    let commit = std::process::Command::new("git")
+        .args(["rev-parse", "--short=12", "HEAD"])
+        .output()
+        .ok()
+        .filter(|out| out.status.success())
+        .map(|out| String::from_utf8_lossy(&out.stdout).trim().to_string());
+    let dirty = std::process::Command::new("git")
+        .args(["status", "--porcelain", "--untracked-files=no"])
+        .output()
+        .ok()
+        .filter(|out| out.status.success())
+        .map(|out| !out.stdout.is_empty());
+    let commit = match (commit, dirty) {
+        (Some(commit), Some(true)) => format!("commit {commit} with uncommitted changes"),
+        (Some(commit), _) => format!("commit {commit}"),
+        _ => "outside a git checkout".to_string(),
+    };
+    format!("Generated by `{command}` (PRONG {}, {commit}); do not edit", env!("CARGO_PKG_VERSION"))
+}
+
+/// Characterise cells at corners with a pool of workers, then write one library per corner.
+pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs: usize, command: &str) -> Result<Summary> {
+    let started = Instant::now();
+    let work: Vec<(String, Corner)> =
+        corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
+    let next = AtomicUsize::new(0);
+    let progress = Arc::new(Progress::default());
+    let results: Mutex<Vec<Option<Result<CellModel>>>> = Mutex::new((0..work.len()).map(|_| None).collect());
+    let done = std::sync::atomic::AtomicBool::new(false);
+
+    std::thread::scope(|scope| {
+        // progress line on standard error
+        let reporter = {
+            let progress = progress.clone();
+            let total_sessions = work.len();
+            let done = &done;
+            scope.spawn(move || {
+                let terminal = std::io::stderr().is_terminal();
+                let mut last_line = Instant::now();
+                loop {
+                    let finished = done.load(Ordering::Relaxed);
+                    let line = format!(
+                        "sessions {}/{}  points {}/{}  {:.0} s",
+                        progress.sessions_done.load(Ordering::Relaxed),
+                        total_sessions,
+                        progress.points_done.load(Ordering::Relaxed),
+                        progress.points_total.load(Ordering::Relaxed),
+                        started.elapsed().as_secs_f64()
+                    );
+                    if terminal {
+                        eprint!("\r{line}   ");
+                    } else if finished || last_line.elapsed() > Duration::from_secs(30) {
+                        eprintln!("{line}");
+                        last_line = Instant::now();
+                    }
+                    if finished {
+                        if terminal {
+                            eprintln!();
+                        }
+                        break;
+                    }
+                    std::thread::sleep(Duration::from_millis(500));
+                }
+            })
+        };
+        let workers: Vec<_> = (0..jobs.max(1))
+            .map(|_| {
+                scope.spawn(|| {
+                    loop {
+                        let k = next.fetch_add(1, Ordering::SeqCst);
+                        if k >= work.len() {
+                            break;
+                        }
+                        let (cell, corner) = &work[k];
+                        let result = characterise_cell(kit, root, cell, corner, &progress);
+                        if let Err(error) = &result {
+                            eprintln!("\n{cell} at {}: {error:#}", corner.name);
+                        }
+                        progress.sessions_done.fetch_add(1, Ordering::Relaxed);
+                        results.lock().unwrap()[k] = Some(result);
+                    }
+                })
+            })
+            .collect();
+        for worker in workers {
+            let _ = worker.join();
+        }
+        done.store(true, Ordering::Relaxed);
+        let _ = reporter.join();
+    });
+
+    let results = results.into_inner().unwrap();
+    let mut failures = Vec::new();
+    let mut written = Vec::new();
+    let note = provenance(command);
+    for corner in corners {
+        let mut models = Vec::new();
+        for (k, (cell, c)) in work.iter().enumerate() {
+            if c.name != corner.name {
+                continue;
+            }
+            match &results[k] {
+                Some(Ok(model)) => models.push(model.clone()),
+                Some(Err(error)) => failures.push(format!("{cell} at {}: {error:#}", corner.name)),
+                None => failures.push(format!("{cell} at {}: the worker stopped before it", corner.name)),
+            }
+        }
+        if models.is_empty() {
+            continue;
+        }
+        let header = header_for(kit, &models, corner)?;
+        let text = liberty::write_library(corner, &header, &models, &note);
+        let path = root.join("build/lib").join(&corner.name).join(format!("prong_{}.lib", corner.name));
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        written.push(path);
+    }
+
+    // Verilog once a cell, its delays from the first corner that built it
+    for cell in cells {
+        let first = work.iter().zip(&results).find_map(|((name, corner), result)| match result {
+            Some(Ok(model)) if name == cell => Some((model, corner.name.as_str())),
+            _ => None,
+        });
+        let Some((model, corner)) = first else {
+            continue;
+        };
+        let verilog = root.join("build/verilog").join(format!("{cell}.v"));
+        std::fs::create_dir_all(verilog.parent().unwrap())?;
+        std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner)), &note))
+            .with_context(|| format!("cannot write {}", verilog.display()))?;
+    }
+    Ok(Summary {
+        written,
+        failures,
+        sessions: work.len(),
+        points: progress.points_total.load(Ordering::Relaxed),
+        seconds: started.elapsed().as_secs_f64(),
+    })
+}
+
+/// The shipped header of every flavour in the library, which must agree.
+fn header_for(kit: &Kit, models: &[CellModel], corner: &Corner) -> Result<Header> {
+    let mut files = Vec::new();
+    for model in models {
+        let flavour = config::flavour_of(&model.name)?;
+        for file in header::family_files(&kit.flow_home, flavour, corner.process)? {
+            if !files.contains(&file) {
+                files.push(file);
+            }
+        }
+    }
+    header::read_header(&files)
+}

@@ -1,0 +1,153 @@
+// Project file and corners
+
+use crate::header::{Flavour, Process};
+use anyhow::{Context, Result, anyhow, bail};
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone)]
+pub struct Corner {
+    pub name: String,
+    pub process: Process,
+    pub vdd: f64,
+    pub temp: f64,
+    /// Reason the kit ships no tables for this corner, where it ships none
+    pub unlike_kit: Option<String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ProjectFile {
+    library: LibrarySection,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LibrarySection {
+    cells: Vec<String>,
+    corners: Vec<String>,
+    specification: String,
+    #[serde(default)]
+    jobs: Option<usize>,
+}
+
+#[derive(Debug, Deserialize)]
+struct LimitsFile {
+    #[serde(default)]
+    corner: Vec<LimitsCorner>,
+}
+
+#[derive(Debug, Deserialize)]
+struct LimitsCorner {
+    name: String,
+    process: String,
+    vdd: f64,
+    temp: f64,
+    #[serde(default)]
+    unlike_kit: Option<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Project {
+    pub root: PathBuf,
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub specification: PathBuf,
+    pub jobs: Option<usize>,
+}
+
+impl Project {
+    pub fn read(root: &Path) -> Result<Project> {
+        let path = root.join("prong.toml");
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let file: ProjectFile = toml::from_str(&text).with_context(|| format!("{} is not a valid project file", path.display()))?;
+        if file.library.cells.is_empty() {
+            bail!("{}: [library] cells is empty", path.display());
+        }
+        if file.library.corners.is_empty() {
+            bail!("{}: [library] corners is empty", path.display());
+        }
+        Ok(Project {
+            root: root.to_path_buf(),
+            cells: file.library.cells,
+            corners: file.library.corners,
+            specification: root.join(file.library.specification),
+            jobs: file.library.jobs,
+        })
+    }
+}
+
+/// Corners as the specification's limits file defines them.
+pub fn read_corners(limits: &Path) -> Result<Vec<Corner>> {
+    let text = std::fs::read_to_string(limits).with_context(|| format!("cannot read {}", limits.display()))?;
+    let file: LimitsFile = toml::from_str(&text).with_context(|| format!("{} is not a valid limits file", limits.display()))?;
+    let mut corners = Vec::new();
+    for corner in file.corner {
+        let process = match corner.process.to_ascii_lowercase().as_str() {
+            "tt" => Process::TT,
+            "ss" => Process::SS,
+            "ff" => Process::FF,
+            other => bail!("{}: corner {} has process {other}, expected tt, ss or ff", limits.display(), corner.name),
+        };
+        corners.push(Corner {
+            name: corner.name,
+            process,
+            vdd: corner.vdd,
+            temp: corner.temp,
+            unlike_kit: corner.unlike_kit,
+        });
+    }
+    if corners.is_empty() {
+        bail!("{} defines no [[corner]]", limits.display());
+    }
+    Ok(corners)
+}
+
+pub fn find_corner<'a>(corners: &'a [Corner], name: &str, source: &Path) -> Result<&'a Corner> {
+    corners.iter().find(|corner| corner.name == name).ok_or_else(|| {
+        let known: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+        anyhow!("corner {name} is not in {} (it defines {})", source.display(), known.join(", "))
+    })
+}
+
+/// Flavour of a cell from its name.
+pub fn flavour_of(cell: &str) -> Result<Flavour> {
+    if cell.ends_with("_ASAP7_75t_SL") {
+        Ok(Flavour::SL)
+    } else if cell.ends_with("_ASAP7_75t_L") {
+        Ok(Flavour::L)
+    } else if cell.ends_with("_ASAP7_75t_R") {
+        Ok(Flavour::R)
+    } else {
+        bail!("cell {cell} is not an ASAP7 7.5-track cell (its name must end _ASAP7_75t_R, _L or _SL)")
+    }
+}
+
+pub fn flavour_suffix(flavour: Flavour) -> &'static str {
+    match flavour {
+        Flavour::R => "R",
+        Flavour::L => "L",
+        Flavour::SL => "SL",
+    }
+}
+
+/// A kit path from an environment variable, failing with the variable named.
+pub fn env_path(variable: &str) -> Result<PathBuf> {
+    match std::env::var_os(variable) {
+        Some(value) if !value.is_empty() => Ok(PathBuf::from(value)),
+        _ => bail!("${variable} is not set; it must point at the kit (for example the folder that holds asap7/)"),
+    }
+}
+
+pub fn model_file(pdk_root: &Path, process: Process) -> PathBuf {
+    let tag = match process {
+        Process::TT => "TT",
+        Process::SS => "SS",
+        Process::FF => "FF",
+    };
+    pdk_root.join(format!("asap7/models/ngspice/7nm_{tag}.pm"))
+}
+
+pub fn osdi_file(pdk_root: &Path) -> PathBuf {
+    pdk_root.join("asap7/models/osdi/bsimcmg.osdi")
+}

@@ -1,0 +1,13 @@
+// PRONG characteriser for the ASAP7 cells
+
+pub mod characterise;
+pub mod config;
+pub mod header;
+pub mod liberty;
+pub mod libfile;
+pub mod logic;
+pub mod netlist;
+pub mod ngspice;
+pub mod plan;
+pub mod tables;
+pub mod verilog;

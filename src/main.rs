@@ -1,0 +1,141 @@
+// prong command line
+
+use anyhow::{Context, Result, bail};
+use clap::{Parser, Subcommand, ValueEnum};
+use prong::characterise::{self, Kit};
+use prong::config::{self, Project};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "prong", version, about = "Characterise ASAP7 cells with ngspice and write NLDM Liberty")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum Format {
+    Text,
+    Json,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Print a cell's function, arcs, sensitising states and senses
+    #[command(after_help = "Example:\n  prong arcs AOI22xp33_ASAP7_75t_R\n  prong arcs XOR2xp5_ASAP7_75t_L --format json")]
+    Arcs {
+        cell: String,
+        #[arg(long, value_enum, default_value = "text")]
+        format: Format,
+    },
+    /// Characterise cells at corners and write build/lib/CORNER/prong_CORNER.lib
+    #[command(after_help = "With no option it builds the default of prong.toml.\n\nExample:\n  prong characterise\n  prong characterise --cells INVx1_ASAP7_75t_R --corners tt")]
+    Characterise {
+        /// Cells, comma separated (default: prong.toml)
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+        /// Corners, comma separated (default: prong.toml)
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+        /// Parallel ngspice sessions (default: prong.toml, else one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Project folder that holds prong.toml
+        #[arg(long, default_value = ".")]
+        project: PathBuf,
+    },
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let result = match cli.command {
+        Command::Arcs { cell, format } => arcs(&cell, format),
+        Command::Characterise { cells, corners, jobs, project } => characterise(cells, corners, jobs, &project),
+    };
+    if let Err(error) = result {
+        eprintln!("prong: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn arcs(cell: &str, format: Format) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let (_, logic) = characterise::load_cell(&kit, cell)?;
+    match format {
+        Format::Json => {
+            let json = serde_json::json!({
+                "cell": logic.cell,
+                "inputs": logic.inputs,
+                "function": logic.outputs.iter().map(|o| (o.name.clone(), o.function.clone())).collect::<std::collections::BTreeMap<_, _>>(),
+                "arcs": logic.arcs.iter().map(|arc| serde_json::json!({
+                    "pin": arc.pin,
+                    "output": arc.output,
+                    "sense": arc.sense(),
+                    "states": arc.states.iter().map(|s| serde_json::json!({"when": s.when, "sdf_cond": s.sdf_cond, "sense": s.sense})).collect::<Vec<_>>(),
+                })).collect::<Vec<_>>(),
+            });
+            println!("{}", serde_json::to_string_pretty(&json)?);
+        }
+        Format::Text => {
+            println!("cell {}", logic.cell);
+            println!("inputs {}", logic.inputs.join(" "));
+            for output in &logic.outputs {
+                println!("function {} = {}", output.name, output.function);
+            }
+            for arc in &logic.arcs {
+                println!("arc {} -> {} ({}, {} state{})", arc.pin, arc.output, arc.sense().liberty(), arc.states.len(), if arc.states.len() == 1 { "" } else { "s" });
+                for state in &arc.states {
+                    let when = if state.side.is_empty() { "(no side inputs)".to_string() } else { state.when.clone() };
+                    println!("  when {when:<28} {}", state.sense.liberty());
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, jobs: Option<usize>, root: &std::path::Path) -> Result<()> {
+    let project = Project::read(root)?;
+    let kit = Kit::from_env()?;
+    let defined = config::read_corners(&project.specification)?;
+    let cells = cells.unwrap_or_else(|| project.cells.clone());
+    let corner_names = corners.unwrap_or_else(|| project.corners.clone());
+    if cells.is_empty() || corner_names.is_empty() {
+        bail!("nothing to characterise: give at least one cell and one corner");
+    }
+
+    // check every name before any session starts
+    let mut chosen = Vec::new();
+    for name in &corner_names {
+        chosen.push(config::find_corner(&defined, name, &project.specification)?.clone());
+    }
+    for cell in &cells {
+        let path = kit.netlist(cell)?;
+        prong::netlist::read_cell(&path, cell).with_context(|| format!("cell {cell}"))?;
+    }
+    let jobs = jobs.or(project.jobs).unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    if jobs == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    eprintln!("characterising {} cell(s) at {} corner(s) with {jobs} worker(s)", cells.len(), chosen.len());
+
+    let command = std::env::args().collect::<Vec<_>>().join(" ");
+    let summary = characterise::build(&kit, &project.root, &cells, &chosen, jobs, &command)?;
+    eprintln!(
+        "{} session(s), {} point(s), {} failure(s), {:.0} s",
+        summary.sessions,
+        summary.points,
+        summary.failures.len(),
+        summary.seconds
+    );
+    for path in &summary.written {
+        println!("{}", path.display());
+    }
+    if !summary.failures.is_empty() {
+        for failure in &summary.failures {
+            eprintln!("failed: {failure}");
+        }
+        bail!("{} cell session(s) failed; their cells are left out of the libraries above", summary.failures.len());
+    }
+    Ok(())
+}

@@ -1,0 +1,499 @@
+// Kit netlist reader
+
+use anyhow::{Context, Result, anyhow, bail};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::path::Path;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, serde::Serialize)]
+pub enum FetKind {
+    N,
+    P,
+}
+
+#[derive(Debug, Clone, serde::Serialize)]
+pub struct Device {
+    pub name: String,
+    pub kind: FetKind,
+    pub model: String,
+    pub drain: usize,
+    pub gate: usize,
+    pub source: usize,
+    pub nfin: u32,
+}
+
+#[derive(Debug, Clone)]
+pub struct FlatCell {
+    pub name: String,
+    pub source: String,
+    /// Ports in the order of the kit's `.subckt` line
+    pub ports: Vec<String>,
+    pub vdd: String,
+    pub vss: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    /// Electrical nets after joining resistor nodes; a port's net carries the port's name
+    pub nets: Vec<String>,
+    pub devices: Vec<Device>,
+    /// Clean ngspice text: the cell's subcircuit and the parasitic subcircuits it uses
+    pub spice: String,
+}
+
+impl FlatCell {
+    pub fn net(&self, name: &str) -> Option<usize> {
+        self.nets.iter().position(|net| net.eq_ignore_ascii_case(name))
+    }
+}
+
+struct Line {
+    number: usize,
+    tokens: Vec<String>,
+}
+
+struct Subckt {
+    name: String,
+    ports: Vec<String>,
+    body: Vec<Line>,
+}
+
+/// Read one cell from a kit netlist file.
+pub fn read_cell(path: &Path, cell: &str) -> Result<FlatCell> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read netlist {}", path.display()))?;
+    parse_cell(&text, cell, &path.display().to_string())
+}
+
+/// Parse the cell out of netlist text; `source` names the file in messages.
+pub fn parse_cell(text: &str, cell: &str, source: &str) -> Result<FlatCell> {
+    let subckts = split_subckts(text, source)?;
+    let top = subckts
+        .get(&cell.to_ascii_lowercase())
+        .ok_or_else(|| anyhow!("{source}: no subcircuit named {cell}"))?;
+
+    // flatten the cell and its parasitic subcircuits
+    let mut flat = Flattener::default();
+    for port in &top.ports {
+        flat.node(port);
+    }
+    let mut used = BTreeSet::new();
+    flat.walk(top, "", &HashMap::new(), &subckts, &mut used, source, 0)?;
+
+    // name each joined net by its port, or by its first member
+    let mut roots: BTreeMap<usize, String> = BTreeMap::new();
+    for (index, name) in flat.names.iter().enumerate() {
+        let root = flat.find(index);
+        let entry = roots.entry(root).or_insert_with(|| name.clone());
+        let is_port = top.ports.iter().any(|port| port.eq_ignore_ascii_case(name));
+        if is_port {
+            let entry_is_port = top.ports.iter().any(|port| port.eq_ignore_ascii_case(entry));
+            if entry_is_port && !entry.eq_ignore_ascii_case(name) {
+                bail!("{source}: {cell}: ports {entry} and {name} are joined by resistors");
+            }
+            *entry = name.clone();
+        }
+    }
+    let mut nets: Vec<String> = Vec::new();
+    let mut net_of_root: HashMap<usize, usize> = HashMap::new();
+    for (root, name) in &roots {
+        net_of_root.insert(*root, nets.len());
+        nets.push(name.clone());
+    }
+    let mut devices = Vec::new();
+    for raw in &flat.devices {
+        let map = |node: usize| net_of_root[&flat.find(node)];
+        devices.push(Device {
+            name: raw.name.clone(),
+            kind: raw.kind,
+            model: raw.model.clone(),
+            drain: map(raw.drain),
+            gate: map(raw.gate),
+            source: map(raw.source),
+            nfin: raw.nfin,
+        });
+    }
+    if devices.is_empty() {
+        bail!("{source}: {cell} has no transistors");
+    }
+
+    // classify the ports
+    let find_rail = |rail: &str| {
+        top.ports
+            .iter()
+            .find(|port| port.eq_ignore_ascii_case(rail))
+            .cloned()
+            .ok_or_else(|| anyhow!("{source}: {cell} has no {rail} port"))
+    };
+    let vdd = find_rail("VDD")?;
+    let vss = find_rail("VSS")?;
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for port in &top.ports {
+        if port.eq_ignore_ascii_case(&vdd) || port.eq_ignore_ascii_case(&vss) {
+            continue;
+        }
+        let net = nets.iter().position(|net| net.eq_ignore_ascii_case(port)).unwrap();
+        let gates = devices.iter().filter(|d| d.gate == net).count();
+        let channels = devices.iter().filter(|d| d.drain == net || d.source == net).count();
+        match (gates, channels) {
+            (_, c) if c > 0 => outputs.push(port.clone()),
+            (g, 0) if g > 0 => inputs.push(port.clone()),
+            _ => bail!("{source}: {cell}: port {port} reaches no transistor"),
+        }
+    }
+    if outputs.is_empty() {
+        bail!("{source}: {cell} has no output port");
+    }
+
+    let spice = clean_text(top, &used, &subckts);
+    Ok(FlatCell {
+        name: top.name.clone(),
+        source: source.to_string(),
+        ports: top.ports.clone(),
+        vdd,
+        vss,
+        inputs,
+        outputs,
+        nets,
+        devices,
+        spice,
+    })
+}
+
+/// Join continuation lines, drop comments and `$` annotations, split into subcircuits.
+fn split_subckts(text: &str, source: &str) -> Result<HashMap<String, Subckt>> {
+    let mut lines: Vec<Line> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let number = index + 1;
+        let trimmed = raw.trim();
+        if trimmed.is_empty() || trimmed.starts_with('*') {
+            continue;
+        }
+        let (continued, body) = match trimmed.strip_prefix('+') {
+            Some(rest) => (true, rest),
+            None => (false, trimmed),
+        };
+        let tokens: Vec<String> = body
+            .split_whitespace()
+            .take_while(|token| !token.starts_with(';'))
+            .filter(|token| !token.starts_with('$'))
+            .map(str::to_string)
+            .collect();
+        if continued {
+            let last = lines
+                .last_mut()
+                .ok_or_else(|| anyhow!("{source}:{number}: continuation line with nothing to continue"))?;
+            last.tokens.extend(tokens);
+        } else {
+            lines.push(Line { number, tokens });
+        }
+    }
+
+    let mut subckts = HashMap::new();
+    let mut current: Option<Subckt> = None;
+    for line in lines {
+        if line.tokens.is_empty() {
+            continue;
+        }
+        let keyword = line.tokens[0].to_ascii_lowercase();
+        match keyword.as_str() {
+            ".subckt" => {
+                if let Some(open) = &current {
+                    bail!("{source}:{}: .subckt inside {}", line.number, open.name);
+                }
+                if line.tokens.len() < 2 {
+                    bail!("{source}:{}: .subckt without a name", line.number);
+                }
+                current = Some(Subckt {
+                    name: line.tokens[1].clone(),
+                    ports: line.tokens[2..].to_vec(),
+                    body: Vec::new(),
+                });
+            }
+            ".ends" => {
+                let done = current
+                    .take()
+                    .ok_or_else(|| anyhow!("{source}:{}: .ends without .subckt", line.number))?;
+                subckts.insert(done.name.to_ascii_lowercase(), done);
+            }
+            _ => {
+                if let Some(open) = &mut current {
+                    open.body.push(line);
+                }
+            }
+        }
+    }
+    if let Some(open) = current {
+        bail!("{source}: subcircuit {} has no .ends", open.name);
+    }
+    Ok(subckts)
+}
+
+struct RawDevice {
+    name: String,
+    kind: FetKind,
+    model: String,
+    drain: usize,
+    gate: usize,
+    source: usize,
+    nfin: u32,
+}
+
+#[derive(Default)]
+struct Flattener {
+    names: Vec<String>,
+    index: HashMap<String, usize>,
+    parent: Vec<usize>,
+    devices: Vec<RawDevice>,
+}
+
+impl Flattener {
+    fn node(&mut self, name: &str) -> usize {
+        let key = name.to_ascii_lowercase();
+        if let Some(&index) = self.index.get(&key) {
+            return index;
+        }
+        let index = self.names.len();
+        self.names.push(name.to_string());
+        self.parent.push(index);
+        self.index.insert(key, index);
+        index
+    }
+
+    fn find(&self, mut node: usize) -> usize {
+        while self.parent[node] != node {
+            node = self.parent[node];
+        }
+        node
+    }
+
+    fn join(&mut self, a: usize, b: usize) {
+        let (ra, rb) = (self.find(a), self.find(b));
+        if ra != rb {
+            self.parent[rb.max(ra)] = rb.min(ra);
+        }
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn walk(
+        &mut self,
+        subckt: &Subckt,
+        prefix: &str,
+        ports: &HashMap<String, String>,
+        all: &HashMap<String, Subckt>,
+        used: &mut BTreeSet<String>,
+        source: &str,
+        depth: usize,
+    ) -> Result<()> {
+        if depth > 8 {
+            bail!("{source}: subcircuits nest too deep at {}", subckt.name);
+        }
+        let resolve = |node: &str| -> String {
+            let key = node.to_ascii_lowercase();
+            match ports.get(&key) {
+                Some(outer) => outer.clone(),
+                None if key == "0" || key == "vss" || key == "vdd" || prefix.is_empty() => node.to_string(),
+                None => format!("{prefix}{node}"),
+            }
+        };
+        for line in &subckt.body {
+            let tokens = &line.tokens;
+            let first = tokens[0].chars().next().unwrap().to_ascii_lowercase();
+            let at = |what: &str| format!("{source}:{}: {}: {what}", line.number, subckt.name);
+            match first {
+                'm' => {
+                    if tokens.len() < 6 {
+                        bail!(at("transistor line needs drain, gate, source, bulk and model"));
+                    }
+                    let model = tokens[5].to_ascii_lowercase();
+                    let kind = if model.starts_with("nmos") {
+                        FetKind::N
+                    } else if model.starts_with("pmos") {
+                        FetKind::P
+                    } else {
+                        bail!(at(&format!("unknown transistor model {}", tokens[5])));
+                    };
+                    let mut nfin = None;
+                    for param in &tokens[6..] {
+                        if let Some((key, value)) = param.split_once('=') {
+                            if key.eq_ignore_ascii_case("nfin") {
+                                nfin = Some(value.parse::<u32>().map_err(|_| anyhow!(at(&format!("bad nfin {value}"))))?);
+                            }
+                        }
+                    }
+                    let nfin = nfin.ok_or_else(|| anyhow!(at("transistor without nfin")))?;
+                    let drain = self.node(&resolve(&tokens[1]));
+                    let gate = self.node(&resolve(&tokens[2]));
+                    let source_node = self.node(&resolve(&tokens[3]));
+                    self.devices.push(RawDevice {
+                        name: format!("{prefix}{}", tokens[0]),
+                        kind,
+                        model,
+                        drain,
+                        gate,
+                        source: source_node,
+                        nfin,
+                    });
+                }
+                'r' => {
+                    if tokens.len() < 4 {
+                        bail!(at("resistor line needs two nodes and a value"));
+                    }
+                    parse_value(&tokens[3]).ok_or_else(|| anyhow!(at(&format!("bad resistance {}", tokens[3]))))?;
+                    let a = self.node(&resolve(&tokens[1]));
+                    let b = self.node(&resolve(&tokens[2]));
+                    self.join(a, b);
+                }
+                'c' => {
+                    if tokens.len() < 4 {
+                        bail!(at("capacitor line needs two nodes and a value"));
+                    }
+                    parse_value(&tokens[3]).ok_or_else(|| anyhow!(at(&format!("bad capacitance {}", tokens[3]))))?;
+                    self.node(&resolve(&tokens[1]));
+                    self.node(&resolve(&tokens[2]));
+                }
+                'x' => {
+                    let target = tokens.last().unwrap().to_ascii_lowercase();
+                    let inner = all
+                        .get(&target)
+                        .ok_or_else(|| anyhow!(at(&format!("instance of unknown subcircuit {}", tokens.last().unwrap()))))?;
+                    let actuals = &tokens[1..tokens.len() - 1];
+                    if actuals.len() != inner.ports.len() {
+                        bail!(at(&format!(
+                            "{} connects {} nodes to {} ports",
+                            tokens[0],
+                            actuals.len(),
+                            inner.ports.len()
+                        )));
+                    }
+                    let mut map = HashMap::new();
+                    for (formal, actual) in inner.ports.iter().zip(actuals) {
+                        map.insert(formal.to_ascii_lowercase(), resolve(actual));
+                    }
+                    used.insert(target.clone());
+                    let inner_prefix = format!("{prefix}{}.", tokens[0]);
+                    self.walk(inner, &inner_prefix, &map, all, used, source, depth + 1)?;
+                }
+                _ => bail!(at(&format!("unsupported element {}", tokens[0]))),
+            }
+        }
+        Ok(())
+    }
+}
+
+fn parse_value(text: &str) -> Option<f64> {
+    let lower = text.to_ascii_lowercase();
+    let suffixes = [
+        ("meg", 1e6),
+        ("f", 1e-15),
+        ("p", 1e-12),
+        ("n", 1e-9),
+        ("u", 1e-6),
+        ("m", 1e-3),
+        ("k", 1e3),
+        ("g", 1e9),
+        ("t", 1e12),
+    ];
+    if let Ok(value) = lower.parse::<f64>() {
+        return Some(value);
+    }
+    for (suffix, scale) in suffixes {
+        if let Some(number) = lower.strip_suffix(suffix) {
+            if let Ok(value) = number.parse::<f64>() {
+                return Some(value * scale);
+            }
+        }
+    }
+    None
+}
+
+/// Write the cell and its parasitic subcircuits as ngspice reads them with BSIM-CMG through OSDI.
+fn clean_text(top: &Subckt, used: &BTreeSet<String>, all: &HashMap<String, Subckt>) -> String {
+    let mut out = String::new();
+    let mut emit = |subckt: &Subckt| {
+        out.push_str(&format!(".subckt {} {}\n", subckt.name, subckt.ports.join(" ")));
+        for line in &subckt.body {
+            let tokens = &line.tokens;
+            if tokens[0].starts_with(['m', 'M']) {
+                // OSDI devices take the N prefix and refuse W
+                let mut kept = vec![format!("N{}", tokens[0])];
+                kept.extend(
+                    tokens[1..]
+                        .iter()
+                        .filter(|token| !token.to_ascii_lowercase().starts_with("w="))
+                        .cloned(),
+                );
+                out.push_str(&kept.join(" "));
+            } else {
+                out.push_str(&tokens.join(" "));
+            }
+            out.push('\n');
+        }
+        out.push_str(".ends\n");
+    };
+    for name in used {
+        emit(&all[name]);
+    }
+    emit(top);
+    out
+}
+
+/// Netlist file of a flavour in the kit.
+pub fn kit_netlist(pdk_root: &Path, flavour_suffix: &str) -> std::path::PathBuf {
+    pdk_root.join(format!("asap7/netlist/asap7sc7p5t_28_{flavour_suffix}.sp"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const INVERTER: &str = "\
+.subckt PM_TINV%A vss 5 1 2
+c1 1 vss 0.01f $X=1
+r1 5 1 10.0 $w=1
++ $layer=M1
+r2 1 2 3.0
+.ends
+.subckt TINV VSS VDD A Y
+M0 Y N_g1 VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.07
+M1 Y N_g2 VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+x_PM_TINV%A vss A N_g1 N_g2
++ PM_TINV%A
+.ends
+";
+
+    #[test]
+    fn joins_resistor_nodes_and_classifies_ports() {
+        let cell = parse_cell(INVERTER, "TINV", "inline").unwrap();
+        assert_eq!(cell.inputs, vec!["A"]);
+        assert_eq!(cell.outputs, vec!["Y"]);
+        let a = cell.net("A").unwrap();
+        assert!(cell.devices.iter().all(|d| d.gate == a));
+        assert!(cell.spice.contains("NM0 Y N_g1 VSS VSS nmos_rvt L=2e-08 nfin=3\n"));
+        assert!(!cell.spice.contains('$'));
+        assert!(cell.spice.contains("x_PM_TINV%A vss A N_g1 N_g2 PM_TINV%A"));
+    }
+
+    #[test]
+    fn missing_cell_is_named() {
+        let error = parse_cell(INVERTER, "NOCELL", "inline").unwrap_err().to_string();
+        assert!(error.contains("NOCELL"), "{error}");
+    }
+
+    #[test]
+    fn garbled_lines_fail_with_their_line() {
+        let garbled = INVERTER.replace("r2 1 2 3.0", "r2 1 2 three");
+        let error = parse_cell(&garbled, "TINV", "inline").unwrap_err().to_string();
+        assert!(error.contains("inline:5") && error.contains("three"), "{error}");
+        let open = INVERTER.replace(".ends\n.subckt TINV", ".subckt TINV");
+        assert!(parse_cell(&open, "TINV", "inline").is_err());
+        let short = INVERTER.replace("M1 Y N_g2 VDD VDD pmos_rvt", "M1 Y N_g2 VDD");
+        assert!(parse_cell(&short, "TINV", "inline").is_err());
+    }
+
+    #[test]
+    fn values_with_suffixes() {
+        assert_eq!(parse_value("2e-08"), Some(2e-8));
+        assert!((parse_value("0.5f").unwrap() - 0.5e-15).abs() < 1e-30);
+        assert!((parse_value("1meg").unwrap() - 1e6).abs() < 1e-9);
+        assert_eq!(parse_value("x"), None);
+    }
+}

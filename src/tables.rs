@@ -1,0 +1,345 @@
+// NLDM tables, capacitance and leakage from measured values
+
+use crate::logic::{Logic, Sense};
+use crate::ngspice::SessionLog;
+use crate::plan::{ArcDeck, CapDeck, Grid};
+use anyhow::{Result, bail};
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// values[i][j] at index_1[i] and index_2[j]
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    /// Bilinear interpolation inside the grid; a point outside it is an error.
+    pub fn lookup(&self, x: f64, y: f64) -> Result<f64> {
+        let (i, u) = bracket(&self.index_1, x)?;
+        let (j, v) = bracket(&self.index_2, y)?;
+        let at = |a: usize, b: usize| self.values[a][b];
+        let (i1, j1) = ((i + 1).min(self.index_1.len() - 1), (j + 1).min(self.index_2.len() - 1));
+        Ok(at(i, j) * (1.0 - u) * (1.0 - v) + at(i1, j) * u * (1.0 - v) + at(i, j1) * (1.0 - u) * v + at(i1, j1) * u * v)
+    }
+
+    /// The larger value at each point of two tables on the same grid.
+    pub fn greatest(tables: &[&Table]) -> Result<Table> {
+        let Some(first) = tables.first() else {
+            bail!("no table to take the greatest of");
+        };
+        let mut out = (*first).clone();
+        for table in &tables[1..] {
+            if table.index_1 != first.index_1 || table.index_2 != first.index_2 {
+                bail!("tables on different grids cannot be merged point by point");
+            }
+            for (row, other) in out.values.iter_mut().zip(&table.values) {
+                for (value, candidate) in row.iter_mut().zip(other) {
+                    if *candidate > *value {
+                        *value = *candidate;
+                    }
+                }
+            }
+        }
+        Ok(out)
+    }
+}
+
+/// Interval of a sorted axis that holds x, and the share of the way across it.
+fn bracket(axis: &[f64], x: f64) -> Result<(usize, f64)> {
+    if axis.is_empty() {
+        bail!("empty table axis");
+    }
+    if axis.len() == 1 {
+        if (x - axis[0]).abs() <= 1e-12 * axis[0].abs().max(1.0) {
+            return Ok((0, 0.0));
+        }
+        bail!("{x} is off a one-point axis at {}", axis[0]);
+    }
+    let last = axis.len() - 1;
+    if x < axis[0] || x > axis[last] {
+        bail!("{x} lies outside the axis {} to {}", axis[0], axis[last]);
+    }
+    let mut k = 0;
+    while k + 1 < last && x > axis[k + 1] {
+        k += 1;
+    }
+    Ok((k, (x - axis[k]) / (axis[k + 1] - axis[k])))
+}
+
+#[derive(Debug, Clone)]
+pub struct TimingGroup {
+    /// None for the group that carries the slowest state
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    pub sense: Sense,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+}
+
+#[derive(Debug, Clone)]
+pub struct ArcTables {
+    pub pin: String,
+    pub output: String,
+    pub groups: Vec<TimingGroup>,
+}
+
+#[derive(Debug, Clone)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct LeakageState {
+    pub when: String,
+    /// Power from every source, in pW
+    pub power_pw: f64,
+    /// Solver rung that served
+    pub rung: String,
+}
+
+/// Arc tables of one cell from its session log. A failed point fails the cell with the point named.
+pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &SessionLog) -> Result<Vec<ArcTables>> {
+    if deck.slew_indexes.len() != grid.slews_ps.len() || deck.load_indexes.len() != grid.loads_ff.len() {
+        bail!("{cell}: the session ran part of the grid, so it cannot make whole tables");
+    }
+    let mut failures = Vec::new();
+    let mut out = Vec::new();
+    for (a, arc) in logic.arcs.iter().enumerate() {
+        let mut groups = Vec::new();
+        for (s, state) in arc.states.iter().enumerate() {
+            // delay and slew per output edge
+            let mut tables: [Option<(Table, Table)>; 2] = [None, None];
+            for block in deck.blocks.iter().filter(|b| b.arc == a && b.state == s) {
+                let mut delay = vec![vec![f64::NAN; grid.loads_ff.len()]; grid.slews_ps.len()];
+                let mut slew = delay.clone();
+                for i in 0..grid.slews_ps.len() {
+                    for j in 0..grid.loads_ff.len() {
+                        let id = format!("{}[{i},{j}]", block.id);
+                        let names = [format!("{}_delay[{i},{j}]", block.id), format!("{}_slew[{i},{j}]", block.id)];
+                        match log.values(&id, &names) {
+                            Ok(values) => {
+                                delay[i][j] = values[0] * 1e12;
+                                slew[i][j] = values[1] * 1e12;
+                                if values[0] <= 0.0 || values[1] <= 0.0 {
+                                    failures.push(format!(
+                                        "{cell} {} {} {} at {} ps, {} fF: delay {} ps, slew {} ps is not positive",
+                                        arc.pin,
+                                        state.when,
+                                        if block.input_rise { "rise" } else { "fall" },
+                                        grid.slews_ps[i],
+                                        grid.loads_ff[j],
+                                        values[0] * 1e12,
+                                        values[1] * 1e12
+                                    ));
+                                }
+                            }
+                            Err(reason) => failures.push(format!(
+                                "{cell} {} to {} with {} input {} at {} ps, {} fF: {reason}",
+                                arc.pin,
+                                arc.output,
+                                state.when,
+                                if block.input_rise { "rise" } else { "fall" },
+                                grid.slews_ps[i],
+                                grid.loads_ff[j]
+                            )),
+                        }
+                    }
+                }
+                let table = |values| Table { index_1: grid.slews_ps.clone(), index_2: grid.loads_ff.clone(), values };
+                tables[block.output_rise as usize] = Some((table(delay), table(slew)));
+            }
+            let (Some((fall_delay, fall_slew)), Some((rise_delay, rise_slew))) = (tables[0].clone(), tables[1].clone()) else {
+                bail!("{cell}: {} to {} with {} was not in the session", arc.pin, arc.output, state.when);
+            };
+            groups.push(TimingGroup {
+                when: if arc.states.len() > 1 { Some(state.when.clone()) } else { None },
+                sdf_cond: if arc.states.len() > 1 { Some(state.sdf_cond.clone()) } else { None },
+                sense: state.sense,
+                cell_rise: rise_delay,
+                cell_fall: fall_delay,
+                rise_transition: rise_slew,
+                fall_transition: fall_slew,
+            });
+        }
+        if groups.len() > 1 {
+            groups.push(slowest_group(&groups, arc.sense())?);
+        }
+        out.push(ArcTables { pin: arc.pin.clone(), output: arc.output.clone(), groups });
+    }
+    if !failures.is_empty() {
+        bail!("{} failed point(s), no value given to any:\n  {}", failures.len(), failures.join("\n  "));
+    }
+    Ok(out)
+}
+
+/// The group without `when`: at every point the greatest delay and transition of the states.
+pub fn slowest_group(states: &[TimingGroup], sense: Sense) -> Result<TimingGroup> {
+    let pick = |field: fn(&TimingGroup) -> &Table| Table::greatest(&states.iter().map(field).collect::<Vec<_>>());
+    Ok(TimingGroup {
+        when: None,
+        sdf_cond: None,
+        sense,
+        cell_rise: pick(|g| &g.cell_rise)?,
+        cell_fall: pick(|g| &g.cell_fall)?,
+        rise_transition: pick(|g| &g.rise_transition)?,
+        fall_transition: pick(|g| &g.fall_transition)?,
+    })
+}
+
+/// Rise and fall capacitance of each pin in fF, the greatest over its states.
+pub fn pin_capacitances(cell: &str, deck: &CapDeck, log: &SessionLog) -> Result<Vec<PinCapacitance>> {
+    let mut out: Vec<PinCapacitance> = Vec::new();
+    let mut failures = Vec::new();
+    for block in &deck.blocks {
+        match log.values(&block.id, &[format!("{}_capacitance", block.id)]) {
+            Ok(values) => {
+                let farads = values[0];
+                if farads <= 0.0 {
+                    failures.push(format!("{cell} pin {} {}: capacitance {farads} F is not positive", block.pin, edge(block.rise)));
+                    continue;
+                }
+                let ff = farads * 1e15;
+                let entry = match out.iter_mut().find(|p| p.pin == block.pin) {
+                    Some(entry) => entry,
+                    None => {
+                        out.push(PinCapacitance { pin: block.pin.clone(), rise: f64::NAN, fall: f64::NAN });
+                        out.last_mut().unwrap()
+                    }
+                };
+                let slot = if block.rise { &mut entry.rise } else { &mut entry.fall };
+                if slot.is_nan() || ff > *slot {
+                    *slot = ff;
+                }
+            }
+            Err(reason) => failures.push(format!("{cell} pin {} {}: {reason}", block.pin, edge(block.rise))),
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} failed capacitance point(s):\n  {}", failures.len(), failures.join("\n  "));
+    }
+    for pin in &out {
+        if pin.rise.is_nan() || pin.fall.is_nan() {
+            bail!("{cell} pin {}: capacitance lacks an edge", pin.pin);
+        }
+    }
+    Ok(out)
+}
+
+fn edge(rise: bool) -> &'static str {
+    if rise { "rise" } else { "fall" }
+}
+
+/// Currents and levels of one leakage vector, as the deck prints them.
+#[derive(Debug, Clone)]
+pub struct OperatingPoint {
+    pub i_vdd: f64,
+    pub i_vss: f64,
+    /// (input, level, current)
+    pub inputs: Vec<(String, bool, f64)>,
+    /// (output, expected level, voltage)
+    pub outputs: Vec<(String, bool, f64)>,
+}
+
+/// Check that an operating point is a DC solution of the vector, and give its power in pW.
+pub fn accept_operating_point(point: &OperatingPoint, vdd: f64) -> std::result::Result<f64, String> {
+    let mut currents = vec![point.i_vdd, point.i_vss];
+    currents.extend(point.inputs.iter().map(|(_, _, current)| *current));
+    let largest = currents.iter().fold(0.0f64, |a, b| a.max(b.abs()));
+    let sum: f64 = currents.iter().sum();
+    if sum.abs() > (1e-12f64).max(0.01 * largest) {
+        return Err(format!("source currents do not balance: they sum to {sum:.3e} A against {largest:.3e} A"));
+    }
+    for (pin, _, current) in &point.inputs {
+        if current.abs() >= 1e-9 {
+            return Err(format!("input {pin} draws {current:.3e} A, at or above 1 nA"));
+        }
+    }
+    for (pin, high, voltage) in &point.outputs {
+        let rail = if *high { vdd } else { 0.0 };
+        if (voltage - rail).abs() > 0.1 * vdd {
+            return Err(format!("output {pin} is at {voltage:.4} V, more than 10 % of VDD from its rail {rail} V"));
+        }
+    }
+    let mut power = -vdd * point.i_vdd;
+    for (_, high, current) in &point.inputs {
+        if *high {
+            power -= vdd * current;
+        }
+    }
+    Ok(power * 1e12)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(values: Vec<Vec<f64>>) -> Table {
+        Table { index_1: vec![5.0, 10.0, 20.0], index_2: vec![1.0, 2.0, 4.0], values }
+    }
+
+    #[test]
+    fn bilinear_off_the_grid_and_in_the_last_interval() {
+        // corners all differ, and the surface is bilinear in each cell
+        let f = |x: f64, y: f64| 1.0 + 2.0 * x + 3.0 * y + 0.5 * x * y;
+        let t = table(
+            [5.0, 10.0, 20.0].iter().map(|&x| [1.0, 2.0, 4.0].iter().map(|&y| f(x, y)).collect()).collect(),
+        );
+        assert!((t.lookup(7.5, 1.5).unwrap() - f(7.5, 1.5)).abs() < 1e-9);
+        assert!((t.lookup(15.0, 3.0).unwrap() - f(15.0, 3.0)).abs() < 1e-9);
+        assert!((t.lookup(20.0, 4.0).unwrap() - f(20.0, 4.0)).abs() < 1e-9);
+        assert!((t.lookup(5.0, 1.0).unwrap() - f(5.0, 1.0)).abs() < 1e-9);
+        // a surface that is not bilinear: the last interval by hand
+        let t = table(vec![vec![1.0, 2.0, 3.0], vec![4.0, 6.0, 9.0], vec![10.0, 15.0, 30.0]]);
+        // x = 15 is halfway from 10 to 20, y = 3 halfway from 2 to 4
+        let expected = 0.25 * (6.0 + 9.0 + 15.0 + 30.0);
+        assert!((t.lookup(15.0, 3.0).unwrap() - expected).abs() < 1e-12);
+        assert!(t.lookup(25.0, 3.0).is_err());
+        assert!(t.lookup(10.0, 0.5).is_err());
+    }
+
+    #[test]
+    fn greatest_takes_the_larger_in_either_order() {
+        let a = table(vec![vec![1.0, 5.0, 3.0], vec![2.0, 2.0, 2.0], vec![9.0, 1.0, 4.0]]);
+        let b = table(vec![vec![2.0, 4.0, 3.5], vec![1.0, 3.0, 2.0], vec![8.0, 7.0, 4.5]]);
+        let want = vec![vec![2.0, 5.0, 3.5], vec![2.0, 3.0, 2.0], vec![9.0, 7.0, 4.5]];
+        assert_eq!(Table::greatest(&[&a, &b]).unwrap().values, want);
+        assert_eq!(Table::greatest(&[&b, &a]).unwrap().values, want);
+        let mut other = b.clone();
+        other.index_2 = vec![1.0, 2.0, 8.0];
+        assert!(Table::greatest(&[&a, &other]).is_err());
+    }
+
+    fn point(i_vdd: f64, i_vss: f64, input: f64, out: f64) -> OperatingPoint {
+        OperatingPoint {
+            i_vdd,
+            i_vss,
+            inputs: vec![("A".into(), true, input)],
+            outputs: vec![("Y".into(), false, out)],
+        }
+    }
+
+    #[test]
+    fn operating_point_checks() {
+        // 40 pA from VDD, 2 pA into the input, 42 pA out through VSS
+        let good = point(-40e-12, 42e-12, -2e-12, 0.001);
+        let power = accept_operating_point(&good, 0.7).unwrap();
+        assert!((power - 0.7 * 42.0).abs() < 1e-9, "{power}");
+        // the transient-start answer of the MAJx2 case: 122 uA from VDD, 44 uA into an input
+        let bad = point(-122e-6, 78e-6, 44e-6, 0.008);
+        assert!(accept_operating_point(&bad, 0.7).unwrap_err().contains("input A"));
+        // currents that do not balance, just past 1 pA and past 1 %
+        assert!(accept_operating_point(&point(-40e-12, 38.9e-12, 0.0, 0.0), 0.7).is_err());
+        assert!(accept_operating_point(&point(-40e-12, 39.5e-12, 0.0, 0.0), 0.7).is_ok());
+        assert!(accept_operating_point(&point(-1e-6, 0.9885e-6, 0.0, 0.0), 0.7).unwrap_err().contains("balance"));
+        assert!(accept_operating_point(&point(-1e-6, 0.9905e-6, 0.0, 0.0), 0.7).is_ok());
+        // an input current just at 1 nA, and an output just past 10 %
+        assert!(accept_operating_point(&point(-40e-12, 40e-12 + 1e-9, -1e-9, 0.0), 0.7).is_err());
+        assert!(accept_operating_point(&point(-40e-12, 40e-12, 0.0, 0.0701), 0.7).is_err());
+        assert!(accept_operating_point(&point(-40e-12, 40e-12, 0.0, 0.0699), 0.7).is_ok());
+    }
+}
