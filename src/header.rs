@@ -1,11 +1,4 @@
-//! The header stage: what the shipped ASAP7 Liberty and LEF say about a
-//! corner (units, thresholds, nominal PVT, the driver waveform) and about a
-//! cell (its own table indexes, limits, area).
-//!
-//! Inputs live under `$FLOW_HOME/platforms/asap7/lib/NLDM/` and
-//! `$FLOW_HOME/platforms/asap7/lef/`. The shipped table values are never read
-//! into anything written by this crate: only the header, the index vectors
-//! and the pin limits are taken from them.
+// Shipped Liberty header, cell grids and LEF area
 
 use crate::libfile::{self, Group};
 use anyhow::{Context, Result, anyhow, bail};

@@ -1,17 +1,4 @@
-//! A generic Liberty reader.
-//!
-//! Liberty text is parsed into a tree of [`Group`]s (`name (args) { ... }`)
-//! holding simple attributes (`name : value ;`), complex attributes
-//! (`name (a, b, ...) ;`) and child groups. `/* */` comments, quoted strings
-//! and line continuations (`\` at the end of a line) are understood.
-//!
-//! The parse is all or nothing: a garbled input fails with an error of the
-//! form `FILE:LINE: message` and never yields a partial tree.
-//!
-//! One leniency is deliberate: a simple attribute may be ended by the end of
-//! its line instead of a `;` (the shipped ASAP7 INVBUF libraries write
-//! `area : 0.04374` with no `;`). Anything else after the value on the same
-//! line is an error, and complex attributes always need their `;`.
+// Liberty reader
 
 use anyhow::{Context, Result, anyhow, bail};
 use std::borrow::Cow;
@@ -569,7 +556,7 @@ impl<'a, 't> Parser<'a, 't> {
                     Kind::Semi => {
                         self.next();
                     }
-                    // Lenient end: the value ends its line (or the group closes).
+                    // The shipped INVBUF files end `area` by its line alone, so a line end closes a simple attribute.
                     _ if after.nl_before => {}
                     Kind::RBrace => {}
                     _ => {
