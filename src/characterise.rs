@@ -85,8 +85,17 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, pr
     let deck = plan::arc_deck(&flat, &logic, &grid, &header, corner, &models, &DeckOptions::default())?;
     let points = deck.blocks.len() * deck.slew_indexes.len() * deck.load_indexes.len();
     progress.points_total.fetch_add(points, Ordering::Relaxed);
-    let log = folder.run("arc.sp", &deck.text)?;
-    progress.points_done.fetch_add(points, Ordering::Relaxed);
+    let counted = AtomicUsize::new(0);
+    let log = folder.run_watched("arc.sp", &deck.text, &|seen| {
+        let seen = seen.min(points);
+        let before = counted.swap(seen, Ordering::Relaxed);
+        if seen > before {
+            progress.points_done.fetch_add(seen - before, Ordering::Relaxed);
+        }
+    });
+    // points that never began still count as done, as failed ones
+    progress.points_done.fetch_add(points - counted.load(Ordering::Relaxed), Ordering::Relaxed);
+    let log = log?;
     let arcs = tables::arc_tables(cell, &logic, &grid, &deck, &log).with_context(|| format!("{cell} at {}", corner.name))?;
 
     // pin capacitance on the slowest edge of the grid and its smallest load
@@ -155,7 +164,25 @@ pub fn leakage_states(folder: &RunFolder, flat: &FlatCell, logic: &Logic, corner
     Ok(out)
 }
 
-fn operating_point(flat: &FlatCell, logic: &Logic, log: &crate::ngspice::SessionLog, vector: usize) -> std::result::Result<OperatingPoint, String> {
+/// Solve the start vector of every arc state under the timing options, as the timing runs start.
+pub fn check_start_vectors(kit: &Kit, root: &Path, cell: &str, corner: &Corner) -> Result<Vec<(usize, std::result::Result<f64, String>)>> {
+    let (flat, logic) = load_cell(kit, cell)?;
+    let models = config::model_file(&kit.pdk_root, corner.process);
+    let dir = root.join("build/runs").join(&corner.name).join(cell);
+    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&config::osdi_file(&kit.pdk_root)))?;
+    let vectors = plan::start_vectors(&logic);
+    let deck = plan::operating_point_deck(&flat, &logic, &vectors, "timing", plan::TIMING_OPTIONS, corner, &models)?;
+    let log = folder.run("start.sp", &deck)?;
+    Ok(vectors
+        .iter()
+        .map(|&vector| {
+            let result = operating_point(&flat, &logic, &log, vector).and_then(|point| tables::accept_operating_point(&point, corner.vdd));
+            (vector, result)
+        })
+        .collect())
+}
+
+pub fn operating_point(flat: &FlatCell, logic: &Logic, log: &crate::ngspice::SessionLog, vector: usize) -> std::result::Result<OperatingPoint, String> {
     let id = vector.to_string();
     let mut names = vec![format!("v{id}_i_vdd"), format!("v{id}_i_vss")];
     for pin in &logic.inputs {
@@ -177,10 +204,12 @@ fn operating_point(flat: &FlatCell, logic: &Logic, log: &crate::ngspice::Session
         .iter()
         .enumerate()
         .map(|(k, out)| {
-            let expected = logic.outputs.iter().find(|o| o.name == *out).map(|o| o.truth[vector]).unwrap_or(false);
-            (out.clone(), expected, values[2 + logic.inputs.len() + k])
+            let expected = logic.outputs.iter().find(|o| o.name == *out).map(|o| o.truth[vector]);
+            expected
+                .map(|level| (out.clone(), level, values[2 + logic.inputs.len() + k]))
+                .ok_or_else(|| format!("output {out} has no truth table"))
         })
-        .collect();
+        .collect::<std::result::Result<Vec<_>, String>>()?;
     Ok(OperatingPoint { i_vdd: values[0], i_vss: values[1], inputs, outputs })
 }
 

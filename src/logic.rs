@@ -79,12 +79,16 @@ impl Logic {
             .collect()
     }
 
+    /// Index of a full input vector; every input must be given.
     pub fn index_of(&self, levels: &[(String, bool)]) -> usize {
         let count = self.inputs.len();
         let mut index = 0;
         for (k, name) in self.inputs.iter().enumerate() {
-            let level = levels.iter().find(|(n, _)| n == name).map(|(_, l)| *l).unwrap_or(false);
-            if level {
+            let (_, level) = levels
+                .iter()
+                .find(|(n, _)| n == name)
+                .unwrap_or_else(|| panic!("vector {levels:?} lacks input {name}"));
+            if *level {
                 index |= 1 << (count - 1 - k);
             }
         }

@@ -155,11 +155,16 @@ impl RunFolder {
 
     /// Run one deck with `ngspice -b` in the folder; stdout and stderr share the log so their order holds.
     pub fn run(&self, deck_name: &str, deck: &str) -> Result<SessionLog> {
+        self.run_watched(deck_name, deck, &|_| {})
+    }
+
+    /// As `run`, calling `on_points` with the number of points begun so far while ngspice works.
+    pub fn run_watched(&self, deck_name: &str, deck: &str, on_points: &dyn Fn(usize)) -> Result<SessionLog> {
         let deck_path = self.dir.join(deck_name);
         std::fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
         let log_path = deck_path.with_extension("log");
         let log = std::fs::File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
-        let status = Command::new("ngspice")
+        let mut child = Command::new("ngspice")
             .arg("-b")
             .arg(deck_name)
             .current_dir(&self.dir)
@@ -167,10 +172,23 @@ impl RunFolder {
             .stdin(Stdio::null())
             .stdout(Stdio::from(log.try_clone()?))
             .stderr(Stdio::from(log))
-            .status()
+            .spawn()
             .with_context(|| "cannot start ngspice; it must be on PATH".to_string())?;
+
+        // count the point markers in the log until ngspice exits
+        let status = loop {
+            if let Some(status) = child.try_wait()? {
+                break status;
+            }
+            if let Ok(text) = std::fs::read_to_string(&log_path) {
+                on_points(text.lines().filter(|line| line.starts_with("point ")).count());
+            }
+            std::thread::sleep(std::time::Duration::from_millis(500));
+        };
+
         let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
         let mut parsed = parse_log(&text);
+        on_points(parsed.points.len());
         if !status.success() {
             let reason = format!("ngspice exited with {status} on {}", deck_path.display());
             if parsed.prelude_failure.is_none() && parsed.points.is_empty() {

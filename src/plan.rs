@@ -374,6 +374,28 @@ pub fn pin_cap_deck(
     Ok(CapDeck { text, blocks })
 }
 
+/// Options of every timing run, whose operating points the start check solves.
+pub const TIMING_OPTIONS: &str = ".option klu abstol=1e-9";
+
+/// Every input vector that starts a transient of some arc state.
+pub fn start_vectors(logic: &Logic) -> Vec<usize> {
+    let mut vectors = Vec::new();
+    for arc in &logic.arcs {
+        for state in &arc.states {
+            for pin_level in [false, true] {
+                let mut levels = state.side.clone();
+                levels.push((arc.pin.clone(), pin_level));
+                let index = logic.index_of(&levels);
+                if !vectors.contains(&index) {
+                    vectors.push(index);
+                }
+            }
+        }
+    }
+    vectors.sort();
+    vectors
+}
+
 /// The leakage session at one rung of the solver ladder, over the given input vectors.
 pub fn leakage_deck(
     cell: &FlatCell,
@@ -383,8 +405,21 @@ pub fn leakage_deck(
     corner: &Corner,
     models: &Path,
 ) -> Result<String> {
-    let (main, block_template) = split_template(LEAKAGE_TEMPLATE)?;
     let (rung_name, options) = LEAKAGE_RUNGS.get(rung).ok_or_else(|| anyhow!("no leakage rung {rung}"))?;
+    operating_point_deck(cell, logic, vectors, rung_name, options, corner, models)
+}
+
+/// DC operating points of the given vectors under the given solver options.
+pub fn operating_point_deck(
+    cell: &FlatCell,
+    logic: &Logic,
+    vectors: &[usize],
+    rung_name: &str,
+    options: &str,
+    corner: &Corner,
+    models: &Path,
+) -> Result<String> {
+    let (main, block_template) = split_template(LEAKAGE_TEMPLATE)?;
     let mut text_blocks = String::new();
     for &vector in vectors {
         let levels: Vec<(String, bool, bool)> =
