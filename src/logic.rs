@@ -236,13 +236,20 @@ pub fn recognise(cell: &FlatCell) -> Result<Logic> {
     Ok(logic)
 }
 
+/// Liberty condition of a side state; empty where there are no side inputs.
 pub fn when_of(side: &[(String, bool)]) -> String {
+    if side.is_empty() {
+        return String::new();
+    }
     let terms: Vec<String> =
         side.iter().map(|(name, level)| if *level { name.clone() } else { format!("!{name}") }).collect();
     if terms.len() == 1 { terms[0].clone() } else { format!("({})", terms.join(" * ")) }
 }
 
 pub fn sdf_cond_of(side: &[(String, bool)]) -> String {
+    if side.is_empty() {
+        return String::new();
+    }
     let terms: Vec<String> =
         side.iter().map(|(name, level)| if *level { name.clone() } else { format!("~{name}") }).collect();
     if terms.len() == 1 { terms[0].clone() } else { format!("({})", terms.join(" & ")) }

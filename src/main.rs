@@ -71,7 +71,10 @@ fn arcs(cell: &str, format: Format) -> Result<()> {
                     "pin": arc.pin,
                     "output": arc.output,
                     "sense": arc.sense(),
-                    "states": arc.states.iter().map(|s| serde_json::json!({"when": s.when, "sdf_cond": s.sdf_cond, "sense": s.sense})).collect::<Vec<_>>(),
+                    "states": arc.states.iter().map(|s| {
+                        let condition = |text: &str| if s.side.is_empty() { serde_json::Value::Null } else { text.into() };
+                        serde_json::json!({"when": condition(&s.when), "sdf_cond": condition(&s.sdf_cond), "sense": s.sense})
+                    }).collect::<Vec<_>>(),
                 })).collect::<Vec<_>>(),
             });
             println!("{}", serde_json::to_string_pretty(&json)?);

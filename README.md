@@ -1,0 +1,94 @@
+# PRONG
+
+PRONG characterises ASAP7 standard cells from the kit's transistor netlists. For each cell it recognises the function, the timing arcs, their senses and the side-input states that sensitise them, measures every arc in ngspice with the kit's BSIM-CMG models, and writes NLDM Liberty that OpenSTA and Yosys read, with a Verilog model of each cell. Every number in a written library comes from PRONG's own ngspice runs. The shipped Liberty lends only its header (units, thresholds, driver waveform) and each cell's index vectors.
+
+The library is judged by `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+## Set-up
+
+You need a machine with the ASAP7 kit under `$PDK_ROOT` (netlists, ngspice models and `bsimcmg.osdi`) and OpenROAD-flow-scripts under `$FLOW_HOME` (the shipped ASAP7 Liberty and LEF). The tools below must be on `PATH`.
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | building PRONG |
+| ngspice 45 with OSDI | every measurement |
+| OpenSTA (`sta`) | reading the Liberty, within sign-off |
+| Yosys | reading the Liberty, within sign-off |
+| `signoff` | the project's sign-off, which simulates the library again |
+
+Build PRONG and characterise the default library of `prong.toml`:
+
+```
+cargo build --release --locked
+./target/release/prong characterise
+```
+
+Run the tests:
+
+```
+cargo test --release --locked
+```
+
+The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises the default library, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
+
+## Commands
+
+`prong arcs CELL` prints what PRONG recognises in a cell, and `--format json` prints the same as JSON.
+
+```
+$ prong arcs AOI22xp33_ASAP7_75t_R
+cell AOI22xp33_ASAP7_75t_R
+inputs A1 A2 B1 B2
+function Y = (!A1 * !B1) + (!A1 * !B2) + (!A2 * !B1) + (!A2 * !B2)
+arc A1 -> Y (negative_unate, 3 states)
+  when (A2 * B1 * !B2)              negative_unate
+  ...
+```
+
+`prong characterise` with no option builds the cells and corners that `prong.toml` names. `--cells` and `--corners` narrow the build, and `--jobs` sets the number of parallel ngspice sessions (one per core by default). Progress (sessions and points done) goes to standard error. The command writes these files.
+
+| File | Holds |
+|---|---|
+| `build/lib/CORNER/prong_CORNER.lib` | one library per corner, every flavour in it |
+| `build/verilog/CELL.v` | the cell's function and a `specify` block from its Liberty |
+| `build/runs/CORNER/CELL/` | the run folder of one cell at one corner: decks, `.spiceinit`, `cell.sp` and logs |
+
+A cell whose session fails at any point is left out of the library, the failed points are listed with the cell, corner, arc, state, slew and load, and the command exits with status 1. No failed point is ever given a value.
+
+Corners are defined once, in the specification's limits file `signoff/asap7.limits.toml`.
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| `tt` | TT | 0.70 | 25 |
+| `ss` | SS | 0.63 | 100 |
+| `ff` | FF | 0.77 | 0 |
+| `tt_cold` | TT | 0.70 | -40 |
+| `tt_hot` | TT | 0.70 | 125 |
+
+## Measurement
+
+Each cell at each corner runs three ngspice sessions in its run folder, each loading the models once: the arc session (`arc.sp`), the pin-capacitance session (`pin_cap.sp`) and the leakage session (`leakage_RUNG.sp`). Their templates are in `decks/`. Every swept value is a `.param` that the control loop changes with `alterparam` and `reset`, and every result is printed as `name = value`. You can rerun a deck by hand in its run folder with `ngspice -b arc.sp` and read the same numbers that PRONG parsed.
+
+| Figure | Definition |
+|---|---|
+| input edge | the shipped `normalized_driver_waveform`, scaled to the slew |
+| delay | input at `input_threshold_pct` to output at `output_threshold_pct` (50 % and 50 %) |
+| slew | output between the slew thresholds (10 % and 90 %), undivided |
+| pin capacitance | charge drawn from the input source over one edge at the slowest slew of the grid and the smallest load, divided by VDD, rise and fall apart, the largest over the pin's states |
+| leakage | power drawn from all sources at the DC operating point of each input vector |
+
+Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time follows the neighbour's delay and transition and is doubled up to twice until the output has passed 95 % of its swing.
+
+A leakage vector whose operating point fails is solved again with `noopiter`, then `klu`, then `pivtol=1e-20 pivrel=1e-5`. An answer is accepted only when no transient operating point was used, the source currents balance within 1 pA or 1 %, every input current is below 1 nA and every output lies within 10 % of its rail. The rung that served is written as a comment on each `leakage_power` group.
+
+For a pin with several sensitising states, the Liberty holds one timing group per state with `when` and `sdf_cond`, and one group without `when` that holds, at every table point, the greatest delay and the greatest transition over the states.
+
+## Sign-off and open items
+
+`signoff/sample.toml` judges the cells that CI builds at `tt` and `ss`. It includes the locked specification `signoff/sample.limits.toml`, which is a copy of the project's lock and must not be edited. Run it from the project's root after a build:
+
+```
+signoff run signoff/sample.toml
+```
+
+`signoff/pending` is the one list of what is not met or not built yet, a row each with its reason. No release is cut while it holds a row. `doc/design_review.rst` records each finding of the design review and the test or run that covers it.
