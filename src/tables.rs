@@ -14,15 +14,6 @@ pub struct Table {
 }
 
 impl Table {
-    /// Bilinear interpolation inside the grid; a point outside it is an error.
-    pub fn lookup(&self, x: f64, y: f64) -> Result<f64> {
-        let (i, u) = bracket(&self.index_1, x)?;
-        let (j, v) = bracket(&self.index_2, y)?;
-        let at = |a: usize, b: usize| self.values[a][b];
-        let (i1, j1) = ((i + 1).min(self.index_1.len() - 1), (j + 1).min(self.index_2.len() - 1));
-        Ok(at(i, j) * (1.0 - u) * (1.0 - v) + at(i1, j) * u * (1.0 - v) + at(i, j1) * (1.0 - u) * v + at(i1, j1) * u * v)
-    }
-
     /// The larger value at each point of two tables on the same grid.
     pub fn greatest(tables: &[&Table]) -> Result<Table> {
         let Some(first) = tables.first() else {
@@ -43,28 +34,6 @@ impl Table {
         }
         Ok(out)
     }
-}
-
-/// Interval of a sorted axis that holds x, and the share of the way across it.
-fn bracket(axis: &[f64], x: f64) -> Result<(usize, f64)> {
-    if axis.is_empty() {
-        bail!("empty table axis");
-    }
-    if axis.len() == 1 {
-        if (x - axis[0]).abs() <= 1e-12 * axis[0].abs().max(1.0) {
-            return Ok((0, 0.0));
-        }
-        bail!("{x} is off a one-point axis at {}", axis[0]);
-    }
-    let last = axis.len() - 1;
-    if x < axis[0] || x > axis[last] {
-        bail!("{x} lies outside the axis {} to {}", axis[0], axis[last]);
-    }
-    let mut k = 0;
-    while k + 1 < last && x > axis[k + 1] {
-        k += 1;
-    }
-    Ok((k, (x - axis[k]) / (axis[k + 1] - axis[k])))
 }
 
 #[derive(Debug, Clone)]
@@ -283,26 +252,6 @@ mod tests {
     }
 
     #[test]
-    fn bilinear_off_the_grid_and_in_the_last_interval() {
-        // corners all differ, and the surface is bilinear in each cell
-        let f = |x: f64, y: f64| 1.0 + 2.0 * x + 3.0 * y + 0.5 * x * y;
-        let t = table(
-            [5.0, 10.0, 20.0].iter().map(|&x| [1.0, 2.0, 4.0].iter().map(|&y| f(x, y)).collect()).collect(),
-        );
-        assert!((t.lookup(7.5, 1.5).unwrap() - f(7.5, 1.5)).abs() < 1e-9);
-        assert!((t.lookup(15.0, 3.0).unwrap() - f(15.0, 3.0)).abs() < 1e-9);
-        assert!((t.lookup(20.0, 4.0).unwrap() - f(20.0, 4.0)).abs() < 1e-9);
-        assert!((t.lookup(5.0, 1.0).unwrap() - f(5.0, 1.0)).abs() < 1e-9);
-        // a surface that is not bilinear: the last interval by hand
-        let t = table(vec![vec![1.0, 2.0, 3.0], vec![4.0, 6.0, 9.0], vec![10.0, 15.0, 30.0]]);
-        // x = 15 is halfway from 10 to 20, y = 3 halfway from 2 to 4
-        let expected = 0.25 * (6.0 + 9.0 + 15.0 + 30.0);
-        assert!((t.lookup(15.0, 3.0).unwrap() - expected).abs() < 1e-12);
-        assert!(t.lookup(25.0, 3.0).is_err());
-        assert!(t.lookup(10.0, 0.5).is_err());
-    }
-
-    #[test]
     fn greatest_takes_the_larger_in_either_order() {
         let a = table(vec![vec![1.0, 5.0, 3.0], vec![2.0, 2.0, 2.0], vec![9.0, 1.0, 4.0]]);
         let b = table(vec![vec![2.0, 4.0, 3.5], vec![1.0, 3.0, 2.0], vec![8.0, 7.0, 4.5]]);
@@ -312,6 +261,27 @@ mod tests {
         let mut other = b.clone();
         other.index_2 = vec![1.0, 2.0, 8.0];
         assert!(Table::greatest(&[&a, &other]).is_err());
+    }
+
+    #[test]
+    fn capacitance_takes_the_larger_state_in_either_order() {
+        let block = |id: &str, rise| crate::plan::CapBlock { id: id.into(), pin: "A".into(), rise, side: Vec::new() };
+        let deck = CapDeck { text: String::new(), blocks: vec![block("c0", true), block("c1", false), block("c2", true), block("c3", false)] };
+        let log = |values: [f64; 4]| {
+            let mut text = String::new();
+            for (k, value) in values.iter().enumerate() {
+                text.push_str(&format!("point c{k}\nc{k}_capacitance = {value:e}\n"));
+            }
+            crate::ngspice::parse_log(&text)
+        };
+        for values in [[0.5e-15, 0.7e-15, 0.6e-15, 0.4e-15], [0.6e-15, 0.4e-15, 0.5e-15, 0.7e-15]] {
+            let pins = pin_capacitances("X", &deck, &log(values)).unwrap();
+            assert!((pins[0].rise - 0.6).abs() < 1e-9 && (pins[0].fall - 0.7).abs() < 1e-9, "{pins:?}");
+        }
+        let missing = crate::ngspice::parse_log("point c0\nc0_capacitance = 5e-16\npoint c1\n");
+        assert!(pin_capacitances("X", &deck, &missing).is_err());
+        let negative = log([0.5e-15, -0.7e-15, 0.6e-15, 0.4e-15]);
+        assert!(pin_capacitances("X", &deck, &negative).unwrap_err().to_string().contains("not positive"));
     }
 
     fn point(i_vdd: f64, i_vss: f64, input: f64, out: f64) -> OperatingPoint {

@@ -53,6 +53,56 @@ pub fn write_module(logic: &Logic, model: Option<(&CellModel, &str)>, provenance
 mod tests {
     use super::*;
 
+    use crate::logic::Sense;
+    use crate::tables::{ArcTables, Table, TimingGroup};
+
+    fn table(offset: f64) -> Table {
+        Table {
+            index_1: vec![5.0, 10.0, 20.0, 40.0],
+            index_2: vec![1.0, 2.0, 4.0],
+            values: (0..4).map(|i| (0..3).map(|j| offset + 10.0 * i as f64 + j as f64).collect()).collect(),
+        }
+    }
+
+    fn group(when: Option<&str>, offset: f64) -> TimingGroup {
+        TimingGroup {
+            when: when.map(str::to_string),
+            sdf_cond: when.map(str::to_string),
+            sense: Sense::NegativeUnate,
+            cell_rise: table(offset),
+            cell_fall: table(offset + 100.0),
+            rise_transition: table(offset + 200.0),
+            fall_transition: table(offset + 300.0),
+        }
+    }
+
+    #[test]
+    fn specify_takes_the_middle_entry_of_the_group_without_when() {
+        let netlist = ".subckt TNAND VSS VDD A B Y\nM0 Y A n1 VSS nmos_rvt L=2e-08 nfin=2\nM1 n1 B VSS VSS nmos_rvt L=2e-08 nfin=2\nM2 Y A VDD VDD pmos_rvt L=2e-08 nfin=2\nM3 Y B VDD VDD pmos_rvt L=2e-08 nfin=2\n.ends\n";
+        let cell = crate::netlist::parse_cell(netlist, "TNAND", "inline").unwrap();
+        let logic = crate::logic::recognise(&cell).unwrap();
+        let arcs = vec![
+            ArcTables { pin: "A".into(), output: "Y".into(), groups: vec![group(Some("B"), 1000.0), group(None, 2000.0)] },
+            ArcTables { pin: "B".into(), output: "Y".into(), groups: vec![group(None, 3000.0)] },
+        ];
+        let model = CellModel {
+            name: "TNAND".into(),
+            area: 1.0,
+            logic: logic.clone(),
+            arcs,
+            capacitances: Vec::new(),
+            leakage: Vec::new(),
+            slews: vec![5.0, 10.0, 20.0, 40.0],
+            loads: vec![1.0, 2.0, 4.0],
+        };
+        assert_eq!(specify_entry(4, 3), (2, 1));
+        let text = write_module(&logic, Some((&model, "tt")), "test");
+        // entry [2][1] is offset + 21, rise then fall
+        assert!(text.contains("(A => Y) = (2021, 2121);"), "{text}");
+        assert!(text.contains("(B => Y) = (3021, 3121);"), "{text}");
+        assert!(text.contains("at 20 ps and 2 fF"), "{text}");
+    }
+
     #[test]
     fn operators() {
         assert_eq!(verilog_expression("(!A1 * !B1) + (!A2 * B2)"), "(~A1 & ~B1) | (~A2 & B2)");

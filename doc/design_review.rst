@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
+
+Tests are named as ``FILE::TEST`` under ``tests/`` or ``src/``. You run all of them with ``cargo test --release --locked``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - DR1
+     - The planted fault was caught only by chance. Dropping the slowest of three AOI22xp33 states moves the group without ``when`` by 2.6 %, inside the bound, and the entry had no ``build``.
+     - high
+     - Every pin with side inputs gets a group without ``when`` that holds the greatest delay and transition of its states at every point (``tables::slowest_group``). The fault on XOR2xp5 pin A is not built yet, because XOR2xp5 is not characterised yet.
+     - ``src/tables.rs::greatest_takes_the_larger_in_either_order``. Not built: ``prong:fault:drop_side_state``.
+   * - DR2
+     - Leakage from a ``uic`` transient misses the stack effect (NAND3xp33 with every input low leaks like one off device).
+     - high
+     - Leakage comes from the DC operating point of every vector, and every cell transient starts from the DC operating point of its first vector. No ``uic`` start is used for a cell.
+     - ``operating_points::nand3_all_low_leaks_below_every_one_high_vector`` and ``operating_points::nand3_all_low_leakage_matches_a_settled_transient``.
+   * - DR3
+     - CI did not close on 2 cores with five sample cells at five corners, refinement and the study.
+     - high
+     - CI characterises its cells at ``tt`` and ``ss`` only and prints the time of each step. Refinement and the study are not built, so CI runs neither.
+     - ``.ci/run`` step times, written in ``reports/budget.md``.
+   * - DR4
+     - Yosys could not map the CI library without INVx1 and NAND2xp33.
+     - high
+     - INVx1 and NAND2xp33 are in the default library at both corners. The Yosys mapping step is not built yet.
+     - Not built: ``prong:consumer:yosys_map``.
+   * - DR5
+     - A step of a tenth of the input slew gave a 23 % error in the output slew of AOI22xp33 at 320 ps.
+     - high
+     - The step is a tenth of the smaller of the input slew and the neighbouring point's output transition, and at most 2 ps.
+     - ``measurement::halving_the_step_moves_delay_and_slew_little`` at the four table corners of AOI22xp33 at ``tt`` and ``ss``.
+   * - DR6
+     - At the negative end of the skew sweep the aggressor edge falls before time zero and is silently quiet.
+     - high
+     - Not built yet. The deck builder of the study must refuse a source time earlier than the settle.
+     - Not built: ``prong:study:circuit``.
+   * - DR7
+     - The study's search could neither find nor confirm the worst case.
+     - high
+     - Not built yet.
+     - Not built: ``prong:study:worst_cases`` and ``prong:study:bufx4_rail_check``.
+   * - DR8
+     - Comparing (pin, ``when``) sets with the shipped library fails on a correct recogniser.
+     - medium
+     - Functions are compared by truth table and states as Boolean conditions over the side inputs. A shipped group without ``when`` on a one-state pin stands for that state.
+     - ``recognition::all_cells_match_shipped_liberty`` over 24 cells, with ``recognition::dropped_state_of_aoi22_a1_is_caught`` and ``recognition::dropped_state_of_xor2_a_is_caught``.
+   * - DR9
+     - The header's template is not each cell's grid, and the SIMPLE RVT FF header differs.
+     - medium
+     - Each cell's ``index_1`` and ``index_2`` come from its own timing groups. Family files are taken once by content, and a missing cell or table fails.
+     - ``header::header_ff_r_one_cell_per_family``, ``header::missing_cell_fails_naming_it`` and ``header::cell_without_tables_fails_naming_it``.
+   * - DR10
+     - Refinement had no bound on its size.
+     - medium
+     - Not built yet. The tables use the shipped 7 by 7 index vectors.
+     - Not built: ``prong:grids:refine``.
+
+Review of later changes
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - DR11
+     - The leakage ladder accepted an answer reached through ngspice's transient operating point (122 uA from VDD for MAJx2_R at -40 C).
+     - high
+     - A rung is accepted only with no transient operating point, balanced source currents, input currents below 1 nA and outputs within 10 % of their rail (``tables::accept_operating_point``).
+     - ``operating_points::maj_cold_pivtol_rung_refused_and_klu_accepted`` and ``src/tables.rs::operating_point_checks``.
+   * - DR12
+     - ``abstol=1e-9`` alone did not converge MAJx2_R at -40 C.
+     - high
+     - Every timing run uses ``.option klu abstol=1e-9``.
+     - ``operating_points::start_vectors_solve_at_tt_cold`` on INVx1, NAND2xp33, AOI22xp33 and MAJx2.
+   * - DR13
+     - The planned 'tool:' row for sign-off at -40 C rested on a netlist difference.
+     - high
+     - Not built yet, because no corner below 0 C is characterised.
+     - Not built: ``prong:corner:tt_cold``.
+   * - DR14
+     - The VDD leakage reading depends on the solver.
+     - medium
+     - Leakage is the power drawn from all sources. The comparison of a rung with the default solver at the nearest temperature is not built yet.
+     - ``src/tables.rs::operating_point_checks``. Not built: ``prong:leakage:nearest_temperature``.
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan. Each holds for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - SR1
+     - Study delay did not say which output crossing counts. A late opposite aggressor pulls a rising victim wire back, the receiver output crosses three times, and a first-crossing measure reports almost no slowdown at the worst alignment.
+     - high
+     - Not built yet. Study delay must run to the last crossing of the receiver output in the final direction, points with several crossings must be flagged, and a test case must cross three times.
+     - Not built: ``prong:study:nominal_delay``.
+   * - SR2
+     - Glitch is reported for a quiet victim, but every planned study run switches the victim.
+     - high
+     - Not built yet. The study must add runs with the victim held low and high against both aggressor edges, and search for the largest glitch.
+     - Not built: ``prong:study:glitch``.
+   * - SR3
+     - Timing and study runs accepted a start reached through the transient operating point, which only leakage runs refused.
+     - high
+     - The log parser fails any point whose log shows the transient operating point, in every session that PRONG runs.
+     - ``src/ngspice.rs::transient_operating_point_fails_the_point`` and ``operating_points::start_check_refuses_a_transient_operating_point``.
+   * - SR4
+     - The proof of the crosstalk SDF passes with the delta missing or of the wrong sign, because a 10 % path limit is wider than most deltas.
+     - high
+     - Not built yet. The delta itself must be compared with ngspice's coupled minus quiet delay, sign included, for slowdown and speedup on each edge.
+     - Not built: ``prong:sdf:crosstalk``.
+   * - SR5
+     - Three single-factor moves cannot reach the worst point from most starts.
+     - high
+     - Not built yet. Passes must repeat until no neighbour is worse, under a count limit that marks the arc unfinished, and the BUFx4 rail check must fail when it finds a worse point.
+     - Not built: ``prong:study:worst_cases`` and ``prong:study:bufx4_rail_check``.
