@@ -405,6 +405,13 @@ fn parse_value(text: &str) -> Option<f64> {
     None
 }
 
+/// Resistors below this are the extractor's shorts (the kit's are 10 uOhm, and its next smallest 31 mOhm).
+pub const SHORT_OHMS: f64 = 1e-3;
+
+fn is_short(tokens: &[String]) -> bool {
+    tokens[0].starts_with(['r', 'R']) && tokens.len() >= 4 && parse_value(&tokens[3]).is_some_and(|ohms| ohms < SHORT_OHMS)
+}
+
 /// Write the cell and its parasitic subcircuits as ngspice reads them with BSIM-CMG through OSDI.
 fn clean_text(top: &Subckt, used: &BTreeSet<String>, all: &HashMap<String, Subckt>) -> String {
     let mut out = String::new();
@@ -422,6 +429,11 @@ fn clean_text(top: &Subckt, used: &BTreeSet<String>, all: &HashMap<String, Subck
                         .cloned(),
                 );
                 out.push_str(&kept.join(" "));
+            } else if is_short(tokens) {
+                // A 10 uOhm resistor stamps 1e5 S into the matrix, and round-off then moves the
+                // supply current by picoamperes, the size of a cell's leakage. Write it as the
+                // short it marks.
+                out.push_str(&format!("V{} {} {} 0", tokens[0], tokens[1], tokens[2]));
             } else {
                 out.push_str(&tokens.join(" "));
             }
@@ -451,6 +463,7 @@ c1 1 vss 0.01f $X=1
 r1 5 1 10.0 $w=1
 + $layer=M1
 r2 1 2 3.0
+r3 2 9 1e-05
 .ends
 .subckt TINV VSS VDD A Y
 M0 Y N_g1 VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3 $X=0.07
@@ -470,6 +483,8 @@ x_PM_TINV%A vss A N_g1 N_g2
         assert!(cell.spice.contains("NM0 Y N_g1 VSS VSS nmos_rvt L=2e-08 nfin=3\n"));
         assert!(!cell.spice.contains('$'));
         assert!(cell.spice.contains("x_PM_TINV%A vss A N_g1 N_g2 PM_TINV%A"));
+        assert!(cell.spice.contains("\nVr3 2 9 0\n"), "{}", cell.spice);
+        assert!(cell.spice.contains("\nr2 1 2 3.0\n"));
     }
 
     #[test]

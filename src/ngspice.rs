@@ -153,7 +153,7 @@ impl RunFolder {
         Ok(RunFolder { dir: dir.to_path_buf() })
     }
 
-    /// Run one deck with `ngspice -b` in the folder; stdout and stderr share the log so their order holds.
+    /// Run one deck with `ngspice -b` in the folder, stdout and stderr into one log.
     pub fn run(&self, deck_name: &str, deck: &str) -> Result<SessionLog> {
         self.run_watched(deck_name, deck, &|_| {})
     }
@@ -164,7 +164,11 @@ impl RunFolder {
         std::fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
         let log_path = deck_path.with_extension("log");
         let log = std::fs::File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
-        let mut child = Command::new("ngspice")
+        // ngspice buffers stdout into a file but not stderr, so without line buffering an
+        // error lands ahead of the point that caused it
+        let mut child = Command::new("stdbuf")
+            .arg("-oL")
+            .arg("ngspice")
             .arg("-b")
             .arg(deck_name)
             .current_dir(&self.dir)
@@ -173,7 +177,7 @@ impl RunFolder {
             .stdout(Stdio::from(log.try_clone()?))
             .stderr(Stdio::from(log))
             .spawn()
-            .with_context(|| "cannot start ngspice; it must be on PATH".to_string())?;
+            .with_context(|| "cannot start `stdbuf -oL ngspice`; both must be on PATH".to_string())?;
 
         // count the point markers in the log until ngspice exits
         let status = loop {

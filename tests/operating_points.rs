@@ -1,0 +1,505 @@
+// Operating points of leakage and timing starts
+
+use prong::characterise::{self, Kit};
+use prong::config::{self, Corner};
+use prong::logic::{self, Logic};
+use prong::netlist::FlatCell;
+use prong::ngspice::RunFolder;
+use prong::plan;
+use prong::tables;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn test_runs(test: &str) -> PathBuf {
+    root().join("build/test-runs").join(test)
+}
+
+fn kit() -> Kit {
+    Kit::from_env().expect("these tests need the ASAP7 kit through $PDK_ROOT and $FLOW_HOME")
+}
+
+fn corner(name: &str) -> Corner {
+    let limits = root().join("signoff/asap7.limits.toml");
+    let corners = config::read_corners(&limits).expect("the limits file must give the corners");
+    config::find_corner(&corners, name, &limits).expect("corner in the limits file").clone()
+}
+
+/// Model file of the corner, which must be on disk.
+fn models(kit: &Kit, corner: &Corner) -> PathBuf {
+    let models = config::model_file(&kit.pdk_root, corner.process);
+    assert!(models.is_file(), "model file {} is missing", models.display());
+    let osdi = config::osdi_file(&kit.pdk_root);
+    assert!(osdi.is_file(), "BSIM-CMG model {} is missing", osdi.display());
+    models
+}
+
+/// The cell text with the kit's own 10 uOhm resistors where PRONG writes shorts.
+fn with_kit_shorts(flat: &FlatCell) -> FlatCell {
+    let mut kit = flat.clone();
+    let mut restored = 0;
+    let lines: Vec<String> = flat
+        .spice
+        .lines()
+        .map(|line| {
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            if tokens.len() == 4 && tokens[0].starts_with("Vr") && tokens[3] == "0" {
+                restored += 1;
+                format!("{} {} {} 1e-05", &tokens[0][1..], tokens[1], tokens[2])
+            } else {
+                line.to_string()
+            }
+        })
+        .collect();
+    assert!(restored > 0, "{} has no short to restore", flat.name);
+    kit.spice = lines.join("\n") + "\n";
+    kit
+}
+
+fn folder(kit: &Kit, flat: &FlatCell, dir: &Path) -> RunFolder {
+    let spiceinit = plan::spiceinit(&config::osdi_file(&kit.pdk_root));
+    RunFolder::prepare(dir, &flat.spice, &spiceinit).expect("run folder")
+}
+
+fn vector_of(logic: &Logic, levels: &[(&str, bool)]) -> usize {
+    let levels: Vec<(String, bool)> = levels.iter().map(|(pin, level)| (pin.to_string(), *level)).collect();
+    logic.index_of(&levels)
+}
+
+/// Run one vector's operating point and accept or refuse it; the second part lists what ngspice printed.
+fn solve(
+    run: &RunFolder,
+    flat: &FlatCell,
+    logic: &Logic,
+    vector: usize,
+    deck_name: &str,
+    deck: &str,
+    corner: &Corner,
+) -> (Result<f64, String>, String) {
+    let log = run.run(deck_name, deck).expect("ngspice session");
+    match characterise::operating_point(flat, logic, &log, vector) {
+        Ok(point) => {
+            let mut printed = vec![format!("VDD {:.4e} A", point.i_vdd), format!("VSS {:.4e} A", point.i_vss)];
+            for (pin, _, current) in &point.inputs {
+                printed.push(format!("{pin} {current:.4e} A"));
+            }
+            for (pin, _, voltage) in &point.outputs {
+                printed.push(format!("{pin} {voltage:.4} V"));
+            }
+            (tables::accept_operating_point(&point, corner.vdd), printed.join(", "))
+        }
+        Err(reason) => (Err(reason), "no values".to_string()),
+    }
+}
+
+fn describe(result: &Result<f64, String>) -> String {
+    match result {
+        Ok(power) => format!("accepted, {power:.3} pW"),
+        Err(reason) => format!("refused: {reason}"),
+    }
+}
+
+/// Every rung of the leakage ladder run alone on one vector.
+fn ladder(run: &RunFolder, flat: &FlatCell, logic: &Logic, vector: usize, corner: &Corner, models: &Path) -> Vec<Result<f64, String>> {
+    let mut results = Vec::new();
+    for (rung, (name, _)) in plan::LEAKAGE_RUNGS.iter().enumerate() {
+        let deck = plan::leakage_deck(flat, logic, &[vector], rung, corner, models).expect("leakage deck");
+        let (result, printed) = solve(run, flat, logic, vector, &format!("leakage_{name}.sp"), &deck, corner);
+        eprintln!("  rung {name:<8} {}", describe(&result));
+        eprintln!("           {printed}");
+        results.push(result);
+    }
+    results
+}
+
+#[test]
+fn nand3_all_low_leaks_below_every_one_high_vector() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt");
+    let cell = "NAND3xp33_ASAP7_75t_R";
+    eprintln!("{cell} at {}: leakage of every vector", corner.name);
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &flat, &test_runs("nand3_all_low_leaks_below_every_one_high_vector"));
+
+    let states = characterise::leakage_states(&run, &flat, &logic, &corner, &models).expect("leakage of every vector");
+    for state in &states {
+        eprintln!("  {:<16} {:>10.3} pW  rung {}", state.when, state.power_pw, state.rung);
+    }
+
+    // compare the all-low vector with each vector that has exactly one input high
+    let all_low = vector_of(&logic, &[("A", false), ("B", false), ("C", false)]);
+    let mut above = Vec::new();
+    for vector in 0..states.len() {
+        if vector.count_ones() != 1 {
+            continue;
+        }
+        eprintln!(
+            "  {} at {:.3} pW against {} at {:.3} pW",
+            states[all_low].when, states[all_low].power_pw, states[vector].when, states[vector].power_pw
+        );
+        if states[all_low].power_pw >= states[vector].power_pw {
+            above.push(format!(
+                "{} leaks {:.3} pW, not more than {:.3} pW",
+                states[vector].when, states[vector].power_pw, states[all_low].power_pw
+            ));
+        }
+    }
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(above.is_empty(), "the all-low vector does not leak least: {}", above.join("; "));
+}
+
+#[test]
+#[ignore = "listed miss prong:miss:uic_bias_at_1ns in signoff/pending"]
+fn nand3_all_low_leakage_matches_a_settled_transient() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt");
+    let cell = "NAND3xp33_ASAP7_75t_R";
+    eprintln!("{cell} at {}: leakage at A=B=C=0 against a transient from 0 V", corner.name);
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &flat, &test_runs("nand3_all_low_leakage_matches_a_settled_transient"));
+    let all_low = vector_of(&logic, &[("A", false), ("B", false), ("C", false)]);
+
+    // fill the settling deck
+    let checkpoints = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 5e-5, 1e-4];
+    let tstop = checkpoints[checkpoints.len() - 1];
+    let tmax = 1e-7;
+    let sources = ["vdd", "vss", "a", "b", "c"];
+    let mut prints = String::new();
+    for (k, time) in checkpoints.iter().enumerate() {
+        for source in sources {
+            prints.push_str(&format!("meas tran i_{source}_{k} find v{source}#branch at={time:e}\n"));
+        }
+    }
+    let ports: Vec<String> = flat
+        .ports
+        .iter()
+        .map(|port| {
+            if port.eq_ignore_ascii_case(&flat.vdd) {
+                "vdd".to_string()
+            } else if port.eq_ignore_ascii_case(&flat.vss) {
+                "vss".to_string()
+            } else {
+                port.to_ascii_lowercase()
+            }
+        })
+        .collect();
+    let template_path = root().join("tests/cases/operating_points/nand3_settle.sp");
+    let template = std::fs::read_to_string(&template_path).expect("settling deck template");
+    let deck = template
+        .replace("@CORNER@", &corner.name)
+        .replace("@MODELS@", &models.display().to_string())
+        .replace("@TEMP@", &corner.temp.to_string())
+        .replace("@VDD@", &corner.vdd.to_string())
+        .replace("@PORTS@", &ports.join(" "))
+        .replace("@TSTOP@", &format!("{tstop:e}"))
+        .replace("@TMAX@", &format!("{tmax:e}"))
+        .replace("@PRINTS@", &prints);
+    assert!(!deck.contains('@'), "settling deck has an unfilled placeholder");
+
+    // settle from 0 V
+    eprintln!("  transient from 0 V to {tstop:e} s, step at most {tmax:e} s");
+    let log = run.run("settle.sp", &deck).expect("ngspice session");
+    let mut powers = Vec::new();
+    for (k, time) in checkpoints.iter().enumerate() {
+        let names: Vec<String> = sources.iter().map(|source| format!("i_{source}_{k}")).collect();
+        let currents = log.values("settle", &names).expect("settling run currents");
+        // inputs sit at 0 V, so they deliver no power
+        let levels = [corner.vdd, 0.0, 0.0, 0.0, 0.0];
+        let power = -levels.iter().zip(&currents).map(|(level, current)| level * current).sum::<f64>() * 1e12;
+        let listed: Vec<String> = sources.iter().zip(&currents).map(|(source, current)| format!("{source} {current:.4e} A")).collect();
+        eprintln!("  t = {time:e} s  {power:.3} pW  ({})", listed.join(", "));
+        powers.push(power);
+    }
+    let early = powers[0];
+    let settled = powers[powers.len() - 1];
+
+    // one leakage point up the solver ladder
+    eprintln!("  operating point of {} on each rung", logic::when_of(&logic.vector(all_low)));
+    let results = ladder(&run, &flat, &logic, all_low, &corner, &models);
+    let Some((rung, dc)) = results.iter().enumerate().find_map(|(rung, result)| result.as_ref().ok().map(|power| (rung, *power))) else {
+        panic!(
+            "no rung gives an accepted operating point at A=B=C=0; the transient ends at {settled:.3} pW and gives {early:.3} pW at 1 ns"
+        );
+    };
+    let difference = (settled - dc).abs() / dc * 100.0;
+    eprintln!(
+        "  transient ends at {settled:.3} pW against {dc:.3} pW from rung {} ({difference:.2} %), 1 ns gives {early:.3} pW",
+        plan::LEAKAGE_RUNGS[rung].0
+    );
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(
+        difference <= 5.0,
+        "the transient ends at {settled:.3} pW, {difference:.2} % from the operating point {dc:.3} pW (checkpoints {powers:?} pW)"
+    );
+    assert!(early > 2.0 * dc, "at 1 ns the transient draws {early:.3} pW, not far above the operating point {dc:.3} pW");
+}
+
+#[test]
+#[ignore = "listed miss prong:miss:maj_cold_pivtol_accepted in signoff/pending"]
+fn maj_cold_pivtol_rung_refused_and_klu_accepted() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &flat, &test_runs("maj_cold_pivtol_rung_refused_and_klu_accepted"));
+    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
+    eprintln!("{cell} at {}: each leakage rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
+
+    // On ngspice 45 default and noopiter failed dynamic gmin, true gmin and source
+    // stepping, then the transient op failed with timestep too small, so no values.
+    // klu solved by dynamic gmin stepping but its source currents did not balance.
+    let results = ladder(&run, &flat, &logic, vector, &corner, &models);
+    let rung_of = |name: &str| plan::LEAKAGE_RUNGS.iter().position(|(rung, _)| *rung == name).expect("rung");
+    let klu = &results[rung_of("klu")];
+    let pivtol = &results[rung_of("pivtol")];
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(pivtol.is_err(), "the pivtol rung is {}", describe(pivtol));
+    match klu {
+        Ok(power) => assert!((10.0..100.0).contains(power), "the klu rung gives {power:.3} pW, outside the tens of pW"),
+        Err(reason) => panic!("the klu rung is refused: {reason}"),
+    }
+}
+
+#[test]
+fn start_vectors_solve_at_tt_cold() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    models(&kit, &corner);
+    let root = test_runs("start_vectors_solve_at_tt_cold");
+    let mut failures = Vec::new();
+    for cell in ["INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R", "MAJx2_ASAP7_75t_R"] {
+        eprintln!("{cell} at {}: start vectors under '{}'", corner.name, plan::TIMING_OPTIONS);
+        let (_, logic) = characterise::load_cell(&kit, cell).expect("cell");
+        let results = characterise::check_start_vectors(&kit, &root, cell, &corner).expect("start vector session");
+        let solved = results.iter().filter(|(_, result)| result.is_ok()).count();
+        for (vector, result) in &results {
+            eprintln!("  {:<24} {}", logic::when_of(&logic.vector(*vector)), describe(result));
+            if let Err(reason) = result {
+                failures.push(format!("{cell} {}: {reason}", logic::when_of(&logic.vector(*vector))));
+            }
+        }
+        eprintln!("  {solved} of {} start vectors accepted", results.len());
+        assert!(!results.is_empty(), "{cell} has no start vector");
+    }
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(failures.is_empty(), "start vectors refused: {}", failures.join("; "));
+}
+
+// The log parser's unit tests hold the case of a transient op inside a point.
+#[test]
+#[ignore = "listed miss prong:miss:maj_cold_pivtol_accepted in signoff/pending"]
+fn start_check_refuses_a_transient_operating_point() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let models = models(&kit, &corner);
+    let dir = test_runs("start_check_refuses_a_transient_operating_point");
+    let run = folder(&kit, &flat, &dir);
+    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
+    let options = ".option pivtol=1e-20 pivrel=1e-5";
+    eprintln!("{cell} at {}: start of {} under '{options}'", corner.name, logic::when_of(&logic.vector(vector)));
+
+    let deck = plan::operating_point_deck(&flat, &logic, &[vector], "pivtol", options, &corner, &models).expect("operating point deck");
+    let (result, printed) = solve(&run, &flat, &logic, vector, "start_pivtol.sp", &deck, &corner);
+    eprintln!("  {}", describe(&result));
+    eprintln!("  {printed}");
+
+    // show how ngspice reached the point
+    let log = std::fs::read_to_string(dir.join("start_pivtol.log")).expect("session log");
+    let steps: Vec<&str> = log
+        .lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            lower.contains("gmin") || lower.contains("source stepping") || lower.contains("transient op")
+        })
+        .collect();
+    for line in &steps {
+        eprintln!("  log: {}", line.trim());
+    }
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    match result {
+        Ok(power) => panic!(
+            "the start is accepted at {power:.3} pW; ngspice did not fall back to the transient operating point here ({} stepping lines: {})",
+            steps.len(),
+            steps.join(" | ")
+        ),
+        Err(reason) => assert!(
+            reason.to_ascii_lowercase().contains("transient op"),
+            "the start is refused, but not for a transient operating point: {reason}"
+        ),
+    }
+}
+
+/// The verdict on each vector of one operating-point session.
+#[allow(clippy::too_many_arguments)]
+fn session(
+    run: &RunFolder,
+    flat: &FlatCell,
+    logic: &Logic,
+    vectors: &[usize],
+    deck_name: &str,
+    options: &str,
+    corner: &Corner,
+    models: &Path,
+) -> Vec<Result<f64, String>> {
+    let deck = plan::operating_point_deck(flat, logic, vectors, "pivtol", options, corner, models).expect("operating point deck");
+    let log = run.run(deck_name, &deck).expect("ngspice session");
+    vectors
+        .iter()
+        .map(|&vector| {
+            characterise::operating_point(flat, logic, &log, vector).and_then(|point| tables::accept_operating_point(&point, corner.vdd))
+        })
+        .collect()
+}
+
+fn names_transient_op(result: &Result<f64, String>) -> bool {
+    matches!(result, Err(reason) if reason.to_ascii_lowercase().contains("transient op"))
+}
+
+#[test]
+#[ignore = "listed miss prong:miss:maj_cold_pivtol_accepted in signoff/pending"]
+fn joint_start_session_blames_the_transient_op_on_its_own_vector() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &flat, &test_runs("joint_start_session_blames_the_transient_op_on_its_own_vector"));
+    let options = ".option pivtol=1e-20 pivrel=1e-5";
+    let vectors =
+        [vector_of(&logic, &[("A", false), ("B", false), ("C", true)]), vector_of(&logic, &[("A", false), ("B", true), ("C", false)])];
+    eprintln!("{cell} at {} under '{options}': each start alone, then both in one session", corner.name);
+
+    // each vector in a session of its own
+    let mut alone = Vec::new();
+    for &vector in &vectors {
+        let result = session(&run, &flat, &logic, &[vector], &format!("start_{vector}.sp"), options, &corner, &models);
+        eprintln!("  alone    {:<16} {}", logic::when_of(&logic.vector(vector)), describe(&result[0]));
+        alone.push(result[0].clone());
+    }
+
+    // both in one session, as the start check runs them
+    let joint = session(&run, &flat, &logic, &vectors, "start_joint.sp", options, &corner, &models);
+    let mut moved = Vec::new();
+    for ((vector, own), shared) in vectors.iter().zip(&alone).zip(&joint) {
+        let when = logic::when_of(&logic.vector(*vector));
+        eprintln!("  together {when:<16} {}", describe(shared));
+        if names_transient_op(own) != names_transient_op(shared) {
+            moved.push(format!("{when}: alone {}, together {}", describe(own), describe(shared)));
+        }
+    }
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(
+        names_transient_op(&alone[1]),
+        "{} alone is not refused for the transient op: {}",
+        logic::when_of(&logic.vector(vectors[1])),
+        describe(&alone[1])
+    );
+    assert!(moved.is_empty(), "the transient op is blamed on a different vector in the joint session: {}", moved.join("; "));
+}
+
+// The kit's 10 uOhm resistors, which PRONG writes as shorts, drive MAJx2 at -40 C into the
+// transient operating point; these runs keep them to show that such a start is refused.
+#[test]
+fn maj_cold_with_kit_resistors_refuses_the_transient_start() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let raw = with_kit_shorts(&flat);
+    let models = models(&kit, &corner);
+    let dir = test_runs("maj_cold_with_kit_resistors_refuses_the_transient_start");
+    let run = folder(&kit, &raw, &dir);
+    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
+    eprintln!("{cell} at {} with the kit's 10 uOhm resistors: each rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
+
+    let results = ladder(&run, &raw, &logic, vector, &corner, &models);
+    let rung_of = |name: &str| plan::LEAKAGE_RUNGS.iter().position(|(rung, _)| *rung == name).expect("rung");
+    let pivtol = &results[rung_of("pivtol")];
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(names_transient_op(pivtol), "the pivtol rung is not refused for the transient op: {}", describe(pivtol));
+}
+
+#[test]
+fn maj_cold_rungs_agree_on_the_converted_netlist() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &flat, &test_runs("maj_cold_rungs_agree_on_the_converted_netlist"));
+    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
+    eprintln!("{cell} at {}: each rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
+
+    let results = ladder(&run, &flat, &logic, vector, &corner, &models);
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    let powers: Vec<f64> = results
+        .iter()
+        .zip(plan::LEAKAGE_RUNGS.iter())
+        .map(|(result, (name, _))| match result {
+            Ok(power) => *power,
+            Err(reason) => panic!("the {name} rung is refused: {reason}"),
+        })
+        .collect();
+    for power in &powers {
+        assert!((10.0..100.0).contains(power), "a rung gives {power:.3} pW, outside the tens of pW");
+    }
+    let least = powers.iter().cloned().fold(f64::INFINITY, f64::min);
+    let most = powers.iter().cloned().fold(0.0, f64::max);
+    assert!(most / least < 1.05, "the rungs spread from {least:.3} to {most:.3} pW");
+}
+
+#[test]
+fn joint_session_with_kit_resistors_blames_each_vector_alone() {
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let raw = with_kit_shorts(&flat);
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &raw, &test_runs("joint_session_with_kit_resistors_blames_each_vector_alone"));
+    let options = ".option pivtol=1e-20 pivrel=1e-5";
+    let vectors = [
+        vector_of(&logic, &[("A", false), ("B", true), ("C", true)]),
+        vector_of(&logic, &[("A", false), ("B", true), ("C", false)]),
+    ];
+    eprintln!("{cell} at {} with the kit's 10 uOhm resistors under '{options}': each start alone, then both in one session", corner.name);
+
+    // each vector in a session of its own
+    let mut alone = Vec::new();
+    for &vector in &vectors {
+        let result = session(&run, &raw, &logic, &[vector], &format!("start_{vector}.sp"), options, &corner, &models);
+        eprintln!("  alone    {:<16} {}", logic::when_of(&logic.vector(vector)), describe(&result[0]));
+        alone.push(result[0].clone());
+    }
+
+    // both in one session, as the start check runs them
+    let joint = session(&run, &raw, &logic, &vectors, "start_joint.sp", options, &corner, &models);
+    let mut moved = Vec::new();
+    for ((vector, own), shared) in vectors.iter().zip(&alone).zip(&joint) {
+        let when = logic::when_of(&logic.vector(*vector));
+        eprintln!("  together {when:<16} {}", describe(shared));
+        if names_transient_op(own) != names_transient_op(shared) {
+            moved.push(format!("{when}: alone {}, together {}", describe(own), describe(shared)));
+        }
+    }
+    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    assert!(names_transient_op(&alone[1]), "the second vector alone is not refused for the transient op: {}", describe(&alone[1]));
+    assert!(moved.is_empty(), "the transient op is blamed on a different vector in the joint session: {}", moved.join("; "));
+}
