@@ -26,7 +26,7 @@ First review
      - Leakage from a ``uic`` transient misses the stack effect (NAND3xp33 with every input low leaks like one off device).
      - high
      - Leakage comes from the DC operating point of every vector, and every cell transient starts from the DC operating point of its first vector. No ``uic`` start is used for a cell.
-     - ``operating_points::nand3_all_low_leaks_below_every_one_high_vector`` and ``operating_points::nand3_all_low_leakage_matches_a_settled_transient``.
+     - ``operating_points::nand3_all_low_leaks_below_every_one_high_vector`` and ``operating_points::nand3_all_low_leakage_agrees_with_a_settled_transient`` (100 us from 0 V against the operating point, within 5 %). The short ``uic`` run drew 1.87 times the operating point at 1 ns, not the more than twice its test asks, a listed miss (``prong:miss:uic_bias_at_1ns``).
    * - DR3
      - CI did not close on 2 cores with five sample cells at five corners, refinement and the study.
      - high
@@ -84,7 +84,7 @@ Review of later changes
      - The leakage ladder accepted an answer reached through ngspice's transient operating point (122 uA from VDD for MAJx2_R at -40 C).
      - high
      - A rung is accepted only with no transient operating point, balanced source currents, input currents below 1 nA and outputs within 10 % of their rail (``tables::accept_operating_point``).
-     - ``operating_points::maj_cold_pivtol_rung_refused_and_klu_accepted`` and ``src/tables.rs::operating_point_checks``.
+     - ``operating_points::maj_cold_with_kit_resistors_refuses_the_transient_start``, ``operating_points::maj_cold_rungs_agree_on_the_converted_netlist`` and ``src/tables.rs::operating_point_checks``. On PRONG's netlist the pivtol rung now reaches a true DC answer for this vector, so its test stands as a listed miss (``prong:miss:maj_cold_pivtol_accepted``).
    * - DR12
      - ``abstol=1e-9`` alone did not converge MAJx2_R at -40 C.
      - high
@@ -129,7 +129,7 @@ These cases were found by reading the plan. Each holds for the plan as written.
      - Timing and study runs accepted a start reached through the transient operating point, which only leakage runs refused.
      - high
      - The log parser fails any point whose log shows the transient operating point, in every session that PRONG runs.
-     - ``src/ngspice.rs::transient_operating_point_fails_the_point`` and ``operating_points::start_check_refuses_a_transient_operating_point``.
+     - ``src/ngspice.rs::transient_operating_point_fails_the_point``, ``operating_points::maj_cold_with_kit_resistors_refuses_the_transient_start`` and ``operating_points::joint_session_with_kit_resistors_blames_each_vector_alone``.
    * - SR4
      - The proof of the crosstalk SDF passes with the delta missing or of the wrong sign, because a 10 % path limit is wider than most deltas.
      - high
@@ -140,3 +140,26 @@ These cases were found by reading the plan. Each holds for the plan as written.
      - high
      - Not built yet. Passes must repeat until no neighbour is worse, under a count limit that marks the arc unfinished, and the BUFx4 rail check must fail when it finds a worse point.
      - Not built: ``prong:study:worst_cases`` and ``prong:study:bufx4_rail_check``.
+
+Found while testing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - T1
+     - The kit marks shorts as 10 uOhm resistors (251 in each flavour's netlist, the next smallest being 31 mOhm). Their 1e5 S stamps move the VDD current by picoamperes through round-off, so NAND3xp33 and MAJx2 leakage failed the 1 pA balance on every rung, and MAJx2 at -40 C fell back to the transient operating point.
+     - high
+     - The netlist stage writes every resistor below 1 mOhm as a zero-volt source. Every rung of MAJx2 at -40 C then converges within 1 % of the others.
+     - ``src/netlist.rs::joins_resistor_nodes_and_classifies_ports`` and ``operating_points::maj_cold_rungs_agree_on_the_converted_netlist``.
+   * - T2
+     - ngspice buffers its standard output into a file but not its standard error, so a failure message landed ahead of the point that caused it and was blamed on the point before.
+     - high
+     - ngspice runs under ``stdbuf -oL``, so both streams keep their order in the log.
+     - ``operating_points::joint_session_with_kit_resistors_blames_each_vector_alone``.

@@ -153,9 +153,8 @@ fn nand3_all_low_leaks_below_every_one_high_vector() {
     assert!(above.is_empty(), "the all-low vector does not leak least: {}", above.join("; "));
 }
 
-#[test]
-#[ignore = "listed miss prong:miss:uic_bias_at_1ns in signoff/pending"]
-fn nand3_all_low_leakage_matches_a_settled_transient() {
+/// Power at each checkpoint of a transient from 0 V, and the accepted operating point, at A=B=C=0.
+fn nand3_settling(test: &str) -> (Vec<f64>, f64) {
     let started = Instant::now();
     let kit = kit();
     let corner = corner("tt");
@@ -163,7 +162,7 @@ fn nand3_all_low_leakage_matches_a_settled_transient() {
     eprintln!("{cell} at {}: leakage at A=B=C=0 against a transient from 0 V", corner.name);
     let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
     let models = models(&kit, &corner);
-    let run = folder(&kit, &flat, &test_runs("nand3_all_low_leakage_matches_a_settled_transient"));
+    let run = folder(&kit, &flat, &test_runs(test));
     let all_low = vector_of(&logic, &[("A", false), ("B", false), ("C", false)]);
 
     // fill the settling deck
@@ -228,12 +227,32 @@ fn nand3_all_low_leakage_matches_a_settled_transient() {
             "no rung gives an accepted operating point at A=B=C=0; the transient ends at {settled:.3} pW and gives {early:.3} pW at 1 ns"
         );
     };
-    let difference = (settled - dc).abs() / dc * 100.0;
     eprintln!(
-        "  transient ends at {settled:.3} pW against {dc:.3} pW from rung {} ({difference:.2} %), 1 ns gives {early:.3} pW",
+        "  transient ends at {settled:.3} pW against {dc:.3} pW from rung {}, 1 ns gives {early:.3} pW",
         plan::LEAKAGE_RUNGS[rung].0
     );
     eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    (powers, dc)
+}
+
+#[test]
+fn nand3_all_low_leakage_agrees_with_a_settled_transient() {
+    let (powers, dc) = nand3_settling("nand3_all_low_leakage_agrees_with_a_settled_transient");
+    let settled = powers[powers.len() - 1];
+    let difference = (settled - dc).abs() / dc * 100.0;
+    assert!(
+        difference <= 5.0,
+        "the transient ends at {settled:.3} pW, {difference:.2} % from the operating point {dc:.3} pW (checkpoints {powers:?} pW)"
+    );
+}
+
+#[test]
+#[ignore = "listed miss prong:miss:uic_bias_at_1ns in signoff/pending"]
+fn nand3_all_low_leakage_matches_a_settled_transient() {
+    let (powers, dc) = nand3_settling("nand3_all_low_leakage_matches_a_settled_transient");
+    let early = powers[0];
+    let settled = powers[powers.len() - 1];
+    let difference = (settled - dc).abs() / dc * 100.0;
     assert!(
         difference <= 5.0,
         "the transient ends at {settled:.3} pW, {difference:.2} % from the operating point {dc:.3} pW (checkpoints {powers:?} pW)"
