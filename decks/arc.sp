@@ -29,13 +29,16 @@ quit
 @ALTERS@
 set rowt = 0
 set rowd = 0
+set rowl = 0
+setplot const
+compose slews values @SLEWS@
+compose loads values @LOADS_F@
 foreach i @SLEW_INDEXES@
   set prevt = $rowt
   set prevd = $rowd
+  set prevl = $rowl
   foreach j @LOAD_INDEXES@
     setplot const
-    compose slews values @SLEWS@
-    compose loads values @LOADS_F@
     let slewnow = slews[$i]
     let loadnow = loads[$j]
     alterparam slew = $&slewnow
@@ -48,27 +51,28 @@ foreach i @SLEW_INDEXES@
         let expect = $prevt
       end
     end
-    let step = expect / 10 * $stepfactor
+    let step = expect / 10
     if step > 2e-12
       let step = 2e-12
     end
-    let tstop = @TSTART@ + 1.4 * slewnow + 3 * ($prevd + $prevt) + 20e-12
-    let tries = 0
-    let settled = 0
-    echo "point @BLOCK@[$i,$j]"
-    while settled = 0
-      tran $&step $&tstop 0 $&step
-      let vend = v(@OUT@)[length(v(@OUT@)) - 1]
-      if @SETTLED@
-        let settled = 1
-      else
-        destroy all
-        let tries = tries + 1
-        let tstop = tstop * 2
-        if tries > 2
-          let settled = 2
-        end
+    let step = step * $stepfactor
+    * stop: four times the neighbour's delay and transition, scaled up by the load where it
+    * was lighter; the run ends as soon as the output passes 95 % of its swing
+    let ratio = 1
+    if $prevl > 0
+      if loadnow > $prevl
+        let ratio = loadnow / $prevl
       end
+    end
+    let tstop = 4 * (@TSTART@ + 1.4 * slewnow + 3 * ($prevd + $prevt) * ratio + 20e-12)
+    echo "point @BLOCK@[$i,$j]"
+    stop when v(@OUT@) @SETTLE_CONDITION@
+    tran $&step $&tstop 0 $&step
+    delete all
+    let vend = v(@OUT@)[length(v(@OUT@)) - 1]
+    let settled = 0
+    if @SETTLED@
+      let settled = 1
     end
     if settled = 1
       meas tran delay trig v(@PIN@) val=@VIN@ @IN_DIR@=1 targ v(@OUT@) val=@VOUT@ @OUT_DIR@=1
@@ -78,13 +82,16 @@ foreach i @SLEW_INDEXES@
       echo "@BLOCK@_step[$i,$j] = $&step"
       set prevt = $&slew
       set prevd = $&delay
+      set prevl = $&loadnow
       if $j = @FIRST_LOAD@
         set rowt = $&slew
         set rowd = $&delay
+        set rowl = $&loadnow
       end
       destroy all
     else
-      echo "Error: @BLOCK@[$i,$j] output not settled after two doublings of the stop time"
+      echo "Error: @BLOCK@[$i,$j] output not past 95 % of its swing at the stop time"
+      destroy all
     end
   end
 end

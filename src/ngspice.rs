@@ -43,7 +43,7 @@ impl SessionLog {
 
 /// Lines that ngspice prints in a healthy run, beside `name = value`.
 fn is_chatter(line: &str) -> bool {
-    const KNOWN: [&str; 23] = [
+    const KNOWN: [&str; 25] = [
         "Doing analysis at TEMP",
         "Using KLU as Direct Linear Solver",
         "Using SPARSE 1.3 as Direct Linear Solver",
@@ -68,11 +68,24 @@ fn is_chatter(line: &str) -> bool {
         "Note: Source stepping completed",
         "Warning: source stepping failed",
         "Note: Starting spice3 gmin stepping",
+        // the breakpoint that ends a transient once the output has settled
+        "doAnalyses: pause requested",
+        "tran simulation interrupted",
     ];
     let trimmed = line.trim();
     let done = trimmed.starts_with("ngspice-") && trimmed.ends_with(" done");
-    trimmed.is_empty() || done || KNOWN.iter().any(|known| trimmed.starts_with(known)) || is_meas_report(trimmed)
+    trimmed.is_empty() || done || is_breakpoint(trimmed) || KNOWN.iter().any(|known| trimmed.starts_with(known)) || is_meas_report(trimmed)
 }
+
+/// The `stop when` breakpoint that ends a transient once its output has settled.
+fn is_breakpoint(line: &str) -> bool {
+    line.split_once(':')
+        .is_some_and(|(number, rest)| number.trim().parse::<u32>().is_ok() && rest.starts_with(" condition met: stop"))
+}
+
+/// What ngspice 45 prints in place of "pause requested" when a breakpoint ends a transient whose
+/// start needed gmin stepping; the same deck without the breakpoint gives identical values.
+const PAUSE_AFTER_GMIN: &str = "doAnalyses: Too many iterations without convergence";
 
 /// A `meas` result as ngspice prints it, such as `delay = 4.2e-11 targ= 2.7e-10 trig= 2.3e-10`.
 fn is_meas_report(line: &str) -> bool {
@@ -97,6 +110,7 @@ fn failure_word(line: &str) -> bool {
 pub fn parse_log(text: &str) -> SessionLog {
     let mut points: Vec<PointLog> = Vec::new();
     let mut prelude_failure = None;
+    let mut after_breakpoint = false;
     // progress lines end in a carriage return and run into the next message
     let pieces = text.lines().enumerate().flat_map(|(number, line)| line.split('\r').map(move |piece| (number, piece)));
     for (number, line) in pieces {
@@ -113,6 +127,13 @@ pub fn parse_log(text: &str) -> SessionLog {
         };
         if point.failure.is_some() {
             continue;
+        }
+        if !trimmed.is_empty() {
+            let follows = after_breakpoint;
+            after_breakpoint = is_breakpoint(trimmed);
+            if follows && trimmed == PAUSE_AFTER_GMIN {
+                continue;
+            }
         }
         if failure_word(trimmed) {
             point.failure = Some(format!("line {}: {trimmed}", number + 1));
@@ -159,7 +180,7 @@ impl RunFolder {
     }
 
     /// As `run`, calling `on_points` with the number of points begun so far while ngspice works.
-    pub fn run_watched(&self, deck_name: &str, deck: &str, on_points: &dyn Fn(usize)) -> Result<SessionLog> {
+    pub fn run_watched(&self, deck_name: &str, deck: &str, on_points: &(dyn Fn(usize) + Sync)) -> Result<SessionLog> {
         let deck_path = self.dir.join(deck_name);
         std::fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
         let log_path = deck_path.with_extension("log");
@@ -180,15 +201,24 @@ impl RunFolder {
             .with_context(|| "cannot start `stdbuf -oL ngspice`; both must be on PATH".to_string())?;
 
         // count the point markers in the log until ngspice exits
-        let status = loop {
-            if let Some(status) = child.try_wait()? {
-                break status;
-            }
-            if let Ok(text) = std::fs::read_to_string(&log_path) {
-                on_points(text.lines().filter(|line| line.starts_with("point ")).count());
-            }
-            std::thread::sleep(std::time::Duration::from_millis(500));
-        };
+        let finished = std::sync::atomic::AtomicBool::new(false);
+        let status = std::thread::scope(|scope| {
+            scope.spawn(|| {
+                let mut ticks = 0;
+                while !finished.load(std::sync::atomic::Ordering::Relaxed) {
+                    if ticks % 10 == 0 {
+                        if let Ok(text) = std::fs::read_to_string(&log_path) {
+                            on_points(text.lines().filter(|line| line.starts_with("point ")).count());
+                        }
+                    }
+                    ticks += 1;
+                    std::thread::sleep(std::time::Duration::from_millis(50));
+                }
+            });
+            let status = child.wait();
+            finished.store(true, std::sync::atomic::Ordering::Relaxed);
+            status
+        })?;
 
         let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
         let mut parsed = parse_log(&text);
@@ -216,6 +246,10 @@ Circuit: * PRONG arc session
 Warning: Model issue on line 35 :
 unrecognized parameter (version) - ignored
 point b0[0,0]
+1 : condition met: stop  when v(y) < 3.500000e-2
+1175: condition met: stop  when v(y) > 6.650000e-1
+doAnalyses: pause requested
+tran simulation interrupted
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 Using KLU as Direct Linear Solver
 No. of Data Rows : 75
@@ -275,6 +309,20 @@ b0_slew[0,1] = 9.5E-12
         assert!(parse_log(&letters).values("b0[0,0]", &names("b0")).unwrap_err().contains("not a number"));
         let stray = GOOD.replace("Using KLU as Direct Linear Solver", "something nobody expected");
         assert!(parse_log(&stray).values("b0[0,0]", &names("b0")).unwrap_err().contains("unparsed line"));
+    }
+
+    #[test]
+    fn iteration_message_passes_only_right_after_a_breakpoint() {
+        let after = GOOD.replace(
+            "doAnalyses: pause requested",
+            "doAnalyses: Too many iterations without convergence",
+        );
+        assert!(parse_log(&after).values("b0[0,0]", &names("b0")).is_ok());
+        let alone = GOOD.replace(
+            "Using KLU as Direct Linear Solver",
+            "doAnalyses: Too many iterations without convergence",
+        );
+        assert!(parse_log(&alone).values("b0[0,0]", &names("b0")).is_err());
     }
 
     #[test]

@@ -236,11 +236,12 @@ pub fn arc_deck(
                     (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
                 };
                 let (from, to) = if output_rise { (lower, upper) } else { (upper, lower) };
-                let settled = if output_rise {
-                    format!("vend > {}", sci(vdd * 0.95))
+                let settle_condition = if output_rise {
+                    format!("> {}", sci(vdd * 0.95))
                 } else {
-                    format!("vend < {}", sci(vdd * 0.05))
+                    format!("< {}", sci(vdd * 0.05))
                 };
+                let settled = format!("vend {settle_condition}");
                 let out = spice_name(&arc.output);
                 text_blocks.push_str(&fill(
                     &block_template,
@@ -260,6 +261,7 @@ pub fn arc_deck(
                         ("TSTART", sci(TSTART_PS * 1e-12)),
                         ("OUT", out),
                         ("SETTLED", settled),
+                        ("SETTLE_CONDITION", settle_condition),
                         ("VIN", sci(vdd * in_pct / 100.0)),
                         ("IN_DIR", edge(input_rise).into()),
                         ("VOUT", sci(vdd * out_pct / 100.0)),

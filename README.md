@@ -77,7 +77,7 @@ Each cell at each corner runs three ngspice sessions in its run folder, each loa
 | pin capacitance | charge drawn from the input source over one edge at the slowest slew of the grid and the smallest load, divided by VDD, rise and fall apart, the largest over the pin's states |
 | leakage | power drawn from all sources at the DC operating point of each input vector |
 
-Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time follows the neighbour's delay and transition and is doubled up to twice until the output has passed 95 % of its swing.
+Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time is four times an estimate from the neighbour's delay and transition, scaled up by the load where the neighbour's was lighter, and a `stop when` breakpoint ends each transient as soon as the output has passed 95 % of its swing. A point whose output has not got that far by the stop time fails.
 
 A leakage vector whose operating point fails is solved again with `noopiter`, then `klu`, then `pivtol=1e-20 pivrel=1e-5`. An answer is accepted only when no transient operating point was used, the source currents balance within 1 pA or 1 %, every input current is below 1 nA and every output lies within 10 % of its rail. The rung that served is written as a comment on each `leakage_power` group.
 
