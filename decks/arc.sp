@@ -59,12 +59,16 @@ foreach i @SLEW_INDEXES@
     * stop: four times the neighbour's delay and transition, scaled up by the load where it
     * was lighter; the run ends as soon as the output passes 95 % of its swing
     let ratio = 1
+    let guess = $prevd + $prevt
     if $prevl > 0
       if loadnow > $prevl
         let ratio = loadnow / $prevl
       end
+    else
+      * no neighbour yet: 50 ps per fF of load stands in for its delay and transition
+      let guess = 5e4 * loadnow
     end
-    let tstop = 4 * (@TSTART@ + 1.4 * slewnow + 3 * ($prevd + $prevt) * ratio + 20e-12)
+    let tstop = 4 * (@TSTART@ + 1.4 * slewnow + 3 * guess * ratio + 20e-12)
     echo "point @BLOCK@[$i,$j]"
     stop when v(@OUT@) @SETTLE_CONDITION@
     tran $&step $&tstop 0 $&step

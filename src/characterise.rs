@@ -296,9 +296,16 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs:
                             break;
                         }
                         let (cell, corner) = &work[k];
+                        let session_start = Instant::now();
                         let result = characterise_cell(kit, root, cell, corner, &progress);
-                        if let Err(error) = &result {
-                            eprintln!("\n{cell} at {}: {error:#}", corner.name);
+                        match &result {
+                            Ok(model) => {
+                                let points: usize = model.arcs.iter().map(|arc| 2 * (arc.groups.len() - (arc.groups.len() > 1) as usize)).sum::<usize>()
+                                    * model.slews.len()
+                                    * model.loads.len();
+                                eprintln!("\n{cell} at {}: {points} edges in {:.1} s", corner.name, session_start.elapsed().as_secs_f64());
+                            }
+                            Err(error) => eprintln!("\n{cell} at {}: {error:#}", corner.name),
                         }
                         progress.sessions_done.fetch_add(1, Ordering::Relaxed);
                         results.lock().unwrap()[k] = Some(result);

@@ -43,7 +43,8 @@ fn model_files(kit: &Kit, corner: &Corner) -> Result<(PathBuf, PathBuf)> {
     Ok((models, osdi))
 }
 
-/// Transient runs of each point, counted from the `No. of Data Rows` line every `tran` prints.
+/// Transient runs of each point, counted from the line each `tran` ends with: `No. of Data Rows`
+/// when it runs to its stop time, `tran simulation interrupted` when the settle breakpoint ends it.
 fn transients_per_point(log_path: &Path) -> Result<Vec<(String, usize)>> {
     let text = std::fs::read_to_string(log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
     let mut points: Vec<(String, usize)> = Vec::new();
@@ -51,7 +52,7 @@ fn transients_per_point(log_path: &Path) -> Result<Vec<(String, usize)>> {
         let line = line.trim();
         if let Some(id) = line.strip_prefix("point ") {
             points.push((id.trim().to_string(), 0));
-        } else if line.starts_with("No. of Data Rows") {
+        } else if line.starts_with("No. of Data Rows") || line.starts_with("tran simulation interrupted") {
             match points.last_mut() {
                 Some(point) => point.1 += 1,
                 None => bail!("{}: a transient ran before the first point", log_path.display()),
