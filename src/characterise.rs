@@ -300,10 +300,9 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs:
                         let result = characterise_cell(kit, root, cell, corner, &progress);
                         match &result {
                             Ok(model) => {
-                                let points: usize = model.arcs.iter().map(|arc| 2 * (arc.groups.len() - (arc.groups.len() > 1) as usize)).sum::<usize>()
-                                    * model.slews.len()
-                                    * model.loads.len();
-                                eprintln!("\n{cell} at {}: {points} edges in {:.1} s", corner.name, session_start.elapsed().as_secs_f64());
+                                let states: usize = model.logic.arcs.iter().map(|arc| arc.states.len()).sum();
+                                let edges = 2 * states * model.slews.len() * model.loads.len();
+                                eprintln!("\n{cell} at {}: {edges} edges in {:.1} s", corner.name, session_start.elapsed().as_secs_f64());
                             }
                             Err(error) => eprintln!("\n{cell} at {}: {error:#}", corner.name),
                         }
