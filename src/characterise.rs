@@ -70,14 +70,7 @@ pub struct Progress {
 pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, progress: &Progress) -> Result<CellModel> {
     let (flat, logic) = load_cell(kit, cell)?;
     let (header, grid, area) = cell_grid(kit, cell, corner)?;
-    let models = config::model_file(&kit.pdk_root, corner.process);
-    if !models.is_file() {
-        bail!("model file {} is missing", models.display());
-    }
-    let osdi = config::osdi_file(&kit.pdk_root);
-    if !osdi.is_file() {
-        bail!("BSIM-CMG model {} is missing", osdi.display());
-    }
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let dir = root.join("build/runs").join(&corner.name).join(cell);
     let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
 
@@ -167,9 +160,9 @@ pub fn leakage_states(folder: &RunFolder, flat: &FlatCell, logic: &Logic, corner
 /// Solve the start vector of every arc state under the timing options, as the timing runs start.
 pub fn check_start_vectors(kit: &Kit, root: &Path, cell: &str, corner: &Corner) -> Result<Vec<(usize, std::result::Result<f64, String>)>> {
     let (flat, logic) = load_cell(kit, cell)?;
-    let models = config::model_file(&kit.pdk_root, corner.process);
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let dir = root.join("build/runs").join(&corner.name).join(cell);
-    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&config::osdi_file(&kit.pdk_root)))?;
+    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
     let vectors = plan::start_vectors(&logic);
     let deck = plan::operating_point_deck(&flat, &logic, &vectors, "timing", plan::TIMING_OPTIONS, corner, &models)?;
     let log = folder.run("start.sp", &deck)?;

@@ -151,3 +151,16 @@ pub fn model_file(pdk_root: &Path, process: Process) -> PathBuf {
 pub fn osdi_file(pdk_root: &Path) -> PathBuf {
     pdk_root.join("asap7/models/osdi/bsimcmg.osdi")
 }
+
+/// Model card of a process and the BSIM-CMG plugin, both of which must be on disk.
+pub fn model_files(pdk_root: &Path, process: Process) -> Result<(PathBuf, PathBuf)> {
+    let models = model_file(pdk_root, process);
+    if !models.is_file() {
+        bail!("model file {} is missing", models.display());
+    }
+    let osdi = osdi_file(pdk_root);
+    if !osdi.is_file() {
+        bail!("BSIM-CMG model {} is missing", osdi.display());
+    }
+    Ok((models, osdi))
+}

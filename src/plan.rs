@@ -123,7 +123,8 @@ fn static_sources(inputs: &[String]) -> String {
     inputs.iter().map(|pin| format!("v{0} {0} 0 {{v_{0}_0}}\n", spice_name(pin))).collect()
 }
 
-fn ports_line(cell: &FlatCell) -> String {
+/// The cell's ports in instance order, rails as `vdd` and `vss`.
+pub fn ports_line(cell: &FlatCell) -> String {
     cell.ports
         .iter()
         .map(|port| {

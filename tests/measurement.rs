@@ -3,10 +3,10 @@
 use anyhow::{Context, Result, bail};
 use prong::characterise::{self, Kit};
 use prong::config::{self, Corner};
-use prong::header::{self, Flavour};
+use prong::header::{self, Flavour, Header};
 use prong::netlist::FlatCell;
 use prong::ngspice::{RunFolder, SessionLog};
-use prong::plan::{self, ArcDeck, DeckOptions};
+use prong::plan::{self, ArcDeck, DeckOptions, Grid};
 use prong::tables;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -30,17 +30,13 @@ fn corner(name: &str) -> Result<Corner> {
     Ok(config::find_corner(&corners, name, &limits)?.clone())
 }
 
-/// Model card and BSIM-CMG plugin of a process; either missing is an error.
-fn model_files(kit: &Kit, corner: &Corner) -> Result<(PathBuf, PathBuf)> {
-    let models = config::model_file(&kit.pdk_root, corner.process);
-    if !models.is_file() {
-        bail!("model file {} is missing", models.display());
-    }
-    let osdi = config::osdi_file(&kit.pdk_root);
-    if !osdi.is_file() {
-        bail!("BSIM-CMG model {} is missing", osdi.display());
-    }
-    Ok((models, osdi))
+/// Corner, models, header, grid and run folder of the step cell at one corner.
+fn corner_setup(kit: &Kit, flat: &FlatCell, corner_name: &str, dir: &Path) -> Result<(Corner, PathBuf, Header, Grid, RunFolder)> {
+    let corner = corner(corner_name)?;
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
+    let (header, grid, _) = characterise::cell_grid(kit, STEP_CELL, &corner)?;
+    let folder = RunFolder::prepare(dir, &flat.spice, &plan::spiceinit(&osdi))?;
+    Ok((corner, models, header, grid, folder))
 }
 
 /// Transient runs of each point, counted from the line each `tran` ends with: `No. of Data Rows`
@@ -118,10 +114,7 @@ fn halving_the_step_moves_delay_and_slew_little() -> Result<()> {
     let mut failures = Vec::new();
 
     for corner_name in ["tt", "ss"] {
-        let corner = corner(corner_name)?;
-        let (models, osdi) = model_files(&kit, &corner)?;
-        let (header, grid, _) = characterise::cell_grid(&kit, STEP_CELL, &corner)?;
-        let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
+        let (corner, models, header, grid, folder) = corner_setup(&kit, &flat, corner_name, &dir)?;
 
         // run the four grid corners at both step factors
         // With only the grid corners in the deck, the expected transition of each point
@@ -232,14 +225,10 @@ fn arc_edge_wall_time() -> Result<()> {
     let mut failures = Vec::new();
 
     for corner_name in ["tt", "ss"] {
-        let corner = corner(corner_name)?;
-        let (models, osdi) = model_files(&kit, &corner)?;
-        let (header, grid, _) = characterise::cell_grid(&kit, STEP_CELL, &corner)?;
-        let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
+        let (corner, models, header, grid, folder) = corner_setup(&kit, &flat, corner_name, &dir)?;
 
         // time one session per grid corner
-        // A lone point has no neighbour, so its step follows the input slew alone and its
-        // stop time starts short; the transient count shows the reruns that follow.
+        // A lone point has no neighbour, so its step follows the input slew alone.
         for &(i, j) in &GRID_CORNERS {
             let options = DeckOptions {
                 step_factor: 1.0,
@@ -306,7 +295,7 @@ fn capacitor_cell(file: &str) -> Result<FlatCell> {
 fn pin_cap_of_capacitor(test: &str, file: &str, want_ff: f64) -> Result<()> {
     let kit = Kit::from_env()?;
     let corner = corner("tt")?;
-    let (models, osdi) = model_files(&kit, &corner)?;
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let header = header::read_header(&header::family_files(&kit.flow_home, Flavour::R, corner.process)?)?;
     let cell = capacitor_cell(file)?;
     let inputs = vec!["A".to_string()];

@@ -28,13 +28,9 @@ fn corner(name: &str) -> Corner {
     config::find_corner(&corners, name, &limits).expect("corner in the limits file").clone()
 }
 
-/// Model file of the corner, which must be on disk.
+/// Model file of the corner, which must be on disk with the BSIM-CMG plugin.
 fn models(kit: &Kit, corner: &Corner) -> PathBuf {
-    let models = config::model_file(&kit.pdk_root, corner.process);
-    assert!(models.is_file(), "model file {} is missing", models.display());
-    let osdi = config::osdi_file(&kit.pdk_root);
-    assert!(osdi.is_file(), "BSIM-CMG model {} is missing", osdi.display());
-    models
+    config::model_files(&kit.pdk_root, corner.process).expect("the kit's models").0
 }
 
 /// The cell text with the kit's own 10 uOhm resistors where PRONG writes shorts.
@@ -176,19 +172,7 @@ fn nand3_settling(test: &str) -> (Vec<f64>, f64) {
             prints.push_str(&format!("meas tran i_{source}_{k} find v{source}#branch at={time:e}\n"));
         }
     }
-    let ports: Vec<String> = flat
-        .ports
-        .iter()
-        .map(|port| {
-            if port.eq_ignore_ascii_case(&flat.vdd) {
-                "vdd".to_string()
-            } else if port.eq_ignore_ascii_case(&flat.vss) {
-                "vss".to_string()
-            } else {
-                port.to_ascii_lowercase()
-            }
-        })
-        .collect();
+    let ports = plan::ports_line(&flat);
     let template_path = root().join("tests/cases/operating_points/nand3_settle.sp");
     let template = std::fs::read_to_string(&template_path).expect("settling deck template");
     let deck = template
@@ -196,7 +180,7 @@ fn nand3_settling(test: &str) -> (Vec<f64>, f64) {
         .replace("@MODELS@", &models.display().to_string())
         .replace("@TEMP@", &corner.temp.to_string())
         .replace("@VDD@", &corner.vdd.to_string())
-        .replace("@PORTS@", &ports.join(" "))
+        .replace("@PORTS@", &ports)
         .replace("@TSTOP@", &format!("{tstop:e}"))
         .replace("@TMAX@", &format!("{tmax:e}"))
         .replace("@PRINTS@", &prints);
@@ -387,20 +371,21 @@ fn names_transient_op(result: &Result<f64, String>) -> bool {
     matches!(result, Err(reason) if reason.to_ascii_lowercase().contains("transient op"))
 }
 
-#[test]
-#[ignore = "listed miss prong:miss:maj_cold_pivtol_accepted in signoff/pending"]
-fn joint_start_session_blames_the_transient_op_on_its_own_vector() {
+/// Run two start vectors of MAJx2 at tt_cold under pivtol, each alone and then together, and
+/// check that the transient op stays with the vector that caused it.
+fn joint_session_check(test: &str, kit_shorts: bool, vectors: [[(&str, bool); 3]; 2]) {
     let started = Instant::now();
     let kit = kit();
     let corner = corner("tt_cold");
     let cell = "MAJx2_ASAP7_75t_R";
     let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let flat = if kit_shorts { with_kit_shorts(&flat) } else { flat };
     let models = models(&kit, &corner);
-    let run = folder(&kit, &flat, &test_runs("joint_start_session_blames_the_transient_op_on_its_own_vector"));
+    let run = folder(&kit, &flat, &test_runs(test));
     let options = ".option pivtol=1e-20 pivrel=1e-5";
-    let vectors =
-        [vector_of(&logic, &[("A", false), ("B", false), ("C", true)]), vector_of(&logic, &[("A", false), ("B", true), ("C", false)])];
-    eprintln!("{cell} at {} under '{options}': each start alone, then both in one session", corner.name);
+    let vectors = vectors.map(|levels| vector_of(&logic, &levels));
+    let netlist = if kit_shorts { "with the kit's 10 uOhm resistors" } else { "on PRONG's netlist" };
+    eprintln!("{cell} at {} {netlist} under '{options}': each start alone, then both in one session", corner.name);
 
     // each vector in a session of its own
     let mut alone = Vec::new();
@@ -428,6 +413,16 @@ fn joint_start_session_blames_the_transient_op_on_its_own_vector() {
         describe(&alone[1])
     );
     assert!(moved.is_empty(), "the transient op is blamed on a different vector in the joint session: {}", moved.join("; "));
+}
+
+#[test]
+#[ignore = "listed miss prong:miss:maj_cold_pivtol_accepted in signoff/pending"]
+fn joint_start_session_blames_the_transient_op_on_its_own_vector() {
+    joint_session_check(
+        "joint_start_session_blames_the_transient_op_on_its_own_vector",
+        false,
+        [[("A", false), ("B", false), ("C", true)], [("A", false), ("B", true), ("C", false)]],
+    );
 }
 
 // The kit's 10 uOhm resistors, which PRONG writes as shorts, drive MAJx2 at -40 C into the
@@ -485,40 +480,9 @@ fn maj_cold_rungs_agree_on_the_converted_netlist() {
 
 #[test]
 fn joint_session_with_kit_resistors_blames_each_vector_alone() {
-    let started = Instant::now();
-    let kit = kit();
-    let corner = corner("tt_cold");
-    let cell = "MAJx2_ASAP7_75t_R";
-    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
-    let raw = with_kit_shorts(&flat);
-    let models = models(&kit, &corner);
-    let run = folder(&kit, &raw, &test_runs("joint_session_with_kit_resistors_blames_each_vector_alone"));
-    let options = ".option pivtol=1e-20 pivrel=1e-5";
-    let vectors = [
-        vector_of(&logic, &[("A", false), ("B", true), ("C", true)]),
-        vector_of(&logic, &[("A", false), ("B", true), ("C", false)]),
-    ];
-    eprintln!("{cell} at {} with the kit's 10 uOhm resistors under '{options}': each start alone, then both in one session", corner.name);
-
-    // each vector in a session of its own
-    let mut alone = Vec::new();
-    for &vector in &vectors {
-        let result = session(&run, &raw, &logic, &[vector], &format!("start_{vector}.sp"), options, &corner, &models);
-        eprintln!("  alone    {:<16} {}", logic::when_of(&logic.vector(vector)), describe(&result[0]));
-        alone.push(result[0].clone());
-    }
-
-    // both in one session, as the start check runs them
-    let joint = session(&run, &raw, &logic, &vectors, "start_joint.sp", options, &corner, &models);
-    let mut moved = Vec::new();
-    for ((vector, own), shared) in vectors.iter().zip(&alone).zip(&joint) {
-        let when = logic::when_of(&logic.vector(*vector));
-        eprintln!("  together {when:<16} {}", describe(shared));
-        if names_transient_op(own) != names_transient_op(shared) {
-            moved.push(format!("{when}: alone {}, together {}", describe(own), describe(shared)));
-        }
-    }
-    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
-    assert!(names_transient_op(&alone[1]), "the second vector alone is not refused for the transient op: {}", describe(&alone[1]));
-    assert!(moved.is_empty(), "the transient op is blamed on a different vector in the joint session: {}", moved.join("; "));
+    joint_session_check(
+        "joint_session_with_kit_resistors_blames_each_vector_alone",
+        true,
+        [[("A", false), ("B", true), ("C", true)], [("A", false), ("B", true), ("C", false)]],
+    );
 }
