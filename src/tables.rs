@@ -94,15 +94,15 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
                             Ok(values) => {
                                 delay[i][j] = values[0] * 1e12;
                                 slew[i][j] = values[1] * 1e12;
-                                if values[0] <= 0.0 || values[1] <= 0.0 {
+                                // a delay may be negative at a slow input edge, a transition never
+                                if values[1] <= 0.0 {
                                     failures.push(format!(
-                                        "{cell} {} {} {} at {} ps, {} fF: delay {} ps, slew {} ps is not positive",
+                                        "{cell} {} {} {} at {} ps, {} fF: slew {} ps is not positive",
                                         arc.pin,
                                         state.when,
                                         if block.input_rise { "rise" } else { "fall" },
                                         grid.slews_ps[i],
                                         grid.loads_ff[j],
-                                        values[0] * 1e12,
                                         values[1] * 1e12
                                     ));
                                 }
