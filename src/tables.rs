@@ -246,6 +246,7 @@ pub fn accept_operating_point(point: &OperatingPoint, vdd: f64) -> std::result::
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::plan::ArcDeck;
 
     fn table(values: Vec<Vec<f64>>) -> Table {
         Table { index_1: vec![5.0, 10.0, 20.0], index_2: vec![1.0, 2.0, 4.0], values }
@@ -282,6 +283,61 @@ mod tests {
         assert!(pin_capacitances("X", &deck, &missing).is_err());
         let negative = log([0.5e-15, -0.7e-15, 0.6e-15, 0.4e-15]);
         assert!(pin_capacitances("X", &deck, &negative).unwrap_err().to_string().contains("not positive"));
+    }
+
+    fn inverter_session(values: &[(&str, f64)]) -> (Logic, Grid, ArcDeck, SessionLog) {
+        let netlist = ".subckt TINV VSS VDD A Y\nM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2\nM1 Y A VDD VDD pmos_rvt L=2e-08 nfin=2\n.ends\n";
+        let cell = crate::netlist::parse_cell(netlist, "TINV", "inline").unwrap();
+        let logic = crate::logic::recognise(&cell).unwrap();
+        let grid = Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![1.0, 2.0] };
+        let block = |id: &str, input_rise| crate::plan::Block { id: id.into(), arc: 0, state: 0, input_rise, output_rise: !input_rise };
+        let deck = ArcDeck { text: String::new(), blocks: vec![block("b0", true), block("b1", false)], slew_indexes: vec![0, 1], load_indexes: vec![0, 1] };
+        let mut text = String::new();
+        for b in ["b0", "b1"] {
+            for i in 0..2 {
+                for j in 0..2 {
+                    text.push_str(&format!("point {b}[{i},{j}]\n"));
+                    for quantity in ["delay", "slew"] {
+                        let name = format!("{b}_{quantity}[{i},{j}]");
+                        if let Some((_, value)) = values.iter().find(|(key, _)| *key == name) {
+                            text.push_str(&format!("{name} = {value:e}\n"));
+                        } else if !values.iter().any(|(key, _)| key.starts_with('-') && key[1..] == name) {
+                            let base = if b == "b0" { 10.0 } else { 20.0 } + if quantity == "slew" { 100.0 } else { 0.0 };
+                            text.push_str(&format!("{name} = {:e}\n", (base + 2.0 * i as f64 + j as f64) * 1e-12));
+                        }
+                    }
+                }
+            }
+        }
+        (logic, grid, deck, crate::ngspice::parse_log(&text))
+    }
+
+    #[test]
+    fn arc_tables_put_each_edge_in_its_table() {
+        let (logic, grid, deck, log) = inverter_session(&[]);
+        let arcs = arc_tables("TINV", &logic, &grid, &deck, &log).unwrap();
+        let group = &arcs[0].groups[0];
+        assert!(group.when.is_none());
+        // input rise gives the output fall of b0, input fall the output rise of b1
+        let close = |table: &Table, want: [[f64; 2]; 2]| {
+            (0..2).all(|i| (0..2).all(|j| (table.values[i][j] - want[i][j]).abs() < 1e-9))
+        };
+        assert!(close(&group.cell_fall, [[10.0, 11.0], [12.0, 13.0]]), "{:?}", group.cell_fall.values);
+        assert!(close(&group.cell_rise, [[20.0, 21.0], [22.0, 23.0]]), "{:?}", group.cell_rise.values);
+        assert!(close(&group.fall_transition, [[110.0, 111.0], [112.0, 113.0]]));
+        assert!(close(&group.rise_transition, [[120.0, 121.0], [122.0, 123.0]]));
+    }
+
+    #[test]
+    fn arc_tables_refuse_a_missing_or_bad_point() {
+        let (logic, grid, deck, log) = inverter_session(&[("-b1_slew[1,0]", 0.0)]);
+        let error = arc_tables("TINV", &logic, &grid, &deck, &log).unwrap_err().to_string();
+        assert!(error.contains("printed no b1_slew[1,0]") && error.contains("10 ps, 1 fF"), "{error}");
+        let (logic, grid, deck, log) = inverter_session(&[("b0_slew[0,1]", 0.0)]);
+        assert!(arc_tables("TINV", &logic, &grid, &deck, &log).unwrap_err().to_string().contains("not positive"));
+        let (logic, grid, deck, log) = inverter_session(&[("b0_delay[0,1]", -1e-12)]);
+        let negative = arc_tables("TINV", &logic, &grid, &deck, &log).unwrap()[0].groups[0].cell_fall.values[0][1];
+        assert!((negative + 1.0).abs() < 1e-9, "{negative}");
     }
 
     fn point(i_vdd: f64, i_vss: f64, input: f64, out: f64) -> OperatingPoint {
