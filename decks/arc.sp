@@ -4,7 +4,7 @@
 
 .include "@MODELS@"
 .include "cell.sp"
-.option klu abstol=1e-9
+@OPTIONS@
 .temp @TEMP@
 
 .param vdd=@VDD@ slew=5e-12 load=1e-15 tstart=@TSTART@

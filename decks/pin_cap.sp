@@ -6,7 +6,7 @@
 
 .include "@MODELS@"
 .include "cell.sp"
-.option klu abstol=1e-9
+@OPTIONS@
 .temp @TEMP@
 
 .param vdd=@VDD@ slew=@SLEW@ load=@LOAD@ tstart=@TSTART@

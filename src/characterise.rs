@@ -58,6 +58,14 @@ pub fn cell_grid(kit: &Kit, cell: &str, corner: &Corner) -> Result<(Header, Grid
     Ok((header, Grid { slews_ps: grid.index_1, loads_ff: grid.index_2 }, area))
 }
 
+/// The corner's model file and the cell's run folder, build/runs/CORNER/CELL.
+fn run_folder(kit: &Kit, root: &Path, flat: &FlatCell, corner: &Corner) -> Result<(PathBuf, RunFolder)> {
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
+    let dir = root.join("build/runs").join(&corner.name).join(&flat.name);
+    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
+    Ok((models, folder))
+}
+
 /// Counters the progress line reads.
 #[derive(Default)]
 pub struct Progress {
@@ -70,9 +78,7 @@ pub struct Progress {
 pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, progress: &Progress) -> Result<CellModel> {
     let (flat, logic) = load_cell(kit, cell)?;
     let (header, grid, area) = cell_grid(kit, cell, corner)?;
-    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
-    let dir = root.join("build/runs").join(&corner.name).join(cell);
-    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
+    let (models, folder) = run_folder(kit, root, &flat, corner)?;
 
     // arcs
     let deck = plan::arc_deck(&flat, &logic, &grid, &header, corner, &models, &DeckOptions::default())?;
@@ -160,9 +166,7 @@ pub fn leakage_states(folder: &RunFolder, flat: &FlatCell, logic: &Logic, corner
 /// Solve the start vector of every arc state under the timing options, as the timing runs start.
 pub fn check_start_vectors(kit: &Kit, root: &Path, cell: &str, corner: &Corner) -> Result<Vec<(usize, std::result::Result<f64, String>)>> {
     let (flat, logic) = load_cell(kit, cell)?;
-    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
-    let dir = root.join("build/runs").join(&corner.name).join(cell);
-    let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
+    let (models, folder) = run_folder(kit, root, &flat, corner)?;
     let vectors = plan::start_vectors(&logic);
     let deck = plan::operating_point_deck(&flat, &logic, &vectors, "timing", plan::TIMING_OPTIONS, corner, &models)?;
     let log = folder.run("start.sp", &deck)?;

@@ -14,6 +14,9 @@ pub const LEAKAGE_TEMPLATE: &str = include_str!("../decks/leakage.sp");
 /// Time before the input edge; the transient starts from the DC operating point.
 pub const TSTART_PS: f64 = 10.0;
 
+/// Options of every timing run, whose operating points the start check solves.
+pub const TIMING_OPTIONS: &str = ".option klu abstol=1e-9";
+
 /// Solver options of the leakage ladder, the default first.
 pub const LEAKAGE_RUNGS: [(&str, &str); 4] = [
     ("default", ""),
@@ -285,6 +288,7 @@ pub fn arc_deck(
             ("CELL", cell.name.clone()),
             ("CORNER", corner.name.clone()),
             ("MODELS", models.display().to_string()),
+            ("OPTIONS", TIMING_OPTIONS.to_string()),
             ("TEMP", format!("{}", corner.temp)),
             ("VDD", format!("{vdd}")),
             ("TSTART", sci(TSTART_PS * 1e-12)),
@@ -362,6 +366,7 @@ pub fn pin_cap_deck(
             ("CELL", cell.name.clone()),
             ("CORNER", corner.name.clone()),
             ("MODELS", models.display().to_string()),
+            ("OPTIONS", TIMING_OPTIONS.to_string()),
             ("TEMP", format!("{}", corner.temp)),
             ("VDD", format!("{vdd}")),
             ("SLEW", sci(slew_ps * 1e-12)),
@@ -376,9 +381,6 @@ pub fn pin_cap_deck(
     )?;
     Ok(CapDeck { text, blocks })
 }
-
-/// Options of every timing run, whose operating points the start check solves.
-pub const TIMING_OPTIONS: &str = ".option klu abstol=1e-9";
 
 /// Every input vector that starts a transient of some arc state.
 pub fn start_vectors(logic: &Logic) -> Vec<usize> {

@@ -111,6 +111,23 @@ fn ladder(run: &RunFolder, flat: &FlatCell, logic: &Logic, vector: usize, corner
     results
 }
 
+/// Every rung alone on MAJx2_ASAP7_75t_R at tt_cold with A=0 B=1 C=0, and the result of a named rung.
+fn maj_cold_ladder(test: &str, kit_shorts: bool) -> (Vec<Result<f64, String>>, impl Fn(&str) -> usize) {
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let cell = "MAJx2_ASAP7_75t_R";
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let flat = if kit_shorts { with_kit_shorts(&flat) } else { flat };
+    let models = models(&kit, &corner);
+    let run = folder(&kit, &flat, &test_runs(test));
+    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
+    let netlist = if kit_shorts { "with the kit's 10 uOhm resistors" } else { "on PRONG's netlist" };
+    eprintln!("{cell} at {} {netlist}: each leakage rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
+    let results = ladder(&run, &flat, &logic, vector, &corner, &models);
+    let rung_of = |name: &str| plan::LEAKAGE_RUNGS.iter().position(|(rung, _)| *rung == name).expect("rung");
+    (results, rung_of)
+}
+
 #[test]
 fn nand3_all_low_leaks_below_every_one_high_vector() {
     let started = Instant::now();
@@ -248,20 +265,10 @@ fn nand3_all_low_leakage_matches_a_settled_transient() {
 #[ignore = "listed miss prong:miss:maj_cold_pivtol_accepted in signoff/pending"]
 fn maj_cold_pivtol_rung_refused_and_klu_accepted() {
     let started = Instant::now();
-    let kit = kit();
-    let corner = corner("tt_cold");
-    let cell = "MAJx2_ASAP7_75t_R";
-    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
-    let models = models(&kit, &corner);
-    let run = folder(&kit, &flat, &test_runs("maj_cold_pivtol_rung_refused_and_klu_accepted"));
-    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
-    eprintln!("{cell} at {}: each leakage rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
 
-    // On ngspice 45 default and noopiter failed dynamic gmin, true gmin and source
-    // stepping, then the transient op failed with timestep too small, so no values.
-    // klu solved by dynamic gmin stepping but its source currents did not balance.
-    let results = ladder(&run, &flat, &logic, vector, &corner, &models);
-    let rung_of = |name: &str| plan::LEAKAGE_RUNGS.iter().position(|(rung, _)| *rung == name).expect("rung");
+    // With the kit's 10 uOhm resistors, default, noopiter and pivtol fell back to the transient
+    // op and klu did not balance. On PRONG's netlist every rung reaches a balanced DC answer.
+    let (results, rung_of) = maj_cold_ladder("maj_cold_pivtol_rung_refused_and_klu_accepted", false);
     let klu = &results[rung_of("klu")];
     let pivtol = &results[rung_of("pivtol")];
     eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
@@ -430,19 +437,7 @@ fn joint_start_session_blames_the_transient_op_on_its_own_vector() {
 #[test]
 fn maj_cold_with_kit_resistors_refuses_the_transient_start() {
     let started = Instant::now();
-    let kit = kit();
-    let corner = corner("tt_cold");
-    let cell = "MAJx2_ASAP7_75t_R";
-    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
-    let raw = with_kit_shorts(&flat);
-    let models = models(&kit, &corner);
-    let dir = test_runs("maj_cold_with_kit_resistors_refuses_the_transient_start");
-    let run = folder(&kit, &raw, &dir);
-    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
-    eprintln!("{cell} at {} with the kit's 10 uOhm resistors: each rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
-
-    let results = ladder(&run, &raw, &logic, vector, &corner, &models);
-    let rung_of = |name: &str| plan::LEAKAGE_RUNGS.iter().position(|(rung, _)| *rung == name).expect("rung");
+    let (results, rung_of) = maj_cold_ladder("maj_cold_with_kit_resistors_refuses_the_transient_start", true);
     let pivtol = &results[rung_of("pivtol")];
     eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
     assert!(names_transient_op(pivtol), "the pivtol rung is not refused for the transient op: {}", describe(pivtol));
@@ -451,16 +446,7 @@ fn maj_cold_with_kit_resistors_refuses_the_transient_start() {
 #[test]
 fn maj_cold_rungs_agree_on_the_converted_netlist() {
     let started = Instant::now();
-    let kit = kit();
-    let corner = corner("tt_cold");
-    let cell = "MAJx2_ASAP7_75t_R";
-    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
-    let models = models(&kit, &corner);
-    let run = folder(&kit, &flat, &test_runs("maj_cold_rungs_agree_on_the_converted_netlist"));
-    let vector = vector_of(&logic, &[("A", false), ("B", true), ("C", false)]);
-    eprintln!("{cell} at {}: each rung alone on {}", corner.name, logic::when_of(&logic.vector(vector)));
-
-    let results = ladder(&run, &flat, &logic, vector, &corner, &models);
+    let (results, _) = maj_cold_ladder("maj_cold_rungs_agree_on_the_converted_netlist", false);
     eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
     let powers: Vec<f64> = results
         .iter()
