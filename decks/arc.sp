@@ -31,8 +31,9 @@ set rowt = 0
 set rowd = 0
 set rowl = 0
 setplot const
-compose slews values @SLEWS@
-compose loads values @LOADS_F@
+* a trailing 0 keeps a one-point grid a vector, which ngspice can index
+compose slews values @SLEWS@ 0
+compose loads values @LOADS_F@ 0
 foreach i @SLEW_INDEXES@
   set prevt = $rowt
   set prevd = $rowd
@@ -57,7 +58,8 @@ foreach i @SLEW_INDEXES@
     end
     let step = step * $stepfactor
     * stop: four times the neighbour's delay and transition, scaled up by the load where it
-    * was lighter; the run ends as soon as the output passes 95 % of its swing
+    * was lighter; the run ends once the input edge is over and the output has passed 99 %
+    * of its swing, so the supply charge holds the whole edge
     let ratio = 1
     let guess = $prevd + $prevt
     if $prevl > 0
@@ -69,11 +71,14 @@ foreach i @SLEW_INDEXES@
       let guess = 5e4 * loadnow
     end
     let tstop = 4 * (@TSTART@ + 1.4 * slewnow + 3 * guess * ratio + 20e-12)
+    let inend = @TSTART@ + @EDGE_END@ * slewnow
     echo "point @BLOCK@[$i,$j]"
-    stop when v(@OUT@) @SETTLE_CONDITION@
+    stop when v(@OUT@) @SETTLE_CONDITION@ when time > $&inend
     tran $&step $&tstop 0 $&step
     delete all
-    let vend = v(@OUT@)[length(v(@OUT@)) - 1]
+    let last = length(time) - 1
+    let vend = v(@OUT@)[last]
+    let tend = time[last]
     let settled = 0
     if @SETTLED@
       let settled = 1
@@ -81,9 +86,19 @@ foreach i @SLEW_INDEXES@
     if settled = 1
       meas tran delay trig v(@PIN@) val=@VIN@ @IN_DIR@=1 targ v(@OUT@) val=@VOUT@ @OUT_DIR@=1
       meas tran slew trig v(@OUT@) val=@VSLEW_FROM@ @OUT_DIR@=1 targ v(@OUT@) val=@VSLEW_TO@ @OUT_DIR@=1
+      * supply charge over the edge, the leakage current before it and the output's swing
+      meas tran charge integ i(vvdd) from=@TSTART@ to=$&tend
+      let charge = -charge
+      let leak = -i(vvdd)[0]
+      let window = tend - @TSTART@
+      let swing = vend - v(@OUT@)[0]
       echo "@BLOCK@_delay[$i,$j] = $&delay"
       echo "@BLOCK@_slew[$i,$j] = $&slew"
       echo "@BLOCK@_step[$i,$j] = $&step"
+      echo "@BLOCK@_charge[$i,$j] = $&charge"
+      echo "@BLOCK@_leak[$i,$j] = $&leak"
+      echo "@BLOCK@_window[$i,$j] = $&window"
+      echo "@BLOCK@_swing[$i,$j] = $&swing"
       set prevt = $&slew
       set prevd = $&delay
       set prevl = $&loadnow
@@ -94,7 +109,7 @@ foreach i @SLEW_INDEXES@
       end
       destroy all
     else
-      echo "Error: @BLOCK@[$i,$j] output not past 95 % of its swing at the stop time"
+      echo "Error: @BLOCK@[$i,$j] output not past 99 % of its swing at the stop time"
       destroy all
     end
   end

@@ -10,6 +10,7 @@ use crate::plan::{self, DeckOptions, Grid};
 use crate::tables::{self, LeakageState, OperatingPoint};
 use crate::verilog;
 use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
 use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -66,6 +67,40 @@ fn run_folder(kit: &Kit, root: &Path, flat: &FlatCell, corner: &Corner) -> Resul
     Ok((models, folder))
 }
 
+/// File a finished session leaves in its run folder, which `--collect` reads.
+pub const MODEL_FILE: &str = "model.json";
+
+/// A finished session's cell model and the command that made it.
+#[derive(Debug, Serialize, Deserialize)]
+pub struct SessionRecord {
+    pub made_by: String,
+    pub corner: String,
+    pub model: CellModel,
+}
+
+pub fn model_path(root: &Path, corner: &str, cell: &str) -> PathBuf {
+    root.join("build/runs").join(corner).join(cell).join(MODEL_FILE)
+}
+
+pub fn save_model(root: &Path, corner: &str, model: &CellModel, made_by: &str) -> Result<()> {
+    let path = model_path(root, corner, &model.name);
+    let record = SessionRecord { made_by: made_by.to_string(), corner: corner.to_string(), model: model.clone() };
+    std::fs::write(&path, serde_json::to_string(&record)?).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// The model a finished session left, checked against the cell and corner asked for.
+pub fn load_model(root: &Path, corner: &str, cell: &str) -> Result<CellModel> {
+    let path = model_path(root, corner, cell);
+    let text = std::fs::read_to_string(&path).with_context(|| {
+        format!("no finished session of {cell} at {corner} ({} is missing); run `prong characterise --cells {cell} --corners {corner}` first", path.display())
+    })?;
+    let record: SessionRecord = serde_json::from_str(&text).with_context(|| format!("{} is not a session record", path.display()))?;
+    if record.model.name != cell || record.corner != corner {
+        bail!("{} holds {} at {}, not {cell} at {corner}", path.display(), record.model.name, record.corner);
+    }
+    Ok(record.model)
+}
+
 /// Counters the progress line reads.
 #[derive(Default)]
 pub struct Progress {
@@ -79,6 +114,11 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, pr
     let (flat, logic) = load_cell(kit, cell)?;
     let (header, grid, area) = cell_grid(kit, cell, corner)?;
     let (models, folder) = run_folder(kit, root, &flat, corner)?;
+    // drop an earlier session's record, so a failed session leaves none for --collect
+    let record = model_path(root, &corner.name, cell);
+    if record.exists() {
+        std::fs::remove_file(&record).with_context(|| format!("cannot remove {}", record.display()))?;
+    }
 
     // arcs
     let deck = plan::arc_deck(&flat, &logic, &grid, &header, corner, &models, &DeckOptions::default())?;
@@ -95,7 +135,7 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, pr
     // points that never began still count as done, as failed ones
     progress.points_done.fetch_add(points - counted.load(Ordering::Relaxed), Ordering::Relaxed);
     let log = log?;
-    let arcs = tables::arc_tables(cell, &logic, &grid, &deck, &log).with_context(|| format!("{cell} at {}", corner.name))?;
+    let arcs = tables::arc_tables(cell, &logic, &grid, &deck, &log, corner.vdd).with_context(|| format!("{cell} at {}", corner.name))?;
 
     // pin capacitance on the slowest edge of the grid and its smallest load
     let mut cap_states = Vec::new();
@@ -240,7 +280,8 @@ fn provenance(command: &str) -> String {
 }
 
 /// Characterise cells at corners with a pool of workers, then write one library per corner.
-pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs: usize, command: &str) -> Result<Summary> {
+/// With `write` false the sessions only leave their records, for a later `--collect`.
+pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs: usize, command: &str, write: bool) -> Result<Summary> {
     let started = Instant::now();
     let work: Vec<(String, Corner)> =
         corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
@@ -317,26 +358,60 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs:
     });
 
     let results = results.into_inner().unwrap();
-    let mut failures = Vec::new();
-    let mut written = Vec::new();
     let note = provenance(command);
-    for corner in corners {
-        let mut models = Vec::new();
-        for (k, (cell, c)) in work.iter().enumerate() {
-            if c.name != corner.name {
-                continue;
+    let mut failures = Vec::new();
+    let mut found = Vec::new();
+    for ((cell, corner), result) in work.iter().zip(results) {
+        match result {
+            Some(Ok(model)) => {
+                save_model(root, &corner.name, &model, &note)?;
+                found.push((corner.name.clone(), model));
             }
-            match &results[k] {
-                Some(Ok(model)) => models.push(model.clone()),
-                Some(Err(error)) => failures.push(format!("{cell} at {}: {error:#}", corner.name)),
-                None => failures.push(format!("{cell} at {}: the worker stopped before it", corner.name)),
+            Some(Err(error)) => failures.push(format!("{cell} at {}: {error:#}", corner.name)),
+            None => failures.push(format!("{cell} at {}: the worker stopped before it", corner.name)),
+        }
+    }
+    let written = if write { write_outputs(kit, root, cells, corners, &found, &note)? } else { Vec::new() };
+    Ok(Summary {
+        written,
+        failures,
+        sessions: work.len(),
+        points: progress.points_total.load(Ordering::Relaxed),
+        seconds: started.elapsed().as_secs_f64(),
+    })
+}
+
+/// Libraries and Verilog from the records that finished sessions left in build/runs.
+pub fn collect(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], command: &str) -> Result<Summary> {
+    let started = Instant::now();
+    let mut failures = Vec::new();
+    let mut found = Vec::new();
+    for corner in corners {
+        for cell in cells {
+            match load_model(root, &corner.name, cell) {
+                Ok(model) => found.push((corner.name.clone(), model)),
+                Err(error) => failures.push(format!("{cell} at {}: {error:#}", corner.name)),
             }
         }
+    }
+    let written = write_outputs(kit, root, cells, corners, &found, &provenance(command))?;
+    Ok(Summary { written, failures, sessions: 0, points: 0, seconds: started.elapsed().as_secs_f64() })
+}
+
+/// One library per corner of the models found, and one Verilog model a cell.
+fn write_outputs(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], found: &[(String, CellModel)], note: &str) -> Result<Vec<PathBuf>> {
+    let mut written = Vec::new();
+    for corner in corners {
+        // library order follows the cell list
+        let models: Vec<CellModel> = cells
+            .iter()
+            .filter_map(|cell| found.iter().find(|(c, model)| *c == corner.name && model.name == *cell).map(|(_, model)| model.clone()))
+            .collect();
         if models.is_empty() {
             continue;
         }
         let header = header_for(kit, &models, corner)?;
-        let text = liberty::write_library(corner, &header, &models, &note);
+        let text = liberty::write_library(corner, &header, &models, note);
         let path = root.join("build/lib").join(&corner.name).join(format!("prong_{}.lib", corner.name));
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
@@ -345,25 +420,18 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs:
 
     // Verilog once a cell, its delays from the first corner that built it
     for cell in cells {
-        let first = work.iter().zip(&results).find_map(|((name, corner), result)| match result {
-            Some(Ok(model)) if name == cell => Some((model, corner.name.as_str())),
-            _ => None,
-        });
+        let first = corners
+            .iter()
+            .find_map(|corner| found.iter().find(|(c, model)| *c == corner.name && model.name == *cell).map(|(c, model)| (model, c.as_str())));
         let Some((model, corner)) = first else {
             continue;
         };
         let verilog = root.join("build/verilog").join(format!("{cell}.v"));
         std::fs::create_dir_all(verilog.parent().unwrap())?;
-        std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner)), &note))
+        std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner)), note))
             .with_context(|| format!("cannot write {}", verilog.display()))?;
     }
-    Ok(Summary {
-        written,
-        failures,
-        sessions: work.len(),
-        points: progress.points_total.load(Ordering::Relaxed),
-        seconds: started.elapsed().as_secs_f64(),
-    })
+    Ok(written)
 }
 
 /// The shipped header of every flavour in the library, which must agree.

@@ -19,6 +19,14 @@ pub struct Corner {
 #[serde(deny_unknown_fields)]
 struct ProjectFile {
     library: LibrarySection,
+    sample: Option<SampleSection>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SampleSection {
+    cells: Vec<String>,
+    corners: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -54,6 +62,8 @@ pub struct Project {
     pub corners: Vec<String>,
     pub specification: PathBuf,
     pub jobs: Option<usize>,
+    /// CI's fixed sample: cells and corners
+    pub sample: Option<(Vec<String>, Vec<String>)>,
 }
 
 impl Project {
@@ -67,12 +77,18 @@ impl Project {
         if file.library.corners.is_empty() {
             bail!("{}: [library] corners is empty", path.display());
         }
+        if let Some(sample) = &file.sample {
+            if sample.cells.is_empty() || sample.corners.is_empty() {
+                bail!("{}: [sample] needs at least one cell and one corner", path.display());
+            }
+        }
         Ok(Project {
             root: root.to_path_buf(),
             cells: file.library.cells,
             corners: file.library.corners,
             specification: root.join(file.library.specification),
             jobs: file.library.jobs,
+            sample: file.sample.map(|sample| (sample.cells, sample.corners)),
         })
     }
 }

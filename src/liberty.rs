@@ -3,11 +3,12 @@
 use crate::config::Corner;
 use crate::header::Header;
 use crate::logic::Logic;
-use crate::tables::{ArcTables, LeakageState, PinCapacitance, Table, TimingGroup};
+use crate::tables::{ArcTables, LeakageState, PinCapacitance, PowerGroup, Table, TimingGroup};
+use serde::{Deserialize, Serialize};
 use std::fmt::Write;
 
 /// Everything the library needs of one characterised cell.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CellModel {
     pub name: String,
     pub area: f64,
@@ -31,6 +32,10 @@ fn list(values: &[f64]) -> String {
 
 fn template_name(slews: usize, loads: usize, serial: usize) -> String {
     format!("delay_template_{slews}x{loads}_{serial}")
+}
+
+fn power_template_name(delay_template: &str) -> String {
+    delay_template.replacen("delay_", "energy_", 1)
 }
 
 /// Name of an operating-conditions group, as the kit spells them (PVT_0P7V_25C).
@@ -91,6 +96,12 @@ pub fn write_library(corner: &Corner, header: &Header, cells: &[CellModel], prov
     for (slews, loads, name) in &templates {
         let _ = writeln!(out, "  lu_table_template ({name}) {{");
         let _ = writeln!(out, "    variable_1 : input_net_transition;");
+        let _ = writeln!(out, "    variable_2 : total_output_net_capacitance;");
+        let _ = writeln!(out, "    index_1 (\"{}\");", list(slews));
+        let _ = writeln!(out, "    index_2 (\"{}\");", list(loads));
+        let _ = writeln!(out, "  }}");
+        let _ = writeln!(out, "  power_lut_template ({}) {{", power_template_name(name));
+        let _ = writeln!(out, "    variable_1 : input_transition_time;");
         let _ = writeln!(out, "    variable_2 : total_output_net_capacitance;");
         let _ = writeln!(out, "    index_1 (\"{}\");", list(slews));
         let _ = writeln!(out, "    index_2 (\"{}\");", list(loads));
@@ -158,6 +169,19 @@ fn write_group(out: &mut String, pin: &str, group: &TimingGroup, template: &str)
     let _ = writeln!(out, "      }}");
 }
 
+fn write_power(out: &mut String, pin: &str, group: &PowerGroup, template: &str) {
+    let template = power_template_name(template);
+    let _ = writeln!(out, "      internal_power () {{");
+    let _ = writeln!(out, "        related_pin : \"{pin}\";");
+    if let Some(when) = &group.when {
+        let _ = writeln!(out, "        when : \"{when}\";");
+    }
+    let _ = writeln!(out, "        related_pg_pin : VDD;");
+    write_table(out, "rise_power", &template, &group.rise_power);
+    write_table(out, "fall_power", &template, &group.fall_power);
+    let _ = writeln!(out, "      }}");
+}
+
 fn write_cell(out: &mut String, cell: &CellModel, template: &str, header: &Header) {
     let _ = writeln!(out, "  cell ({}) {{", cell.name);
     let _ = writeln!(out, "    area : {};", number(cell.area));
@@ -188,6 +212,11 @@ fn write_cell(out: &mut String, cell: &CellModel, template: &str, header: &Heade
         for arc in cell.arcs.iter().filter(|arc| arc.output == output.name) {
             for group in &arc.groups {
                 write_group(out, &arc.pin, group, template);
+            }
+        }
+        for arc in cell.arcs.iter().filter(|arc| arc.output == output.name) {
+            for group in &arc.power {
+                write_power(out, &arc.pin, group, template);
             }
         }
         let _ = writeln!(out, "    }}");

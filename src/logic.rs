@@ -2,10 +2,10 @@
 
 use crate::netlist::{FetKind, FlatCell};
 use anyhow::{Result, bail};
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::collections::VecDeque;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum Sense {
     PositiveUnate,
@@ -24,7 +24,7 @@ impl Sense {
 }
 
 /// One sensitising state of the side inputs.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct State {
     /// Side inputs and their levels, in the cell's input order
     pub side: Vec<(String, bool)>,
@@ -33,7 +33,7 @@ pub struct State {
     pub sdf_cond: String,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Arc {
     pub pin: String,
     pub output: String,
@@ -52,7 +52,7 @@ impl Arc {
     }
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Output {
     pub name: String,
     pub function: String,
@@ -60,7 +60,7 @@ pub struct Output {
     pub truth: Vec<bool>,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Logic {
     pub cell: String,
     /// Inputs in alphabetical order, the order of every vector

@@ -29,7 +29,7 @@ enum Command {
         format: Format,
     },
     /// Characterise cells at corners and write build/lib/CORNER/prong_CORNER.lib
-    #[command(after_help = "With no option it builds the default of prong.toml.\n\nExample:\n  prong characterise\n  prong characterise --cells INVx1_ASAP7_75t_R --corners tt")]
+    #[command(after_help = "With no option it builds the library of prong.toml, and with --sample CI's sample.\n\nExample:\n  prong characterise\n  prong characterise --sample --jobs 2\n  prong characterise --cells INVx1_ASAP7_75t_R --corners tt\n  prong characterise --sample --cells XOR2xp5_ASAP7_75t_L --session-only\n  prong characterise --sample --collect")]
     Characterise {
         /// Cells, comma separated (default: prong.toml)
         #[arg(long, value_delimiter = ',')]
@@ -37,6 +37,15 @@ enum Command {
         /// Corners, comma separated (default: prong.toml)
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
+        /// Take the default cells and corners from prong.toml's [sample], CI's sample
+        #[arg(long)]
+        sample: bool,
+        /// Run the sessions and leave their records in build/runs, without writing libraries
+        #[arg(long, conflicts_with = "collect")]
+        session_only: bool,
+        /// Run no session; write the libraries from the records in build/runs
+        #[arg(long, conflicts_with = "jobs")]
+        collect: bool,
         /// Parallel ngspice sessions (default: prong.toml, else one per core)
         #[arg(long)]
         jobs: Option<usize>,
@@ -50,7 +59,16 @@ fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Arcs { cell, format } => arcs(&cell, format),
-        Command::Characterise { cells, corners, jobs, project } => characterise(cells, corners, jobs, &project),
+        Command::Characterise { cells, corners, sample, session_only, collect, jobs, project } => {
+            let mode = if collect {
+                Mode::Collect
+            } else if session_only {
+                Mode::SessionOnly
+            } else {
+                Mode::Build
+            };
+            characterise(cells, corners, sample, mode, jobs, &project)
+        }
     };
     if let Err(error) = result {
         eprintln!("prong: {error:#}");
@@ -97,12 +115,24 @@ fn arcs(cell: &str, format: Format) -> Result<()> {
     Ok(())
 }
 
-fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, jobs: Option<usize>, root: &std::path::Path) -> Result<()> {
+#[derive(PartialEq)]
+enum Mode {
+    Build,
+    SessionOnly,
+    Collect,
+}
+
+fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, sample: bool, mode: Mode, jobs: Option<usize>, root: &std::path::Path) -> Result<()> {
     let project = Project::read(root)?;
     let kit = Kit::from_env()?;
     let defined = config::read_corners(&project.specification)?;
-    let cells = cells.unwrap_or_else(|| project.cells.clone());
-    let corner_names = corners.unwrap_or_else(|| project.corners.clone());
+    let (default_cells, default_corners) = if sample {
+        project.sample.clone().with_context(|| format!("{} has no [sample] section", root.join("prong.toml").display()))?
+    } else {
+        (project.cells.clone(), project.corners.clone())
+    };
+    let cells = cells.unwrap_or(default_cells);
+    let corner_names = corners.unwrap_or(default_corners);
     if cells.is_empty() || corner_names.is_empty() {
         bail!("nothing to characterise: give at least one cell and one corner");
     }
@@ -120,10 +150,14 @@ fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, jobs: 
     if jobs == 0 {
         bail!("--jobs must be at least 1");
     }
-    eprintln!("characterising {} cell(s) at {} corner(s) with {jobs} worker(s)", cells.len(), chosen.len());
-
     let command = std::env::args().collect::<Vec<_>>().join(" ");
-    let summary = characterise::build(&kit, &project.root, &cells, &chosen, jobs, &command)?;
+    let summary = if mode == Mode::Collect {
+        eprintln!("collecting {} cell(s) at {} corner(s) from build/runs", cells.len(), chosen.len());
+        characterise::collect(&kit, &project.root, &cells, &chosen, &command)?
+    } else {
+        eprintln!("characterising {} cell(s) at {} corner(s) with {jobs} worker(s)", cells.len(), chosen.len());
+        characterise::build(&kit, &project.root, &cells, &chosen, jobs, &command, mode == Mode::Build)?
+    };
     eprintln!(
         "{} session(s), {} point(s), {} failure(s), {:.0} s",
         summary.sessions,
@@ -138,7 +172,7 @@ fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, jobs: 
         for failure in &summary.failures {
             eprintln!("failed: {failure}");
         }
-        bail!("{} cell session(s) failed; their cells are left out of the libraries above", summary.failures.len());
+        bail!("{} cell(s) at a corner failed or have no finished session; they are left out of the libraries above", summary.failures.len());
     }
     Ok(())
 }

@@ -14,6 +14,9 @@ pub const LEAKAGE_TEMPLATE: &str = include_str!("../decks/leakage.sp");
 /// Time before the input edge; the transient starts from the DC operating point.
 pub const TSTART_PS: f64 = 10.0;
 
+/// Share of the swing still to go when a transient may stop, once its input edge is over.
+pub const SETTLE_SHARE: f64 = 0.01;
+
 /// Options of every timing run, whose operating points the start check solves.
 pub const TIMING_OPTIONS: &str = ".option klu abstol=1e-9";
 
@@ -211,6 +214,7 @@ pub fn arc_deck(
     let loads_f = grid.loads_ff.iter().map(|c| sci(c * 1e-15)).collect::<Vec<_>>().join(" ");
     let join = |list: &[usize]| list.iter().map(usize::to_string).collect::<Vec<_>>().join(" ");
 
+    let edge_end = shape.times.iter().cloned().fold(0.0, f64::max);
     let mut blocks = Vec::new();
     let mut text_blocks = String::new();
     for (a, arc) in logic.arcs.iter().enumerate() {
@@ -241,9 +245,9 @@ pub fn arc_deck(
                 };
                 let (from, to) = if output_rise { (lower, upper) } else { (upper, lower) };
                 let settle_condition = if output_rise {
-                    format!("> {}", sci(vdd * 0.95))
+                    format!("> {}", sci(vdd * (1.0 - SETTLE_SHARE)))
                 } else {
-                    format!("< {}", sci(vdd * 0.05))
+                    format!("< {}", sci(vdd * SETTLE_SHARE))
                 };
                 let settled = format!("vend {settle_condition}");
                 let out = spice_name(&arc.output);
@@ -263,6 +267,7 @@ pub fn arc_deck(
                         ("SLEWS", slews.clone()),
                         ("LOADS_F", loads_f.clone()),
                         ("TSTART", sci(TSTART_PS * 1e-12)),
+                        ("EDGE_END", format!("{edge_end:.9}")),
                         ("OUT", out),
                         ("SETTLED", settled),
                         ("SETTLE_CONDITION", settle_condition),

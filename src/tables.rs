@@ -4,8 +4,9 @@ use crate::logic::{Logic, Sense};
 use crate::ngspice::SessionLog;
 use crate::plan::{ArcDeck, CapDeck, Grid};
 use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Table {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
@@ -36,7 +37,7 @@ impl Table {
     }
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct TimingGroup {
     /// None for the group that carries the slowest state
     pub when: Option<String>,
@@ -48,21 +49,39 @@ pub struct TimingGroup {
     pub fall_transition: Table,
 }
 
-#[derive(Debug, Clone)]
+/// Internal energy of one state in fJ, by output edge.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PowerGroup {
+    /// None where the pin has one state
+    pub when: Option<String>,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ArcTables {
     pub pin: String,
     pub output: String,
     pub groups: Vec<TimingGroup>,
+    pub power: Vec<PowerGroup>,
 }
 
-#[derive(Debug, Clone)]
+/// Internal energy of one edge in fJ: the charge drawn from VDD times VDD, less the leakage
+/// over the window and less the load's share where VDD charged it (a rising output).
+pub fn internal_energy_fj(vdd: f64, load_ff: f64, charge: f64, leak: f64, window: f64, swing: f64) -> f64 {
+    let supplied = vdd * (charge - leak * window);
+    let stored = load_ff * 1e-15 * vdd * swing.max(0.0);
+    (supplied - stored) * 1e15
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct PinCapacitance {
     pub pin: String,
     pub rise: f64,
     pub fall: f64,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct LeakageState {
     pub when: String,
     /// Power from every source, in pW
@@ -72,7 +91,7 @@ pub struct LeakageState {
 }
 
 /// Arc tables of one cell from its session log. A failed point fails the cell with the point named.
-pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &SessionLog) -> Result<Vec<ArcTables>> {
+pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &SessionLog, vdd: f64) -> Result<Vec<ArcTables>> {
     if deck.slew_indexes.len() != grid.slews_ps.len() || deck.load_indexes.len() != grid.loads_ff.len() {
         bail!("{cell}: the session ran part of the grid, so it cannot make whole tables");
     }
@@ -80,20 +99,23 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
     let mut out = Vec::new();
     for (a, arc) in logic.arcs.iter().enumerate() {
         let mut groups = Vec::new();
+        let mut power = Vec::new();
         for (s, state) in arc.states.iter().enumerate() {
-            // delay and slew per output edge
-            let mut tables: [Option<(Table, Table)>; 2] = [None, None];
+            // delay, slew and energy per output edge
+            let mut tables: [Option<(Table, Table, Table)>; 2] = [None, None];
             for block in deck.blocks.iter().filter(|b| b.arc == a && b.state == s) {
                 let mut delay = vec![vec![f64::NAN; grid.loads_ff.len()]; grid.slews_ps.len()];
                 let mut slew = delay.clone();
+                let mut energy = delay.clone();
                 for i in 0..grid.slews_ps.len() {
                     for j in 0..grid.loads_ff.len() {
                         let id = format!("{}[{i},{j}]", block.id);
-                        let names = [format!("{}_delay[{i},{j}]", block.id), format!("{}_slew[{i},{j}]", block.id)];
+                        let names = ["delay", "slew", "charge", "leak", "window", "swing"].map(|name| format!("{}_{name}[{i},{j}]", block.id));
                         match log.values(&id, &names) {
                             Ok(values) => {
                                 delay[i][j] = values[0] * 1e12;
                                 slew[i][j] = values[1] * 1e12;
+                                energy[i][j] = internal_energy_fj(vdd, grid.loads_ff[j], values[2], values[3], values[4], values[5]);
                                 // a delay may be negative at a slow input edge, a transition never
                                 if values[1] <= 0.0 {
                                     failures.push(format!(
@@ -120,11 +142,16 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
                     }
                 }
                 let table = |values| Table { index_1: grid.slews_ps.clone(), index_2: grid.loads_ff.clone(), values };
-                tables[block.output_rise as usize] = Some((table(delay), table(slew)));
+                tables[block.output_rise as usize] = Some((table(delay), table(slew), table(energy)));
             }
-            let (Some((fall_delay, fall_slew)), Some((rise_delay, rise_slew))) = (tables[0].clone(), tables[1].clone()) else {
+            let (Some((fall_delay, fall_slew, fall_energy)), Some((rise_delay, rise_slew, rise_energy))) = (tables[0].clone(), tables[1].clone()) else {
                 bail!("{cell}: {} to {} with {} was not in the session", arc.pin, arc.output, state.when);
             };
+            power.push(PowerGroup {
+                when: if arc.states.len() > 1 { Some(state.when.clone()) } else { None },
+                rise_power: rise_energy,
+                fall_power: fall_energy,
+            });
             groups.push(TimingGroup {
                 when: if arc.states.len() > 1 { Some(state.when.clone()) } else { None },
                 sdf_cond: if arc.states.len() > 1 { Some(state.sdf_cond.clone()) } else { None },
@@ -138,7 +165,7 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
         if groups.len() > 1 {
             groups.push(slowest_group(&groups, arc.sense())?);
         }
-        out.push(ArcTables { pin: arc.pin.clone(), output: arc.output.clone(), groups });
+        out.push(ArcTables { pin: arc.pin.clone(), output: arc.output.clone(), groups, power });
     }
     if !failures.is_empty() {
         bail!("{} failed point(s), no value given to any:\n  {}", failures.len(), failures.join("\n  "));
@@ -297,13 +324,26 @@ mod tests {
             for i in 0..2 {
                 for j in 0..2 {
                     text.push_str(&format!("point {b}[{i},{j}]\n"));
-                    for quantity in ["delay", "slew"] {
+                    for quantity in ["delay", "slew", "charge", "leak", "window", "swing"] {
                         let name = format!("{b}_{quantity}[{i},{j}]");
+                        let rise = b == "b1";
+                        let load = grid.loads_ff[j] * 1e-15;
+                        let made = match quantity {
+                            "delay" | "slew" => {
+                                let base = if rise { 20.0 } else { 10.0 } + if quantity == "slew" { 100.0 } else { 0.0 };
+                                (base + 2.0 * i as f64 + j as f64) * 1e-12
+                            }
+                            // the load's charge on a rising output, 0.1 fC more on the rise and 0.02 fC on the fall
+                            "charge" if rise => load * 0.7 + 0.1e-15 + 0.01e-15 * i as f64,
+                            "charge" => 0.02e-15 + 0.01e-15 * i as f64,
+                            "leak" => 1e-11,
+                            "window" => 100e-12,
+                            _ => if rise { 0.69 } else { -0.69 },
+                        };
                         if let Some((_, value)) = values.iter().find(|(key, _)| *key == name) {
                             text.push_str(&format!("{name} = {value:e}\n"));
                         } else if !values.iter().any(|(key, _)| key.starts_with('-') && key[1..] == name) {
-                            let base = if b == "b0" { 10.0 } else { 20.0 } + if quantity == "slew" { 100.0 } else { 0.0 };
-                            text.push_str(&format!("{name} = {:e}\n", (base + 2.0 * i as f64 + j as f64) * 1e-12));
+                            text.push_str(&format!("{name} = {made:e}\n"));
                         }
                     }
                 }
@@ -315,7 +355,7 @@ mod tests {
     #[test]
     fn arc_tables_put_each_edge_in_its_table() {
         let (logic, grid, deck, log) = inverter_session(&[]);
-        let arcs = arc_tables("TINV", &logic, &grid, &deck, &log).unwrap();
+        let arcs = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap();
         let group = &arcs[0].groups[0];
         assert!(group.when.is_none());
         // input rise gives the output fall of b0, input fall the output rise of b1
@@ -326,17 +366,45 @@ mod tests {
         assert!(close(&group.cell_rise, [[20.0, 21.0], [22.0, 23.0]]), "{:?}", group.cell_rise.values);
         assert!(close(&group.fall_transition, [[110.0, 111.0], [112.0, 113.0]]));
         assert!(close(&group.rise_transition, [[120.0, 121.0], [122.0, 123.0]]));
+
+        // energy: 0.7 V times the charge, less 10 pA of leakage over 100 ps, and less the
+        // load's charge to 0.69 V on the rising output only
+        let power = &arcs[0].power[0];
+        assert!(power.when.is_none());
+        let leak = 0.7 * 1e-11 * 100e-12 * 1e15;
+        let load = [1.0, 2.0];
+        let rise = |i: usize, j: usize| 0.7 * (load[j] * 0.7 + 0.1 + 0.01 * i as f64) - leak - 0.7 * load[j] * 0.69;
+        let fall = |i: usize| 0.7 * (0.02 + 0.01 * i as f64) - leak;
+        for i in 0..2 {
+            for j in 0..2 {
+                assert!((power.rise_power.values[i][j] - rise(i, j)).abs() < 1e-9, "{:?}", power.rise_power.values);
+                assert!((power.fall_power.values[i][j] - fall(i)).abs() < 1e-9, "{:?}", power.fall_power.values);
+            }
+        }
+    }
+
+    #[test]
+    fn internal_energy_takes_the_load_only_from_a_rising_output() {
+        // 10 fF charged to 0.7 V from a 0.7 V supply with 0.5 fC more: 0.35 fJ internal
+        let rise = internal_energy_fj(0.7, 10.0, 7.5e-15, 0.0, 100e-12, 0.7);
+        assert!((rise - 0.35).abs() < 1e-12, "{rise}");
+        // a falling output keeps all its supply charge, with 1 uA of leakage over 100 ps (0.1 fC) taken off
+        let fall = internal_energy_fj(0.7, 10.0, 0.5e-15, 1e-6, 100e-12, -0.7);
+        assert!((fall - 0.7 * (0.5 - 0.1)).abs() < 1e-12, "{fall}");
+        // a swing of 0.69 V leaves 0.01 V of the load's charge counted as the cell's
+        let short = internal_energy_fj(0.7, 10.0, 7.0e-15, 0.0, 100e-12, 0.69);
+        assert!((short - 0.7 * 0.1).abs() < 1e-12, "{short}");
     }
 
     #[test]
     fn arc_tables_refuse_a_missing_or_bad_point() {
         let (logic, grid, deck, log) = inverter_session(&[("-b1_slew[1,0]", 0.0)]);
-        let error = arc_tables("TINV", &logic, &grid, &deck, &log).unwrap_err().to_string();
+        let error = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap_err().to_string();
         assert!(error.contains("printed no b1_slew[1,0]") && error.contains("10 ps, 1 fF"), "{error}");
         let (logic, grid, deck, log) = inverter_session(&[("b0_slew[0,1]", 0.0)]);
-        assert!(arc_tables("TINV", &logic, &grid, &deck, &log).unwrap_err().to_string().contains("not positive"));
+        assert!(arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap_err().to_string().contains("not positive"));
         let (logic, grid, deck, log) = inverter_session(&[("b0_delay[0,1]", -1e-12)]);
-        let negative = arc_tables("TINV", &logic, &grid, &deck, &log).unwrap()[0].groups[0].cell_fall.values[0][1];
+        let negative = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap()[0].groups[0].cell_fall.values[0][1];
         assert!((negative + 1.0).abs() < 1e-9, "{negative}");
     }
 

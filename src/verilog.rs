@@ -82,8 +82,8 @@ mod tests {
         let cell = crate::netlist::parse_cell(netlist, "TNAND", "inline").unwrap();
         let logic = crate::logic::recognise(&cell).unwrap();
         let arcs = vec![
-            ArcTables { pin: "A".into(), output: "Y".into(), groups: vec![group(Some("B"), 1000.0), group(None, 2000.0)] },
-            ArcTables { pin: "B".into(), output: "Y".into(), groups: vec![group(None, 3000.0)] },
+            ArcTables { pin: "A".into(), output: "Y".into(), groups: vec![group(Some("B"), 1000.0), group(None, 2000.0)], power: vec![] },
+            ArcTables { pin: "B".into(), output: "Y".into(), groups: vec![group(None, 3000.0)], power: vec![] },
         ];
         let model = CellModel {
             name: "TNAND".into(),

@@ -328,3 +328,46 @@ fn pin_cap_of_1ff_capacitor() -> Result<()> {
 fn pin_cap_of_2p5ff_capacitor() -> Result<()> {
     pin_cap_of_capacitor("pin_cap_of_2p5ff_capacitor", "caponly_2p5f.sp", 2.5)
 }
+
+/// Supply charge and internal energy of INVx1 with a 200 fF load, an edge each way.
+#[test]
+fn inverter_supply_energy_is_the_load_cv2() -> Result<()> {
+    let test = "inverter_supply_energy_is_the_load_cv2";
+    let cell = "INVx1_ASAP7_75t_R";
+    let load_ff = 200.0;
+    let kit = Kit::from_env()?;
+    let (flat, logic) = characterise::load_cell(&kit, cell)?;
+    let corner = corner("tt")?;
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
+    let (header, _, _) = characterise::cell_grid(&kit, cell, &corner)?;
+    let folder = RunFolder::prepare(&run_dir(test), &flat.spice, &plan::spiceinit(&osdi))?;
+    let grid = Grid { slews_ps: vec![20.0], loads_ff: vec![load_ff] };
+    let deck = plan::arc_deck(&flat, &logic, &grid, &header, &corner, &models, &DeckOptions::default())?;
+    eprintln!("{test}: {cell} at tt, 20 ps, {load_ff} fF");
+    let log = folder.run("arc.sp", &deck.text)?;
+
+    // the load's C*VDD^2 by hand
+    let vdd = corner.vdd;
+    let load_cv2_fj = load_ff * vdd * vdd;
+    let supplied_fj = |rise: bool| -> Result<f64> {
+        let block = deck.blocks.iter().find(|b| b.output_rise == rise).context("no block for the edge")?;
+        let values = log.values(&format!("{}[0,0]", block.id), &[format!("{}_charge[0,0]", block.id)]).map_err(anyhow::Error::msg)?;
+        Ok(vdd * values[0] * 1e15)
+    };
+    let rise_fj = supplied_fj(true)?;
+    let fall_fj = supplied_fj(false)?;
+    let tables = tables::arc_tables(cell, &logic, &grid, &deck, &log, vdd)?;
+    let power = &tables[0].power[0];
+    let (rise_internal, fall_internal) = (power.rise_power.values[0][0], power.fall_power.values[0][0]);
+    eprintln!(
+        "{test}: C*VDD^2 {load_cv2_fj:.3} fJ; VDD times supply charge {rise_fj:.3} fJ on the rising output, {fall_fj:.3} fJ on the falling one; internal {rise_internal:.4} and {fall_internal:.4} fJ"
+    );
+
+    // the rising output draws the load's charge, within 3 %; half of it or none fails
+    assert!((rise_fj / load_cv2_fj - 1.0).abs() < 0.03, "rising output: {rise_fj} fJ against C*VDD^2 {load_cv2_fj} fJ");
+    // the falling output draws almost nothing from VDD
+    assert!(fall_fj.abs() < 0.03 * load_cv2_fj, "falling output: {fall_fj} fJ from VDD");
+    // the written energies are the cell's own, small beside the load's in both tables
+    assert!(rise_internal.abs() < 0.03 * load_cv2_fj && fall_internal.abs() < 0.03 * load_cv2_fj);
+    Ok(())
+}
