@@ -1,6 +1,6 @@
 // Switch-level logic and arcs
 
-use crate::netlist::{FetKind, FlatCell};
+use crate::netlist::{Device, FetKind, FlatCell};
 use anyhow::{Result, bail};
 use serde::{Deserialize, Serialize};
 use std::collections::VecDeque;
@@ -174,7 +174,16 @@ pub fn evaluate(cell: &FlatCell, levels: &[(String, bool)]) -> Result<Vec<Option
                 let net = cell.net(output).unwrap();
                 match state[net] {
                     (true, true) => bail!("{}: output {output} is driven to both rails at {}", cell.name, describe()),
-                    (false, false) => bail!("{}: output {output} floats at {}", cell.name, describe()),
+                    (false, false) => match floating_net(cell, &value, net, vdd, vss) {
+                        Some(loose) if loose == net => bail!("{}: output {output} floats at {}", cell.name, describe()),
+                        Some(loose) => bail!(
+                            "{}: output {output} has no level at {} because net {} floats",
+                            cell.name,
+                            describe(),
+                            cell.nets[loose]
+                        ),
+                        None => bail!("{}: net levels do not settle at {}", cell.name, describe()),
+                    },
                     _ => {}
                 }
             }
@@ -185,13 +194,72 @@ pub fn evaluate(cell: &FlatCell, levels: &[(String, bool)]) -> Result<Vec<Option
     bail!("{}: net levels do not settle at {}", cell.name, describe())
 }
 
+/// The first net, searched from `start` back through gates with no level, that no device could tie to a rail.
+///
+/// Devices whose gate has no level are held off during the rounds, and a ring of inverters then
+/// stays at no level and looks undriven. They count as possibly on here, so a net is reported as
+/// floating only when no level of those gates would drive it. None is returned for a loop.
+fn floating_net(cell: &FlatCell, value: &[Option<bool>], start: usize, vdd: usize, vss: usize) -> Option<usize> {
+    let may_conduct = |device: &Device| {
+        matches!((device.kind, value[device.gate]), (_, None) | (FetKind::N, Some(true)) | (FetKind::P, Some(false)))
+    };
+    let mut queued = vec![false; cell.nets.len()];
+    queued[start] = true;
+    let mut pending = vec![start];
+    while let Some(net) = pending.pop() {
+        // gather the channel group and look for a rail
+        let mut group = vec![false; cell.nets.len()];
+        group[net] = true;
+        let mut members = vec![net];
+        let mut driven = false;
+        while let Some(member) = members.pop() {
+            for device in cell.devices.iter().filter(|device| may_conduct(device)) {
+                let other = if device.drain == member {
+                    device.source
+                } else if device.source == member {
+                    device.drain
+                } else {
+                    continue;
+                };
+                if other == vdd || other == vss {
+                    driven = true;
+                } else if !group[other] {
+                    group[other] = true;
+                    members.push(other);
+                }
+            }
+        }
+        if !driven {
+            return Some(net);
+        }
+
+        // follow the group's gates that have no level
+        for device in &cell.devices {
+            let gate = device.gate;
+            if value[gate].is_none() && (group[device.drain] || group[device.source]) && !queued[gate] {
+                queued[gate] = true;
+                pending.push(gate);
+            }
+        }
+    }
+    None
+}
+
+/// Most inputs the recogniser takes, since it walks every input vector.
+pub const MAX_INPUTS: usize = 12;
+
+fn check_input_count(cell: &FlatCell) -> Result<()> {
+    if cell.inputs.len() > MAX_INPUTS {
+        bail!("{}: {} inputs is more than the recogniser takes ({MAX_INPUTS})", cell.name, cell.inputs.len());
+    }
+    Ok(())
+}
+
 /// Recognise the function of each output and the sensitising states of each arc.
 pub fn recognise(cell: &FlatCell) -> Result<Logic> {
     let mut inputs = cell.inputs.clone();
     inputs.sort();
-    if inputs.len() > 12 {
-        bail!("{}: {} inputs is more than the recogniser takes", cell.name, inputs.len());
-    }
+    check_input_count(cell)?;
     let count = inputs.len();
     let mut logic = Logic { cell: cell.name.clone(), inputs: inputs.clone(), outputs: Vec::new(), arcs: Vec::new() };
 
@@ -450,6 +518,27 @@ mod tests {
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|s| s.to_string()).collect()
+    }
+
+    /// NAND of `count` inputs: parallel pull-ups, one series pull-down stack.
+    fn wide_nand(count: usize) -> FlatCell {
+        let pins: Vec<String> = (0..count).map(|k| format!("I{k:02}")).collect();
+        let mut text = format!(".subckt WIDE VSS VDD {} Y\n", pins.join(" "));
+        for (k, pin) in pins.iter().enumerate() {
+            let below = if k + 1 == count { "VSS".to_string() } else { format!("s{k}") };
+            let above = if k == 0 { "Y".to_string() } else { format!("s{}", k - 1) };
+            text.push_str(&format!("MP{k} Y {pin} VDD VDD pmos_rvt L=2e-08 nfin=1\n"));
+            text.push_str(&format!("MN{k} {above} {pin} {below} VSS nmos_rvt L=2e-08 nfin=1\n"));
+        }
+        text.push_str(".ends\n");
+        parse_cell(&text, "WIDE", "inline").unwrap()
+    }
+
+    #[test]
+    fn twelve_inputs_are_taken_and_thirteen_refused() {
+        assert!(check_input_count(&wide_nand(12)).is_ok());
+        let error = recognise(&wide_nand(13)).unwrap_err().to_string();
+        assert!(error.contains("13 inputs is more than the recogniser takes"), "{error}");
     }
 
     #[test]

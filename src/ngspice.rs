@@ -87,6 +87,16 @@ fn is_breakpoint(line: &str) -> bool {
 /// start needed gmin stepping; the same deck without the breakpoint gives identical values.
 const PAUSE_AFTER_GMIN: &str = "doAnalyses: Too many iterations without convergence";
 
+/// The warning that starts a homotopy of the operating point, accepted only when one follows.
+const SINGULAR: &str = "Warning: singular matrix:";
+
+/// First lines of the homotopies that may follow a singular matrix at the operating point.
+fn starts_stepping(line: &str) -> bool {
+    ["Note: Starting dynamic gmin stepping", "Note: Starting true gmin stepping", "Note: Starting source stepping"]
+        .iter()
+        .any(|start| line.starts_with(start))
+}
+
 /// A `meas` result as ngspice prints it, such as `delay = 4.2e-11 targ= 2.7e-10 trig= 2.3e-10`.
 fn is_meas_report(line: &str) -> bool {
     let tokens: Vec<&str> = line.split_whitespace().collect();
@@ -111,11 +121,16 @@ pub fn parse_log(text: &str) -> SessionLog {
     let mut points: Vec<PointLog> = Vec::new();
     let mut prelude_failure = None;
     let mut after_breakpoint = false;
+    // a singular matrix that no homotopy takes up fails its point
+    let mut singular: Option<String> = None;
     // progress lines end in a carriage return and run into the next message
     let pieces = text.lines().enumerate().flat_map(|(number, line)| line.split('\r').map(move |piece| (number, piece)));
     for (number, line) in pieces {
         let trimmed = line.trim();
         if let Some(id) = trimmed.strip_prefix("point ") {
+            if let (Some(reason), Some(point)) = (singular.take(), points.last_mut()) {
+                point.failure.get_or_insert(reason);
+            }
             points.push(PointLog { id: id.trim().to_string(), values: HashMap::new(), failure: None });
             continue;
         }
@@ -132,6 +147,16 @@ pub fn parse_log(text: &str) -> SessionLog {
             let follows = after_breakpoint;
             after_breakpoint = is_breakpoint(trimmed);
             if follows && trimmed == PAUSE_AFTER_GMIN {
+                continue;
+            }
+            if let Some(reason) = singular.take() {
+                if !starts_stepping(trimmed) {
+                    point.failure = Some(reason);
+                    continue;
+                }
+            }
+            if trimmed.starts_with(SINGULAR) {
+                singular = Some(format!("line {}: {trimmed}, and no gmin or source stepping followed", number + 1));
                 continue;
             }
         }
@@ -156,6 +181,9 @@ pub fn parse_log(text: &str) -> SessionLog {
         if !is_chatter(trimmed) {
             point.failure = Some(format!("line {}: unparsed line '{trimmed}'", number + 1));
         }
+    }
+    if let (Some(reason), Some(point)) = (singular, points.last_mut()) {
+        point.failure.get_or_insert(reason);
     }
     SessionLog { points, prelude_failure }
 }
@@ -323,6 +351,26 @@ b0_slew[0,1] = 9.5E-12
             "doAnalyses: Too many iterations without convergence",
         );
         assert!(parse_log(&alone).values("b0[0,0]", &names("b0")).is_err());
+    }
+
+    #[test]
+    fn singular_matrix_passes_only_when_stepping_takes_it_up() {
+        let stepped = GOOD.replace(
+            "Using KLU as Direct Linear Solver",
+            "Using KLU as Direct Linear Solver\nWarning: singular matrix:  check node xcell.n_m1_g\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed",
+        );
+        assert!(parse_log(&stepped).values("b0[0,0]", &names("b0")).is_ok());
+        // the same lines the other way round, a warning that nothing takes up
+        let unmet = GOOD.replace(
+            "Using KLU as Direct Linear Solver",
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nWarning: singular matrix:  check node xcell.n_m1_g",
+        );
+        assert!(parse_log(&unmet).values("b0[0,0]", &names("b0")).unwrap_err().contains("singular matrix"));
+        // the last line of the log
+        let last = format!("{GOOD}\nWarning: singular matrix:  check node x");
+        let log = parse_log(&last);
+        let id = log.points.last().unwrap().id.clone();
+        assert!(log.points.last().unwrap().failure.as_ref().is_some_and(|f| f.contains("singular")), "{id}");
     }
 
     #[test]

@@ -472,3 +472,40 @@ fn joint_session_with_kit_resistors_blames_each_vector_alone() {
         [[("A", false), ("B", true), ("C", true)], [("A", false), ("B", true), ("C", false)]],
     );
 }
+
+/// INVx1_ASAP7_75t_L at tt with A high: KLU finds the start matrix singular and dynamic gmin
+/// stepping solves it. The point must parse, and match the same deck on the sparse solver.
+#[test]
+fn gmin_stepped_start_matches_the_sparse_solver() {
+    let test = "gmin_stepped_start_matches_the_sparse_solver";
+    let cell = "INVx1_ASAP7_75t_L";
+    let kit = kit();
+    let corner = corner("tt");
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let (header, grid, _) = characterise::cell_grid(&kit, cell, &corner).expect("grid");
+    let options = plan::DeckOptions { slew_indexes: Some(vec![0]), load_indexes: Some(vec![0]), ..Default::default() };
+    let deck = plan::arc_deck(&flat, &logic, &grid, &header, &corner, &models(&kit, &corner), &options).expect("deck");
+    let block = deck.blocks.iter().find(|b| !b.input_rise).expect("an input fall block").id.clone();
+    let names: Vec<String> = ["delay", "slew", "charge"].iter().map(|q| format!("{block}_{q}[0,0]")).collect();
+    let id = format!("{block}[0,0]");
+
+    eprintln!("{test}: {cell} at tt, KLU");
+    let klu_dir = test_runs(test).join("klu");
+    let klu = folder(&kit, &flat, &klu_dir).run("arc.sp", &deck.text).expect("KLU session");
+    let text = std::fs::read_to_string(klu_dir.join("arc.log")).expect("KLU log");
+    assert!(
+        text.contains("Warning: singular matrix") && text.contains("Dynamic gmin stepping completed"),
+        "the KLU start no longer needs gmin stepping, so this case tests nothing"
+    );
+    let with_klu = klu.values(&id, &names).expect("the stepped start must parse");
+
+    eprintln!("{test}: {cell} at tt, sparse solver");
+    let sparse_deck = deck.text.replace(plan::TIMING_OPTIONS, ".option abstol=1e-9");
+    assert_ne!(sparse_deck, deck.text);
+    let sparse = folder(&kit, &flat, &test_runs(test).join("sparse")).run("arc.sp", &sparse_deck).expect("sparse session");
+    let with_sparse = sparse.values(&id, &names).expect("sparse point");
+    for ((name, a), b) in names.iter().zip(&with_klu).zip(&with_sparse) {
+        eprintln!("{test}: {name} {a:e} with KLU, {b:e} sparse");
+        assert!((a - b).abs() <= 1e-4 * b.abs(), "{name}: {a} with KLU against {b} sparse");
+    }
+}
