@@ -20,8 +20,8 @@ First review
    * - DR1
      - The planted fault was caught only by chance. Dropping the slowest of three AOI22xp33 states moves the group without ``when`` by 2.6 %, inside the bound, and the entry had no ``build``.
      - high
-     - Every pin with side inputs gets a group without ``when`` that holds the greatest delay and transition of its states at every point (``tables::slowest_group``). The fault on XOR2xp5 pin A is not built yet, because XOR2xp5 is not characterised yet.
-     - ``src/tables.rs::greatest_takes_the_larger_in_either_order``. Not built: ``prong:fault:drop_side_state``.
+     - Every pin with side inputs gets a group without ``when`` that holds the greatest delay and transition of its states at every point (``tables::slowest_group``), XOR2xp5 included. The planted fault ``tests/faults/drop_side_state.patch`` leaves the state B out of XOR2xp5 pin A, the state whose loss PRONG's own tables show to move that group furthest at the points that sign-off samples. It is a ``[[fault]]`` entry in ``signoff/sample.toml`` and ``signoff/asap7.toml`` that rebuilds the binary, reruns the XOR2xp5 sessions and names ``arcs``.
+     - ``src/tables.rs::greatest_takes_the_larger_in_either_order`` and ``faults::drop_side_state_patch_removes_state_b_of_pin_a``. The faults check of ``signoff run``, with the margin in ``reports/faults.md``.
    * - DR2
      - Leakage from a ``uic`` transient misses the stack effect (NAND3xp33 with every input low leaks like one off device).
      - high
@@ -35,8 +35,8 @@ First review
    * - DR4
      - Yosys could not map the CI library without INVx1 and NAND2xp33.
      - high
-     - INVx1 and NAND2xp33 are in the default library at both corners. The Yosys mapping step is not built yet.
-     - Not built: ``prong:consumer:yosys_map``.
+     - INVx1 and NAND2xp33 are in CI's sample at both corners, with BUFx4_SL. Yosys's ABC also crashed on INVx1, NAND2xp33 and AOI22xp33 without a buffer, so the sample's buffer is needed as well. ``synth/map.sh`` maps ``synth/designs/adder4.v`` with each library CI writes and fails when a cell outside the library remains.
+     - CI's ``yosys map`` step, ``synth::three_kinds_map_the_adder``, ``synth::default_cells_without_buffer_fail`` and ``synth::six_kinds_without_inverter_and_nand_fail``.
    * - DR5
      - A step of a tenth of the input slew gave a 23 % error in the output slew of AOI22xp33 at 320 ps.
      - high
@@ -163,3 +163,13 @@ Found while testing
      - high
      - ngspice runs under ``stdbuf -oL``, so both streams keep their order in the log.
      - ``operating_points::joint_session_with_kit_resistors_blames_each_vector_alone``.
+   * - T3
+     - With KLU, the start of INVx1_ASAP7_75t_L at ``tt`` with A high prints ``Warning: singular matrix`` and dynamic gmin stepping then solves it. The parser failed every point of that edge.
+     - medium
+     - A singular matrix is accepted only when gmin or source stepping starts on the next line. Any other singular matrix still fails its point.
+     - ``src/ngspice.rs::singular_matrix_passes_only_when_stepping_takes_it_up`` and ``operating_points::gmin_stepped_start_matches_the_sparse_solver`` (same delay, slew and supply charge as the sparse solver, which needs no stepping).
+   * - T4
+     - The energy of an edge was cut short when the transient stopped at 95 % of the output swing, because a slow input edge still draws short-circuit current after that.
+     - medium
+     - Each transient runs until its input edge is over and the output has passed 99 % of its swing. The load's charge is taken off as the load capacitance times VDD times the output's measured swing.
+     - ``measurement::inverter_supply_energy_is_the_load_cv2`` (200 fF on INVx1_R at ``tt``, VDD times the supply charge within 3 % of C·VDD², the falling edge near zero) and ``src/tables.rs::internal_energy_takes_the_load_only_from_a_rising_output``.

@@ -13,10 +13,11 @@ You need a machine with the ASAP7 kit under `$PDK_ROOT` (netlists, ngspice model
 | Rust (cargo) | building PRONG |
 | ngspice 45 with OSDI | every measurement |
 | OpenSTA (`sta`) | reading the Liberty, within sign-off |
-| Yosys | reading the Liberty, within sign-off |
+| Yosys | mapping a small adder with each library, and reading the Liberty within sign-off |
+| jq, patch | reading Yosys's netlist, and planting the test fault |
 | `signoff` | the project's sign-off, which simulates the library again |
 
-Build PRONG and characterise the default library of `prong.toml`:
+Build PRONG and characterise the library of `prong.toml` (24 cells at `tt` and `ss`):
 
 ```
 cargo build --release --locked
@@ -29,7 +30,7 @@ Run the tests:
 cargo test --release --locked
 ```
 
-The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises the default library, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
+The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
 ## Commands
 
@@ -45,15 +46,29 @@ arc A1 -> Y (negative_unate, 3 states)
   ...
 ```
 
-`prong characterise` with no option builds the cells and corners that `prong.toml` names. `--cells` and `--corners` narrow the build, and `--jobs` sets the number of parallel ngspice sessions (one per core by default). Progress (sessions and points done) goes to standard error. The command writes these files.
+`prong characterise` with no option builds the cells and corners of `[library]` in `prong.toml`, and `--sample` those of `[sample]`, which is CI's sample. `--cells` and `--corners` narrow the build, and `--jobs` sets the number of parallel ngspice sessions (one per core by default). Progress (sessions and points done) goes to standard error. The command writes these files.
+
+| Sample cell | Why it is in CI's sample |
+|---|---|
+| AOI22xp33_ASAP7_75t_R | several side states a pin |
+| XOR2xp5_ASAP7_75t_L | non-unate, and the cell of the planted fault |
+| BUFx4_ASAP7_75t_SL | two stages, and the buffer that Yosys's ABC needs |
+| INVx1_ASAP7_75t_R, NAND2xp33_ASAP7_75t_R | the cells that ABC needs to map the adder |
 
 | File | Holds |
 |---|---|
 | `build/lib/CORNER/prong_CORNER.lib` | one library per corner, every flavour in it |
 | `build/verilog/CELL.v` | the cell's function and a `specify` block from its Liberty |
-| `build/runs/CORNER/CELL/` | the run folder of one cell at one corner: decks, `.spiceinit`, `cell.sp` and logs |
+| `build/runs/CORNER/CELL/` | the run folder of one cell at one corner: decks, `.spiceinit`, `cell.sp`, logs and `model.json` |
 
 A cell whose session fails at any point is left out of the library, the failed points are listed with the cell, corner, arc, state, slew and load, and the command exits with status 1. No failed point is ever given a value.
+
+A finished session leaves `model.json`, its cell's tables, in its run folder, and a session that starts removes the one before. `--session-only` runs the sessions and writes no library, and `--collect` runs no session and writes the libraries and Verilog from those records. A cell or corner without a record is named, left out and makes the command exit with status 1. This is how the planted fault rebuilds one cell:
+
+```
+prong characterise --sample --cells XOR2xp5_ASAP7_75t_L --session-only
+prong characterise --sample --collect
+```
 
 Corners are defined once, in the specification's limits file `signoff/asap7.limits.toml`.
 
@@ -76,19 +91,29 @@ Each cell at each corner runs three ngspice sessions in its run folder, each loa
 | slew | output between the slew thresholds (10 % and 90 %), undivided |
 | pin capacitance | charge drawn from the input source over one edge at the slowest slew of the grid and the smallest load, divided by VDD, rise and fall apart, the largest over the pin's states |
 | leakage | power drawn from all sources at the DC operating point of each input vector |
+| internal energy | VDD times the charge drawn from VDD over the edge, less the leakage current before the edge over the same time, and less the load capacitance times VDD times the output's swing where the output rises, in fJ |
 
-Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time is four times an estimate from the neighbour's delay and transition, scaled up by the load where the neighbour's was lighter, and a `stop when` breakpoint ends each transient as soon as the output has passed 95 % of its swing. A point whose output has not got that far by the stop time fails.
+Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time is four times an estimate from the neighbour's delay and transition, scaled up by the load where the neighbour's was lighter, and a `stop when` breakpoint ends each transient once the input edge is over and the output has passed 99 % of its swing, so the supply charge holds the whole edge. A point whose output has not got that far by the stop time fails. A singular matrix at the start is accepted only when ngspice's gmin or source stepping takes it up on the next line.
 
 A leakage vector whose operating point fails is solved again with `noopiter`, then `klu`, then `pivtol=1e-20 pivrel=1e-5`. An answer is accepted only when no transient operating point was used, the source currents balance within 1 pA or 1 %, every input current is below 1 nA and every output lies within 10 % of its rail. The rung that served is written as a comment on each `leakage_power` group.
 
-For a pin with several sensitising states, the Liberty holds one timing group per state with `when` and `sdf_cond`, and one group without `when` that holds, at every table point, the greatest delay and the greatest transition over the states.
+For a pin with several sensitising states, the Liberty holds one timing group per state with `when` and `sdf_cond`, and one group without `when` that holds, at every table point, the greatest delay and the greatest transition over the states. Its sense is the states' common sense, or `non_unate` where they differ (XOR2xp5). Each state also has an `internal_power` group with `rise_power` and `fall_power` tables for the output's edges, with `when` where the pin has several states. `doc/shipped_differences.rst` lists where the written Liberty differs in form from the shipped library.
 
 ## Sign-off and open items
 
-`signoff/sample.toml` judges the cells that CI builds at `tt` and `ss`. It includes the locked specification `signoff/sample.limits.toml`, which is a copy of the project's lock and must not be edited. Run it from the project's root after a build:
+`signoff/sample.toml` judges the cells that CI builds at `tt` and `ss`, and `signoff/asap7.toml` judges the whole library. Each includes its locked specification (`signoff/sample.limits.toml`, `signoff/asap7.limits.toml`), which is a copy of the project's lock and must not be edited. Run them from the project's root after the matching build:
 
 ```
-signoff run signoff/sample.toml
+./target/release/prong characterise --sample && signoff run signoff/sample.toml
+./target/release/prong characterise && signoff run signoff/asap7.toml
+```
+
+Both list the planted fault `tests/faults/drop_side_state.patch`, which sign-off applies to a copy of the project. It leaves the state B out of XOR2xp5 pin A, rebuilds the binary and the XOR2xp5 sessions, and must make the `arcs` check fail. `reports/faults.md` gives its margin, and `reports/library.md` the verdict on the whole library.
+
+`synth/map.sh LIB...` maps `synth/designs/adder4.v` with each library given, writes the netlist to `build/synth/CORNER/`, and fails when Yosys fails or a cell outside the library remains:
+
+```
+synth/map.sh build/lib/tt/prong_tt.lib build/lib/ss/prong_ss.lib
 ```
 
 `signoff/pending` is the one list of what is not met or not built yet, a row each with its reason. No release is cut while it holds a row. `doc/design_review.rst` records each finding of the design review and the test or run that covers it.
