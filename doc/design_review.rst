@@ -173,3 +173,8 @@ Found while testing
      - medium
      - Each transient runs until its input edge is over and the output has passed 99 % of its swing. The load's charge is taken off as the load capacitance times VDD times the output's measured swing.
      - ``measurement::inverter_supply_energy_is_the_load_cv2`` (200 fF on INVx1_R at ``tt``, VDD times the supply charge within 3 % of C·VDD², the falling edge near zero) and ``src/tables.rs::internal_energy_takes_the_load_only_from_a_rising_output``.
+   * - T5
+     - Yosys 0.69 keeps one ABC process for several runs and waits for its prompt. Under ``cargo test`` with ``TERM`` unset or ``dumb``, as in CI, it waited forever after the second ABC run of a mapping that was to fail, so CI never ended.
+     - medium
+     - ``synth/map.sh`` runs Yosys with ``TERM=xterm``, and a limit of 600 s on each Yosys run turns any hang into a failure that names the library.
+     - ``synth::hung_yosys_fails_at_the_limit``, and CI's tests step, which ran ``tests/synth.rs`` without a hang three times in a row on two cores with an empty environment.

@@ -13,6 +13,7 @@ script=$root/synth/map.ys
 design=$root/synth/designs/adder4.v
 out=$root/build/synth
 yosys=${YOSYS:-yosys}
+yosys_limit=${MAP_YOSYS_LIMIT:-600}
 
 # Read the options
 while (($#)); do
@@ -92,9 +93,16 @@ map_one() {
 
   # Run Yosys
   # Its temporary folders go into the run folder, because a failed ABC run
-  # leaves them behind.
+  # leaves them behind. Yosys 0.69 keeps one ABC process for several runs and
+  # waits for its prompt; with TERM unset or dumb, as in CI, it waited forever
+  # after the second ABC run under cargo test, so TERM is set here. The time
+  # limit only turns any such hang into a failure.
   local status=0
-  (cd "$dir" && TMPDIR=$PWD/tmp "$yosys" -q -l yosys.log -s "$script") >"$dir/yosys.out" 2>&1 || status=$?
+  (cd "$dir" && TERM=xterm TMPDIR=$PWD/tmp timeout "$yosys_limit" "$yosys" -q -l yosys.log -s "$script") >"$dir/yosys.out" 2>&1 || status=$?
+  if ((status == 124)); then
+    fail "$lib" "yosys did not finish within $yosys_limit s (hang guard)"
+    return
+  fi
 
   # Read the cell types of the netlist
   local types=""

@@ -122,3 +122,29 @@ fn missing_yosys_fails() {
     let mapping = map("missing_yosys", &[&case("three_kinds.lib")], Some(&absent.display().to_string()));
     assert_fails(&mapping, "yosys not found");
 }
+
+#[test]
+fn hung_yosys_fails_at_the_limit() {
+    // a stand-in for yosys that runs one second past the limit
+    let dir = root().join("build/test-runs/synth/hung_yosys");
+    std::fs::create_dir_all(&dir).unwrap();
+    let stub = dir.join("yosys");
+    std::fs::write(&stub, "#!/bin/sh\nsleep 2\n").unwrap();
+    Command::new("chmod").arg("+x").arg(&stub).status().unwrap();
+
+    let out = dir.join("runs");
+    eprintln!("hung_yosys: synth/map.sh with a yosys that sleeps 2 s against a 1 s limit");
+    let result = Command::new("bash")
+        .arg(root().join("synth/map.sh"))
+        .arg("--out")
+        .arg(&out)
+        .arg(case("three_kinds.lib"))
+        .env("YOSYS", &stub)
+        .env("MAP_YOSYS_LIMIT", "1")
+        .output()
+        .expect("bash must start");
+    let output = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
+    eprintln!("hung_yosys: exit {:?}\n{output}", result.status.code());
+    assert!(!result.status.success(), "{output}");
+    assert!(output.contains("did not finish within 1 s"), "{output}");
+}
