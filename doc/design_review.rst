@@ -177,4 +177,4 @@ Found while testing
      - Yosys 0.69 keeps one ABC process for several runs and waits for its prompt. Under ``cargo test`` with ``TERM`` unset or ``dumb``, as in CI, it waited forever after the second ABC run of a mapping that was to fail, so CI never ended.
      - medium
      - ``synth/map.sh`` runs Yosys with ``TERM=xterm``, and a limit of 600 s on each Yosys run turns any hang into a failure that names the library.
-     - ``synth::hung_yosys_fails_at_the_limit``, and CI's tests step, which ran ``tests/synth.rs`` without a hang three times in a row on two cores with an empty environment.
+     - ``synth::hung_yosys_fails_at_the_limit``. ``tests/synth.rs`` under ``env -i`` on two cores hung at every try before the change and passed three times in a row after it.

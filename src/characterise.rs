@@ -447,3 +447,54 @@ fn header_for(kit: &Kit, models: &[CellModel], corner: &Corner) -> Result<Header
     }
     header::read_header(&files)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn model(name: &str) -> CellModel {
+        let netlist = ".subckt TINV VSS VDD A Y\nM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2\nM1 Y A VDD VDD pmos_rvt L=2e-08 nfin=2\n.ends\n";
+        let cell = netlist::parse_cell(netlist, "TINV", "inline").unwrap();
+        CellModel {
+            name: name.to_string(),
+            area: 0.04374,
+            logic: logic::recognise(&cell).unwrap(),
+            arcs: Vec::new(),
+            capacitances: Vec::new(),
+            leakage: Vec::new(),
+            slews: vec![5.0, 10.0],
+            loads: vec![0.36, 0.72],
+        }
+    }
+
+    #[test]
+    fn session_records_round_trip_and_refuse_bad_ones() {
+        let root = std::env::temp_dir().join(format!("prong-records-{}", std::process::id()));
+        let folder = model_path(&root, "tt", "TINV").parent().unwrap().to_path_buf();
+        std::fs::create_dir_all(&folder).unwrap();
+
+        // written and read back
+        save_model(&root, "tt", &model("TINV"), "test").unwrap();
+        let back = load_model(&root, "tt", "TINV").unwrap();
+        assert_eq!(back.name, "TINV");
+        assert_eq!(back.loads, vec![0.36, 0.72]);
+
+        // missing, at another corner
+        let missing = format!("{:#}", load_model(&root, "ss", "TINV").unwrap_err());
+        assert!(missing.contains("no finished session of TINV at ss") && missing.contains("--cells TINV --corners ss"), "{missing}");
+
+        // garbled
+        std::fs::write(model_path(&root, "tt", "TINV"), "{\"made_by\": ").unwrap();
+        let garbled = format!("{:#}", load_model(&root, "tt", "TINV").unwrap_err());
+        assert!(garbled.contains("is not a session record"), "{garbled}");
+
+        // a record of another cell in this cell's folder
+        save_model(&root, "tt", &model("TINV"), "test").unwrap();
+        let other = folder.parent().unwrap().join("TBUF");
+        std::fs::create_dir_all(&other).unwrap();
+        std::fs::copy(model_path(&root, "tt", "TINV"), other.join(MODEL_FILE)).unwrap();
+        let swapped = format!("{:#}", load_model(&root, "tt", "TBUF").unwrap_err());
+        assert!(swapped.contains("holds TINV at tt, not TBUF at tt"), "{swapped}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+}

@@ -180,3 +180,29 @@ pub fn model_files(pdk_root: &Path, process: Process) -> Result<(PathBuf, PathBu
     }
     Ok((models, osdi))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn project_with(name: &str, text: &str) -> Result<Project> {
+        let dir = std::env::temp_dir().join(format!("prong-config-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&dir)?;
+        std::fs::write(dir.join("prong.toml"), text)?;
+        Project::read(&dir)
+    }
+
+    const LIBRARY: &str = "[library]\ncells = [\"INVx1_ASAP7_75t_R\"]\ncorners = [\"tt\"]\nspecification = \"limits.toml\"\n";
+
+    #[test]
+    fn sample_is_read_and_checked() {
+        let plain = project_with("plain", LIBRARY).unwrap();
+        assert!(plain.sample.is_none());
+        let sample = project_with("sample", &format!("{LIBRARY}[sample]\ncells = [\"BUFx4_ASAP7_75t_SL\"]\ncorners = [\"ss\"]\n")).unwrap();
+        assert_eq!(sample.sample, Some((vec!["BUFx4_ASAP7_75t_SL".to_string()], vec!["ss".to_string()])));
+        let empty = project_with("empty", &format!("{LIBRARY}[sample]\ncells = []\ncorners = [\"ss\"]\n")).unwrap_err();
+        assert!(format!("{empty:#}").contains("[sample] needs at least one cell"), "{empty:#}");
+        let unknown = project_with("unknown", &format!("{LIBRARY}[sample]\ncells = [\"A\"]\ncorners = [\"tt\"]\njobs = 2\n")).unwrap_err();
+        assert!(format!("{unknown:#}").contains("not a valid project file"), "{unknown:#}");
+    }
+}

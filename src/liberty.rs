@@ -246,6 +246,23 @@ mod tests {
     use crate::header::Process;
 
     #[test]
+    fn power_group_keeps_rise_and_fall_apart() {
+        let table = |value: f64| Table { index_1: vec![5.0, 10.0], index_2: vec![0.36, 0.72], values: vec![vec![value, value + 0.01], vec![value + 0.02, value + 0.03]] };
+        let group = PowerGroup { when: Some("!B".into()), rise_power: table(0.5), fall_power: table(-0.25) };
+        let mut out = String::new();
+        write_power(&mut out, "A", &group, "delay_template_2x2_1");
+        let rise = out.find("rise_power (energy_template_2x2_1)").expect("rise_power group");
+        let fall = out.find("fall_power (energy_template_2x2_1)").expect("fall_power group");
+        assert!(out[rise..fall].contains("\"0.5, 0.51\""), "{out}");
+        assert!(out[fall..].contains("\"-0.25, -0.24\""), "{out}");
+        assert!(out.contains("related_pin : \"A\";") && out.contains("when : \"!B\";") && out.contains("related_pg_pin : VDD;"));
+        let plain = PowerGroup { when: None, ..group };
+        let mut out = String::new();
+        write_power(&mut out, "A", &plain, "delay_template_2x2_1");
+        assert!(!out.contains("when"), "{out}");
+    }
+
+    #[test]
     fn numbers_and_condition_names() {
         assert_eq!(number(0.70), "0.7");
         assert_eq!(number(23.04), "23.04");

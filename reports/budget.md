@@ -23,31 +23,38 @@ A point that runs alone has no neighbour to take its expected transition from, s
 
 ## Whole sessions
 
-From the characterise step of the CI run below (commit 294555e), two sessions at a time on two cores.
+From the characterise step of the CI run below (commit e94bba3), two sessions at a time on two cores. Each transient now runs until its input edge is over and the output has passed 99 % of its swing, for the supply charge.
 
 | Cell | Corner | Edges | Session (s) | Per edge (ms) |
 |---|---|---|---|---|
-| INVx1_ASAP7_75t_R | tt | 98 | 4.4 | 45 |
-| INVx1_ASAP7_75t_R | ss | 98 | 5.4 | 55 |
-| NAND2xp33_ASAP7_75t_R | tt | 196 | 13.4 | 68 |
-| NAND2xp33_ASAP7_75t_R | ss | 196 | 16.0 | 82 |
-| AOI22xp33_ASAP7_75t_R | tt | 1,176 | 103.3 | 88 |
-| AOI22xp33_ASAP7_75t_R | ss | 1,176 | 120.1 | 102 |
+| AOI22xp33_ASAP7_75t_R | tt | 1,176 | 63.3 | 54 |
+| AOI22xp33_ASAP7_75t_R | ss | 1,176 | 85.0 | 72 |
+| XOR2xp5_ASAP7_75t_L | tt | 392 | 26.5 | 68 |
+| XOR2xp5_ASAP7_75t_L | ss | 392 | 31.4 | 80 |
+| BUFx4_ASAP7_75t_SL | tt | 98 | 8.2 | 84 |
+| BUFx4_ASAP7_75t_SL | ss | 98 | 7.9 | 81 |
+| INVx1_ASAP7_75t_R | tt | 98 | 2.2 | 22 |
+| INVx1_ASAP7_75t_R | ss | 98 | 2.0 | 20 |
+| NAND2xp33_ASAP7_75t_R | tt | 196 | 8.3 | 42 |
+| NAND2xp33_ASAP7_75t_R | ss | 196 | 7.4 | 38 |
 
 A session's time also holds its pin-capacitance and leakage sessions, which take about a second each.
 
+The whole library (24 cells at `tt` and `ss`, 48 sessions and 19,992 edges) took 212 s with `prong characterise --jobs 6` at commit 8a8bb2f, on 6 workers of the 8-core machine.
+
 ## CI
 
-Command: `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp/ci-home PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow RUSTUP_HOME=/root/.rustup taskset -c 0,1 bash .ci/run` in a fresh clone at commit 294555e. The verdict of its sign-off step was `SIGNOFF PASS sample`.
+Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone at commit e94bba3. The verdict of its sign-off step was `SIGNOFF OPEN sample`, open only on the planted fault's 'tool:' row.
 
 | Step | Time (s) |
 |---|---|
 | packages | 0 |
 | tools | 0 |
-| build (with crate downloads) | 65 |
-| tests | 159 |
-| characterise sample (2,940 edges) | 157 |
-| sign-off | 19 |
-| whole run | 402 |
+| build (with crate downloads) | 44 |
+| tests | 138 |
+| characterise sample (3,920 edges) | 132 |
+| yosys map | 0 |
+| sign-off, with both fault entries rebuilt | 84 |
+| whole run | 399 |
 
-The run stays well inside the 60 minutes on 2 cores. The plan's CI sample of five cells (AOI22xp33_R, XOR2xp5_L, BUFx4_SL, INVx1_R and NAND2xp33_R) is not built yet. It holds 1,960 edges a corner against the 1,470 built here.
+The run stays well inside the 60 minutes on 2 cores.

@@ -4,7 +4,7 @@ The project plants one fault of its own. `tests/faults/drop_side_state.patch` le
 
 ## Which state is dropped
 
-The state was chosen from PRONG's own tables at the points that sign-off samples for XOR2xp5_ASAP7_75t_L pin A, the sample's cell. The figures below are read from the tables of the library built at commit 8a8bb2f, by bilinear interpolation where a point lies between grid points. Dropping B moves some table of the group without `when` further than dropping !B at both corners.
+The state was chosen from PRONG's own tables at the points that sign-off samples for XOR2xp5_ASAP7_75t_L pin A, the sample's cell. The figures below are read from the tables of the library built at commit 8a8bb2f, and every point lies on the grid. Dropping B moves some table of the group without `when` further than dropping !B at both corners.
 
 | Corner | Drop B: largest move | Drop !B: largest move |
 |---|---|---|
@@ -24,10 +24,12 @@ These figures come from `signoff run signoff/asap7.toml` on the whole library bu
 | ss slew A-Y fall | 20 ps, 23.04 fF | 200.81 | 362.62 | -161.81 ps (-44.6 %) |
 | ss slew A-Y rise | 160 ps, 0.36 fF | 23.84 | 48.86 | -25.01 ps (-51.2 %) |
 
-Over the 48 sampled items of pin A in the three flavours, 23 move past the limit, the largest by -65.5 % (XOR2xp5_ASAP7_75t_R, tt, slew A-Y fall between, 240 ps and 1.08 fF).
+CI's run of `signoff run signoff/sample.toml` at commit e94bba3 sampled the same points of XOR2xp5_ASAP7_75t_L and gave the same margins, to the hundredth of a picosecond.
+
+Over the 48 sampled items of pin A in the three flavours of the whole-library run, 23 move past the limit, the largest by -65.5 % (XOR2xp5_ASAP7_75t_R, tt, slew A-Y fall between, 240 ps and 1.08 fF).
 
 ## What sign-off judged
 
-Sign-off's faults check did not catch the fault: "no item of arcs went from pass to fail", with 2349 of 2349 arcs items passing on the faulted copy. Its arcs check compares the `positive_unate` group without `when` with the side states of that sense only, which is the state !B that the group now holds. Its liberty check only notes, for a library of kind models, "arcs that the library leaves out: XOR2xp5_ASAP7_75t_L (A fall to Y rise, A rise to Y fall)". The item stands in `signoff/pending` as `sample:faults:drop_side_state` and `asap7:faults:drop_side_state`, with a reason that starts with 'tool:'.
+Sign-off's faults check did not catch the fault: "no item of arcs went from pass to fail", with 2349 of 2349 arcs items passing on the faulted copy of the whole library, and 448 of 448 on the faulted copy of CI's sample. Its arcs check compares the `positive_unate` group without `when` with the side states of that sense only, which is the state !B that the group now holds. Its liberty check only notes, for a library of kind models, "arcs that the library leaves out: XOR2xp5_ASAP7_75t_L (A fall to Y rise, A rise to Y fall)". The item stands in `signoff/pending` as `sample:faults:drop_side_state` and `asap7:faults:drop_side_state`, with a reason that starts with 'tool:'.
 
-PRONG's own recognition test stands in. The second fault entry, `drop_side_state_recognition`, plants the same patch and runs `cargo test --release --locked --test recognition all_cells_match_shipped_liberty`, which compares each recognised state with the shipped Liberty and fails on the faulted copy with "shipped when "B" selects [B=1], which no recognised state selects" for all three XOR2xp5 flavours.
+PRONG's own recognition test stands in. The second fault entry, `drop_side_state_recognition`, plants the same patch and runs `cargo test --release --locked --test recognition all_cells_match_shipped_liberty`, which compares each recognised state with the shipped Liberty and fails on the faulted copy with "shipped when "B" selects [B=1], which no recognised state selects" for all three XOR2xp5 flavours. Sign-off reported it caught in CI's run at commit e94bba3 ("the command exited with 101 and printed 'which no recognised state selects'") and in the whole-library run at commit a59951d.
