@@ -94,7 +94,7 @@ Review of later changes
      - The planned 'tool:' row for sign-off at -40 C rested on a netlist difference.
      - high
      - Not built yet, because no corner below 0 C is characterised.
-     - Not built: ``prong:corner:tt_cold``.
+     - Not built: ``asap7:liberty:tt_cold/present``.
    * - DR14
      - The VDD leakage reading depends on the solver.
      - medium

@@ -400,13 +400,11 @@ pub fn collect(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], com
 
 /// One library per corner of the models found, and one Verilog model a cell.
 fn write_outputs(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], found: &[(String, CellModel)], note: &str) -> Result<Vec<PathBuf>> {
+    let model_at = |corner: &str, cell: &str| found.iter().find(|(c, model)| c == corner && model.name == cell).map(|(_, model)| model);
     let mut written = Vec::new();
     for corner in corners {
         // library order follows the cell list
-        let models: Vec<CellModel> = cells
-            .iter()
-            .filter_map(|cell| found.iter().find(|(c, model)| *c == corner.name && model.name == *cell).map(|(_, model)| model.clone()))
-            .collect();
+        let models: Vec<CellModel> = cells.iter().filter_map(|cell| model_at(&corner.name, cell).cloned()).collect();
         if models.is_empty() {
             continue;
         }
@@ -420,9 +418,7 @@ fn write_outputs(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], f
 
     // Verilog once a cell, its delays from the first corner that built it
     for cell in cells {
-        let first = corners
-            .iter()
-            .find_map(|corner| found.iter().find(|(c, model)| *c == corner.name && model.name == *cell).map(|(c, model)| (model, c.as_str())));
+        let first = corners.iter().find_map(|corner| model_at(&corner.name, cell).map(|model| (model, corner.name.as_str())));
         let Some((model, corner)) = first else {
             continue;
         };

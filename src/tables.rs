@@ -101,6 +101,8 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
         let mut groups = Vec::new();
         let mut power = Vec::new();
         for (s, state) in arc.states.iter().enumerate() {
+            // a one-state pin writes its groups without `when`
+            let several = arc.states.len() > 1;
             // delay, slew and energy per output edge
             let mut tables: [Option<(Table, Table, Table)>; 2] = [None, None];
             for block in deck.blocks.iter().filter(|b| b.arc == a && b.state == s) {
@@ -148,13 +150,13 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
                 bail!("{cell}: {} to {} with {} was not in the session", arc.pin, arc.output, state.when);
             };
             power.push(PowerGroup {
-                when: if arc.states.len() > 1 { Some(state.when.clone()) } else { None },
+                when: several.then(|| state.when.clone()),
                 rise_power: rise_energy,
                 fall_power: fall_energy,
             });
             groups.push(TimingGroup {
-                when: if arc.states.len() > 1 { Some(state.when.clone()) } else { None },
-                sdf_cond: if arc.states.len() > 1 { Some(state.sdf_cond.clone()) } else { None },
+                when: several.then(|| state.when.clone()),
+                sdf_cond: several.then(|| state.sdf_cond.clone()),
                 sense: state.sense,
                 cell_rise: rise_delay,
                 cell_fall: fall_delay,

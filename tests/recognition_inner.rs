@@ -18,6 +18,29 @@ fn kit_cell(cell: &str) -> Result<FlatCell> {
     read_cell(&path, cell).with_context(|| format!("cell {cell}"))
 }
 
+/// A cell of a case netlist, its path printed.
+fn case_cell(file: &str, name: &str) -> Result<FlatCell> {
+    let path = case(file);
+    eprintln!("recognition_inner: {}", path.display());
+    Ok(read_cell(&path, name)?)
+}
+
+/// The message of a recognition that must be refused.
+fn refusal(cell: &FlatCell, what: &str) -> String {
+    let message = format!("{:#}", recognise(cell).map(|_| ()).expect_err(what));
+    eprintln!("  refused: {message}");
+    message
+}
+
+/// Check Y at A=0 B=0, the vector ahead of the fault.
+fn y_high_at_both_low(cell: &FlatCell) -> Result<()> {
+    assert_eq!(cell.inputs, ["A", "B"]);
+    let clean = vec![("A".to_string(), false), ("B".to_string(), false)];
+    let value = evaluate(cell, &clean)?;
+    assert_eq!(value[cell.net("Y").unwrap()], Some(true));
+    Ok(())
+}
+
 fn vector_text(levels: &[(String, bool)]) -> String {
     levels.iter().map(|(name, level)| format!("{name}={}", *level as u8)).collect::<Vec<_>>().join(" ")
 }
@@ -124,72 +147,43 @@ fn chain_of_three_inverters_settles_stage_by_stage() -> Result<()> {
 
 #[test]
 fn ring_of_three_inverters_does_not_settle() -> Result<()> {
-    let path = case("ring3.sp");
-    eprintln!("recognition_inner: {}", path.display());
-    let cell = read_cell(&path, "RING3x1")?;
-    let error = recognise(&cell).map(|_| ()).expect_err("a ring of three inverters was recognised");
-    let message = format!("{error:#}");
-    eprintln!("  refused: {message}");
+    let cell = case_cell("ring3.sp", "RING3x1")?;
+    let message = refusal(&cell, "a ring of three inverters was recognised");
     assert!(message.contains("RING3x1: net levels do not settle at A=0"), "{message}");
     Ok(())
 }
 
 #[test]
 fn kicked_ring_runs_past_the_round_limit() -> Result<()> {
-    let path = case("ring3_kicked.sp");
-    eprintln!("recognition_inner: {}", path.display());
-    let cell = read_cell(&path, "RING3KICKx1")?;
+    let cell = case_cell("ring3_kicked.sp", "RING3KICKx1")?;
     eprintln!("  {} nets, so at most {} rounds", cell.nets.len(), cell.nets.len() + 1);
-    let error = recognise(&cell).map(|_| ()).expect_err("a ring pulled up by A was recognised");
-    let message = format!("{error:#}");
-    eprintln!("  refused: {message}");
+    let message = refusal(&cell, "a ring pulled up by A was recognised");
     assert!(message.contains("RING3KICKx1: net levels do not settle at A=0"), "{message}");
     Ok(())
 }
 
 #[test]
 fn floating_output_names_the_vector() -> Result<()> {
-    let path = case("nor2_float.sp");
-    eprintln!("recognition_inner: {}", path.display());
-    let cell = read_cell(&path, "NOR2FLOATx1")?;
-    assert_eq!(cell.inputs, ["A", "B"]);
-
-    // check the vector ahead of the fault
-    let clean = vec![("A".to_string(), false), ("B".to_string(), false)];
-    let value = evaluate(&cell, &clean)?;
-    assert_eq!(value[cell.net("Y").unwrap()], Some(true));
-
-    let message = format!("{:#}", recognise(&cell).map(|_| ()).expect_err("a NOR2 without the B pull-down was recognised"));
-    eprintln!("  refused: {message}");
+    let cell = case_cell("nor2_float.sp", "NOR2FLOATx1")?;
+    y_high_at_both_low(&cell)?;
+    let message = refusal(&cell, "a NOR2 without the B pull-down was recognised");
     assert!(message.contains("NOR2FLOATx1: output Y floats at A=0 B=1"), "{message}");
     Ok(())
 }
 
 #[test]
 fn floating_inner_net_is_named_with_the_vector() -> Result<()> {
-    let path = case("or2_float.sp");
-    eprintln!("recognition_inner: {}", path.display());
-    let cell = read_cell(&path, "OR2FLOATx1")?;
-    let message = format!("{:#}", recognise(&cell).map(|_| ()).expect_err("an OR2 with a floating first stage was recognised"));
-    eprintln!("  refused: {message}");
+    let cell = case_cell("or2_float.sp", "OR2FLOATx1")?;
+    let message = refusal(&cell, "an OR2 with a floating first stage was recognised");
     assert!(message.contains("OR2FLOATx1: output Y has no level at A=0 B=1 because net N_M0_d floats"), "{message}");
     Ok(())
 }
 
 #[test]
 fn fighting_output_names_the_vector() -> Result<()> {
-    let path = case("nand2_fight.sp");
-    eprintln!("recognition_inner: {}", path.display());
-    let cell = read_cell(&path, "NAND2FIGHTx1")?;
-    assert_eq!(cell.inputs, ["A", "B"]);
-
-    // check the vector ahead of the fault
-    let clean = vec![("A".to_string(), false), ("B".to_string(), false)];
-    let value = evaluate(&cell, &clean)?;
-    assert_eq!(value[cell.net("Y").unwrap()], Some(true));
-
-    let message = format!("{:#}", recognise(&cell).map(|_| ()).expect_err("a NAND2 with parallel pull-downs was recognised"));
-    eprintln!("  refused: {message}");
+    let cell = case_cell("nand2_fight.sp", "NAND2FIGHTx1")?;
+    y_high_at_both_low(&cell)?;
+    let message = refusal(&cell, "a NAND2 with parallel pull-downs was recognised");
     assert!(message.contains("NAND2FIGHTx1: output Y is driven to both rails at A=0 B=1"), "{message}");
     Ok(())
 }

@@ -19,12 +19,15 @@ struct Mapping {
 
 /// Run `synth/map.sh` with its run folders under `build/test-runs/synth/TEST`.
 fn map(test: &str, args: &[&str], yosys: Option<&str>) -> Mapping {
+    map_with(test, args, &yosys.map(|yosys| vec![("YOSYS", yosys)]).unwrap_or_default())
+}
+
+/// As `map`, with extra environment for the script.
+fn map_with(test: &str, args: &[&str], env: &[(&str, &str)]) -> Mapping {
     let out = root().join("build/test-runs/synth").join(test);
     let mut command = Command::new("bash");
     command.arg(root().join("synth/map.sh")).arg("--out").arg(&out).args(args);
-    if let Some(yosys) = yosys {
-        command.env("YOSYS", yosys);
-    }
+    command.envs(env.iter().copied());
     eprintln!("{test}: synth/map.sh {}", args.join(" "));
     let result = command.output().expect("bash must start");
     let output = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
@@ -126,25 +129,13 @@ fn missing_yosys_fails() {
 #[test]
 fn hung_yosys_fails_at_the_limit() {
     // a stand-in for yosys that runs one second past the limit
-    let dir = root().join("build/test-runs/synth/hung_yosys");
+    let dir = root().join("build/test-runs/synth/hung_yosys_stub");
     std::fs::create_dir_all(&dir).unwrap();
     let stub = dir.join("yosys");
     std::fs::write(&stub, "#!/bin/sh\nsleep 2\n").unwrap();
     Command::new("chmod").arg("+x").arg(&stub).status().unwrap();
 
-    let out = dir.join("runs");
-    eprintln!("hung_yosys: synth/map.sh with a yosys that sleeps 2 s against a 1 s limit");
-    let result = Command::new("bash")
-        .arg(root().join("synth/map.sh"))
-        .arg("--out")
-        .arg(&out)
-        .arg(case("three_kinds.lib"))
-        .env("YOSYS", &stub)
-        .env("MAP_YOSYS_LIMIT", "1")
-        .output()
-        .expect("bash must start");
-    let output = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
-    eprintln!("hung_yosys: exit {:?}\n{output}", result.status.code());
-    assert!(!result.status.success(), "{output}");
-    assert!(output.contains("did not finish within 1 s"), "{output}");
+    let stub = stub.display().to_string();
+    let mapping = map_with("hung_yosys", &[&case("three_kinds.lib")], &[("YOSYS", &stub), ("MAP_YOSYS_LIMIT", "1")]);
+    assert_fails(&mapping, "did not finish within 1 s");
 }
