@@ -7,6 +7,7 @@ pub mod liberty;
 pub mod libfile;
 pub mod logic;
 pub mod netlist;
+pub mod noise;
 pub mod ngspice;
 pub mod plan;
 pub mod tables;

@@ -53,6 +53,31 @@ enum Command {
         #[arg(long, default_value = ".")]
         project: PathBuf,
     },
+    /// Run the coupled-path study: crosstalk, supply noise and ground bounce on victim arcs
+    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only")]
+    Noise {
+        /// Study file
+        #[arg(long, default_value = "studies/coupled_paths.toml")]
+        study: PathBuf,
+        /// Victim arcs as CELL:PIN, comma separated (default: the study file's)
+        #[arg(long, value_delimiter = ',')]
+        victims: Option<Vec<String>>,
+        /// Corners, comma separated (default: the study file's)
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+        /// Parallel ngspice runs (default: one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Folder for the histograms and the study's report (default: build/noise/NAME/report)
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Run nothing; write the report from the points and summaries in build/noise
+        #[arg(long)]
+        report_only: bool,
+        /// Project folder that holds prong.toml
+        #[arg(long, default_value = ".")]
+        project: PathBuf,
+    },
 }
 
 fn main() {
@@ -68,6 +93,9 @@ fn main() {
                 Mode::Build
             };
             characterise(cells, corners, sample, mode, jobs, &project)
+        }
+        Command::Noise { study, victims, corners, jobs, report, report_only, project } => {
+            prong::noise::run::noise(&project, &study, victims, corners, jobs, report, report_only)
         }
     };
     if let Err(error) = result {

@@ -70,6 +70,7 @@ impl Default for DeckOptions {
 }
 
 /// Normalised driver edge: time per unit of slew and share of the swing.
+#[derive(Debug, Clone)]
 pub struct EdgeShape {
     pub times: Vec<f64>,
     pub shares: Vec<f64>,

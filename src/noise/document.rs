@@ -1,0 +1,418 @@
+// Study report
+
+use super::points::{Outcome, Row};
+use super::report::{self, Histogram};
+use super::search::Objective;
+use super::study::Study;
+use super::sweep::{ArcSummary, SearchSummary};
+use super::{Edge, Pattern, Point};
+use anyhow::{Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// Bins of a histogram at most.
+pub const MAX_BINS: usize = 24;
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// The input pattern as the reference writes it, {victim aggressor} with 01 rising.
+pub fn reference_pattern(point: &Point, inverting: bool) -> String {
+    let bits = |levels: (bool, bool)| format!("{}{}", levels.0 as u8, levels.1 as u8);
+    let wire_rises = point.edge == Edge::Rise;
+    let input_rises = wire_rises != inverting;
+    let (start, end) = point.pattern.aggressor_levels(point.edge);
+    format!("{{{} {}}}", bits((!input_rises, input_rises)), bits((start, end)))
+}
+
+pub fn rails_text(study: &Study, point: &Point) -> String {
+    let vdd: Vec<String> = point.vdd.iter().map(|&level| format!("{}", study.vdd[level])).collect();
+    let ground: Vec<String> = point.ground.iter().map(|&level| format!("{}", study.ground[level])).collect();
+    format!("VDD {} / ground {}", vdd.join(" "), ground.join(" "))
+}
+
+fn row_at<'a>(rows: &'a [Row], point: &Point) -> Option<&'a Row> {
+    rows.iter().find(|row| row.point == *point)
+}
+
+fn measured(row: &Row) -> Option<(f64, f64, f64)> {
+    match row.outcome {
+        Outcome::Measured { delay_ps, change_ps, change_pct, .. } => Some((delay_ps, change_ps, change_pct)),
+        Outcome::Failed { .. } => None,
+    }
+}
+
+/// The worst end point of an objective's searches, and whether every one of them finished.
+pub fn worst_search(summary: &ArcSummary, objective: Objective) -> Option<(&SearchSummary, bool)> {
+    let runs: Vec<&SearchSummary> = summary.searches.iter().filter(|run| run.objective == objective).collect();
+    let mut best: Option<&SearchSummary> = None;
+    for run in &runs {
+        if best.is_none_or(|held| objective.worse(run.change_ps, held.change_ps)) {
+            best = Some(run);
+        }
+    }
+    best.map(|run| (run, runs.iter().all(|run| run.finished)))
+}
+
+fn temperature(summary: &ArcSummary) -> String {
+    format!("{} C", summary.temp)
+}
+
+fn skew_text(calibration_skews: &[f64], point: &Point) -> String {
+    if point.pattern.is_quiet() {
+        return "-".to_string();
+    }
+    let end = if point.skew == 0 || point.skew + 1 == calibration_skews.len() { " (end of the range)" } else { "" };
+    format!("{:+.1} ps{end}", calibration_skews[point.skew])
+}
+
+/// Findings of the reference's Tables 2.1 to 2.4, each judged on one arc at one temperature.
+pub struct Finding {
+    pub claim: &'static str,
+    pub reference: &'static str,
+    pub judge: fn(&Study, &ArcSummary, &[Row]) -> Option<(bool, String)>,
+}
+
+fn nominal_rows<'a>(rows: &'a [Row]) -> Vec<&'a Row> {
+    rows.iter().filter(|row| row.part == "nominal").collect()
+}
+
+fn aligned(summary: &ArcSummary, rows: &[Row], pattern: Pattern) -> Vec<(Edge, f64)> {
+    let Some(calibration) = &summary.calibration else { return Vec::new() };
+    let middle = calibration.skews_ps.len() / 2;
+    nominal_rows(rows)
+        .into_iter()
+        .filter(|row| row.point.pattern == pattern && row.point.skew == middle)
+        .filter_map(|row| measured(row).map(|(_, _, pct)| (row.point.edge, pct)))
+        .collect()
+}
+
+fn percent_list(values: &[(Edge, f64)]) -> String {
+    values.iter().map(|(edge, pct)| format!("{} {:+.2} %", edge.name(), pct)).collect::<Vec<_>>().join(", ")
+}
+
+pub const FINDINGS: [Finding; 7] = [
+    Finding {
+        claim: "Opposite-direction switching gives the largest slowdown from crosstalk alone",
+        reference: "Table 2.1: {01 10} -7.60 %, {10 01} -5.07 % at 0 ps",
+        judge: |_, _, rows| {
+            let nominal = nominal_rows(rows);
+            let worst = report::worst_slowdown(&nominal.into_iter().cloned().collect::<Vec<_>>()).cloned()?;
+            let (_, _, pct) = measured(&worst)?;
+            Some((worst.point.pattern == Pattern::Opposite, format!("largest {:+.2} % ({} {})", pct, worst.point.edge.name(), worst.point.pattern.name())))
+        },
+    },
+    Finding {
+        claim: "Opposite-direction switching with the wires aligned slows the victim",
+        reference: "Table 2.1: -7.60 % and -5.07 % at 0 ps",
+        judge: |_, summary, rows| {
+            let values = aligned(summary, rows, Pattern::Opposite);
+            (!values.is_empty()).then(|| (values.iter().all(|(_, pct)| *pct > 0.0), percent_list(&values)))
+        },
+    },
+    Finding {
+        claim: "Same-direction switching with the wires aligned speeds the victim up",
+        reference: "Table 2.1: {10 10} +2.07 %, {01 01} +3.59 % at 0 ps",
+        judge: |_, summary, rows| {
+            let values = aligned(summary, rows, Pattern::Same);
+            (!values.is_empty()).then(|| (values.iter().all(|(_, pct)| *pct < 0.0), percent_list(&values)))
+        },
+    },
+    Finding {
+        claim: "Same-direction switching away from alignment can slow the victim",
+        reference: "Table 2.1: {10 10} and {01 01} slow by 2.17 % to 3.72 % at -200 ps and +200 ps",
+        judge: |_, summary, rows| {
+            let calibration = summary.calibration.as_ref()?;
+            let middle = calibration.skews_ps.len() / 2;
+            let skewed: Vec<&Row> = nominal_rows(rows).into_iter().filter(|row| row.point.pattern == Pattern::Same && row.point.skew != middle).collect();
+            let largest = skewed.iter().filter_map(|row| measured(row).map(|(_, _, pct)| pct)).fold(f64::NEG_INFINITY, f64::max);
+            largest.is_finite().then(|| (largest > 0.0, format!("largest {largest:+.2} %")))
+        },
+    },
+    Finding {
+        claim: "Supply noise and ground bounce make the worst slowdown larger than crosstalk alone",
+        reference: "Tables 2.1 to 2.3: worst -7.6 % alone, -26 % with supply noise, -47 % with ground bounce as well",
+        judge: |_, summary, rows| {
+            let nominal = nominal_rows(rows).into_iter().filter_map(|row| measured(row).map(|(_, _, pct)| pct)).fold(f64::NEG_INFINITY, f64::max);
+            let (search, finished) = worst_search(summary, Objective::Slowdown)?;
+            let (_, _, pct) = measured(row_at(rows, &search.end)?)?;
+            let note = if finished { "" } else { ", search unfinished" };
+            Some((pct > nominal, format!("{nominal:+.2} % alone, {pct:+.2} % in all{note}")))
+        },
+    },
+    Finding {
+        claim: "The worst case has both victim stages at low VDD with raised grounds and the aggressor driver at high VDD",
+        reference: "Table 2.4: VDD 0.9 0.9 1.1 x, ground 0.1 0.1 0 x",
+        judge: |study, summary, _| {
+            let (search, _) = worst_search(summary, Objective::Slowdown)?;
+            let point = &search.end;
+            let (low_vdd, high_vdd, high_ground) = (0, study.vdd.len() - 1, study.ground.len() - 1);
+            let holds = point.vdd[0] == low_vdd && point.vdd[1] == low_vdd && point.vdd[2] == high_vdd && point.ground[0] == high_ground && point.ground[1] == high_ground;
+            Some((holds, rails_text(study, point)))
+        },
+    },
+    Finding {
+        claim: "The worst case has the two wires switching together, opposite ways",
+        reference: "Table 2.4: {01 10} at 0 ps",
+        judge: |_, summary, _| {
+            let calibration = summary.calibration.as_ref()?;
+            let (search, _) = worst_search(summary, Objective::Slowdown)?;
+            let point = &search.end;
+            let holds = point.pattern == Pattern::Opposite && point.skew == calibration.skews_ps.len() / 2;
+            Some((holds, format!("{} {}", point.pattern.name(), skew_text(&calibration.skews_ps, point))))
+        },
+    },
+];
+
+fn histogram_files(dir: &Path, stem: &str, values: &[(f64, f64)], title: &str, made_by: &str) -> Result<(Vec<PathBuf>, Histogram, Histogram)> {
+    let percent: Vec<f64> = values.iter().map(|(_, pct)| *pct).collect();
+    let picoseconds: Vec<f64> = values.iter().map(|(ps, _)| *ps).collect();
+    let by_percent = report::histogram(&percent, MAX_BINS)?;
+    let by_ps = report::histogram(&picoseconds, MAX_BINS)?;
+    let mut written = Vec::new();
+    for (suffix, histogram, axis) in [("pct", &by_percent, "delay change (%)"), ("ps", &by_ps, "delay change (ps)")] {
+        let path = dir.join(format!("{stem}_{suffix}.svg"));
+        write(&path, &report::histogram_svg(histogram, title, axis, made_by))?;
+        written.push(path);
+    }
+    let mut table = format!("{title}\n{made_by}\nSlowdown is positive. Sample points only.\n\n");
+    table.push_str(&report::histogram_table(&by_percent, "%"));
+    table.push('\n');
+    table.push_str(&report::histogram_table(&by_ps, "ps"));
+    let path = dir.join(format!("{stem}.txt"));
+    write(&path, &table)?;
+    written.push(path);
+    Ok((written, by_percent, by_ps))
+}
+
+/// Write the histograms and the study's Markdown report into `dir`.
+pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], made_by: &str, wall_seconds: Option<f64>) -> Result<Vec<PathBuf>> {
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot make {}", dir.display()))?;
+    let mut written = Vec::new();
+    let mut text = String::new();
+    let transients: usize = arcs.iter().map(|(summary, _)| summary.transients).sum();
+    let failed: usize = arcs.iter().map(|(summary, _)| summary.failed_transients).sum();
+
+    // title and design
+    writeln!(text, "# Coupled-path study `{}`\n", study.name)?;
+    writeln!(text, "{made_by}. Do not edit; run the command again.\n")?;
+    match wall_seconds {
+        Some(seconds) => writeln!(text, "The run took {seconds:.0} s of wall time for {transients} transients, of which {failed} failed.\n")?,
+        None => writeln!(text, "This report was rebuilt from the points files, so it names no wall time of its own; the arcs' own times are below. They ran {transients} transients, of which {failed} failed.\n")?,
+    }
+    writeln!(
+        text,
+        "Each victim arc drives a {} um {} wire of three pi segments into a BUFx4 receiver loaded with {} fF. An aggressor path of the same form, driven by BUFx4, runs beside it with a {} fF capacitor at each of the four wire nodes. Every gate has its own VDD and ground source. Inputs are the driver waveform at {} ps, and the study runs with `{}`.\n",
+        study.wire_length_um, study.wire_layer, study.load_ff, study.coupling_ff, study.input_slew_ps, study.options
+    )?;
+    writeln!(
+        text,
+        "The delay runs from the victim input's 50 % crossing to the last crossing of the receiver output, in its final direction, at the middle of the receiver's own rails. A change is the delay less the nominal delay of the same edge (quiet-low aggressor, nominal rails), so a slowdown is positive. The reference writes a slowdown as a negative variation, so compare magnitudes.\n"
+    )?;
+    writeln!(
+        text,
+        "Edges and patterns are those of the wires. Skews run in {} steps from minus to plus the victim wire's 10 % to 90 % transition, with the aggressor placed so that both wires cross together at the middle skew. Each stage's VDD is {:?} of nominal and its ground {:?} of nominal VDD. Rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver, aggressor receiver.\n",
+        study.skews, study.vdd, study.ground
+    )?;
+    writeln!(
+        text,
+        "For each arc and temperature the study runs every pattern and skew at nominal rails, a sample of {} points drawn with seed {}, and a search for the worst slowdown and the worst speedup from the sample's {} worst point(s) for each. The search moves one factor at a time and repeats passes until no neighbour is worse, at most {} passes from each start. A search that reaches that limit or meets a failed neighbour is unfinished.\n",
+        study.sample_points, study.seed, study.starts, study.max_passes
+    )?;
+
+    // summary table
+    writeln!(text, "## Results\n")?;
+    writeln!(text, "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Searches | Rail check | Transients | Failed | Several crossings | Time (s) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    for (summary, rows) in arcs {
+        let nominal = summary.calibration.as_ref().map(|c| format!("{:.2} / {:.2}", c.nominal_delay_ps[0], c.nominal_delay_ps[1])).unwrap_or_else(|| "none".into());
+        let worst = |objective| match worst_search(summary, objective) {
+            Some((run, finished)) => {
+                let pct = row_at(rows, &run.end).and_then(measured).map(|(_, _, pct)| format!(" ({pct:+.2} %)")).unwrap_or_default();
+                format!("{:+.2} ps{pct}{}", run.change_ps, if finished { "" } else { ", unfinished" })
+            }
+            None => "none".into(),
+        };
+        let searches = if summary.searches.is_empty() {
+            "not run".to_string()
+        } else {
+            let finished = summary.searches.iter().filter(|run| run.finished).count();
+            format!("{finished} of {} finished", summary.searches.len())
+        };
+        let rail = if summary.rail_checks.is_empty() {
+            "not run".to_string()
+        } else {
+            summary.rail_checks.iter().map(|check| format!("{} {}", check.objective.name(), if check.passed { "passed" } else { "FAILED" })).collect::<Vec<_>>().join(", ")
+        };
+        let flagged = report::flagged_rows(rows).len();
+        writeln!(
+            text,
+            "| {} | {} | {} | {nominal} | {} | {} | {searches} | {rail} | {} | {} | {flagged} | {:.0} |",
+            summary.victim,
+            temperature(summary),
+            summary.state,
+            worst(Objective::Slowdown),
+            worst(Objective::Speedup),
+            summary.transients,
+            summary.failed_transients,
+            summary.seconds
+        )?;
+    }
+    writeln!(text)?;
+
+    // reference findings
+    writeln!(text, "## Against the reference\n")?;
+    writeln!(text, "Each finding of Motivational Experiments, section 2.4.1, is judged on each arc and temperature: yes where ASAP7 confirms it, no where it does not. The reference used 90 nm predictive models at 1 V with ground levels 0 V and 0.1 V and arrival times of -200, 0 and +200 ps, so only the direction of each finding carries over.\n")?;
+    write!(text, "| Finding | Reference |")?;
+    for (summary, _) in arcs {
+        write!(text, " {} {} |", summary.victim, temperature(summary))?;
+    }
+    writeln!(text)?;
+    writeln!(text, "|---|---|{}", "---|".repeat(arcs.len()))?;
+    for finding in &FINDINGS {
+        write!(text, "| {} | {} |", finding.claim, finding.reference)?;
+        for (summary, rows) in arcs {
+            match (finding.judge)(study, summary, rows) {
+                Some((true, detail)) => write!(text, " yes: {detail} |")?,
+                Some((false, detail)) => write!(text, " no: {detail} |")?,
+                None => write!(text, " not judged: no data |")?,
+            }
+        }
+        writeln!(text)?;
+    }
+    writeln!(text)?;
+
+    // each arc
+    for (summary, rows) in arcs {
+        let stem = format!("{}_{}", summary.victim.replace(':', "_"), summary.corner);
+        writeln!(text, "## {} at {}\n", summary.victim, temperature(summary))?;
+        let Some(calibration) = &summary.calibration else {
+            writeln!(text, "The arc stopped before its study: {}\n", summary.stopped.clone().unwrap_or_default())?;
+            continue;
+        };
+        writeln!(
+            text,
+            "Side inputs: {}. The victim wire takes {:.2} ps rising and {:.2} ps falling from 10 % to 90 %, so the skews run from {:+.2} ps to {:+.2} ps. Corner `{}`.\n",
+            summary.state,
+            calibration.wire_transition_ps[0],
+            calibration.wire_transition_ps[1],
+            calibration.skews_ps.first().copied().unwrap_or(0.0),
+            calibration.skews_ps.last().copied().unwrap_or(0.0),
+            summary.corner
+        )?;
+        if let Some(reason) = &summary.stopped {
+            writeln!(text, "The arc stopped: {reason}\n")?;
+        }
+
+        // crosstalk alone
+        writeln!(text, "Change in delay (%) from crosstalk alone, at nominal rails:\n")?;
+        write!(text, "| Wire edges (victim, aggressor) |")?;
+        for skew in &calibration.skews_ps {
+            write!(text, " {skew:+.1} ps |")?;
+        }
+        writeln!(text)?;
+        writeln!(text, "|---|{}", "---|".repeat(calibration.skews_ps.len()))?;
+        for edge in Edge::ALL {
+            for pattern in Pattern::ALL {
+                write!(text, "| {} {} |", edge.name(), pattern.name())?;
+                for skew in 0..calibration.skews_ps.len() {
+                    let cell = nominal_rows(rows)
+                        .into_iter()
+                        .find(|row| row.point.edge == edge && row.point.pattern == pattern && (row.point.skew == skew || pattern.is_quiet()))
+                        .map(|row| match measured(row) {
+                            Some((_, _, pct)) if !pattern.is_quiet() || skew == calibration.skews_ps.len() / 2 => format!("{pct:+.2}"),
+                            Some(_) => String::new(),
+                            None => "failed".to_string(),
+                        })
+                        .unwrap_or_else(|| "not run".to_string());
+                    write!(text, " {cell} |")?;
+                }
+                writeln!(text)?;
+            }
+        }
+        writeln!(text)?;
+
+        // worst cases
+        writeln!(text, "| Objective | Change | Delay (ps) | Input pattern | Wire edges | Skew | Rails | Search |")?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+        for objective in [Objective::Slowdown, Objective::Speedup] {
+            let Some((run, finished)) = worst_search(summary, objective) else {
+                writeln!(text, "| {} | not searched | | | | | | |", objective.name())?;
+                continue;
+            };
+            let (delay, pct) = row_at(rows, &run.end).and_then(measured).map(|(delay, _, pct)| (format!("{delay:.2}"), format!(" ({pct:+.2} %)"))).unwrap_or_default();
+            let runs: Vec<&SearchSummary> = summary.searches.iter().filter(|other| other.objective == objective).collect();
+            let passes: Vec<String> = runs.iter().map(|other| other.passes.to_string()).collect();
+            let state = if finished { format!("finished, passes {}", passes.join(" and ")) } else { format!("UNFINISHED, passes {}", passes.join(" and ")) };
+            writeln!(
+                text,
+                "| {} | {:+.2} ps{pct} | {delay} | {} | {} {} | {} | {} | {state} |",
+                objective.name(),
+                run.change_ps,
+                reference_pattern(&run.end, summary.inverting),
+                run.end.edge.name(),
+                run.end.pattern.name(),
+                skew_text(&calibration.skews_ps, &run.end),
+                rails_text(study, &run.end)
+            )?;
+        }
+        writeln!(text)?;
+        for run in &summary.searches {
+            for (point, reason) in &run.failed {
+                writeln!(text, "The {} search from {} met a failed neighbour at {}, {}: {reason}\n", run.objective.name(), rails_text(study, &run.start), point.edge.name(), rails_text(study, point))?;
+            }
+        }
+
+        // rail check
+        for check in &summary.rail_checks {
+            let sweep = check.sweep_worst.map(|(point, value)| format!("{value:+.2} ps at {}", rails_text(study, &point))).unwrap_or_else(|| "none".into());
+            writeln!(
+                text,
+                "Rail check ({}): all {} rail vectors at the search's worst edge, pattern and skew. The sweep's worst is {sweep}, against the search's {:+.2} ps; {} vector(s) worse, {} failed. {}\n",
+                check.objective.name(),
+                check.vectors,
+                check.search_worst.1,
+                check.worse.len(),
+                check.failed.len(),
+                if check.passed { "It passed." } else { "It FAILED." }
+            )?;
+        }
+
+        // histograms
+        let values: Vec<(f64, f64)> = rows.iter().filter(|row| row.part == "sample").filter_map(measured).map(|(_, ps, pct)| (ps, pct)).collect();
+        if values.is_empty() {
+            writeln!(text, "No sample point was measured, so there is no histogram.\n")?;
+        } else {
+            let title = format!("{} at {}: delay change over {} sample points", summary.victim, temperature(summary), values.len());
+            let (files, _, _) = histogram_files(dir, &stem, &values, &title, made_by)?;
+            let names: Vec<String> = files.iter().map(|path| path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default()).collect();
+            writeln!(text, "![delay change in percent]({})\n", names[0])?;
+            writeln!(text, "Histograms of the {} measured sample points: [{}]({}), [{}]({}) and the text tables in [{}]({}).\n", values.len(), names[0], names[0], names[1], names[1], names[2], names[2])?;
+            written.extend(files);
+        }
+
+        // failed and flagged points
+        let failed_rows = report::failed_rows(rows);
+        if failed_rows.is_empty() {
+            writeln!(text, "No transient failed.\n")?;
+        } else {
+            writeln!(text, "{} transient(s) failed and have no value:\n", failed_rows.len())?;
+            for row in failed_rows {
+                let reason = match &row.outcome {
+                    Outcome::Failed { reason } => reason.clone(),
+                    Outcome::Measured { .. } => String::new(),
+                };
+                writeln!(text, "- {}: {} {} {}, {}: {reason}", row.part, row.point.edge.name(), row.point.pattern.name(), skew_text(&calibration.skews_ps, &row.point), rails_text(study, &row.point))?;
+            }
+            writeln!(text)?;
+        }
+        let flagged = report::flagged_rows(rows);
+        writeln!(text, "{} measured point(s) had a receiver output that crossed its threshold more than once; their delay runs to the last crossing.\n", flagged.len())?;
+    }
+
+    let path = dir.join(format!("{}.md", study.name));
+    write(&path, &text)?;
+    written.push(path);
+    Ok(written)
+}

@@ -1,0 +1,654 @@
+// Study runs
+
+use super::circuit::{self, Circuit, Measure, Run};
+use super::points::{self, Levels, Row};
+use super::search::{self, Objective, SearchRun};
+use super::study::{Study, VictimName};
+use super::{Edge, Point, STAGES, Space};
+use crate::characterise::{self, Kit};
+use crate::config::{self, Corner};
+use crate::logic::Sense;
+use crate::ngspice::RunFolder;
+use crate::plan;
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
+
+/// Window after the edge for the calibration runs, which have no nominal delay to go by.
+pub const CALIBRATION_WINDOW_PS: f64 = 2000.0;
+
+/// Runs in one ngspice deck at most, so that progress is printed as work goes on.
+pub const RUNS_PER_DECK: usize = 60;
+
+/// The buffer of the victim's flavour: aggressor driver and both receivers.
+pub fn buffer_of(cell: &str) -> Result<String> {
+    let flavour = config::flavour_of(cell)?;
+    Ok(format!("BUFx4{}", flavour.cell_suffix()))
+}
+
+fn edge_index(edge: Edge) -> usize {
+    match edge {
+        Edge::Rise => 0,
+        Edge::Fall => 1,
+    }
+}
+
+/// Figures of the nominal runs that place every edge of the study.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Calibration {
+    /// Path delay with a quiet-low aggressor at nominal rails, by victim wire edge (rise, fall)
+    pub nominal_delay_ps: [f64; 2],
+    /// Victim wire crossing at the receiver input after the victim input edge starts
+    pub wire_cross_ps: [f64; 2],
+    /// Victim wire 10 % to 90 % transition at the receiver input
+    pub wire_transition_ps: [f64; 2],
+    /// Aggressor wire crossing after its input edge starts, by aggressor wire edge
+    pub aggressor_cross_ps: [f64; 2],
+    pub skews_ps: Vec<f64>,
+    pub victim_start_ps: f64,
+    /// Stop time after the latest input edge starts
+    pub window_ps: f64,
+}
+
+impl Calibration {
+    /// Place the study's edges: the victim's at a fixed time late enough that the earliest
+    /// aggressor edge still starts after the settle, and the aggressor's so that the two wires
+    /// cross together at the middle skew.
+    pub fn new(study: &Study, circuit: &Circuit, nominal_delay_ps: [f64; 2], wire_cross_ps: [f64; 2], wire_transition_ps: [f64; 2], aggressor_cross_ps: [f64; 2]) -> Result<Calibration> {
+        for value in nominal_delay_ps.iter().chain(&wire_cross_ps).chain(&wire_transition_ps).chain(&aggressor_cross_ps) {
+            if !(value.is_finite() && *value > 0.0) {
+                bail!("a calibration figure is {value} ps; every one must be positive");
+            }
+        }
+        let transition = wire_transition_ps[0].max(wire_transition_ps[1]);
+        let skews_ps = study.skews_ps(transition);
+        let earliest_skew = skews_ps.iter().cloned().fold(f64::INFINITY, f64::min);
+        let mut victim_start_ps = study.settle_ps;
+        for victim in 0..2 {
+            for aggressor in 0..2 {
+                let offset = wire_cross_ps[victim] - aggressor_cross_ps[aggressor] + earliest_skew;
+                victim_start_ps = victim_start_ps.max(study.settle_ps - offset);
+            }
+        }
+        let slowest = nominal_delay_ps[0].max(nominal_delay_ps[1]);
+        let window_ps = circuit.edge_ps() + 4.0 * slowest + transition;
+        Ok(Calibration { nominal_delay_ps, wire_cross_ps, wire_transition_ps, aggressor_cross_ps, skews_ps, victim_start_ps, window_ps })
+    }
+
+    /// Start of the aggressor input edge at a point.
+    pub fn aggressor_start_ps(&self, point: &Point) -> f64 {
+        if point.pattern.is_quiet() {
+            return self.victim_start_ps;
+        }
+        let (_, aggressor_end) = point.pattern.aggressor_levels(point.edge);
+        let aggressor_edge = if aggressor_end { Edge::Rise } else { Edge::Fall };
+        self.victim_start_ps + self.wire_cross_ps[edge_index(point.edge)] - self.aggressor_cross_ps[edge_index(aggressor_edge)] + self.skews_ps[point.skew]
+    }
+}
+
+/// The transient of one study point.
+pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point: &Point, id: &str) -> Run {
+    let wire_rises = point.edge == Edge::Rise;
+    let input_rises = wire_rises != circuit.inverting;
+    let aggressor_levels = point.pattern.aggressor_levels(point.edge);
+    let aggressor_start = calibration.aggressor_start_ps(point);
+    let mut vdd = [0.0; STAGES];
+    let mut ground = [0.0; STAGES];
+    for stage in 0..STAGES {
+        vdd[stage] = study.vdd[point.vdd[stage]];
+        ground[stage] = study.ground[point.ground[stage]];
+    }
+    Run {
+        id: id.to_string(),
+        description: search::label(point),
+        vdd,
+        ground,
+        victim_levels: (!input_rises, input_rises),
+        victim_start_ps: calibration.victim_start_ps,
+        aggressor_levels,
+        aggressor_start_ps: aggressor_start,
+        stop_ps: calibration.victim_start_ps.max(aggressor_start) + calibration.window_ps,
+        measures: vec![Measure::Delay],
+    }
+}
+
+/// The circuit of a victim arc at a corner, with the victim's side inputs in a given state.
+fn circuit_for(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, state: usize) -> Result<(Circuit, String, usize)> {
+    let (flat, logic) = characterise::load_cell(kit, &victim.cell)?;
+    let arc = logic
+        .arcs
+        .iter()
+        .find(|arc| arc.pin == victim.pin)
+        .ok_or_else(|| anyhow!("{} has no arc from pin {} (its inputs are {})", victim.cell, victim.pin, logic.inputs.join(", ")))?;
+    let chosen = arc.states.get(state).ok_or_else(|| anyhow!("{} has no state {state}", victim.label()))?;
+    let inverting = match chosen.sense {
+        Sense::PositiveUnate => false,
+        Sense::NegativeUnate => true,
+        Sense::NonUnate => bail!("{} state {} is not unate", victim.label(), chosen.when),
+    };
+    let buffer_name = buffer_of(&victim.cell)?;
+    let (buffer, _) = characterise::load_cell(kit, &buffer_name)?;
+    let (header, _, _) = characterise::cell_grid(kit, &victim.cell, corner)?;
+    let (models, _) = config::model_files(&kit.pdk_root, corner.process)?;
+    let set_rc = kit.flow_home.join("platforms/asap7/setRC.tcl");
+    let wire = circuit::read_layer_rc(&set_rc, &study.wire_layer)?;
+    let circuit = Circuit {
+        victim: flat,
+        pin: arc.pin.clone(),
+        output: arc.output.clone(),
+        side: chosen.side.clone(),
+        inverting,
+        buffer,
+        corner: corner.name.clone(),
+        temp: corner.temp,
+        vdd: corner.vdd,
+        models,
+        options: study.options.clone(),
+        slew_ps: study.input_slew_ps,
+        settle_ps: study.settle_ps,
+        max_step_ps: study.max_step_ps,
+        wire,
+        wire_length_um: study.wire_length_um,
+        coupling_ff: study.coupling_ff,
+        load_ff: study.load_ff,
+        shape: plan::edge_shape(&header.driver_waveform)?,
+    };
+    let when = if chosen.side.is_empty() { "(no side inputs)".to_string() } else { chosen.when.clone() };
+    Ok((circuit, when, arc.states.len()))
+}
+
+/// Values a run printed, or why it failed.
+pub type Printed = std::result::Result<HashMap<String, f64>, String>;
+
+fn names_of(run: &Run) -> Vec<String> {
+    let mut names = Vec::new();
+    for measure in &run.measures {
+        let keys: &[&str] = match measure {
+            Measure::Delay => &["delay", "crossings"],
+            Measure::VictimWire => &["wire_cross", "wire_transition"],
+            Measure::AggressorWire => &["agg_cross"],
+        };
+        names.extend(keys.iter().map(|key| format!("{}_{key}", run.id)));
+    }
+    names
+}
+
+/// Worker folders of one arc at one corner, and the counters its progress line reads.
+pub struct Engine {
+    pub label: String,
+    pub base: PathBuf,
+    pub jobs: usize,
+    pub cells_spice: String,
+    pub spiceinit: String,
+    pub transients: AtomicUsize,
+    pub failed: AtomicUsize,
+    pub started: Instant,
+}
+
+impl Engine {
+    pub fn new(label: &str, base: &Path, jobs: usize, circuit: &Circuit, osdi: &Path) -> Engine {
+        let mut cells_spice = circuit.victim.spice.clone();
+        if circuit.buffer.name != circuit.victim.name {
+            cells_spice.push('\n');
+            cells_spice.push_str(&circuit.buffer.spice);
+        }
+        Engine {
+            label: label.to_string(),
+            base: base.to_path_buf(),
+            jobs: jobs.max(1),
+            cells_spice,
+            spiceinit: plan::spiceinit(osdi),
+            transients: AtomicUsize::new(0),
+            failed: AtomicUsize::new(0),
+            started: Instant::now(),
+        }
+    }
+
+    /// Run a list of transients on the workers, each worker in its own folder and ngspice.
+    pub fn run(&self, circuit: &Circuit, part: &str, runs: &[Run]) -> Result<Vec<Printed>> {
+        for run in runs {
+            circuit.check_run(run)?;
+        }
+        let per_deck = runs.len().div_ceil(self.jobs).clamp(1, RUNS_PER_DECK);
+        let decks: Vec<&[Run]> = runs.chunks(per_deck).collect();
+        let next = AtomicUsize::new(0);
+        let done = AtomicUsize::new(0);
+        let results: Mutex<Vec<Option<Result<Vec<Printed>>>>> = Mutex::new((0..decks.len()).map(|_| None).collect());
+        std::thread::scope(|scope| {
+            for worker in 0..self.jobs.min(decks.len()) {
+                let (next, done, results, decks) = (&next, &done, &results, &decks);
+                scope.spawn(move || {
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        if index >= decks.len() {
+                            break;
+                        }
+                        let result = self.run_deck(circuit, worker, decks[index]);
+                        let finished = decks[index].len();
+                        let failed = match &result {
+                            Ok(printed) => printed.iter().filter(|value| value.is_err()).count(),
+                            Err(_) => finished,
+                        };
+                        self.transients.fetch_add(finished, Ordering::Relaxed);
+                        self.failed.fetch_add(failed, Ordering::Relaxed);
+                        let so_far = done.fetch_add(finished, Ordering::Relaxed) + finished;
+                        eprintln!(
+                            "{}: {part} {so_far}/{} transients; arc {} done, {} failed, {:.0} s",
+                            self.label,
+                            runs.len(),
+                            self.transients.load(Ordering::Relaxed),
+                            self.failed.load(Ordering::Relaxed),
+                            self.started.elapsed().as_secs_f64()
+                        );
+                        results.lock().unwrap()[index] = Some(result);
+                    }
+                });
+            }
+        });
+        let mut printed = Vec::with_capacity(runs.len());
+        for (index, result) in results.into_inner().unwrap().into_iter().enumerate() {
+            let result = result.ok_or_else(|| anyhow!("{}: deck {index} of {part} never ran", self.label))?;
+            printed.extend(result?);
+        }
+        Ok(printed)
+    }
+
+    fn run_deck(&self, circuit: &Circuit, worker: usize, runs: &[Run]) -> Result<Vec<Printed>> {
+        let dir = self.base.join(format!("w{worker}"));
+        let folder = RunFolder::prepare(&dir, &self.cells_spice, &self.spiceinit)?;
+        std::fs::rename(dir.join("cell.sp"), dir.join("cells.sp")).with_context(|| format!("cannot name {}/cells.sp", dir.display()))?;
+        let deck = circuit.deck(runs, &dir.display().to_string())?;
+        let log = folder.run("coupled_paths.sp", &deck)?;
+        Ok(runs
+            .iter()
+            .map(|run| {
+                let names = names_of(run);
+                log.values(&run.id, &names).map(|values| names.iter().map(|name| name[run.id.len() + 1..].to_string()).zip(values).collect())
+            })
+            .collect())
+    }
+}
+
+/// A study point's row from what its run printed.
+fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibration) -> Row {
+    let outcome = match printed {
+        Ok(values) => {
+            let delay_ps = values["delay"] * 1e12;
+            let crossings = values["crossings"].round();
+            let nominal = calibration.nominal_delay_ps[edge_index(point.edge)];
+            if !(delay_ps > 0.0) || !(crossings >= 1.0) {
+                points::Outcome::Failed { reason: format!("delay {delay_ps} ps with {crossings} crossings is no path delay") }
+            } else {
+                points::Outcome::Measured { delay_ps, change_ps: delay_ps - nominal, change_pct: 100.0 * (delay_ps - nominal) / nominal, crossings: crossings as u32 }
+            }
+        }
+        Err(reason) => points::Outcome::Failed { reason: reason.clone() },
+    };
+    Row { part: part.to_string(), point: *point, outcome }
+}
+
+fn change_of(row: &Row) -> search::Outcome {
+    match &row.outcome {
+        points::Outcome::Measured { change_ps, .. } => Ok(*change_ps),
+        points::Outcome::Failed { reason } => Err(reason.clone()),
+    }
+}
+
+/// One search as the arc's summary keeps it.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct SearchSummary {
+    pub objective: Objective,
+    pub start: Point,
+    pub end: Point,
+    pub change_ps: f64,
+    pub passes: usize,
+    pub finished: bool,
+    pub limit_reached: bool,
+    pub failed: Vec<(Point, String)>,
+}
+
+impl From<&SearchRun> for SearchSummary {
+    fn from(run: &SearchRun) -> SearchSummary {
+        SearchSummary {
+            objective: run.objective,
+            start: run.start,
+            end: run.end,
+            change_ps: run.value,
+            passes: run.passes,
+            finished: run.finished,
+            limit_reached: run.limit_reached,
+            failed: run.failed.clone(),
+        }
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct RailSummary {
+    pub objective: Objective,
+    pub search_worst: (Point, f64),
+    pub vectors: usize,
+    pub sweep_worst: Option<(Point, f64)>,
+    pub worse: Vec<(Point, f64)>,
+    pub failed: Vec<(Point, String)>,
+    pub rerun_of_search_point: Option<f64>,
+    pub passed: bool,
+}
+
+/// What one victim arc at one corner gave, beside its points file.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ArcSummary {
+    pub made_by: String,
+    pub victim: String,
+    pub corner: String,
+    pub temp: f64,
+    pub state: String,
+    pub inverting: bool,
+    pub calibration: Option<Calibration>,
+    pub searches: Vec<SearchSummary>,
+    pub rail_checks: Vec<RailSummary>,
+    pub transients: usize,
+    pub failed_transients: usize,
+    pub seconds: f64,
+    /// Why the arc stopped before its search, where it did
+    pub stopped: Option<String>,
+}
+
+impl ArcSummary {
+    /// Reasons the arc does not pass: a stop, an unfinished search or a failed rail check.
+    pub fn faults(&self) -> Vec<String> {
+        let mut faults = Vec::new();
+        if let Some(reason) = &self.stopped {
+            faults.push(format!("stopped: {reason}"));
+        }
+        for run in &self.searches {
+            if !run.finished {
+                let why = if run.limit_reached { "reached its pass limit".to_string() } else { String::new() };
+                let failed: Vec<String> = run.failed.iter().map(|(point, reason)| format!("{} ({reason})", search::label(point))).collect();
+                let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
+                let joined = [why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and ");
+                faults.push(format!("{} search from {} is unfinished: {joined}", run.objective.name(), search::label(&run.start)));
+            }
+        }
+        for check in &self.rail_checks {
+            if !check.passed {
+                faults.push(format!(
+                    "{} rail check failed: {} worse vector(s), {} failed vector(s) of {}",
+                    check.objective.name(),
+                    check.worse.len(),
+                    check.failed.len(),
+                    check.vectors
+                ));
+            }
+        }
+        faults
+    }
+}
+
+pub fn levels_of(study: &Study, calibration: &Calibration) -> Levels {
+    Levels { skews_ps: calibration.skews_ps.clone(), vdd: study.vdd.clone(), ground: study.ground.clone() }
+}
+
+/// Folder of a study's points files and summaries.
+pub fn study_dir(root: &Path, study: &Study) -> PathBuf {
+    root.join("build/noise").join(&study.name)
+}
+
+pub fn points_path(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> PathBuf {
+    study_dir(root, study).join(format!("{}_{corner}.csv", victim.stem()))
+}
+
+pub fn summary_path(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> PathBuf {
+    study_dir(root, study).join(format!("{}_{corner}.json", victim.stem()))
+}
+
+/// Pick the side state with the slowest nominal path over both edges, where the pin has several.
+fn slowest_state(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, base: &Path, jobs: usize) -> Result<usize> {
+    let (_, _, states) = circuit_for(kit, study, victim, corner, 0)?;
+    if states == 1 {
+        return Ok(0);
+    }
+    let mut slowest: Option<(usize, f64)> = None;
+    for state in 0..states {
+        let (circuit, when, _) = circuit_for(kit, study, victim, corner, state)?;
+        let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
+        let engine = Engine::new(&format!("{} at {}", victim.label(), corner.name), &base.join(format!("state{state}")), jobs, &circuit, &osdi);
+        let runs: Vec<Run> = Edge::ALL.iter().map(|&edge| quiet_run(&circuit, study, edge, &format!("s{}", edge_index(edge)), vec![Measure::Delay])).collect();
+        let printed = engine.run(&circuit, &format!("state {when}"), &runs)?;
+        let mut total = 0.0;
+        for (run, result) in runs.iter().zip(&printed) {
+            let values = result.as_ref().map_err(|reason| anyhow!("{} state {when}, run {}: {reason}", victim.label(), run.description))?;
+            total += values["delay"];
+        }
+        if slowest.is_none_or(|(_, delay)| total > delay) {
+            slowest = Some((state, total));
+        }
+    }
+    Ok(slowest.map(|(state, _)| state).unwrap_or(0))
+}
+
+/// A victim edge at nominal rails with the aggressor held low, placed at the settle.
+fn quiet_run(circuit: &Circuit, study: &Study, edge: Edge, id: &str, measures: Vec<Measure>) -> Run {
+    let input_rises = (edge == Edge::Rise) != circuit.inverting;
+    Run {
+        id: id.to_string(),
+        description: format!("victim wire {} alone at nominal rails", edge.name()),
+        vdd: [1.0; STAGES],
+        ground: [0.0; STAGES],
+        victim_levels: (!input_rises, input_rises),
+        victim_start_ps: study.settle_ps,
+        aggressor_levels: (false, false),
+        aggressor_start_ps: study.settle_ps,
+        stop_ps: study.settle_ps + circuit.edge_ps() + CALIBRATION_WINDOW_PS,
+        measures,
+    }
+}
+
+/// Run the study of one victim arc at one corner and write its points file and summary.
+pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, corner: &Corner, jobs: usize, made_by: &str) -> Result<ArcSummary> {
+    let label = format!("{} at {}", victim.label(), corner.name);
+    let base = study_dir(root, study).join("runs").join(format!("{}_{}", victim.stem(), corner.name));
+    let started = Instant::now();
+    for path in [points_path(root, study, victim, &corner.name), summary_path(root, study, victim, &corner.name)] {
+        if path.exists() {
+            std::fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+        }
+    }
+
+    // side state and circuit
+    let state = slowest_state(kit, study, victim, corner, &base, jobs)?;
+    let (circuit, when, _) = circuit_for(kit, study, victim, corner, state)?;
+    let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
+    let engine = Engine::new(&label, &base, jobs, &circuit, &osdi);
+    let space = study.space();
+    let mut summary = ArcSummary {
+        made_by: made_by.to_string(),
+        victim: victim.label(),
+        corner: corner.name.clone(),
+        temp: corner.temp,
+        state: when,
+        inverting: circuit.inverting,
+        calibration: None,
+        searches: Vec::new(),
+        rail_checks: Vec::new(),
+        transients: 0,
+        failed_transients: 0,
+        seconds: 0.0,
+        stopped: None,
+    };
+
+    // calibration: each victim edge alone, each aggressor edge alone
+    let mut runs: Vec<Run> = Edge::ALL.iter().map(|&edge| quiet_run(&circuit, study, edge, &format!("v{}", edge_index(edge)), vec![Measure::Delay, Measure::VictimWire])).collect();
+    for edge in Edge::ALL {
+        let rises = edge == Edge::Rise;
+        runs.push(Run {
+            id: format!("a{}", edge_index(edge)),
+            description: format!("aggressor wire {} alone at nominal rails", edge.name()),
+            victim_levels: (false, false),
+            aggressor_levels: (!rises, rises),
+            measures: vec![Measure::AggressorWire],
+            ..runs[0].clone()
+        });
+    }
+    let printed = engine.run(&circuit, "calibration", &runs)?;
+    let mut figures: HashMap<String, f64> = HashMap::new();
+    let mut stop = None;
+    for (run, result) in runs.iter().zip(&printed) {
+        match result {
+            Ok(values) => {
+                for (name, value) in values {
+                    figures.insert(format!("{}_{name}", run.id), *value * 1e12);
+                }
+            }
+            Err(reason) => {
+                stop.get_or_insert(format!("calibration run '{}' failed: {reason}", run.description));
+            }
+        }
+    }
+    let calibration = match stop {
+        Some(reason) => Err(anyhow!(reason)),
+        None => Calibration::new(
+            study,
+            &circuit,
+            [figures["v0_delay"], figures["v1_delay"]],
+            [figures["v0_wire_cross"], figures["v1_wire_cross"]],
+            [figures["v0_wire_transition"], figures["v1_wire_transition"]],
+            [figures["a0_agg_cross"], figures["a1_agg_cross"]],
+        ),
+    };
+    let calibration = match calibration {
+        Ok(calibration) => calibration,
+        Err(error) => {
+            summary.stopped = Some(format!("{error:#}"));
+            return finish(root, study, victim, corner, &engine, summary, &[], None, started);
+        }
+    };
+    summary.calibration = Some(calibration.clone());
+
+    // every pattern and skew at nominal rails, then the sample
+    let mut rows: Vec<Row> = Vec::new();
+    let mut known: HashMap<Point, search::Outcome> = HashMap::new();
+    let measure = |part: &str, wanted: &[Point], rows: &mut Vec<Row>, known: &mut HashMap<Point, search::Outcome>| -> Result<Vec<search::Outcome>> {
+        let fresh: Vec<Point> = {
+            let mut seen = std::collections::HashSet::new();
+            wanted.iter().filter(|point| !known.contains_key(*point) && seen.insert(**point)).copied().collect()
+        };
+        let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| run_of(study, &circuit, &calibration, point, &format!("p{index}"))).collect();
+        let printed = engine.run(&circuit, part, &runs)?;
+        for (point, result) in fresh.iter().zip(&printed) {
+            let row = row_of(part, point, result, &calibration);
+            known.insert(*point, change_of(&row));
+            rows.push(row);
+        }
+        Ok(wanted.iter().map(|point| known[point].clone()).collect())
+    };
+    measure("nominal", &space.nominal_points(), &mut rows, &mut known)?;
+    let drawn = search::sample(&space, study.sample_points, study.seed)?;
+    let sampled = measure("sample", &drawn, &mut rows, &mut known)?;
+
+    // search for each objective from the sample's worst points
+    let sample_outcomes: Vec<(Point, search::Outcome)> = drawn.iter().copied().zip(sampled).collect();
+    let mut worst: HashMap<Objective, (Point, f64)> = HashMap::new();
+    for objective in [Objective::Slowdown, Objective::Speedup] {
+        let starts = search::starts(&sample_outcomes, objective, study.starts);
+        if starts.len() < study.starts {
+            summary.stopped = Some(format!("the sample holds {} measured point(s), fewer than the {} start(s) of the {} search", starts.len(), study.starts, objective.name()));
+            return finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started);
+        }
+        let part = format!("search_{}", objective.name());
+        let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
+            let mut rows_here = Vec::new();
+            let mut known_here = HashMap::new();
+            let outcomes = measure(&part, points, &mut rows_here, &mut known_here)?;
+            rows.extend(rows_here);
+            Ok(outcomes)
+        };
+        let runs = search::search(&space, objective, &starts, study.max_passes, &mut known, &mut evaluate)?;
+        if let Some(best) = search::worst_of(&runs) {
+            worst.insert(objective, (best.end, best.value));
+        }
+        summary.searches.extend(runs.iter().map(SearchSummary::from));
+    }
+
+    // rail check: every rail vector at the worst point's edge, pattern and skew
+    if study.rail_check.contains(victim) {
+        for &objective in &study.rail_objectives {
+            let Some(&(point, value)) = worst.get(&objective) else { continue };
+            let vectors = search::rail_vectors(&space, point.edge, point.pattern, point.skew);
+            let part = format!("rail_check_{}", objective.name());
+            let runs: Vec<Run> = vectors.iter().enumerate().map(|(index, vector)| run_of(study, &circuit, &calibration, vector, &format!("r{index}"))).collect();
+            let printed = engine.run(&circuit, &part, &runs)?;
+            let mut results = Vec::new();
+            for (vector, result) in vectors.iter().zip(&printed) {
+                let row = row_of(&part, vector, result, &calibration);
+                results.push((*vector, change_of(&row)));
+                rows.push(row);
+            }
+            let check = search::judge_rail_check(objective, (point, value), &results);
+            summary.rail_checks.push(RailSummary {
+                objective,
+                search_worst: check.search_worst,
+                vectors: check.vectors,
+                sweep_worst: check.sweep_worst,
+                worse: check.worse.clone(),
+                failed: check.failed.clone(),
+                rerun_of_search_point: check.rerun_of_search_point,
+                passed: check.passed(),
+            });
+        }
+    }
+    finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started)
+}
+
+/// Write the points file and the summary of an arc, and hand the summary back.
+#[allow(clippy::too_many_arguments)]
+fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engine: &Engine, mut summary: ArcSummary, rows: &[Row], calibration: Option<&Calibration>, started: Instant) -> Result<ArcSummary> {
+    summary.transients = engine.transients.load(Ordering::Relaxed);
+    summary.failed_transients = engine.failed.load(Ordering::Relaxed);
+    summary.seconds = started.elapsed().as_secs_f64();
+    if let Some(calibration) = calibration {
+        let comments = vec![
+            summary.made_by.clone(),
+            format!("victim {} at {} ({} C), side inputs {}", summary.victim, summary.corner, summary.temp, summary.state),
+            format!(
+                "nominal path delay {:.3} ps rising and {:.3} ps falling; victim wire transition {:.3} ps and {:.3} ps",
+                calibration.nominal_delay_ps[0], calibration.nominal_delay_ps[1], calibration.wire_transition_ps[0], calibration.wire_transition_ps[1]
+            ),
+        ];
+        points::write_points(&points_path(root, study, victim, &corner.name), &comments, &levels_of(study, calibration), rows)?;
+    }
+    let path = summary_path(root, study, victim, &corner.name);
+    let text = serde_json::to_string_pretty(&summary)?;
+    std::fs::create_dir_all(path.parent().unwrap()).with_context(|| format!("cannot make {}", path.parent().unwrap().display()))?;
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(summary)
+}
+
+/// Read an arc's summary and points file back.
+pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> Result<(ArcSummary, Vec<Row>)> {
+    let path = summary_path(root, study, victim, corner);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the study of {} at {corner} first", path.display(), victim.label()))?;
+    let summary: ArcSummary = serde_json::from_str(&text).map_err(|error| anyhow!("{}:{}: {error}", path.display(), error.line()))?;
+    if summary.victim != victim.label() || summary.corner != corner {
+        bail!("{} holds {} at {}, not {} at {corner}", path.display(), summary.victim, summary.corner, victim.label());
+    }
+    let rows = match &summary.calibration {
+        Some(calibration) => points::read_points(&points_path(root, study, victim, corner), &levels_of(study, calibration))?,
+        None => Vec::new(),
+    };
+    Ok((summary, rows))
+}
+
+/// A quick check that a space and its points agree, for the summaries read back.
+pub fn check_points(space: &Space, rows: &[Row]) -> Result<()> {
+    for row in rows {
+        if !space.contains(&row.point) {
+            bail!("point {} lies outside the study's space", search::label(&row.point));
+        }
+    }
+    Ok(())
+}
+
