@@ -294,25 +294,8 @@ impl Circuit {
     fn point_text(&self, run: &Run, template: &str, measures: &[(Measure, &str)]) -> Result<String> {
         self.check_run(run)?;
         let level = |high: bool| if high { format!("{}", self.vdd) } else { "0".to_string() };
-        let dir = |rising: bool| if rising { "rise" } else { "fall" };
-        let victim_input_rises = run.victim_levels.1 && !run.victim_levels.0;
-        // the output direction follows the victim wire: the receiver is a buffer
-        let output_rises = self.wire_rises(victim_input_rises);
-        let (low, high) = (run.ground[1] * self.vdd, run.vdd[1] * self.vdd);
-        let output_mid = (low + high) / 2.0;
-        let settled = if output_rises { format!("> {}", sci(low + 0.9 * (high - low))) } else { format!("< {}", sci(low + 0.1 * (high - low))) };
-        let tv = run.victim_start_ps * 1e-12;
-        let ta = run.aggressor_start_ps * 1e-12;
-        let aggressor_rises = run.aggressor_levels.1 && !run.aggressor_levels.0;
-        let nominal_mid = self.vdd / 2.0;
-
-        let mut measure_text = String::new();
-        for measure in &run.measures {
-            let body = measures.iter().find(|(kind, _)| kind == measure).map(|(_, body)| *body).ok_or_else(|| anyhow!("no template for {measure:?}"))?;
-            measure_text.push_str(body);
-        }
         let step = self.max_step_ps.min(self.slew_ps / 10.0) * 1e-12;
-        let text = template.replace("@MEASURES@", &measure_text);
+        let text = template.replace("@MEASURES@", &self.measure_text(run, measures)?);
         fill(
             &text,
             &[
@@ -328,12 +311,48 @@ impl Circuit {
                 ("FG4", format!("{}", run.ground[3])),
                 ("VV0", level(run.victim_levels.0)),
                 ("VV1", level(run.victim_levels.1)),
-                ("TV", sci(tv)),
+                ("TV", sci(run.victim_start_ps * 1e-12)),
                 ("VA0", level(run.aggressor_levels.0)),
                 ("VA1", level(run.aggressor_levels.1)),
-                ("TA", sci(ta)),
+                ("TA", sci(run.aggressor_start_ps * 1e-12)),
                 ("STEP", sci(step)),
                 ("TSTOP", sci(run.stop_ps * 1e-12)),
+            ],
+        )
+    }
+
+    /// The measure statements of a run, as its point block holds them.
+    pub fn measures(&self, run: &Run) -> Result<String> {
+        let (_, named) = sections(TEMPLATE)?;
+        let templates = [
+            (Measure::Delay, section(&named, "delay")?),
+            (Measure::VictimWire, section(&named, "victim_wire")?),
+            (Measure::AggressorWire, section(&named, "aggressor_wire")?),
+        ];
+        self.measure_text(run, &templates)
+    }
+
+    fn measure_text(&self, run: &Run, measures: &[(Measure, &str)]) -> Result<String> {
+        let dir = |rising: bool| if rising { "rise" } else { "fall" };
+        let victim_input_rises = run.victim_levels.1 && !run.victim_levels.0;
+        // the output follows the victim wire, because the receiver is a buffer
+        let output_rises = self.wire_rises(victim_input_rises);
+        let (low, high) = (run.ground[1] * self.vdd, run.vdd[1] * self.vdd);
+        let output_mid = (low + high) / 2.0;
+        let settled = if output_rises { format!("> {}", sci(low + 0.9 * (high - low))) } else { format!("< {}", sci(low + 0.1 * (high - low))) };
+        let aggressor_rises = run.aggressor_levels.1 && !run.aggressor_levels.0;
+        let nominal_mid = self.vdd / 2.0;
+        let mut text = String::new();
+        for measure in &run.measures {
+            let body = measures.iter().find(|(kind, _)| kind == measure).map(|(_, body)| *body).ok_or_else(|| anyhow!("no template for {measure:?}"))?;
+            text.push_str(body);
+        }
+        fill(
+            &text,
+            &[
+                ("ID", run.id.clone()),
+                ("TV", sci(run.victim_start_ps * 1e-12)),
+                ("TA", sci(run.aggressor_start_ps * 1e-12)),
                 ("VIN_MID", sci(nominal_mid)),
                 ("IN_DIR", dir(victim_input_rises).into()),
                 ("VOUT_MID", sci(output_mid)),

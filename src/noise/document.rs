@@ -192,20 +192,29 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
     let mut written = Vec::new();
     let mut text = String::new();
     let transients: usize = arcs.iter().map(|(summary, _)| summary.transients).sum();
-    let failed: usize = arcs.iter().map(|(summary, _)| summary.failed_transients).sum();
+    let failed: usize = arcs.iter().map(|(summary, _)| summary.failed_points).sum();
+    let retried: usize = arcs.iter().map(|(summary, _)| summary.retried_points).sum();
 
     // title and design
     writeln!(text, "# Coupled-path study `{}`\n", study.name)?;
     writeln!(text, "{made_by}. Do not edit; run the command again.\n")?;
     match wall_seconds {
-        Some(seconds) => writeln!(text, "The run took {seconds:.0} s of wall time for {transients} transients, of which {failed} failed.\n")?,
-        None => writeln!(text, "This report was rebuilt from the points files, so it names no wall time of its own; the arcs' own times are below. They ran {transients} transients, of which {failed} failed.\n")?,
+        Some(seconds) => writeln!(text, "The run took {seconds:.0} s of wall time for {transients} transients, retries included. {failed} point(s) have no value, and {retried} were measured on a retry.\n")?,
+        None => writeln!(text, "This report was rebuilt from the points files, so it names no wall time of its own; the arcs' own times are below. They ran {transients} transients, retries included. {failed} point(s) have no value, and {retried} were measured on a retry.\n")?,
     }
     writeln!(
         text,
         "Each victim arc drives a {} um {} wire of three pi segments into a BUFx4 receiver loaded with {} fF. An aggressor path of the same form, driven by BUFx4, runs beside it with a {} fF capacitor at each of the four wire nodes. Every gate has its own VDD and ground source. Inputs are the driver waveform at {} ps, and the study runs with `{}`.\n",
         study.wire_length_um, study.wire_layer, study.load_ff, study.coupling_ff, study.input_slew_ps, study.options
     )?;
+    if !study.retry_options.is_empty() {
+        let rungs: Vec<String> = study.retry_options.iter().enumerate().map(|(index, options)| format!("rung {} `{options}`", index + 1)).collect();
+        writeln!(
+            text,
+            "A point whose transient fails is run again with {}, in that order. Every rung refuses a start that ngspice reaches only through its transient operating point, and the points file names the rung that served (rung 0 is the study's own options). A point that fails every rung has no value.\n",
+            rungs.join(", then ")
+        )?;
+    }
     writeln!(
         text,
         "The delay runs from the victim input's 50 % crossing to the last crossing of the receiver output, in its final direction, at the middle of the receiver's own rails. A change is the delay less the nominal delay of the same edge (quiet-low aggressor, nominal rails), so a slowdown is positive. The reference writes a slowdown as a negative variation, so compare magnitudes.\n"
@@ -223,8 +232,8 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
 
     // summary table
     writeln!(text, "## Results\n")?;
-    writeln!(text, "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Searches | Rail check | Transients | Failed | Several crossings | Time (s) |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Searches | Rail check | Transients | No value | Retried | Several crossings | Time (s) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     for (summary, rows) in arcs {
         let nominal = summary.calibration.as_ref().map(|c| format!("{:.2} / {:.2}", c.nominal_delay_ps[0], c.nominal_delay_ps[1])).unwrap_or_else(|| "none".into());
         let worst = |objective| match worst_search(summary, objective) {
@@ -248,14 +257,15 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         let flagged = report::flagged_rows(rows).len();
         writeln!(
             text,
-            "| {} | {} | {} | {nominal} | {} | {} | {searches} | {rail} | {} | {} | {flagged} | {:.0} |",
+            "| {} | {} | {} | {nominal} | {} | {} | {searches} | {rail} | {} | {} | {} | {flagged} | {:.0} |",
             summary.victim,
             temperature(summary),
             summary.state,
             worst(Objective::Slowdown),
             worst(Objective::Speedup),
             summary.transients,
-            summary.failed_transients,
+            summary.failed_points,
+            summary.retried_points,
             summary.seconds
         )?;
     }

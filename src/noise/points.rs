@@ -16,7 +16,7 @@ pub struct Levels {
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Outcome {
-    Measured { delay_ps: f64, change_ps: f64, change_pct: f64, crossings: u32 },
+    Measured { delay_ps: f64, change_ps: f64, change_pct: f64, crossings: u32, rung: u32 },
     Failed { reason: String },
 }
 
@@ -27,9 +27,9 @@ pub struct Row {
     pub outcome: Outcome,
 }
 
-pub const HEADER: &str = "part,edge,pattern,skew_ps,vdd1,vdd2,vdd3,vdd4,gnd1,gnd2,gnd3,gnd4,status,delay_ps,change_ps,change_pct,crossings,flagged,reason";
+pub const HEADER: &str = "part,edge,pattern,skew_ps,vdd1,vdd2,vdd3,vdd4,gnd1,gnd2,gnd3,gnd4,status,delay_ps,change_ps,change_pct,crossings,flagged,rung,reason";
 
-const COLUMNS: usize = 19;
+const COLUMNS: usize = 20;
 
 /// Level values must match a list entry this closely when read back.
 const LEVEL_TOLERANCE: f64 = 1e-9;
@@ -115,11 +115,11 @@ pub fn format_points(comments: &[String], levels: &Levels, rows: &[Row]) -> Stri
             write!(text, ",{}", levels.ground[level]).unwrap();
         }
         match &row.outcome {
-            Outcome::Measured { delay_ps, change_ps, change_pct, crossings } => {
+            Outcome::Measured { delay_ps, change_ps, change_pct, crossings, rung } => {
                 let flagged = if *crossings > 1 { "yes" } else { "no" };
-                writeln!(text, ",ok,{delay_ps:.4},{change_ps:.4},{change_pct:.3},{crossings},{flagged},").unwrap();
+                writeln!(text, ",ok,{delay_ps:.4},{change_ps:.4},{change_pct:.3},{crossings},{flagged},{rung},").unwrap();
             }
-            Outcome::Failed { reason } => writeln!(text, ",failed,,,,,,{}", clean_reason(reason)).unwrap(),
+            Outcome::Failed { reason } => writeln!(text, ",failed,,,,,,,{}", clean_reason(reason)).unwrap(),
         }
     }
     text
@@ -176,8 +176,8 @@ fn parse_row(line: &str, levels: &Levels) -> Result<Row> {
     let point = Point { edge, pattern, skew, vdd, ground };
 
     // Outcome
-    let figures = &fields[13..18];
-    let reason = fields[18];
+    let figures = &fields[13..19];
+    let reason = fields[19];
     let outcome = match fields[12] {
         "ok" => {
             if let Some(position) = figures.iter().position(|figure| figure.is_empty()) {
@@ -197,6 +197,7 @@ fn parse_row(line: &str, levels: &Levels) -> Result<Row> {
                 change_ps: number("change_ps", figures[1])?,
                 change_pct: number("change_pct", figures[2])?,
                 crossings,
+                rung: figures[5].parse().map_err(|_| anyhow!("rung '{}' is not a whole number", figures[5]))?,
             }
         }
         "failed" => {
@@ -247,12 +248,12 @@ mod tests {
             Row {
                 part: "nominal".into(),
                 point,
-                outcome: Outcome::Measured { delay_ps: 31.25, change_ps: 0.0, change_pct: 0.0, crossings: 1 },
+                outcome: Outcome::Measured { delay_ps: 31.25, change_ps: 0.0, change_pct: 0.0, crossings: 1, rung: 0 },
             },
             Row {
                 part: "search_speedup".into(),
                 point: Point { edge: Edge::Fall, pattern: Pattern::Same, skew: 4, ..point },
-                outcome: Outcome::Measured { delay_ps: 27.1234, change_ps: -4.1266, change_pct: -13.205, crossings: 3 },
+                outcome: Outcome::Measured { delay_ps: 27.1234, change_ps: -4.1266, change_pct: -13.205, crossings: 3, rung: 1 },
             },
             Row {
                 part: "sample".into(),
@@ -299,8 +300,8 @@ mod tests {
         println!("points: writing and reading back {} rows", rows().len());
         let text = good_text();
         assert!(text.starts_with("# made by prong noise\n# arc BUFx2 A rise\n# commit abc123\n"));
-        assert!(text.contains("\nnominal,rise,opposite,-7.5,0.9,1,1.1,1,0.1,0,0.05,0,ok,31.2500,0.0000,0.000,1,no,\n"));
-        assert!(text.contains(",failed,,,,,,timestep too small; tran stopped\n"));
+        assert!(text.contains("\nnominal,rise,opposite,-7.5,0.9,1,1.1,1,0.1,0,0.05,0,ok,31.2500,0.0000,0.000,1,no,0,\n"));
+        assert!(text.contains(",failed,,,,,,,timestep too small; tran stopped\n"));
         assert_eq!(parse_points(&text, "study.csv", &levels()).unwrap(), rows());
     }
 
@@ -355,8 +356,8 @@ mod tests {
     #[test]
     fn garbled_rows_fail_with_line() {
         println!("points: garbled rows");
-        let (text, line) = garble(0, 18, "extra,column");
-        expect_failure(&text, line, "20 columns");
+        let (text, line) = garble(0, 19, "extra,column");
+        expect_failure(&text, line, "21 columns");
         let (text, line) = garble(1, 0, "Search");
         expect_failure(&text, line, "part 'Search'");
         let (text, line) = garble(1, 0, "");
@@ -387,11 +388,11 @@ mod tests {
         expect_failure(&text, line, "ok row without delay_ps");
         let (text, line) = garble(0, 16, "");
         expect_failure(&text, line, "ok row without crossings");
-        let (text, line) = garble(0, 18, "why");
+        let (text, line) = garble(0, 19, "why");
         expect_failure(&text, line, "ok row with reason");
         let (text, line) = garble(2, 15, "1.0");
         expect_failure(&text, line, "failed row with change_pct");
-        let (text, line) = garble(2, 18, "");
+        let (text, line) = garble(2, 19, "");
         expect_failure(&text, line, "failed row without a reason");
         let (text, line) = garble(0, 17, "yes");
         expect_failure(&text, line, "flagged 'yes' disagrees with 1 crossings");
@@ -401,5 +402,11 @@ mod tests {
         expect_failure(&text, line, "flagged 'no' disagrees with 2 crossings");
         let (text, line) = garble(1, 16, "1");
         expect_failure(&text, line, "flagged 'yes' disagrees with 1 crossings");
+        let (text, line) = garble(0, 18, "first");
+        expect_failure(&text, line, "rung 'first'");
+        let (text, line) = garble(0, 18, "");
+        expect_failure(&text, line, "ok row without rung");
+        let (text, line) = garble(2, 18, "1");
+        expect_failure(&text, line, "failed row with rung");
     }
 }

@@ -70,11 +70,12 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
             for corner in &corners {
                 let summary = sweep::study_arc(&kit, &project.root, &study, victim, corner, jobs, &made_by).with_context(|| format!("{} at {}", victim.label(), corner.name))?;
                 eprintln!(
-                    "{} at {}: {} transients, {} failed, {:.0} s{}",
+                    "{} at {}: {} transients, {} point(s) without a value, {} measured on a retry, {:.0} s{}",
                     summary.victim,
                     summary.corner,
                     summary.transients,
-                    summary.failed_transients,
+                    summary.failed_points,
+                    summary.retried_points,
                     summary.seconds,
                     if summary.faults().is_empty() { String::new() } else { format!("; {}", summary.faults().join("; ")) }
                 );
@@ -106,8 +107,8 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
         }
     }
     let transients: usize = arcs.iter().map(|(summary, _)| summary.transients).sum();
-    let failed: usize = arcs.iter().map(|(summary, _)| summary.failed_transients).sum();
-    eprintln!("study {}: {} arc(s), {transients} transients, {failed} failed, {:.0} s", study.name, arcs.len(), started.elapsed().as_secs_f64());
+    let failed: usize = arcs.iter().map(|(summary, _)| summary.failed_points).sum();
+    eprintln!("study {}: {} arc(s), {transients} transients, {failed} point(s) without a value, {:.0} s", study.name, arcs.len(), started.elapsed().as_secs_f64());
     if !faults.is_empty() {
         for fault in &faults {
             eprintln!("study fault: {fault}");

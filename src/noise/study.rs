@@ -30,6 +30,8 @@ struct CircuitSection {
     settle_ps: f64,
     max_step_ps: f64,
     options: String,
+    #[serde(default)]
+    retry_options: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -100,6 +102,7 @@ pub struct Study {
     pub settle_ps: f64,
     pub max_step_ps: f64,
     pub options: String,
+    pub retry_options: Vec<String>,
     pub victims: Vec<VictimName>,
     pub corners: Vec<String>,
     pub skews: usize,
@@ -165,8 +168,10 @@ impl Study {
         if circuit.wire_layer.trim().is_empty() {
             bail!("{}: wire_layer is empty", at("wire_layer"));
         }
-        if !circuit.options.trim_start().starts_with(".option") {
-            bail!("{}: options must be one `.option` line, not '{}'", at("options"), circuit.options);
+        for options in std::iter::once(&circuit.options).chain(&circuit.retry_options) {
+            if !options.trim_start().starts_with(".option") || options.contains('\n') {
+                bail!("{}: solver options must be one `.option` line, not '{options}'", at("options"));
+            }
         }
 
         // arcs
@@ -250,6 +255,7 @@ impl Study {
             settle_ps: circuit.settle_ps,
             max_step_ps: circuit.max_step_ps,
             options: circuit.options.trim().to_string(),
+            retry_options: circuit.retry_options.iter().map(|options| options.trim().to_string()).collect(),
             victims,
             corners: file.arcs.corners,
             skews: factors.skews,

@@ -117,7 +117,7 @@ pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point
 }
 
 /// The circuit of a victim arc at a corner, with the victim's side inputs in a given state.
-fn circuit_for(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, state: usize) -> Result<(Circuit, String, usize)> {
+pub fn victim_circuit(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, state: usize) -> Result<(Circuit, String, usize)> {
     let (flat, logic) = characterise::load_cell(kit, &victim.cell)?;
     let arc = logic
         .arcs
@@ -184,13 +184,15 @@ pub struct Engine {
     pub jobs: usize,
     pub cells_spice: String,
     pub spiceinit: String,
+    pub retry_options: Vec<String>,
     pub transients: AtomicUsize,
+    /// Transients that failed, retries included
     pub failed: AtomicUsize,
     pub started: Instant,
 }
 
 impl Engine {
-    pub fn new(label: &str, base: &Path, jobs: usize, circuit: &Circuit, osdi: &Path) -> Engine {
+    pub fn new(label: &str, base: &Path, jobs: usize, circuit: &Circuit, osdi: &Path, retry_options: &[String]) -> Engine {
         let mut cells_spice = circuit.victim.spice.clone();
         if circuit.buffer.name != circuit.victim.name {
             cells_spice.push('\n');
@@ -202,14 +204,40 @@ impl Engine {
             jobs: jobs.max(1),
             cells_spice,
             spiceinit: plan::spiceinit(osdi),
+            retry_options: retry_options.to_vec(),
             transients: AtomicUsize::new(0),
             failed: AtomicUsize::new(0),
             started: Instant::now(),
         }
     }
 
-    /// Run a list of transients on the workers, each worker in its own folder and ngspice.
+    /// Run a list of transients on the workers. A run that fails is run again with each of the
+    /// study's retry options in turn; the rung that served is kept as the value `rung`.
     pub fn run(&self, circuit: &Circuit, part: &str, runs: &[Run]) -> Result<Vec<Printed>> {
+        let mut printed = self.run_once(circuit, part, runs)?;
+        for (rung, options) in self.retry_options.iter().enumerate() {
+            let failed: Vec<usize> = (0..runs.len()).filter(|&index| printed[index].is_err()).collect();
+            if failed.is_empty() {
+                break;
+            }
+            let retried = Circuit { options: options.clone(), ..circuit.clone() };
+            let again: Vec<Run> = failed.iter().map(|&index| runs[index].clone()).collect();
+            let results = self.run_once(&retried, &format!("{part} retry {}", rung + 1), &again)?;
+            for (&index, result) in failed.iter().zip(results) {
+                printed[index] = match (result, &printed[index]) {
+                    (Ok(mut values), _) => {
+                        values.insert("rung".to_string(), (rung + 1) as f64);
+                        Ok(values)
+                    }
+                    (Err(reason), Err(before)) => Err(format!("{before}; with `{options}`: {reason}")),
+                    (Err(reason), Ok(_)) => Err(reason),
+                };
+            }
+        }
+        Ok(printed)
+    }
+
+    fn run_once(&self, circuit: &Circuit, part: &str, runs: &[Run]) -> Result<Vec<Printed>> {
         for run in runs {
             circuit.check_run(run)?;
         }
@@ -237,7 +265,7 @@ impl Engine {
                         self.failed.fetch_add(failed, Ordering::Relaxed);
                         let so_far = done.fetch_add(finished, Ordering::Relaxed) + finished;
                         eprintln!(
-                            "{}: {part} {so_far}/{} transients; arc {} done, {} failed, {:.0} s",
+                            "{}: {part} {so_far}/{} transients; arc {} run, {} failed, {:.0} s",
                             self.label,
                             runs.len(),
                             self.transients.load(Ordering::Relaxed),
@@ -274,7 +302,7 @@ impl Engine {
 }
 
 /// A study point's row from what its run printed.
-fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibration) -> Row {
+pub fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibration) -> Row {
     let outcome = match printed {
         Ok(values) => {
             let delay_ps = values["delay"] * 1e12;
@@ -283,7 +311,8 @@ fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibratio
             if !(delay_ps > 0.0) || !(crossings >= 1.0) {
                 points::Outcome::Failed { reason: format!("delay {delay_ps} ps with {crossings} crossings is no path delay") }
             } else {
-                points::Outcome::Measured { delay_ps, change_ps: delay_ps - nominal, change_pct: 100.0 * (delay_ps - nominal) / nominal, crossings: crossings as u32 }
+                let rung = values.get("rung").copied().unwrap_or(0.0) as u32;
+                points::Outcome::Measured { delay_ps, change_ps: delay_ps - nominal, change_pct: 100.0 * (delay_ps - nominal) / nominal, crossings: crossings as u32, rung }
             }
         }
         Err(reason) => points::Outcome::Failed { reason: reason.clone() },
@@ -291,7 +320,7 @@ fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibratio
     Row { part: part.to_string(), point: *point, outcome }
 }
 
-fn change_of(row: &Row) -> search::Outcome {
+pub fn change_of(row: &Row) -> search::Outcome {
     match &row.outcome {
         points::Outcome::Measured { change_ps, .. } => Ok(*change_ps),
         points::Outcome::Failed { reason } => Err(reason.clone()),
@@ -350,8 +379,12 @@ pub struct ArcSummary {
     pub calibration: Option<Calibration>,
     pub searches: Vec<SearchSummary>,
     pub rail_checks: Vec<RailSummary>,
+    /// Transients run, retries included
     pub transients: usize,
-    pub failed_transients: usize,
+    /// Points left without a value after every solver rung
+    pub failed_points: usize,
+    /// Points that a retry rung measured after the study's own options failed
+    pub retried_points: usize,
     pub seconds: f64,
     /// Why the arc stopped before its search, where it did
     pub stopped: Option<String>,
@@ -407,15 +440,15 @@ pub fn summary_path(root: &Path, study: &Study, victim: &VictimName, corner: &st
 
 /// Pick the side state with the slowest nominal path over both edges, where the pin has several.
 fn slowest_state(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, base: &Path, jobs: usize) -> Result<usize> {
-    let (_, _, states) = circuit_for(kit, study, victim, corner, 0)?;
+    let (_, _, states) = victim_circuit(kit, study, victim, corner, 0)?;
     if states == 1 {
         return Ok(0);
     }
     let mut slowest: Option<(usize, f64)> = None;
     for state in 0..states {
-        let (circuit, when, _) = circuit_for(kit, study, victim, corner, state)?;
+        let (circuit, when, _) = victim_circuit(kit, study, victim, corner, state)?;
         let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
-        let engine = Engine::new(&format!("{} at {}", victim.label(), corner.name), &base.join(format!("state{state}")), jobs, &circuit, &osdi);
+        let engine = Engine::new(&format!("{} at {}", victim.label(), corner.name), &base.join(format!("state{state}")), jobs, &circuit, &osdi, &study.retry_options);
         let runs: Vec<Run> = Edge::ALL.iter().map(|&edge| quiet_run(&circuit, study, edge, &format!("s{}", edge_index(edge)), vec![Measure::Delay])).collect();
         let printed = engine.run(&circuit, &format!("state {when}"), &runs)?;
         let mut total = 0.0;
@@ -447,6 +480,39 @@ fn quiet_run(circuit: &Circuit, study: &Study, edge: Edge, id: &str, measures: V
     }
 }
 
+/// Run each victim edge alone and each aggressor edge alone at nominal rails, and place the
+/// study's edges from what they give.
+pub fn calibrate(engine: &Engine, circuit: &Circuit, study: &Study) -> Result<Calibration> {
+    let mut runs: Vec<Run> = Edge::ALL.iter().map(|&edge| quiet_run(circuit, study, edge, &format!("v{}", edge_index(edge)), vec![Measure::Delay, Measure::VictimWire])).collect();
+    for edge in Edge::ALL {
+        let rises = edge == Edge::Rise;
+        runs.push(Run {
+            id: format!("a{}", edge_index(edge)),
+            description: format!("aggressor wire {} alone at nominal rails", edge.name()),
+            victim_levels: (false, false),
+            aggressor_levels: (!rises, rises),
+            measures: vec![Measure::AggressorWire],
+            ..runs[0].clone()
+        });
+    }
+    let printed = engine.run(circuit, "calibration", &runs)?;
+    let mut figures: HashMap<String, f64> = HashMap::new();
+    for (run, result) in runs.iter().zip(&printed) {
+        let values = result.as_ref().map_err(|reason| anyhow!("calibration run '{}' failed: {reason}", run.description))?;
+        for (name, value) in values {
+            figures.insert(format!("{}_{name}", run.id), *value * 1e12);
+        }
+    }
+    Calibration::new(
+        study,
+        circuit,
+        [figures["v0_delay"], figures["v1_delay"]],
+        [figures["v0_wire_cross"], figures["v1_wire_cross"]],
+        [figures["v0_wire_transition"], figures["v1_wire_transition"]],
+        [figures["a0_agg_cross"], figures["a1_agg_cross"]],
+    )
+}
+
 /// Run the study of one victim arc at one corner and write its points file and summary.
 pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, corner: &Corner, jobs: usize, made_by: &str) -> Result<ArcSummary> {
     let label = format!("{} at {}", victim.label(), corner.name);
@@ -460,9 +526,9 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
 
     // side state and circuit
     let state = slowest_state(kit, study, victim, corner, &base, jobs)?;
-    let (circuit, when, _) = circuit_for(kit, study, victim, corner, state)?;
+    let (circuit, when, _) = victim_circuit(kit, study, victim, corner, state)?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
-    let engine = Engine::new(&label, &base, jobs, &circuit, &osdi);
+    let engine = Engine::new(&label, &base, jobs, &circuit, &osdi, &study.retry_options);
     let space = study.space();
     let mut summary = ArcSummary {
         made_by: made_by.to_string(),
@@ -475,50 +541,14 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
         searches: Vec::new(),
         rail_checks: Vec::new(),
         transients: 0,
-        failed_transients: 0,
+        failed_points: 0,
+        retried_points: 0,
         seconds: 0.0,
         stopped: None,
     };
 
     // calibration: each victim edge alone, each aggressor edge alone
-    let mut runs: Vec<Run> = Edge::ALL.iter().map(|&edge| quiet_run(&circuit, study, edge, &format!("v{}", edge_index(edge)), vec![Measure::Delay, Measure::VictimWire])).collect();
-    for edge in Edge::ALL {
-        let rises = edge == Edge::Rise;
-        runs.push(Run {
-            id: format!("a{}", edge_index(edge)),
-            description: format!("aggressor wire {} alone at nominal rails", edge.name()),
-            victim_levels: (false, false),
-            aggressor_levels: (!rises, rises),
-            measures: vec![Measure::AggressorWire],
-            ..runs[0].clone()
-        });
-    }
-    let printed = engine.run(&circuit, "calibration", &runs)?;
-    let mut figures: HashMap<String, f64> = HashMap::new();
-    let mut stop = None;
-    for (run, result) in runs.iter().zip(&printed) {
-        match result {
-            Ok(values) => {
-                for (name, value) in values {
-                    figures.insert(format!("{}_{name}", run.id), *value * 1e12);
-                }
-            }
-            Err(reason) => {
-                stop.get_or_insert(format!("calibration run '{}' failed: {reason}", run.description));
-            }
-        }
-    }
-    let calibration = match stop {
-        Some(reason) => Err(anyhow!(reason)),
-        None => Calibration::new(
-            study,
-            &circuit,
-            [figures["v0_delay"], figures["v1_delay"]],
-            [figures["v0_wire_cross"], figures["v1_wire_cross"]],
-            [figures["v0_wire_transition"], figures["v1_wire_transition"]],
-            [figures["a0_agg_cross"], figures["a1_agg_cross"]],
-        ),
-    };
+    let calibration = calibrate(&engine, &circuit, study);
     let calibration = match calibration {
         Ok(calibration) => calibration,
         Err(error) => {
@@ -607,7 +637,8 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
 #[allow(clippy::too_many_arguments)]
 fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engine: &Engine, mut summary: ArcSummary, rows: &[Row], calibration: Option<&Calibration>, started: Instant) -> Result<ArcSummary> {
     summary.transients = engine.transients.load(Ordering::Relaxed);
-    summary.failed_transients = engine.failed.load(Ordering::Relaxed);
+    summary.failed_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Failed { .. })).count();
+    summary.retried_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Measured { rung, .. } if rung > 0)).count();
     summary.seconds = started.elapsed().as_secs_f64();
     if let Some(calibration) = calibration {
         let comments = vec![
