@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
+The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, and a review of the study plan five more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
 
 Tests are named as ``FILE::TEST`` under ``tests/`` or ``src/``. You run all of them with ``cargo test --release --locked``.
 
@@ -30,7 +30,7 @@ First review
    * - DR3
      - CI did not close on 2 cores with five sample cells at five corners, refinement and the study.
      - high
-     - CI characterises its cells at ``tt`` and ``ss`` only and prints the time of each step. Refinement and the study are not built, so CI runs neither.
+     - CI characterises its cells at ``tt`` and ``ss`` only and prints the time of each step. Refinement is not built, so CI does not refine. CI runs the study of one arc at one temperature from ``studies/ci.toml``, with the sample cut to 20 points and one start for each objective, and the full pass limit (RS2).
      - ``.ci/run`` step times, written in ``reports/budget.md``.
    * - DR4
      - Yosys could not map the CI library without INVx1 and NAND2xp33.
@@ -45,13 +45,13 @@ First review
    * - DR6
      - At the negative end of the skew sweep the aggressor edge falls before time zero and is silently quiet.
      - high
-     - Not built yet. The deck builder of the study must refuse a source time earlier than the settle.
-     - Not built: ``prong:study:circuit``.
+     - The victim's input edge is placed late enough that the earliest aggressor edge of the sweep starts exactly at the settle, and every stop time follows the latest edge. ``Circuit::check_run`` refuses a switching source that starts before the settle, and a stop time that does not follow the last edge.
+     - ``noise::skew_ends_of_an_xp33_victim_start_after_the_settle`` (a 166 ps victim wire, both ends of the sweep, a source 1 fs before the settle refused).
    * - DR7
      - The study's search could neither find nor confirm the worst case.
      - high
-     - Not built yet.
-     - Not built: ``prong:study:worst_cases`` and ``prong:study:bufx4_rail_check``.
+     - The search repeats passes until no neighbour is worse (SR5), and the full 6,561-vector rail sweep runs for every BUFx4 arc and temperature at the worst edge, pattern and skew of each objective.
+     - The full study run in ``reports/noise/bufx4.md``, which names both worst cases of each arc and temperature and the verdict of each rail check.
    * - DR8
      - Comparing (pin, ``when``) sets with the shipped library fails on a correct recogniser.
      - medium
@@ -88,8 +88,8 @@ Review of later changes
    * - DR12
      - ``abstol=1e-9`` alone did not converge MAJx2_R at -40 C.
      - high
-     - Every timing run uses ``.option klu abstol=1e-9``.
-     - ``operating_points::start_vectors_solve_at_tt_cold`` on INVx1, NAND2xp33, AOI22xp33 and MAJx2.
+     - Every timing run uses ``.option klu abstol=1e-9``, and the study ``.option noopiter klu abstol=1e-9`` with a retry ladder (T6).
+     - ``operating_points::start_vectors_solve_at_tt_cold`` on INVx1, NAND2xp33, AOI22xp33 and MAJx2, and ``noise::extreme_rails_converge_for_every_study_arc`` on the three BUFx4 study arcs at ``tt_cold`` with four extreme rail vectors on each edge. The other study arcs are not run yet (``prong:study:other_arcs``).
    * - DR13
      - The planned 'tool:' row for sign-off at -40 C rested on a netlist difference.
      - high
@@ -118,8 +118,8 @@ These cases were found by reading the plan. Each holds for the plan as written.
    * - SR1
      - Study delay did not say which output crossing counts. A late opposite aggressor pulls a rising victim wire back, the receiver output crosses three times, and a first-crossing measure reports almost no slowdown at the worst alignment.
      - high
-     - Not built yet. Study delay must run to the last crossing of the receiver output in the final direction, points with several crossings must be flagged, and a test case must cross three times.
-     - Not built: ``prong:study:nominal_delay``.
+     - Study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction (``meas ... fall=last`` or ``rise=last``), at the middle of the receiver's own rails. The number of crossings is counted over the whole transient, and a point with more than one is flagged in its points file.
+     - ``noise::receiver_output_crossing_three_times_runs_to_the_last`` runs the study's own measure statements on an output that crosses at 150, 170 and 200 ps: 90.0 ps and three crossings, flagged.
    * - SR2
      - Glitch is reported for a quiet victim, but every planned study run switches the victim.
      - high
@@ -138,8 +138,46 @@ These cases were found by reading the plan. Each holds for the plan as written.
    * - SR5
      - Three single-factor moves cannot reach the worst point from most starts.
      - high
-     - Not built yet. Passes must repeat until no neighbour is worse, under a count limit that marks the arc unfinished, and the BUFx4 rail check must fail when it finds a worse point.
-     - Not built: ``prong:study:worst_cases`` and ``prong:study:bufx4_rail_check``.
+     - Passes repeat until no neighbour is worse, at most ``max_passes`` (10) from each start. A search at that limit is unfinished, and the study command fails. The BUFx4 rail check fails when any vector is worse than the search's worst.
+     - ``src/noise/search.rs::search_pass_limit`` (limits just past and just at the moves needed), ``noise::unfinished_searches_and_failed_rail_checks_are_faults``, and the full study run in ``reports/noise/bufx4.md``.
+
+Review of the study plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - RS1
+     - A neighbour whose operating point fails gets no value, so the search would report a finished worst, and a rail check would pass over a vector that never converged.
+     - high
+     - A failed neighbour is listed with its rails in the search's record, never becomes a move, and makes the search unfinished. A rail check fails on any failed vector. Every failed point is a row of the points file with its reason, and the report lists it.
+     - ``src/noise/search.rs::search_with_a_failed_neighbour`` and ``rail_check``, ``noise::unfinished_searches_and_failed_rail_checks_are_faults``, and the full study run in ``reports/noise/bufx4.md``.
+   * - RS2
+     - Cutting every count to a tenth would leave CI one pass, so its arc would end unfinished at almost every landing.
+     - high
+     - ``studies/ci.toml`` cuts the sample to 20 points and the starts to one for each objective, and keeps the pass limit of 10. ``prong noise`` exits with status 1 when an arc ends unfinished, so CI's step fails.
+     - CI's ``noise study (ci cut)`` step, timed in ``reports/budget.md``.
+   * - RS3
+     - The budgets did not close: one arc can need 1,904 transients, a point has 28 neighbours, and xp33 victims run longer.
+     - medium
+     - Measured points are never run again, a skew move at a quiet pattern is not made (20 neighbours there, 28 elsewhere), and the budget is written from measured times.
+     - ``src/noise/search.rs::search_shares_measurements`` and ``neighbour_counts``. The BUFx4 times are in ``reports/budget.md``. An xp33 victim has not been timed as a batch (``prong:study:other_arcs``).
+   * - RS4
+     - A floating victim wire has no DC solution at -40 C, and a 1 TOhm tie sits at 0.307 V through the receiver's gate tunnelling.
+     - medium
+     - Not built yet, with the glitch runs (SR2). The wire must be tied to its quiet rail through 1 GOhm, with the receiver's 0.54 fF counted in Cground.
+     - Not built: ``prong:study:glitch``.
+   * - RS5
+     - Patterns named from the source edges swap "same" and "opposite" on inverting arcs.
+     - medium
+     - Edge and pattern are defined at the wires (``Pattern::aggressor_levels``), and the victim's input edge follows from the sense of its studied state, so "opposite" always means wires that switch opposite ways.
+     - ``noise::aligned_opposite_slows_and_same_speeds_up`` on BUFx4_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R pin A at ``tt_hot``.
 
 Found while testing
 -------------------
@@ -178,3 +216,8 @@ Found while testing
      - medium
      - ``synth/map.sh`` runs Yosys with ``TERM=xterm``, and a limit of 600 s on each Yosys run turns any hang into a failure that names the library.
      - ``synth::hung_yosys_fails_at_the_limit``. ``tests/synth.rs`` under ``env -i`` on two cores hung at every try before the change and passed three times in a row after it.
+   * - T6
+     - In the coupled paths at -40 C, KLU stops at a singular matrix for some rail vectors (BUFx4_ASAP7_75t_R, falling victim, stages at VDD 0.9, 1.1, 0.9, 1.0 and grounds 0.05, 0, 0, 0.1 of VDD, on the node ``xstage4.n_m3_d``). Gmin and source stepping fail as well, and ngspice's transient operating point then fails too. The sparse solver and KLU with ``pivtol=1e-20 pivrel=1e-5`` both converge, to 83.9058 ps. Without a remedy the search of each arc met failed neighbours and ended unfinished.
+     - medium
+     - A study point that fails is run again with ``.option noopiter abstol=1e-9`` (sparse), then with ``.option noopiter klu abstol=1e-9 pivtol=1e-20 pivrel=1e-5``, as ``retry_options`` in the study file. Each rung refuses a transient start as before. The points file records the rung that served, and a point that fails every rung has no value.
+     - The full study run in ``reports/noise/bufx4.md`` gives the count of points measured on a retry and of points left without a value.

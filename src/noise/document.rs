@@ -45,7 +45,11 @@ fn measured(row: &Row) -> Option<(f64, f64, f64)> {
 
 /// The worst end point of an objective's searches, and whether every one of them finished.
 pub fn worst_search(summary: &ArcSummary, objective: Objective) -> Option<(&SearchSummary, bool)> {
-    let runs: Vec<&SearchSummary> = summary.searches.iter().filter(|run| run.objective == objective).collect();
+    worst_in(&summary.searches, objective)
+}
+
+pub fn worst_in(searches: &[SearchSummary], objective: Objective) -> Option<(&SearchSummary, bool)> {
+    let runs: Vec<&SearchSummary> = searches.iter().filter(|run| run.objective == objective).collect();
     let mut best: Option<&SearchSummary> = None;
     for run in &runs {
         if best.is_none_or(|held| objective.worse(run.change_ps, held.change_ps)) {
@@ -92,7 +96,7 @@ fn percent_list(values: &[(Edge, f64)]) -> String {
     values.iter().map(|(edge, pct)| format!("{} {:+.2} %", edge.name(), pct)).collect::<Vec<_>>().join(", ")
 }
 
-pub const FINDINGS: [Finding; 7] = [
+pub const FINDINGS: [Finding; 9] = [
     Finding {
         claim: "Opposite-direction switching gives the largest slowdown from crosstalk alone",
         reference: "Table 2.1: {01 10} -7.60 %, {10 01} -5.07 % at 0 ps",
@@ -131,14 +135,36 @@ pub const FINDINGS: [Finding; 7] = [
         },
     },
     Finding {
-        claim: "Supply noise and ground bounce make the worst slowdown larger than crosstalk alone",
-        reference: "Tables 2.1 to 2.3: worst -7.6 % alone, -26 % with supply noise, -47 % with ground bounce as well",
+        claim: "Supply noise alone makes the worst slowdown larger than crosstalk alone",
+        reference: "Table 2.2: up to -26 % for {01 10}, against -7.6 % alone",
         judge: |_, summary, rows| {
             let nominal = nominal_rows(rows).into_iter().filter_map(|row| measured(row).map(|(_, _, pct)| pct)).fold(f64::NEG_INFINITY, f64::max);
-            let (search, finished) = worst_search(summary, Objective::Slowdown)?;
+            let (search, finished) = worst_in(&summary.supply_searches, Objective::Slowdown)?;
             let (_, _, pct) = measured(row_at(rows, &search.end)?)?;
             let note = if finished { "" } else { ", search unfinished" };
-            Some((pct > nominal, format!("{nominal:+.2} % alone, {pct:+.2} % in all{note}")))
+            Some((pct > nominal, format!("{nominal:+.2} % alone, {pct:+.2} % with supply noise{note}")))
+        },
+    },
+    Finding {
+        claim: "With supply noise alone, the worst case has both victim stages at low VDD and the aggressor driver at high VDD",
+        reference: "Section 2.4.1 on Table 2.2: VDD 0.9 0.9 1.1 0.9 at 0 ps",
+        judge: |study, summary, _| {
+            let (search, _) = worst_in(&summary.supply_searches, Objective::Slowdown)?;
+            let point = &search.end;
+            let (low, high) = (0, study.vdd.len() - 1);
+            Some((point.vdd[0] == low && point.vdd[1] == low && point.vdd[2] == high, rails_text(study, point)))
+        },
+    },
+    Finding {
+        claim: "Ground bounce on top of supply noise makes the worst slowdown larger still",
+        reference: "Table 2.3: up to -47 %, against -26 % with supply noise alone",
+        judge: |_, summary, rows| {
+            let (supply, supply_finished) = worst_in(&summary.supply_searches, Objective::Slowdown)?;
+            let (_, _, supply_pct) = measured(row_at(rows, &supply.end)?)?;
+            let (search, finished) = worst_search(summary, Objective::Slowdown)?;
+            let (_, _, pct) = measured(row_at(rows, &search.end)?)?;
+            let note = if finished && supply_finished { "" } else { ", a search unfinished" };
+            Some((pct > supply_pct, format!("{supply_pct:+.2} % with supply noise, {pct:+.2} % with ground bounce as well{note}")))
         },
     },
     Finding {
@@ -226,28 +252,30 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
     )?;
     writeln!(
         text,
-        "For each arc and temperature the study runs every pattern and skew at nominal rails, a sample of {} points drawn with seed {}, and a search for the worst slowdown and the worst speedup from the sample's {} worst point(s) for each. The search moves one factor at a time and repeats passes until no neighbour is worse, at most {} passes from each start. A search that reaches that limit or meets a failed neighbour is unfinished.\n",
-        study.sample_points, study.seed, study.starts, study.max_passes
+        "For each arc and temperature the study runs every pattern and skew at nominal rails, a sample of {} points drawn with seed {}, and a search for the worst slowdown and the worst speedup from the sample's {} worst point(s) for each. The search moves one factor at a time and repeats passes until no neighbour is worse, at most {} passes from each start. A search that reaches that limit or meets a failed neighbour is unfinished.{}\n",
+        study.sample_points, study.seed, study.starts, study.max_passes,
+        if study.supply_only { " For the reference's case of supply noise alone, the same search runs again with every ground at 0, starting from the worst points at nominal rails." } else { "" }
     )?;
 
     // summary table
     writeln!(text, "## Results\n")?;
-    writeln!(text, "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Searches | Rail check | Transients | No value | Retried | Several crossings | Time (s) |")?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Worst slowdown, supply noise alone | Searches | Rail check | Transients | No value | Retried | Several crossings | Time (s) |")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     for (summary, rows) in arcs {
         let nominal = summary.calibration.as_ref().map(|c| format!("{:.2} / {:.2}", c.nominal_delay_ps[0], c.nominal_delay_ps[1])).unwrap_or_else(|| "none".into());
-        let worst = |objective| match worst_search(summary, objective) {
+        let worst = |searches: &[SearchSummary], objective| match worst_in(searches, objective) {
             Some((run, finished)) => {
                 let pct = row_at(rows, &run.end).and_then(measured).map(|(_, _, pct)| format!(" ({pct:+.2} %)")).unwrap_or_default();
                 format!("{:+.2} ps{pct}{}", run.change_ps, if finished { "" } else { ", unfinished" })
             }
             None => "none".into(),
         };
-        let searches = if summary.searches.is_empty() {
+        let all: Vec<&SearchSummary> = summary.searches.iter().chain(&summary.supply_searches).collect();
+        let searches = if all.is_empty() {
             "not run".to_string()
         } else {
-            let finished = summary.searches.iter().filter(|run| run.finished).count();
-            format!("{finished} of {} finished", summary.searches.len())
+            let finished = all.iter().filter(|run| run.finished).count();
+            format!("{finished} of {} finished", all.len())
         };
         let rail = if summary.rail_checks.is_empty() {
             "not run".to_string()
@@ -257,12 +285,13 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         let flagged = report::flagged_rows(rows).len();
         writeln!(
             text,
-            "| {} | {} | {} | {nominal} | {} | {} | {searches} | {rail} | {} | {} | {} | {flagged} | {:.0} |",
+            "| {} | {} | {} | {nominal} | {} | {} | {} | {searches} | {rail} | {} | {} | {} | {flagged} | {:.0} |",
             summary.victim,
             temperature(summary),
             summary.state,
-            worst(Objective::Slowdown),
-            worst(Objective::Speedup),
+            worst(&summary.searches, Objective::Slowdown),
+            worst(&summary.searches, Objective::Speedup),
+            worst(&summary.supply_searches, Objective::Slowdown),
             summary.transients,
             summary.failed_points,
             summary.retried_points,
@@ -346,18 +375,19 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         // worst cases
         writeln!(text, "| Objective | Change | Delay (ps) | Input pattern | Wire edges | Skew | Rails | Search |")?;
         writeln!(text, "|---|---|---|---|---|---|---|---|")?;
-        for objective in [Objective::Slowdown, Objective::Speedup] {
-            let Some((run, finished)) = worst_search(summary, objective) else {
-                writeln!(text, "| {} | not searched | | | | | | |", objective.name())?;
+        let scopes = [(Objective::Slowdown, &summary.searches, ""), (Objective::Speedup, &summary.searches, ""), (Objective::Slowdown, &summary.supply_searches, ", supply noise alone"), (Objective::Speedup, &summary.supply_searches, ", supply noise alone")];
+        for (objective, searches, scope) in scopes {
+            let Some((run, finished)) = worst_in(searches, objective) else {
+                writeln!(text, "| {}{scope} | not searched | | | | | | |", objective.name())?;
                 continue;
             };
             let (delay, pct) = row_at(rows, &run.end).and_then(measured).map(|(delay, _, pct)| (format!("{delay:.2}"), format!(" ({pct:+.2} %)"))).unwrap_or_default();
-            let runs: Vec<&SearchSummary> = summary.searches.iter().filter(|other| other.objective == objective).collect();
+            let runs: Vec<&SearchSummary> = searches.iter().filter(|other| other.objective == objective).collect();
             let passes: Vec<String> = runs.iter().map(|other| other.passes.to_string()).collect();
             let state = if finished { format!("finished, passes {}", passes.join(" and ")) } else { format!("UNFINISHED, passes {}", passes.join(" and ")) };
             writeln!(
                 text,
-                "| {} | {:+.2} ps{pct} | {delay} | {} | {} {} | {} | {} | {state} |",
+                "| {}{scope} | {:+.2} ps{pct} | {delay} | {} | {} {} | {} | {} | {state} |",
                 objective.name(),
                 run.change_ps,
                 reference_pattern(&run.end, summary.inverting),
@@ -368,7 +398,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
             )?;
         }
         writeln!(text)?;
-        for run in &summary.searches {
+        for run in summary.searches.iter().chain(&summary.supply_searches) {
             for (point, reason) in &run.failed {
                 writeln!(text, "The {} search from {} met a failed neighbour at {}, {}: {reason}\n", run.objective.name(), rails_text(study, &run.start), point.edge.name(), rails_text(study, point))?;
             }

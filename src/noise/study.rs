@@ -63,6 +63,7 @@ struct SampleSection {
 struct SearchSection {
     starts: usize,
     max_passes: usize,
+    supply_only: bool,
 }
 
 #[derive(Debug, Deserialize)]
@@ -112,6 +113,7 @@ pub struct Study {
     pub sample_points: usize,
     pub starts: usize,
     pub max_passes: usize,
+    pub supply_only: bool,
     pub rail_check: Vec<VictimName>,
     pub rail_objectives: Vec<Objective>,
 }
@@ -265,6 +267,7 @@ impl Study {
             sample_points: file.sample.points,
             starts: file.search.starts,
             max_passes: file.search.max_passes,
+            supply_only: file.search.supply_only,
             rail_check,
             rail_objectives,
         };
@@ -358,6 +361,7 @@ points = 200
 [search]
 starts = 2
 max_passes = 10
+supply_only = true
 
 [rail_check]
 victims = ["BUFx4_ASAP7_75t_R:A"]

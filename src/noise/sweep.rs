@@ -378,6 +378,9 @@ pub struct ArcSummary {
     pub inverting: bool,
     pub calibration: Option<Calibration>,
     pub searches: Vec<SearchSummary>,
+    /// Searches with every ground at 0, for the reference's case of supply noise alone
+    #[serde(default)]
+    pub supply_searches: Vec<SearchSummary>,
     pub rail_checks: Vec<RailSummary>,
     /// Transients run, retries included
     pub transients: usize,
@@ -397,13 +400,13 @@ impl ArcSummary {
         if let Some(reason) = &self.stopped {
             faults.push(format!("stopped: {reason}"));
         }
-        for run in &self.searches {
+        for (scope, run) in self.searches.iter().map(|run| ("", run)).chain(self.supply_searches.iter().map(|run| ("supply-only ", run))) {
             if !run.finished {
                 let why = if run.limit_reached { "reached its pass limit".to_string() } else { String::new() };
                 let failed: Vec<String> = run.failed.iter().map(|(point, reason)| format!("{} ({reason})", search::label(point))).collect();
                 let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
                 let joined = [why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and ");
-                faults.push(format!("{} search from {} is unfinished: {joined}", run.objective.name(), search::label(&run.start)));
+                faults.push(format!("{scope}{} search from {} is unfinished: {joined}", run.objective.name(), search::label(&run.start)));
             }
         }
         for check in &self.rail_checks {
@@ -539,6 +542,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
         inverting: circuit.inverting,
         calibration: None,
         searches: Vec::new(),
+        supply_searches: Vec::new(),
         rail_checks: Vec::new(),
         transients: 0,
         failed_points: 0,
@@ -591,8 +595,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
         let part = format!("search_{}", objective.name());
         let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
             let mut rows_here = Vec::new();
-            let mut known_here = HashMap::new();
-            let outcomes = measure(&part, points, &mut rows_here, &mut known_here)?;
+            let outcomes = measure(&part, points, &mut rows_here, &mut HashMap::new())?;
             rows.extend(rows_here);
             Ok(outcomes)
         };
@@ -601,6 +604,28 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
             worst.insert(objective, (best.end, best.value));
         }
         summary.searches.extend(runs.iter().map(SearchSummary::from));
+    }
+
+    // supply noise alone: the same search with every ground at 0, from the nominal rails' worst
+    if study.supply_only {
+        let supply_space = Space { ground_levels: 1, nominal_ground: 0, ..space.clone() };
+        let nominal_outcomes: Vec<(Point, search::Outcome)> = space.nominal_points().into_iter().map(|point| (point, known[&point].clone())).collect();
+        for objective in [Objective::Slowdown, Objective::Speedup] {
+            let starts = search::starts(&nominal_outcomes, objective, study.starts);
+            if starts.len() < study.starts {
+                summary.stopped = Some(format!("the nominal rails hold {} measured point(s), fewer than the {} start(s) of the supply-only {} search", starts.len(), study.starts, objective.name()));
+                return finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started);
+            }
+            let part = format!("supply_{}", objective.name());
+            let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
+                let mut rows_here = Vec::new();
+                let outcomes = measure(&part, points, &mut rows_here, &mut HashMap::new())?;
+                rows.extend(rows_here);
+                Ok(outcomes)
+            };
+            let runs = search::search(&supply_space, objective, &starts, study.max_passes, &mut known, &mut evaluate)?;
+            summary.supply_searches.extend(runs.iter().map(SearchSummary::from));
+        }
     }
 
     // rail check: every rail vector at the worst point's edge, pattern and skew

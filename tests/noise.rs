@@ -1,0 +1,368 @@
+// Coupled-path study against its own rules and a second simulation
+
+use anyhow::{Context, Result, bail};
+use prong::characterise::Kit;
+use prong::config::{self, Corner};
+use prong::ngspice::RunFolder;
+use prong::noise::circuit::{Circuit, Measure, Run};
+use prong::noise::points::{self, Outcome};
+use prong::noise::search::{self, Objective};
+use prong::noise::study::{Study, VictimName};
+use prong::noise::sweep::{self, ArcSummary, Calibration, Engine, SearchSummary};
+use prong::noise::{Edge, Pattern, Point, STAGES};
+use prong::plan;
+use std::path::{Path, PathBuf};
+
+fn project() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn run_dir(test: &str) -> PathBuf {
+    project().join("build/test-runs").join(test)
+}
+
+fn corner(name: &str) -> Result<Corner> {
+    let limits = project().join("signoff/asap7.limits.toml");
+    let corners = config::read_corners(&limits)?;
+    Ok(config::find_corner(&corners, name, &limits)?.clone())
+}
+
+fn ci_study() -> Result<Study> {
+    Study::read(&project().join("studies/ci.toml"))
+}
+
+fn victim(label: &str) -> VictimName {
+    let (cell, pin) = label.split_once(':').unwrap();
+    VictimName { cell: cell.into(), pin: pin.into() }
+}
+
+/// Circuit, engine and calibration of a victim arc at a corner, with the study's solver ladder.
+fn calibrated(test: &str, study: &Study, label: &str, corner_name: &str) -> Result<(Circuit, Engine, Calibration)> {
+    let kit = Kit::from_env()?;
+    let corner = corner(corner_name)?;
+    let (circuit, _, _) = sweep::victim_circuit(&kit, study, &victim(label), &corner, 0)?;
+    let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
+    let engine = Engine::new(label, &run_dir(test), 2, &circuit, &osdi, &study.retry_options);
+    let calibration = sweep::calibrate(&engine, &circuit, study)?;
+    println!("{label} at {corner_name}: nominal {:.2} / {:.2} ps, wire transition {:.2} / {:.2} ps", calibration.nominal_delay_ps[0], calibration.nominal_delay_ps[1], calibration.wire_transition_ps[0], calibration.wire_transition_ps[1]);
+    Ok((circuit, engine, calibration))
+}
+
+/// Delay changes of study points, run through the study's own engine.
+fn changes(study: &Study, circuit: &Circuit, engine: &Engine, calibration: &Calibration, points: &[Point]) -> Result<Vec<f64>> {
+    let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(study, circuit, calibration, point, &format!("p{index}"))).collect();
+    let printed = engine.run(circuit, "test", &runs)?;
+    let mut values = Vec::new();
+    for (point, result) in points.iter().zip(&printed) {
+        match sweep::row_of("test", point, result, calibration).outcome {
+            Outcome::Measured { change_ps, .. } => values.push(change_ps),
+            Outcome::Failed { reason } => bail!("{} failed: {reason}", search::label(point)),
+        }
+    }
+    Ok(values)
+}
+
+#[test]
+fn skew_ends_of_an_xp33_victim_start_after_the_settle() -> Result<()> {
+    let study = ci_study()?;
+    let kit = Kit::from_env()?;
+    let corner = corner("tt_hot")?;
+    let (circuit, _, _) = sweep::victim_circuit(&kit, &study, &victim("NAND2xp33_ASAP7_75t_R:A"), &corner, 0)?;
+    assert!(circuit.inverting);
+
+    // an xp33 victim wire takes about 166 ps, so the skews run from -166 ps to +166 ps
+    let calibration = Calibration::new(&study, &circuit, [60.0, 55.0], [40.0, 35.0], [166.0, 150.0], [20.0, 22.0])?;
+    let space = study.space();
+    assert_eq!(calibration.skews_ps.first(), Some(&-166.0));
+    assert_eq!(calibration.skews_ps.last(), Some(&166.0));
+    let mut earliest = f64::INFINITY;
+    let mut runs = Vec::new();
+    for edge in Edge::ALL {
+        for pattern in [Pattern::Same, Pattern::Opposite] {
+            for skew in [0, space.skews - 1] {
+                let point = space.nominal(edge, pattern, skew);
+                let run = sweep::run_of(&study, &circuit, &calibration, &point, &format!("p{}", runs.len()));
+                circuit.check_run(&run)?;
+                let (_, aggressor_rises) = pattern.aggressor_levels(edge);
+                let aggressor_cross = calibration.aggressor_cross_ps[if aggressor_rises { 0 } else { 1 }];
+                let victim_cross = calibration.wire_cross_ps[if edge == Edge::Rise { 0 } else { 1 }];
+                let gap = (run.aggressor_start_ps + aggressor_cross) - (run.victim_start_ps + victim_cross);
+                println!("{} {} skew {:+.0} ps: victim edge at {:.1} ps, aggressor at {:.1} ps, wires {gap:+.1} ps apart, stop {:.1} ps", edge.name(), pattern.name(), calibration.skews_ps[skew], run.victim_start_ps, run.aggressor_start_ps, run.stop_ps);
+                assert!((gap - calibration.skews_ps[skew]).abs() < 1e-9);
+                assert!(run.aggressor_start_ps >= study.settle_ps && run.victim_start_ps >= study.settle_ps);
+                assert!(run.stop_ps > run.aggressor_start_ps.max(run.victim_start_ps) + circuit.edge_ps());
+                earliest = earliest.min(run.aggressor_start_ps);
+                runs.push(run);
+            }
+        }
+    }
+    assert!((earliest - study.settle_ps).abs() < 1e-9, "the earliest edge starts at {earliest} ps, not at the settle");
+    let deck = circuit.deck(&runs, "test")?;
+    assert_eq!(deck.matches("alterparam ta = ").count(), runs.len());
+
+    // a source before the settle, and a stop before the last edge ends, are refused
+    let mut early = runs[0].clone();
+    early.aggressor_start_ps = study.settle_ps - 0.001;
+    let error = format!("{:#}", circuit.deck(&[early], "test").unwrap_err());
+    println!("refused: {error}");
+    assert!(error.contains("before the settle"), "{error}");
+    let mut early_victim = runs[0].clone();
+    early_victim.victim_start_ps = study.settle_ps - 0.001;
+    assert!(circuit.check_run(&early_victim).is_err());
+    let mut short = runs[0].clone();
+    short.stop_ps = short.aggressor_start_ps.max(short.victim_start_ps) + circuit.edge_ps() - 0.001;
+    assert!(format!("{:#}", circuit.check_run(&short).unwrap_err()).contains("does not follow the latest edge"));
+
+    // a quiet aggressor's start time does not matter, so it is not refused
+    let mut quiet = runs[0].clone();
+    quiet.aggressor_levels = (false, false);
+    quiet.aggressor_start_ps = 0.0;
+    circuit.check_run(&quiet)?;
+    Ok(())
+}
+
+#[test]
+fn receiver_output_crossing_three_times_runs_to_the_last() -> Result<()> {
+    let study = ci_study()?;
+    let kit = Kit::from_env()?;
+    let corner = corner("tt_hot")?;
+    let (circuit, _, _) = sweep::victim_circuit(&kit, &study, &victim("BUFx4_ASAP7_75t_R:A"), &corner, 0)?;
+    let run = Run {
+        id: "t0".into(),
+        description: "three crossings".into(),
+        vdd: [1.0; STAGES],
+        ground: [0.0; STAGES],
+        victim_levels: (false, true),
+        victim_start_ps: 100.0,
+        aggressor_levels: (false, false),
+        aggressor_start_ps: 100.0,
+        stop_ps: 400.0,
+        measures: vec![Measure::Delay],
+    };
+    let case = std::fs::read_to_string(project().join("tests/cases/noise/three_crossings.sp"))?;
+    let deck = case.replace("MEASURES\n", &circuit.measures(&run)?);
+    let folder = RunFolder::prepare(&run_dir("three_crossings"), "", "set num_threads=1\n")?;
+    let log = folder.run("three_crossings.sp", &deck)?;
+    let values = log.values("t0", &["t0_delay".into(), "t0_crossings".into()]).map_err(anyhow::Error::msg)?;
+    println!("delay {:.3} ps, {} crossings", values[0] * 1e12, values[1]);
+    assert!((values[0] * 1e12 - 90.0).abs() < 0.5, "delay {} ps", values[0] * 1e12);
+    assert_eq!(values[1], 3.0);
+
+    // the point's row is flagged
+    let printed: sweep::Printed = Ok([("delay".to_string(), values[0]), ("crossings".to_string(), values[1])].into_iter().collect());
+    let calibration = Calibration::new(&study, &circuit, [80.0, 80.0], [30.0, 30.0], [20.0, 20.0], [30.0, 30.0])?;
+    let row = sweep::row_of("sample", &study.space().nominal(Edge::Rise, Pattern::QuietLow, 4), &printed, &calibration);
+    let text = points::format_points(&[], &sweep::levels_of(&study, &calibration), &[row]);
+    println!("{text}");
+    assert!(text.contains(",3,yes,0,\n"));
+    Ok(())
+}
+
+#[test]
+fn study_point_matches_a_plain_deck() -> Result<()> {
+    let study = ci_study()?;
+    let (circuit, engine, calibration) = calibrated("plain_deck_study", &study, "BUFx4_ASAP7_75t_R:A", "tt_hot")?;
+    let space = study.space();
+
+    // victim wire falling against a rising aggressor, wires aligned, noisy rails
+    let point = Point { edge: Edge::Fall, pattern: Pattern::Opposite, skew: space.middle_skew(), vdd: [0, 1, 2, 1], ground: [2, 0, 0, 1] };
+    let study_change = changes(&study, &circuit, &engine, &calibration, &[point])?[0];
+    let run = sweep::run_of(&study, &circuit, &calibration, &point, "p0");
+
+    // the same point and the quiet nominal point in the plain deck
+    let kit = Kit::from_env()?;
+    let (models, osdi) = config::model_files(&kit.pdk_root, corner("tt_hot")?.process)?;
+    let folder = RunFolder::prepare(&run_dir("plain_deck"), &circuit.buffer.spice, &plan::spiceinit(&osdi))?;
+    std::fs::rename(folder.dir.join("cell.sp"), folder.dir.join("cells.sp"))?;
+    std::fs::write(folder.dir.join("models.sp"), format!(".include \"{}\"\n", models.display()))?;
+    let deck = std::fs::read_to_string(project().join("tests/cases/noise/bufx4_r_plain.sp"))?;
+    let mut delays = Vec::new();
+    for (aswing, vdd, ground) in [(0.7, run.vdd, run.ground), (0.0, [1.0; STAGES], [0.0; STAGES])] {
+        let vmid = 0.7 * (vdd[1] + ground[1]) / 2.0;
+        let mut params = format!(".param tv={}p ta={}p aswing={aswing} vmid={vmid}\n.param", run.victim_start_ps, run.aggressor_start_ps);
+        for stage in 0..STAGES {
+            params.push_str(&format!(" fv{0}={1} fg{0}={2}", stage + 1, vdd[stage], ground[stage]));
+        }
+        std::fs::write(folder.dir.join("point.sp"), params + "\n")?;
+        let log = folder.dir.join("plain.log");
+        std::fs::write(folder.dir.join("bufx4_r_plain.sp"), &deck)?;
+        let status = std::process::Command::new("ngspice").args(["-b", "-o", "plain.log", "bufx4_r_plain.sp"]).current_dir(&folder.dir).env("OMP_NUM_THREADS", "1").status()?;
+        let text = std::fs::read_to_string(&log).with_context(|| format!("cannot read {}", log.display()))?;
+        if !status.success() || text.contains("failed") || text.contains("Transient op") {
+            bail!("plain deck failed ({status}); see {}", log.display());
+        }
+        let delay = text
+            .lines()
+            .find_map(|line| line.trim().strip_prefix("delay").and_then(|rest| rest.trim().strip_prefix('=')).and_then(|value| value.split_whitespace().next()).and_then(|value| value.parse::<f64>().ok()))
+            .with_context(|| format!("{} prints no delay", log.display()))?;
+        delays.push(delay * 1e12);
+    }
+    let plain_change = delays[0] - delays[1];
+    println!("plain deck: {:.3} ps coupled, {:.3} ps quiet, change {plain_change:+.3} ps; study {study_change:+.3} ps (nominal {:.3} ps)", delays[0], delays[1], calibration.nominal_delay_ps[1]);
+    assert!(plain_change > 2.0, "the plain change {plain_change} ps is too small to tell a swapped pattern");
+    assert!((study_change - plain_change).abs() < 0.5, "study {study_change} ps against plain {plain_change} ps");
+    assert!((calibration.nominal_delay_ps[1] - delays[1]).abs() < 0.5);
+    Ok(())
+}
+
+#[test]
+fn aligned_opposite_slows_and_same_speeds_up() -> Result<()> {
+    let study = ci_study()?;
+    for label in ["BUFx4_ASAP7_75t_R:A", "NAND3xp33_ASAP7_75t_R:A"] {
+        let (circuit, engine, calibration) = calibrated(&format!("aligned_{}", label.replace(':', "_")), &study, label, "tt_hot")?;
+        let space = study.space();
+        let mut points = Vec::new();
+        for edge in Edge::ALL {
+            for pattern in [Pattern::Same, Pattern::Opposite] {
+                points.push(space.nominal(edge, pattern, space.middle_skew()));
+            }
+        }
+        let values = changes(&study, &circuit, &engine, &calibration, &points)?;
+        for (point, change) in points.iter().zip(&values) {
+            println!("{label} {} {}: {change:+.3} ps", point.edge.name(), point.pattern.name());
+            match point.pattern {
+                Pattern::Opposite => assert!(*change > 0.0, "{label} {}: opposite gives {change} ps", point.edge.name()),
+                _ => assert!(*change < 0.0, "{label} {}: same gives {change} ps", point.edge.name()),
+            }
+        }
+    }
+    Ok(())
+}
+
+#[test]
+fn extreme_rails_converge_for_every_study_arc() -> Result<()> {
+    let study = Study::read(&project().join("studies/coupled_paths.toml"))?;
+    let space = study.space();
+    let (low, high) = (0, study.vdd.len() - 1);
+    let (flat, raised) = (0, study.ground.len() - 1);
+    let rails = [
+        ([low; STAGES], [raised; STAGES]),
+        ([high; STAGES], [flat; STAGES]),
+        ([low, low, high, low], [raised, raised, flat, flat]),
+        ([high, high, low, high], [flat, flat, raised, raised]),
+    ];
+    for victim in &study.victims {
+        let (circuit, engine, calibration) = calibrated(&format!("extreme_{}", victim.stem()), &study, &victim.label(), "tt_cold")?;
+        let mut points = Vec::new();
+        for edge in Edge::ALL {
+            for (vdd, ground) in rails {
+                points.push(Point { edge, pattern: Pattern::Opposite, skew: space.middle_skew(), vdd, ground });
+            }
+        }
+        let values = changes(&study, &circuit, &engine, &calibration, &points)?;
+        println!("{}: {} extreme points converged, changes {:?}", victim.label(), values.len(), values.iter().map(|value| format!("{value:+.1}")).collect::<Vec<_>>());
+    }
+    Ok(())
+}
+
+#[test]
+fn unfinished_searches_and_failed_rail_checks_are_faults() {
+    let point = Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 4, vdd: [0, 0, 2, 1], ground: [2, 2, 0, 0] };
+    let finished = SearchSummary { objective: Objective::Slowdown, start: point, end: point, change_ps: 20.0, passes: 3, finished: true, limit_reached: false, failed: Vec::new() };
+    let mut summary = ArcSummary {
+        made_by: "test".into(),
+        victim: "BUFx4_ASAP7_75t_R:A".into(),
+        corner: "tt_cold".into(),
+        temp: -40.0,
+        state: "(no side inputs)".into(),
+        inverting: false,
+        calibration: None,
+        searches: vec![finished.clone()],
+        supply_searches: Vec::new(),
+        rail_checks: Vec::new(),
+        transients: 0,
+        failed_points: 0,
+        retried_points: 0,
+        seconds: 0.0,
+        stopped: None,
+    };
+    assert!(summary.faults().is_empty());
+
+    // a search at its pass limit
+    summary.searches.push(SearchSummary { finished: false, limit_reached: true, passes: 10, ..finished.clone() });
+    let faults = summary.faults();
+    println!("{faults:?}");
+    assert!(faults.len() == 1 && faults[0].contains("reached its pass limit"));
+
+    // a search that met a failed neighbour names its rails
+    let failed = Point { vdd: [0, 1, 1, 1], ground: [2, 1, 1, 1], ..point };
+    summary.searches[1] = SearchSummary { finished: false, failed: vec![(failed, "Transient op failed".into())], ..finished.clone() };
+    let faults = summary.faults();
+    println!("{faults:?}");
+    assert!(faults[0].contains("vdd [0, 1, 1, 1] ground [2, 1, 1, 1]") && faults[0].contains("Transient op failed"));
+
+    // an unfinished supply-only search
+    summary.searches.truncate(1);
+    summary.supply_searches.push(SearchSummary { objective: Objective::Speedup, finished: false, limit_reached: true, ..finished.clone() });
+    assert!(summary.faults()[0].starts_with("supply-only speedup search"), "{:?}", summary.faults());
+    summary.supply_searches.clear();
+
+    // a failed rail check
+    summary.rail_checks.push(sweep::RailSummary {
+        objective: Objective::Slowdown,
+        search_worst: (point, 20.0),
+        vectors: 6561,
+        sweep_worst: Some((failed, 21.0)),
+        worse: vec![(failed, 21.0)],
+        failed: Vec::new(),
+        rerun_of_search_point: Some(20.0),
+        passed: false,
+    });
+    assert!(summary.faults()[0].contains("rail check failed: 1 worse"));
+}
+
+#[test]
+fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
+    let mut study = ci_study()?;
+    study.name = "files_test".into();
+    let root = run_dir("noise_files");
+    let victim = victim("BUFx4_ASAP7_75t_R:A");
+    let summary_path = sweep::summary_path(&root, &study, &victim, "tt_cold");
+    let points_path = sweep::points_path(&root, &study, &victim, "tt_cold");
+    let _ = std::fs::remove_dir_all(sweep::study_dir(&root, &study));
+
+    // no summary
+    let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
+    println!("{error}");
+    assert!(error.contains(&summary_path.display().to_string()));
+
+    // a garbled summary names its line
+    std::fs::create_dir_all(summary_path.parent().unwrap())?;
+    std::fs::write(&summary_path, "{\n  \"made_by\": \"test\",\n  \"victim\": 3\n}\n")?;
+    let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
+    println!("{error}");
+    assert!(error.contains(&format!("{}:3", summary_path.display())), "{error}");
+
+    // a good summary without its points file, then with a garbled one
+    let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], skews_ps: study.skews_ps(21.0), victim_start_ps: 50.0, window_ps: 400.0 };
+    let summary = ArcSummary {
+        made_by: "test".into(),
+        victim: victim.label(),
+        corner: "tt_cold".into(),
+        temp: -40.0,
+        state: "(no side inputs)".into(),
+        inverting: false,
+        calibration: Some(calibration),
+        searches: Vec::new(),
+        supply_searches: Vec::new(),
+        rail_checks: Vec::new(),
+        transients: 0,
+        failed_points: 0,
+        retried_points: 0,
+        seconds: 0.0,
+        stopped: None,
+    };
+    std::fs::write(&summary_path, serde_json::to_string_pretty(&summary)?)?;
+    let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
+    println!("{error}");
+    assert!(error.contains(&points_path.display().to_string()));
+    std::fs::write(&points_path, format!("{}\nnominal,rise,quiet_low,0,1,1,1,1,0,0,0,0,ok,70.0,0.0,0.0,1,no,0\n", points::HEADER))?;
+    let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
+    println!("{error}");
+    assert!(error.contains(&format!("{}:2", points_path.display())), "{error}");
+
+    // a summary of another arc
+    std::fs::write(&summary_path, serde_json::to_string_pretty(&ArcSummary { corner: "tt_hot".into(), ..summary })?)?;
+    assert!(format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err()).contains("not BUFx4_ASAP7_75t_R:A at tt_cold"));
+    Ok(())
+}

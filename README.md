@@ -30,7 +30,7 @@ Run the tests:
 cargo test --release --locked
 ```
 
-The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
+The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
 ## Commands
 
@@ -79,6 +79,46 @@ Corners are defined once, in the specification's limits file `signoff/asap7.limi
 | `ff` | FF | 0.77 | 0 |
 | `tt_cold` | TT | 0.70 | -40 |
 | `tt_hot` | TT | 0.70 | 125 |
+
+## Coupled-path study
+
+`prong noise` runs the buffer-chain experiment of Motivational Experiments, section 2.4.1 (Figure 2.1), around a victim arc. A victim path and an aggressor path each have a driver, a 20 um M2 wire of three pi segments and a BUFx4 receiver loaded with 10 fF. Four 0.5 fF capacitors couple the two wires node for node, and each of the four gates has its own VDD and ground source. The victim driver is the arc's cell, with its side inputs tied to its own rails at the slowest state, and the aggressor driver is BUFx4 of the victim's flavour. The template is `decks/coupled_paths.sp`, and the wire's R and C per micron come from the platform's `setRC.tcl`.
+
+```
+./target/release/prong noise --study studies/coupled_paths.toml --report reports/noise
+./target/release/prong noise --study studies/ci.toml --jobs 2
+```
+
+A study file holds the circuit's values, the victim arcs (`CELL:PIN`) and corners, the factors, the sample's seed and size, the search's starts and pass limit, and the arcs whose rails are swept in full.
+
+| Factor | Levels |
+|---|---|
+| victim edge | rise, fall, at the victim wire |
+| aggressor pattern | quiet low, quiet high, same direction, opposite direction, at the wires |
+| skew | nine steps from minus to plus the victim wire's 10 % to 90 % transition at nominal rails |
+| VDD of each stage | 0.9, 1.0 and 1.1 of nominal |
+| ground of each stage | 0, 0.05 and 0.1 of nominal VDD |
+
+Each arc at each corner runs these parts in turn, every worker in its own run folder under `build/noise/NAME/runs/` with one ngspice thread:
+
+1. Calibration: each victim edge and each aggressor edge alone at nominal rails. It gives the nominal delay of each edge, the wire transition that sets the skews, and the wire crossings that place the aggressor so that both wires cross together at the middle skew.
+2. Every pattern and skew at nominal rails (40 points).
+3. A sample of the whole space drawn with the study's seed (200 points), for the histograms.
+4. A search for the worst slowdown and for the worst speedup from the sample's worst points. It moves one factor at a time (28 neighbours a point, 20 at a quiet pattern), never runs a measured point again, and repeats passes until no neighbour is worse, up to the pass limit.
+5. For the arcs listed under `[rail_check]`, every one of the 6,561 rail vectors at the edge, pattern and skew that the search found worst.
+
+The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. Every source edge starts after the settle, and the deck builder refuses an earlier one. A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
+
+`prong noise` fails, with status 1, when an arc stops before its search, when a search reaches its pass limit or meets a failed neighbour (the arc is then unfinished and its worst is never reported as final), or when a rail check finds a worse vector or a failed one. Progress (transients run and failed, and the time) goes to standard error.
+
+| File | Holds |
+|---|---|
+| `build/noise/NAME/VICTIM_CORNER.csv` | every point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
+| `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
+| `REPORT/NAME.md` | the study's report: worst cases with their cause, the table of crosstalk alone, the findings of the reference judged on each arc, failed points |
+| `REPORT/VICTIM_CORNER_pct.svg`, `_ps.svg`, `.txt` | histograms of the sample's delay change, in percent and in ps |
+
+`--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
 ## Measurement
 
