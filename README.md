@@ -82,7 +82,7 @@ Corners are defined once, in the specification's limits file `signoff/asap7.limi
 
 ## Coupled-path study
 
-`prong noise` runs the buffer-chain experiment of Motivational Experiments, section 2.4.1 (Figure 2.1), around a victim arc. A victim path and an aggressor path each have a driver, a 20 um M2 wire of three pi segments and a BUFx4 receiver loaded with 10 fF. Four 0.5 fF capacitors couple the two wires node for node, and each of the four gates has its own VDD and ground source. The victim driver is the arc's cell, with its side inputs tied to its own rails at the slowest state, and the aggressor driver is BUFx4 of the victim's flavour. The template is `decks/coupled_paths.sp`, and the wire's R and C per micron come from the platform's `setRC.tcl`.
+`prong noise` runs the buffer-chain experiment of Motivational Experiments, section 2.4.1 (Figure 2.1), around a victim arc. A victim path and an aggressor path each have a driver, a 20 um M2 wire of three pi segments and a BUFx4 receiver loaded with 10 fF. Four 0.5 fF capacitors couple the two wires node for node, and each of the four gates has its own VDD and ground source. The victim driver is the arc's cell, and the aggressor driver is BUFx4 of the victim's flavour. Where the victim pin has several side states, each state's nominal path is run on both edges and the slowest state is studied, with its side inputs tied to the driver's own rails. The template is `decks/coupled_paths.sp`, and the wire's R and C per micron come from the platform's `setRC.tcl`.
 
 ```
 ./target/release/prong noise --study studies/coupled_paths.toml --report reports/noise
@@ -105,7 +105,8 @@ Each arc at each corner runs these parts in turn, every worker in its own run fo
 2. Every pattern and skew at nominal rails (40 points).
 3. A sample of the whole space drawn with the study's seed (200 points), for the histograms.
 4. A search for the worst slowdown and for the worst speedup from the sample's worst points. It moves one factor at a time (28 neighbours a point, 20 at a quiet pattern), never runs a measured point again, and repeats passes until no neighbour is worse, up to the pass limit.
-5. For the arcs listed under `[rail_check]`, every one of the 6,561 rail vectors at the edge, pattern and skew that the search found worst.
+5. With `supply_only`, the same search with every ground at 0, from the worst points at nominal rails. This is the reference's case of supply noise alone (its Table 2.2).
+6. For the arcs listed under `[rail_check]`, every one of the 6,561 rail vectors at the edge, pattern and skew that the search found worst, for each objective listed.
 
 The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. Every source edge starts after the settle, and the deck builder refuses an earlier one. A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
 
