@@ -371,3 +371,44 @@ impl Circuit {
         input_rises != self.inverting
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SET_RC: &str = "# comment\nset_layer_rc -layer M1 -resistance 7.04175E-02 -capacitance 1e-10\nset_layer_rc -layer M2 -resistance 4.62311E-02 -capacitance 1.84542E-01\n";
+
+    #[test]
+    fn reads_a_layer_in_ohm_and_ff_per_micron() {
+        let rc = parse_layer_rc(SET_RC, "setRC.tcl", "M2").unwrap();
+        assert!((rc.ohm_per_um - 46.2311).abs() < 1e-9 && (rc.ff_per_um - 0.184542).abs() < 1e-12, "{rc:?}");
+        // 20 um in three segments: 308.2 Ohm and 1.230 fF each
+        assert!((rc.ohm_per_um * 20.0 / 3.0 - 308.207).abs() < 1e-3);
+        assert!((rc.ff_per_um * 20.0 / 3.0 - 1.23028).abs() < 1e-5);
+    }
+
+    #[test]
+    fn missing_or_garbled_layers_fail_with_the_line() {
+        let error = format!("{:#}", parse_layer_rc(SET_RC, "setRC.tcl", "M3").unwrap_err());
+        assert!(error.contains("no set_layer_rc line for layer M3"), "{error}");
+        for (text, expected) in [
+            (SET_RC.replace("4.62311E-02", "4.6x"), "setRC.tcl:3: -resistance '4.6x' is not a number"),
+            (SET_RC.replace("-capacitance 1.84542E-01", ""), "setRC.tcl:3: set_layer_rc for M2 has no -capacitance"),
+            (SET_RC.replace("4.62311E-02", "-1"), "setRC.tcl:3: -resistance of M2 is -1"),
+            (format!("{SET_RC}set_layer_rc -layer M2 -resistance 1 -capacitance 1\n"), "setRC.tcl:4: a second set_layer_rc line for M2"),
+        ] {
+            let error = format!("{:#}", parse_layer_rc(&text, "setRC.tcl", "M2").unwrap_err());
+            assert!(error.contains(expected), "{error}");
+        }
+        assert!(read_layer_rc(Path::new("nowhere/setRC.tcl"), "M2").unwrap_err().to_string().contains("nowhere/setRC.tcl"));
+    }
+
+    #[test]
+    fn template_has_every_section() {
+        let (main, named) = sections(TEMPLATE).unwrap();
+        assert!(main.starts_with("* PRONG coupled paths"));
+        for name in ["point", "delay", "victim_wire", "aggressor_wire"] {
+            assert!(section(&named, name).is_ok(), "{name}");
+        }
+    }
+}

@@ -456,3 +456,101 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
     written.push(path);
     Ok(written)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::noise::sweep::Calibration;
+
+    fn point(edge: Edge, pattern: Pattern, skew: usize) -> Point {
+        Point { edge, pattern, skew, vdd: [1; 4], ground: [0; 4] }
+    }
+
+    fn search(objective: Objective, change_ps: f64, finished: bool) -> SearchSummary {
+        let end = point(Edge::Rise, Pattern::Opposite, 4);
+        SearchSummary { objective, start: end, end, change_ps, passes: 2, finished, limit_reached: !finished, failed: Vec::new() }
+    }
+
+    fn arc(rows_at_middle: [(Edge, Pattern, f64); 4]) -> (ArcSummary, Vec<Row>) {
+        let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], skews_ps: (0..9).map(|index| (index as f64 - 4.0) * 5.25).collect(), victim_start_ps: 50.0, window_ps: 400.0 };
+        let rows = rows_at_middle
+            .iter()
+            .map(|&(edge, pattern, change_ps)| Row { part: "nominal".into(), point: point(edge, pattern, 4), outcome: Outcome::Measured { delay_ps: 70.0 + change_ps, change_ps, change_pct: change_ps / 0.7, crossings: 1, rung: 0 } })
+            .collect();
+        let summary = ArcSummary {
+            made_by: "test".into(),
+            victim: "BUFx4_ASAP7_75t_R:A".into(),
+            corner: "tt_hot".into(),
+            temp: 125.0,
+            state: "(no side inputs)".into(),
+            inverting: false,
+            calibration: Some(calibration),
+            searches: Vec::new(),
+            supply_searches: Vec::new(),
+            rail_checks: Vec::new(),
+            transients: 0,
+            failed_points: 0,
+            retried_points: 0,
+            seconds: 0.0,
+            stopped: None,
+        };
+        (summary, rows)
+    }
+
+    #[test]
+    fn worst_search_picks_the_worse_in_either_order() {
+        for objective in [Objective::Slowdown, Objective::Speedup] {
+            let (small, large) = (search(objective, -3.0, true), search(objective, 7.0, false));
+            for runs in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+                let (worst, finished) = worst_in(&runs, objective).unwrap();
+                let expected = if objective == Objective::Slowdown { 7.0 } else { -3.0 };
+                assert_eq!(worst.change_ps, expected, "{} from {:?}", objective.name(), runs.iter().map(|run| run.change_ps).collect::<Vec<_>>());
+                assert!(!finished);
+            }
+        }
+        assert!(worst_in(&[search(Objective::Speedup, -1.0, true)], Objective::Slowdown).is_none());
+    }
+
+    #[test]
+    fn aligned_findings_turn_on_the_sign() {
+        let judge = |rows: [(Edge, Pattern, f64); 4]| {
+            let (summary, rows) = arc(rows);
+            let study = Study::parse(include_str!("../../studies/ci.toml"), Path::new("studies/ci.toml")).unwrap();
+            ((FINDINGS[1].judge)(&study, &summary, &rows).unwrap().0, (FINDINGS[2].judge)(&study, &summary, &rows).unwrap().0)
+        };
+        let just_right = [(Edge::Rise, Pattern::Opposite, 0.01), (Edge::Fall, Pattern::Opposite, 0.01), (Edge::Rise, Pattern::Same, -0.01), (Edge::Fall, Pattern::Same, -0.01)];
+        assert_eq!(judge(just_right), (true, true));
+        let just_past = [(Edge::Rise, Pattern::Opposite, 0.01), (Edge::Fall, Pattern::Opposite, 0.0), (Edge::Rise, Pattern::Same, 0.0), (Edge::Fall, Pattern::Same, -0.01)];
+        assert_eq!(judge(just_past), (false, false));
+    }
+
+    #[test]
+    fn reference_pattern_follows_the_inputs() {
+        let rising_opposite = point(Edge::Rise, Pattern::Opposite, 4);
+        assert_eq!(reference_pattern(&rising_opposite, false), "{01 10}");
+        // an inverting victim falls at its input for a rising wire
+        assert_eq!(reference_pattern(&rising_opposite, true), "{10 10}");
+        assert_eq!(reference_pattern(&point(Edge::Fall, Pattern::QuietHigh, 4), false), "{10 11}");
+    }
+
+    #[test]
+    fn report_names_every_arc_and_its_files() {
+        let (mut summary, rows) = arc([(Edge::Rise, Pattern::Opposite, 4.0), (Edge::Fall, Pattern::Opposite, 3.0), (Edge::Rise, Pattern::Same, -4.0), (Edge::Fall, Pattern::Same, -3.5)]);
+        summary.searches = vec![search(Objective::Slowdown, 4.0, true)];
+        let mut rows = rows;
+        rows.push(Row { part: "sample".into(), point: point(Edge::Fall, Pattern::QuietLow, 4), outcome: Outcome::Failed { reason: "Transient op failed".into() } });
+        rows.push(Row { part: "sample".into(), point: point(Edge::Rise, Pattern::Same, 0), outcome: Outcome::Measured { delay_ps: 68.0, change_ps: -2.0, change_pct: -2.86, crossings: 2, rung: 1 } });
+        let study = Study::parse(include_str!("../../studies/ci.toml"), Path::new("studies/ci.toml")).unwrap();
+        let dir = std::env::temp_dir().join(format!("prong-document-{}", std::process::id()));
+        let written = write_report(&dir, &study, &[(summary, rows)], "made by a test", Some(12.0)).unwrap();
+        let text = std::fs::read_to_string(dir.join("ci.md")).unwrap();
+        println!("{}", written.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join("\n"));
+        assert_eq!(written.len(), 4);
+        assert!(text.contains("| slowdown | +4.00 ps (+5.71 %) | 74.00 | {01 10} | rise opposite | +0.0 ps |"), "{text}");
+        assert!(text.contains("1 transient(s) failed and have no value"));
+        assert!(text.contains("sample: fall quiet_low -,"));
+        assert!(text.contains("1 measured point(s) had a receiver output that crossed"));
+        assert!(text.contains("| speedup | not searched |"));
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

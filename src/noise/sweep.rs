@@ -304,17 +304,16 @@ impl Engine {
 /// A study point's row from what its run printed.
 pub fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibration) -> Row {
     let outcome = match printed {
-        Ok(values) => {
-            let delay_ps = values["delay"] * 1e12;
-            let crossings = values["crossings"].round();
-            let nominal = calibration.nominal_delay_ps[edge_index(point.edge)];
-            if !(delay_ps > 0.0) || !(crossings >= 1.0) {
-                points::Outcome::Failed { reason: format!("delay {delay_ps} ps with {crossings} crossings is no path delay") }
-            } else {
+        Ok(values) => match (values.get("delay"), values.get("crossings")) {
+            (Some(&delay), Some(&crossings)) if delay > 0.0 && crossings >= 1.0 => {
+                let delay_ps = delay * 1e12;
+                let nominal = calibration.nominal_delay_ps[edge_index(point.edge)];
                 let rung = values.get("rung").copied().unwrap_or(0.0) as u32;
-                points::Outcome::Measured { delay_ps, change_ps: delay_ps - nominal, change_pct: 100.0 * (delay_ps - nominal) / nominal, crossings: crossings as u32, rung }
+                let change_ps = delay_ps - nominal;
+                points::Outcome::Measured { delay_ps, change_ps, change_pct: 100.0 * change_ps / nominal, crossings: crossings.round() as u32, rung }
             }
-        }
+            (delay, crossings) => points::Outcome::Failed { reason: format!("delay {delay:?} s with {crossings:?} crossings is no path delay") },
+        },
         Err(reason) => points::Outcome::Failed { reason: reason.clone() },
     };
     Row { part: part.to_string(), point: *point, outcome }
@@ -698,13 +697,53 @@ pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -
     Ok((summary, rows))
 }
 
-/// A quick check that a space and its points agree, for the summaries read back.
-pub fn check_points(space: &Space, rows: &[Row]) -> Result<()> {
-    for row in rows {
-        if !space.contains(&row.point) {
-            bail!("point {} lies outside the study's space", search::label(&row.point));
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::noise::Pattern;
+
+    fn calibration() -> Calibration {
+        Calibration { nominal_delay_ps: [70.0, 80.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [25.0, 27.0], skews_ps: (0..9).map(|index| (index as f64 - 4.0) * 5.25).collect(), victim_start_ps: 50.0, window_ps: 400.0 }
+    }
+
+    fn printed(pairs: &[(&str, f64)]) -> Printed {
+        Ok(pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect())
+    }
+
+    #[test]
+    fn row_takes_the_nominal_of_its_own_edge() {
+        let point = Point { edge: Edge::Fall, pattern: Pattern::Opposite, skew: 4, vdd: [1; 4], ground: [0; 4] };
+        let row = row_of("sample", &point, &printed(&[("delay", 90e-12), ("crossings", 1.0), ("rung", 2.0)]), &calibration());
+        match row.outcome {
+            points::Outcome::Measured { change_ps, change_pct, rung, crossings, .. } => {
+                assert!((change_ps - 10.0).abs() < 1e-9 && (change_pct - 12.5).abs() < 1e-9, "{change_ps} {change_pct}");
+                assert_eq!((rung, crossings), (2, 1));
+            }
+            other => panic!("{other:?}"),
+        }
+        let rising = row_of("sample", &Point { edge: Edge::Rise, ..point }, &printed(&[("delay", 90e-12), ("crossings", 1.0)]), &calibration());
+        assert!(matches!(rising.outcome, points::Outcome::Measured { change_ps, .. } if (change_ps - 20.0).abs() < 1e-9));
+    }
+
+    #[test]
+    fn row_without_a_path_delay_fails() {
+        let point = Point { edge: Edge::Rise, pattern: Pattern::Same, skew: 0, vdd: [1; 4], ground: [0; 4] };
+        for values in [printed(&[("delay", 0.0), ("crossings", 1.0)]), printed(&[("delay", 7e-11), ("crossings", 0.0)]), printed(&[("crossings", 1.0)]), Err("Transient op failed".to_string())] {
+            let row = row_of("sample", &point, &values, &calibration());
+            assert!(matches!(row.outcome, points::Outcome::Failed { .. }), "{values:?}");
         }
     }
-    Ok(())
-}
 
+    #[test]
+    fn aggressor_is_placed_from_the_wire_crossings() {
+        let calibration = calibration();
+        let opposite = Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 0, vdd: [1; 4], ground: [0; 4] };
+        // the aggressor wire falls, so its own falling crossing places it
+        assert!((calibration.aggressor_start_ps(&opposite) - (50.0 + 30.0 - 27.0 - 21.0)).abs() < 1e-9);
+        let same = Point { pattern: Pattern::Same, skew: 8, ..opposite };
+        assert!((calibration.aggressor_start_ps(&same) - (50.0 + 30.0 - 25.0 + 21.0)).abs() < 1e-9);
+        let quiet = Point { pattern: Pattern::QuietHigh, skew: 4, ..opposite };
+        assert_eq!(calibration.aggressor_start_ps(&quiet), 50.0);
+    }
+}
