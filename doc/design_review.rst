@@ -221,3 +221,8 @@ Found while testing
      - medium
      - A study point that fails is run again with ``.option noopiter abstol=1e-9`` (sparse), then with ``.option noopiter klu abstol=1e-9 pivtol=1e-20 pivrel=1e-5``, as ``retry_options`` in the study file. Each rung refuses a transient start as before. The points file records the rung that served, and a point that fails every rung has no value.
      - The full study run in ``reports/noise/bufx4.md`` gives the count of points measured on a retry and of points left without a value.
+   * - T7
+     - The first whole study run stopped at BUFx4_ASAP7_75t_R at ``tt_hot``: the victim edge was placed so that the earliest aggressor edge started exactly at the settle, and rounding then put that edge a fraction of a femtosecond before it, which the deck builder refused (DR6).
+     - low
+     - The victim edge is placed on a whole femtosecond, one femtosecond past the least start that keeps every aggressor edge after the settle.
+     - ``noise::skew_ends_of_an_xp33_victim_start_after_the_settle``, which places four sets of awkward decimal crossings over every skew and fails on the earlier placement.

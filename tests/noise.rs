@@ -96,7 +96,7 @@ fn skew_ends_of_an_xp33_victim_start_after_the_settle() -> Result<()> {
             }
         }
     }
-    assert!((earliest - study.settle_ps).abs() < 1e-9, "the earliest edge starts at {earliest} ps, not at the settle");
+    assert!(earliest >= study.settle_ps && earliest - study.settle_ps < 0.002, "the earliest edge starts at {earliest} ps, not within 2 fs after the settle");
     let deck = circuit.deck(&runs, "test")?;
     assert_eq!(deck.matches("alterparam ta = ").count(), runs.len());
 
@@ -112,6 +112,19 @@ fn skew_ends_of_an_xp33_victim_start_after_the_settle() -> Result<()> {
     let mut short = runs[0].clone();
     short.stop_ps = short.aggressor_start_ps.max(short.victim_start_ps) + circuit.edge_ps() - 0.001;
     assert!(format!("{:#}", circuit.check_run(&short).unwrap_err()).contains("does not follow the latest edge"));
+
+    // awkward decimals never round the earliest edge to before the settle
+    for (wire, aggressor, transition) in [(40.1, 20.3, 166.7), (31.37, 28.91, 27.63), (0.3, 0.1, 0.2), (25.98, 75.02, 24.98)] {
+        let calibration = Calibration::new(&study, &circuit, [60.0, 55.0], [wire, wire + 0.7], [transition, transition - 0.1], [aggressor, aggressor + 0.3])?;
+        for edge in Edge::ALL {
+            for pattern in [Pattern::Same, Pattern::Opposite] {
+                for skew in 0..space.skews {
+                    let run = sweep::run_of(&study, &circuit, &calibration, &space.nominal(edge, pattern, skew), "p0");
+                    circuit.check_run(&run).with_context(|| format!("wire {wire} ps, aggressor {aggressor} ps, transition {transition} ps"))?;
+                }
+            }
+        }
+    }
 
     // a quiet aggressor's start time does not matter, so it is not refused
     let mut quiet = runs[0].clone();

@@ -74,6 +74,9 @@ impl Calibration {
                 victim_start_ps = victim_start_ps.max(study.settle_ps - offset);
             }
         }
+        // a whole femtosecond past the least start, so that rounding never puts the earliest
+        // aggressor edge before the settle
+        let victim_start_ps = (victim_start_ps * 1e3).ceil() / 1e3 + 1e-3;
         let slowest = nominal_delay_ps[0].max(nominal_delay_ps[1]);
         let window_ps = circuit.edge_ps() + 4.0 * slowest + transition;
         Ok(Calibration { nominal_delay_ps, wire_cross_ps, wire_transition_ps, aggressor_cross_ps, skews_ps, victim_start_ps, window_ps })
