@@ -534,7 +534,6 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     let (circuit, when, _) = victim_circuit(kit, study, victim, corner, state)?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let engine = Engine::new(&label, &base, jobs, &circuit, &osdi, &study.retry_options);
-    let space = study.space();
     let mut summary = ArcSummary {
         made_by: made_by.to_string(),
         victim: victim.label(),
@@ -564,26 +563,36 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     };
     summary.calibration = Some(calibration.clone());
 
-    // every pattern and skew at nominal rails, then the sample
+    // every part after the calibration; a part that stops keeps the points run before it
     let mut rows: Vec<Row> = Vec::new();
+    if let Err(error) = study_parts(study, &circuit, &calibration, &engine, victim, &mut summary, &mut rows) {
+        summary.stopped = Some(format!("{error:#}"));
+    }
+    finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started)
+}
+
+/// Nominal rails, sample, searches and rail checks of one arc, in that order.
+fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engine: &Engine, victim: &VictimName, summary: &mut ArcSummary, rows: &mut Vec<Row>) -> Result<()> {
+    let space = study.space();
+    // every pattern and skew at nominal rails, then the sample
     let mut known: HashMap<Point, search::Outcome> = HashMap::new();
     let measure = |part: &str, wanted: &[Point], rows: &mut Vec<Row>, known: &mut HashMap<Point, search::Outcome>| -> Result<Vec<search::Outcome>> {
         let fresh: Vec<Point> = {
             let mut seen = std::collections::HashSet::new();
             wanted.iter().filter(|point| !known.contains_key(*point) && seen.insert(**point)).copied().collect()
         };
-        let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| run_of(study, &circuit, &calibration, point, &format!("p{index}"))).collect();
-        let printed = engine.run(&circuit, part, &runs)?;
+        let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| run_of(study, circuit, calibration, point, &format!("p{index}"))).collect();
+        let printed = engine.run(circuit, part, &runs)?;
         for (point, result) in fresh.iter().zip(&printed) {
-            let row = row_of(part, point, result, &calibration);
+            let row = row_of(part, point, result, calibration);
             known.insert(*point, change_of(&row));
             rows.push(row);
         }
         Ok(wanted.iter().map(|point| known[point].clone()).collect())
     };
-    measure("nominal", &space.nominal_points(), &mut rows, &mut known)?;
+    measure("nominal", &space.nominal_points(), rows, &mut known)?;
     let drawn = search::sample(&space, study.sample_points, study.seed)?;
-    let sampled = measure("sample", &drawn, &mut rows, &mut known)?;
+    let sampled = measure("sample", &drawn, rows, &mut known)?;
 
     // search for each objective from the sample's worst points
     let sample_outcomes: Vec<(Point, search::Outcome)> = drawn.iter().copied().zip(sampled).collect();
@@ -591,8 +600,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     for objective in [Objective::Slowdown, Objective::Speedup] {
         let starts = search::starts(&sample_outcomes, objective, study.starts);
         if starts.len() < study.starts {
-            summary.stopped = Some(format!("the sample holds {} measured point(s), fewer than the {} start(s) of the {} search", starts.len(), study.starts, objective.name()));
-            return finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started);
+            bail!("the sample holds {} measured point(s), fewer than the {} start(s) of the {} search", starts.len(), study.starts, objective.name());
         }
         let part = format!("search_{}", objective.name());
         let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
@@ -615,8 +623,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
         for objective in [Objective::Slowdown, Objective::Speedup] {
             let starts = search::starts(&nominal_outcomes, objective, study.starts);
             if starts.len() < study.starts {
-                summary.stopped = Some(format!("the nominal rails hold {} measured point(s), fewer than the {} start(s) of the supply-only {} search", starts.len(), study.starts, objective.name()));
-                return finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started);
+                bail!("the nominal rails hold {} measured point(s), fewer than the {} start(s) of the supply-only {} search", starts.len(), study.starts, objective.name());
             }
             let part = format!("supply_{}", objective.name());
             let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
@@ -636,11 +643,11 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
             let Some(&(point, value)) = worst.get(&objective) else { continue };
             let vectors = search::rail_vectors(&space, point.edge, point.pattern, point.skew);
             let part = format!("rail_check_{}", objective.name());
-            let runs: Vec<Run> = vectors.iter().enumerate().map(|(index, vector)| run_of(study, &circuit, &calibration, vector, &format!("r{index}"))).collect();
-            let printed = engine.run(&circuit, &part, &runs)?;
+            let runs: Vec<Run> = vectors.iter().enumerate().map(|(index, vector)| run_of(study, circuit, calibration, vector, &format!("r{index}"))).collect();
+            let printed = engine.run(circuit, &part, &runs)?;
             let mut results = Vec::new();
             for (vector, result) in vectors.iter().zip(&printed) {
-                let row = row_of(&part, vector, result, &calibration);
+                let row = row_of(&part, vector, result, calibration);
                 results.push((*vector, change_of(&row)));
                 rows.push(row);
             }
@@ -657,7 +664,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
             });
         }
     }
-    finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started)
+    Ok(())
 }
 
 /// Write the points file and the summary of an arc, and hand the summary back.
