@@ -379,3 +379,39 @@ fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
     assert!(format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err()).contains("not BUFx4_ASAP7_75t_R:A at tt_cold"));
     Ok(())
 }
+
+#[test]
+fn retry_rungs_agree_where_the_study_options_fail() -> Result<()> {
+    let study = Study::read(&project().join("studies/coupled_paths.toml"))?;
+    let (circuit, _, calibration) = calibrated("retry_rungs", &study, "BUFx4_ASAP7_75t_R:A", "tt_cold")?;
+    let kit = Kit::from_env()?;
+    let (_, osdi) = config::model_files(&kit.pdk_root, corner("tt_cold")?.process)?;
+
+    // points of the whole study run at commit ddf662b that KLU alone did not solve
+    let points = [
+        Point { edge: Edge::Fall, pattern: Pattern::QuietLow, skew: 4, vdd: [1, 2, 0, 1], ground: [1, 0, 0, 2] },
+        Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 5, vdd: [0, 2, 1, 0], ground: [2, 1, 1, 0] },
+        Point { edge: Edge::Fall, pattern: Pattern::Opposite, skew: 8, vdd: [0, 0, 0, 1], ground: [2, 0, 0, 2] },
+    ];
+    let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(&study, &circuit, &calibration, point, &format!("p{index}"))).collect();
+    let mut delays: Vec<Vec<f64>> = Vec::new();
+    for (rung, options) in std::iter::once(&study.options).chain(&study.retry_options).enumerate() {
+        let alone = Circuit { options: options.clone(), ..circuit.clone() };
+        let engine = Engine::new(&format!("rung {rung}"), &run_dir(&format!("retry_rungs_{rung}")), 2, &alone, &osdi, &[]);
+        let printed = engine.run(&alone, "test", &runs)?;
+        if rung == 0 {
+            for (point, result) in points.iter().zip(&printed) {
+                println!("rung 0 at {}: {}", search::label(point), result.as_ref().map(|_| "solved".to_string()).unwrap_or_else(|reason| reason.clone()));
+                assert!(result.is_err(), "the study's own options solved {}", search::label(point));
+            }
+            continue;
+        }
+        let values: Vec<f64> = printed.iter().map(|result| result.as_ref().map(|values| values["delay"] * 1e12).map_err(|reason| anyhow::anyhow!("rung {rung}: {reason}"))).collect::<Result<_>>()?;
+        println!("rung {rung} `{options}`: {values:?} ps");
+        delays.push(values);
+    }
+    for (first, second) in delays[0].iter().zip(&delays[1]) {
+        assert!((first - second).abs() < 0.01, "rungs 1 and 2 give {first} and {second} ps");
+    }
+    Ok(())
+}
