@@ -47,6 +47,7 @@ struct FactorsSection {
     edges: Vec<String>,
     patterns: Vec<String>,
     skews: usize,
+    skew_span: f64,
     vdd: Vec<f64>,
     ground: Vec<f64>,
 }
@@ -107,6 +108,8 @@ pub struct Study {
     pub victims: Vec<VictimName>,
     pub corners: Vec<String>,
     pub skews: usize,
+    /// Multiple of the victim wire's transition that the skews reach on each side
+    pub skew_span: f64,
     pub vdd: Vec<f64>,
     pub ground: Vec<f64>,
     pub seed: u64,
@@ -204,6 +207,9 @@ impl Study {
         if factors.skews < 3 || factors.skews % 2 == 0 {
             bail!("{}: skews is {}; it must be odd and at least 3, so that the middle one aligns the wires", at("skews"), factors.skews);
         }
+        if !(factors.skew_span.is_finite() && factors.skew_span > 0.0) {
+            bail!("{}: skew_span is {}; it must be a positive multiple of the victim wire's transition", at("skew_span"), factors.skew_span);
+        }
         check_levels(&factors.vdd, "vdd", 1.0, &at("vdd"))?;
         check_levels(&factors.ground, "ground", 0.0, &at("ground"))?;
         if factors.vdd.iter().any(|&level| level <= 0.0) || factors.ground.iter().any(|&level| !(0.0..0.5).contains(&level)) {
@@ -261,6 +267,7 @@ impl Study {
             victims,
             corners: file.arcs.corners,
             skews: factors.skews,
+            skew_span: factors.skew_span,
             vdd: factors.vdd.clone(),
             ground: factors.ground.clone(),
             seed: file.sample.seed,
@@ -287,10 +294,11 @@ impl Study {
         }
     }
 
-    /// Skew values in ps for a victim wire transition: evenly from minus to plus it.
+    /// Skew values in ps for a victim wire transition: evenly from minus to plus the span.
     pub fn skews_ps(&self, transition_ps: f64) -> Vec<f64> {
         let half = (self.skews / 2) as f64;
-        (0..self.skews).map(|index| transition_ps * (index as f64 - half) / half).collect()
+        let reach = transition_ps * self.skew_span;
+        (0..self.skews).map(|index| reach * (index as f64 - half) / half).collect()
     }
 }
 
@@ -351,6 +359,7 @@ corners = ["tt_cold", "tt_hot"]
 edges = ["rise", "fall"]
 patterns = ["quiet_low", "quiet_high", "same", "opposite"]
 skews = 9
+skew_span = 1.0
 vdd = [0.9, 1.0, 1.1]
 ground = [0.0, 0.05, 0.1]
 
@@ -382,22 +391,25 @@ objectives = ["slowdown"]
         assert_eq!(study.skews_ps(166.0)[0], -166.0);
         assert_eq!(study.skews_ps(166.0)[8], 166.0);
         assert_eq!(study.skews_ps(166.0)[4], 0.0);
+        let wider = Study { skew_span: 2.0, ..study.clone() };
+        assert_eq!(wider.skews_ps(166.0)[0], -332.0);
     }
 
     #[test]
     fn garbled_values_fail_with_the_line() {
         for (from, to, expected) in [
             ("skews = 9", "skews = 8", "test.toml:21: skews is 8"),
-            ("vdd = [0.9, 1.0, 1.1]", "vdd = [0.9, 1.1]", "test.toml:22: vdd levels"),
-            ("ground = [0.0, 0.05, 0.1]", "ground = [0.05, 0.0]", "test.toml:23: ground levels"),
+            ("vdd = [0.9, 1.0, 1.1]", "vdd = [0.9, 1.1]", "test.toml:23: vdd levels"),
+            ("ground = [0.0, 0.05, 0.1]", "ground = [0.05, 0.0]", "test.toml:24: ground levels"),
             ("victims = [\"BUFx4_ASAP7_75t_R:A\"]\ncorners", "victims = [\"BUFx4_ASAP7_75t_R\"]\ncorners", "is not CELL:PIN"),
             ("patterns = [\"quiet_low\", \"quiet_high\", \"same\", \"opposite\"]", "patterns = [\"same\", \"opposite\"]", "patterns must be exactly"),
             ("starts = 2", "starts = 201", "starts is 201"),
             ("max_passes = 10", "max_passes = 0", "max_passes must be at least 1"),
+            ("skew_span = 1.0", "skew_span = 0.0", "test.toml:22: skew_span is 0"),
             ("settle_ps = 50.0", "settle_ps = -1.0", "settle_ps is -1"),
             ("objectives = [\"slowdown\"]", "objectives = [\"slow\"]", "objective 'slow'"),
             ("points = 200", "points = 262441", "larger than the space of 262440"),
-            ("seed = 1", "seed = \"one\"", "test.toml:26"),
+            ("seed = 1", "seed = \"one\"", "test.toml:27"),
             ("max_step_ps = 2.0", "max_step_ps = 2.0\nstep = 1", "test.toml:12"),
         ] {
             let text = GOOD.replacen(from, to, 1);

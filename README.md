@@ -110,7 +110,7 @@ Each arc at each corner runs these parts in turn, every worker in its own run fo
 
 The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. Every source edge starts after the settle, and the deck builder refuses an earlier one. A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
 
-`prong noise` fails, with status 1, when an arc stops before its search, when a search reaches its pass limit or meets a failed neighbour (the arc is then unfinished and its worst is never reported as final), or when a rail check finds a worse vector or a failed one. Progress (transients run and failed, and the time) goes to standard error.
+`prong noise` fails, with status 1, when an arc stops before the end of its parts (the points run until then are kept), when a search reaches its pass limit or meets a failed neighbour (the arc is then unfinished and its worst is never reported as final), or when a rail check finds a worse vector or a failed one. Progress (transients run and failed, and the time) goes to standard error.
 
 | File | Holds |
 |---|---|
@@ -120,6 +120,8 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 | `REPORT/VICTIM_CORNER_pct.svg`, `_ps.svg`, `.txt` | histograms of the sample's delay change, in percent and in ps |
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
+
+`studies/coupled_paths.toml` studies BUFx4 of the three flavours at `tt_cold` and `tt_hot`, and its report is `reports/noise/bufx4.md`. The glitch runs with a quiet victim, the other cells' arcs and `--states` are not built yet and stand in `signoff/pending`.
 
 ## Measurement
 
