@@ -226,3 +226,8 @@ Found while testing
      - low
      - The victim edge is placed on a whole femtosecond, one femtosecond past the least start that keeps every aggressor edge after the settle.
      - ``noise::skew_ends_of_an_xp33_victim_start_after_the_settle``, which places four sets of awkward decimal crossings over every skew and fails on the earlier placement.
+   * - T8
+     - The skews reach from minus to plus the victim wire's transition at nominal rails. With a slow victim driver and a fast aggressor driver the wires cross together later than at nominal rails, so the worst slowdown of BUFx4_ASAP7_75t_R at ``tt_cold`` lies at the end of that range (+43.42 ps at +22.3 ps).
+     - low
+     - None in the study, whose range is the plan's. The report marks a worst case at the end of the range, and ``studies/skew_probe.toml`` runs the same arc with skews twice as far in steps of the same size.
+     - The probe in ``reports/noise/skew_probe.md`` (commit 807e2d3) found +43.75 ps at +27.9 ps, 0.33 ps more than the study, and its rail check passed.

@@ -121,7 +121,7 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
-`studies/coupled_paths.toml` studies BUFx4 of the three flavours at `tt_cold` and `tt_hot`, and its report is `reports/noise/bufx4.md`. The glitch runs with a quiet victim, the other cells' arcs and `--states` are not built yet and stand in `signoff/pending`.
+`studies/coupled_paths.toml` studies BUFx4 of the three flavours at `tt_cold` and `tt_hot`, and its report is `reports/noise/bufx4.md`. `studies/skew_probe.toml` runs one of those arcs with skews that reach twice as far (`skew_span = 2.0`), and its report is `reports/noise/skew_probe.md`. The glitch runs with a quiet victim, the other cells' arcs and `--states` are not built yet and stand in `signoff/pending`.
 
 ## Measurement
 

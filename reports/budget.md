@@ -42,6 +42,25 @@ A session's time also holds its pin-capacitance and leakage sessions, which take
 
 The whole library (24 cells at `tt` and `ss`, 48 sessions and 19,992 edges) took 212 s with `prong characterise --jobs 6` at commit 8a8bb2f, on 6 workers of the 8-core machine.
 
+## Coupled-path study
+
+Command: `prong noise --study studies/coupled_paths.toml --report reports/noise --jobs 8` at commit ddf662b, on all 8 cores of the machine. Each worker runs decks of up to 60 transients in its own ngspice, so the time per transient below includes loading the models once a deck. A transient of the coupled BUFx4 paths runs at a 2 ps step and stops 320 to 510 ps after time zero, from the calibration of each arc.
+
+| Arc | Temperature | Transients before the rail checks | Time (s) | Transients in all | Time in all (s) |
+|---|---|---|---|---|---|
+| BUFx4_ASAP7_75t_R:A | -40 C | 1,015 | 38 | 14,233 | 415 |
+| BUFx4_ASAP7_75t_R:A | 125 C | 1,093 | 65 | 14,433 | 481 |
+| BUFx4_ASAP7_75t_L:A | -40 C | 1,055 | 48 | 14,337 | 491 |
+| BUFx4_ASAP7_75t_L:A | 125 C | 1,021 | 56 | 14,266 | 486 |
+| BUFx4_ASAP7_75t_SL:A | -40 C | 1,019 | 62 | 14,462 | 597 |
+| BUFx4_ASAP7_75t_SL:A | 125 C | 972 | 49 | 14,128 | 581 |
+
+Before the rail checks an arc runs the calibration (4), the nominal rails (40), the sample (200), the two searches (about 550) and the two supply-only searches (about 230), with retries counted. The search rounds hold fewer transients than the workers can take at once, so that part uses the cores less well than the rail checks, which run 13,122 transients an arc. The whole study took 3,052 s for 85,859 transients, which is 0.28 s a transient on one worker.
+
+CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and one start for each objective) ran 591 transients in 70 s on 2 workers in the CI run at commit 14f7ff2, which is 0.24 s a transient on one worker.
+
+The probe of the skew range (`studies/skew_probe.toml`, commit 807e2d3, 8 workers) ran 7,637 transients in 412 s.
+
 ## CI
 
 Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone at commit e94bba3. The verdict of its sign-off step was `SIGNOFF OPEN sample`, open only on the planted fault's 'tool:' row.
