@@ -168,7 +168,7 @@ fn split_template(template: &str) -> Result<(String, String)> {
     Ok((template[..start].trim_end().to_string() + "\n", template[start + 8..end].to_string()))
 }
 
-fn fill(text: &str, pairs: &[(&str, String)]) -> Result<String> {
+pub(crate) fn fill(text: &str, pairs: &[(&str, String)]) -> Result<String> {
     let mut out = text.to_string();
     for (key, value) in pairs {
         out = out.replace(&format!("@{key}@"), value);
@@ -182,7 +182,7 @@ fn fill(text: &str, pairs: &[(&str, String)]) -> Result<String> {
     Ok(out)
 }
 
-fn sci(value: f64) -> String {
+pub(crate) fn sci(value: f64) -> String {
     format!("{value:.6e}")
 }
 

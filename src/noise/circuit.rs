@@ -2,7 +2,7 @@
 
 use super::STAGES;
 use crate::netlist::FlatCell;
-use crate::plan::EdgeShape;
+use crate::plan::{EdgeShape, fill, sci};
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
 
@@ -110,9 +110,6 @@ impl Run {
     }
 }
 
-fn sci(value: f64) -> String {
-    format!("{value:.6e}")
-}
 
 /// Split the template into its deck and its named sections.
 fn sections(template: &str) -> Result<(String, Vec<(String, String)>)> {
@@ -135,19 +132,6 @@ fn section<'a>(named: &'a [(String, String)], name: &str) -> Result<&'a str> {
     named.iter().find(|(key, _)| key == name).map(|(_, body)| body.as_str()).ok_or_else(|| anyhow!("coupled-path template has no *@{name} section"))
 }
 
-fn fill(text: &str, pairs: &[(&str, String)]) -> Result<String> {
-    let mut out = text.to_string();
-    for (key, value) in pairs {
-        out = out.replace(&format!("@{key}@"), value);
-    }
-    if let Some(at) = out.find('@') {
-        let rest: String = out[at..].chars().take(30).collect();
-        if rest.chars().skip(1).take_while(|c| c.is_ascii_uppercase() || c.is_ascii_digit() || *c == '_').count() > 1 {
-            bail!("coupled-path template placeholder left unfilled near {rest}");
-        }
-    }
-    Ok(out)
-}
 
 /// PWL points of one input edge after its start, from level 0 to level 1.
 fn edge_points(shape: &EdgeShape, level_0: &str, level_1: &str, start: &str) -> String {

@@ -247,9 +247,9 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
     )?;
     writeln!(
         text,
-        "Edges and patterns are those of the wires. Skews run in {} steps from minus to plus {} the victim wire's 10 % to 90 % transition at nominal rails, with the aggressor placed so that both wires cross together at the middle skew. Each stage's VDD is {:?} of nominal and its ground {:?} of nominal VDD. Rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver, aggressor receiver.\n",
+        "Edges and patterns are those of the wires. Skews run in {} steps from minus to plus {}the victim wire's 10 % to 90 % transition at nominal rails, with the aggressor placed so that both wires cross together at the middle skew. Each stage's VDD is {:?} of nominal and its ground {:?} of nominal VDD. Rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver, aggressor receiver.\n",
         study.skews,
-        if study.skew_span == 1.0 { String::new() } else { format!("{} times", study.skew_span) },
+        if study.skew_span == 1.0 { String::new() } else { format!("{} times ", study.skew_span) },
         study.vdd,
         study.ground
     )?;
