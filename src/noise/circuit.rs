@@ -110,7 +110,6 @@ impl Run {
     }
 }
 
-
 /// Split the template into its deck and its named sections.
 fn sections(template: &str) -> Result<(String, Vec<(String, String)>)> {
     let first = template.find("\n*@").ok_or_else(|| anyhow!("coupled-path template has no sections"))?;
@@ -131,7 +130,6 @@ fn sections(template: &str) -> Result<(String, Vec<(String, String)>)> {
 fn section<'a>(named: &'a [(String, String)], name: &str) -> Result<&'a str> {
     named.iter().find(|(key, _)| key == name).map(|(_, body)| body.as_str()).ok_or_else(|| anyhow!("coupled-path template has no *@{name} section"))
 }
-
 
 /// PWL points of one input edge after its start, from level 0 to level 1.
 fn edge_points(shape: &EdgeShape, level_0: &str, level_1: &str, start: &str) -> String {
@@ -165,21 +163,6 @@ impl Circuit {
     /// End of an input edge after its start, in ps.
     pub fn edge_ps(&self) -> f64 {
         self.slew_ps * self.shape.times.iter().cloned().fold(0.0, f64::max)
-    }
-
-    /// Time from an input edge's start to its 50 % crossing, in ps.
-    pub fn input_mid_ps(&self) -> f64 {
-        let shares = &self.shape.shares;
-        let times = &self.shape.times;
-        let rising = shares.last() > shares.first();
-        for index in 1..shares.len() {
-            let (a, b) = (shares[index - 1], shares[index]);
-            let crosses = if rising { a <= 0.5 && b >= 0.5 } else { a >= 0.5 && b <= 0.5 };
-            if crosses && a != b {
-                return self.slew_ps * (times[index - 1] + (0.5 - a) / (b - a) * (times[index] - times[index - 1]));
-            }
-        }
-        self.slew_ps * times[times.len() / 2]
     }
 
     /// The filled deck of a list of runs, for run folder `folder`.

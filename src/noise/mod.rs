@@ -14,8 +14,6 @@ use serde::{Deserialize, Serialize};
 /// Stages of the buffer-chain circuit, in the order of the reference's rails.
 pub const STAGES: usize = 4;
 
-pub const STAGE_NAMES: [&str; STAGES] = ["victim driver", "victim receiver", "aggressor driver", "aggressor receiver"];
-
 /// Direction of the victim wire's edge.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub enum Edge {

@@ -326,10 +326,6 @@ pub fn worst_of(runs: &[SearchRun]) -> Option<&SearchRun> {
     worst
 }
 
-pub fn all_finished(runs: &[SearchRun]) -> bool {
-    !runs.is_empty() && runs.iter().all(|run| run.finished)
-}
-
 /// The worst distinct measured points, worst first. Failed points are skipped and ties keep the measured order.
 pub fn starts(measured: &[(Point, Outcome)], objective: Objective, count: usize) -> Vec<Point> {
     let mut seen = HashSet::new();
@@ -561,7 +557,7 @@ mod tests {
         let runs = runs.unwrap();
         assert_eq!(calls, runs.iter().map(|run| run.passes).max().unwrap());
         assert!(count < 28 * (runs[0].passes + runs[1].passes));
-        assert!(all_finished(&runs));
+        assert!(runs.iter().all(|run| run.finished));
 
         // measure nothing again when every neighbour is known
         let space = space();
@@ -631,7 +627,7 @@ mod tests {
     }
 
     #[test]
-    fn worst_run_and_finish() {
+    fn worst_run() {
         for (objective, values, expected) in [
             (Objective::Slowdown, [1.0, 3.0], 3.0),
             (Objective::Slowdown, [3.0, 1.0], 3.0),
@@ -641,12 +637,7 @@ mod tests {
             println!("worst {} of {values:?}", objective.name());
             let runs = values.map(|value| finished_run(objective, value));
             assert_eq!(worst_of(&runs).unwrap().value, expected);
-            assert!(all_finished(&runs));
         }
-        let mut runs = vec![finished_run(Objective::Slowdown, 1.0), finished_run(Objective::Slowdown, 2.0)];
-        runs[1].finished = false;
-        assert!(!all_finished(&runs));
-        assert!(!all_finished(&[]));
         assert!(worst_of(&[]).is_none());
     }
 
