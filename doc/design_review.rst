@@ -217,7 +217,7 @@ Found while testing
      - ``synth/map.sh`` runs Yosys with ``TERM=xterm``, and a limit of 600 s on each Yosys run turns any hang into a failure that names the library.
      - ``synth::hung_yosys_fails_at_the_limit``. ``tests/synth.rs`` under ``env -i`` on two cores hung at every try before the change and passed three times in a row after it.
    * - T6
-     - In the coupled paths at -40 C, KLU stops at a singular matrix for some rail vectors (BUFx4_ASAP7_75t_R, falling victim, stages at VDD 0.9, 1.1, 0.9, 1.0 and grounds 0.05, 0, 0, 0.1 of VDD, on the node ``xstage4.n_m3_d``). Gmin and source stepping fail as well, and ngspice's transient operating point then fails too. The sparse solver and KLU with ``pivtol=1e-20 pivrel=1e-5`` both converge, to 83.9058 ps. Without a remedy the search of each arc met failed neighbours and ended unfinished.
+     - In the coupled paths at -40 C, KLU stops at a singular matrix for some rail vectors (BUFx4_ASAP7_75t_R, falling victim, stages at VDD 0.9, 1.1, 0.9, 1.0 and grounds 0.05, 0, 0, 0.1 of VDD, on the node ``xstage4.n_m3_d``). Gmin and source stepping fail as well, and ngspice's transient operating point then fails too. The sparse solver and KLU with ``pivtol=1e-20 pivrel=1e-5`` both converge, to 83.9058 ps. In the first whole run, which had no remedy, 58 transients of that arc had failed by the middle of its first rail check, which fails on any failed vector.
      - medium
      - A study point that fails is run again with ``.option noopiter abstol=1e-9`` (sparse), then with ``.option noopiter klu abstol=1e-9 pivtol=1e-20 pivrel=1e-5``, as ``retry_options`` in the study file. Each rung refuses a transient start as before. The points file records the rung that served, and a point that fails every rung has no value.
      - ``noise::retry_rungs_agree_where_the_study_options_fail`` runs three points of the whole study that the study's own options did not solve: each fails there, and the two retry rungs give the same delays (73.457, 102.425 and 115.974 ps). The full study run in ``reports/noise/bufx4.md`` gives the count of points measured on a retry and of points left without a value.

@@ -57,23 +57,24 @@ Command: `prong noise --study studies/coupled_paths.toml --report reports/noise 
 
 Before the rail checks an arc runs the calibration (4), the nominal rails (40), the sample (200), the two searches (about 550) and the two supply-only searches (about 230), with retries counted. The search rounds hold fewer transients than the workers can take at once, so that part uses the cores less well than the rail checks, which run 13,122 transients an arc. The whole study took 3,052 s for 85,859 transients, which is 0.28 s a transient on one worker.
 
-CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and one start for each objective) ran 591 transients in 70 s on 2 workers in the CI run at commit 14f7ff2, which is 0.24 s a transient on one worker.
+CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and one start for each objective) ran 591 transients in 70 s on 2 workers in the CI run at commit 14f7ff2 (0.24 s a transient on one worker), and in 115 s at commit 4dc4f17 (0.39 s).
 
 The probe of the skew range (`studies/skew_probe.toml`, commit 807e2d3, 8 workers) ran 7,637 transients in 412 s.
 
 ## CI
 
-Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone at commit e94bba3. The verdict of its sign-off step was `SIGNOFF OPEN sample`, open only on the planted fault's 'tool:' row.
+Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone. The verdict of the sign-off step was `SIGNOFF OPEN sample` in both runs below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the run at 4dc4f17. During the run at 14f7ff2 a study run (the one that T7 of the design review stopped) ran on cores 2 to 7, and builds and tests of this change ran beside it without a core limit.
 
-| Step | Time (s) |
-|---|---|
-| packages | 0 |
-| tools | 0 |
-| build (with crate downloads) | 44 |
-| tests | 138 |
-| characterise sample (3,920 edges) | 132 |
-| yosys map | 0 |
-| sign-off, with both fault entries rebuilt | 84 |
-| whole run | 399 |
+| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 |
+|---|---|---|
+| packages | 0 | 0 |
+| tools | 0 | 0 |
+| build (with crate downloads) | 38 | 51 |
+| tests | 127 | 188 |
+| characterise sample (3,920 edges) | 92 | 157 |
+| noise study (ci cut, 591 transients) | 70 | 115 |
+| yosys map | 1 | 0 |
+| sign-off, with both fault entries rebuilt | 80 | 120 |
+| whole run | 409 | 632 |
 
-The run stays well inside the 60 minutes on 2 cores.
+The same steps took up to 70 % longer in the later run, although the machine was otherwise idle then, and the cause was not found. The tests added since 14f7ff2 can explain part of the rise in the tests step only. Both runs stay well inside the 60 minutes on 2 cores.
