@@ -6,9 +6,9 @@ use prong::config::{self, Corner};
 use prong::ngspice::RunFolder;
 use prong::noise::circuit::{Circuit, Measure, Run};
 use prong::noise::points::{self, Outcome};
-use prong::noise::search::{self, Objective};
+use prong::noise::search::{self, Objective, RailCheck, SearchRun};
 use prong::noise::study::{Study, VictimName};
-use prong::noise::sweep::{self, ArcSummary, Calibration, Engine, SearchSummary};
+use prong::noise::sweep::{self, ArcSummary, Calibration, Engine};
 use prong::noise::{Edge, Pattern, Point, STAGES};
 use prong::plan;
 use std::path::{Path, PathBuf};
@@ -271,47 +271,31 @@ fn extreme_rails_converge_for_every_study_arc() -> Result<()> {
 #[test]
 fn unfinished_searches_and_failed_rail_checks_are_faults() {
     let point = Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 4, vdd: [0, 0, 2, 1], ground: [2, 2, 0, 0] };
-    let finished = SearchSummary { objective: Objective::Slowdown, start: point, end: point, change_ps: 20.0, passes: 3, finished: true, limit_reached: false, failed: Vec::new() };
-    let mut summary = ArcSummary {
-        made_by: "test".into(),
-        victim: "BUFx4_ASAP7_75t_R:A".into(),
-        corner: "tt_cold".into(),
-        temp: -40.0,
-        state: "(no side inputs)".into(),
-        inverting: false,
-        calibration: None,
-        searches: vec![finished.clone()],
-        supply_searches: Vec::new(),
-        rail_checks: Vec::new(),
-        transients: 0,
-        failed_points: 0,
-        retried_points: 0,
-        seconds: 0.0,
-        stopped: None,
-    };
+    let finished = SearchRun { objective: Objective::Slowdown, start: point, end: point, change_ps: 20.0, passes: 3, finished: true, limit_reached: false, failed: Vec::new() };
+    let mut summary = ArcSummary { searches: vec![finished.clone()], ..ArcSummary::new("test", "BUFx4_ASAP7_75t_R:A", "tt_cold", -40.0, "(no side inputs)", false) };
     assert!(summary.faults().is_empty());
 
     // a search at its pass limit
-    summary.searches.push(SearchSummary { finished: false, limit_reached: true, passes: 10, ..finished.clone() });
+    summary.searches.push(SearchRun { finished: false, limit_reached: true, passes: 10, ..finished.clone() });
     let faults = summary.faults();
     println!("{faults:?}");
     assert!(faults.len() == 1 && faults[0].contains("reached its pass limit"));
 
     // a search that met a failed neighbour names its rails
     let failed = Point { vdd: [0, 1, 1, 1], ground: [2, 1, 1, 1], ..point };
-    summary.searches[1] = SearchSummary { finished: false, failed: vec![(failed, "Transient op failed".into())], ..finished.clone() };
+    summary.searches[1] = SearchRun { finished: false, failed: vec![(failed, "Transient op failed".into())], ..finished.clone() };
     let faults = summary.faults();
     println!("{faults:?}");
     assert!(faults[0].contains("vdd [0, 1, 1, 1] ground [2, 1, 1, 1]") && faults[0].contains("Transient op failed"));
 
     // an unfinished supply-only search
     summary.searches.truncate(1);
-    summary.supply_searches.push(SearchSummary { objective: Objective::Speedup, finished: false, limit_reached: true, ..finished.clone() });
+    summary.supply_searches.push(SearchRun { objective: Objective::Speedup, finished: false, limit_reached: true, ..finished.clone() });
     assert!(summary.faults()[0].starts_with("supply-only speedup search"), "{:?}", summary.faults());
     summary.supply_searches.clear();
 
     // a failed rail check
-    summary.rail_checks.push(sweep::RailSummary {
+    summary.rail_checks.push(RailCheck {
         objective: Objective::Slowdown,
         search_worst: (point, 20.0),
         vectors: 6561,
@@ -319,7 +303,6 @@ fn unfinished_searches_and_failed_rail_checks_are_faults() {
         worse: vec![(failed, 21.0)],
         failed: Vec::new(),
         rerun_of_search_point: Some(20.0),
-        passed: false,
     });
     assert!(summary.faults()[0].contains("rail check failed: 1 worse"));
 }
@@ -348,23 +331,7 @@ fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
 
     // a good summary without its points file, then with a garbled one
     let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], skews_ps: study.skews_ps(21.0), victim_start_ps: 50.0, window_ps: 400.0 };
-    let summary = ArcSummary {
-        made_by: "test".into(),
-        victim: victim.label(),
-        corner: "tt_cold".into(),
-        temp: -40.0,
-        state: "(no side inputs)".into(),
-        inverting: false,
-        calibration: Some(calibration),
-        searches: Vec::new(),
-        supply_searches: Vec::new(),
-        rail_checks: Vec::new(),
-        transients: 0,
-        failed_points: 0,
-        retried_points: 0,
-        seconds: 0.0,
-        stopped: None,
-    };
+    let summary = ArcSummary { calibration: Some(calibration), ..ArcSummary::new("test", &victim.label(), "tt_cold", -40.0, "(no side inputs)", false) };
     std::fs::write(&summary_path, serde_json::to_string_pretty(&summary)?)?;
     let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
     println!("{error}");

@@ -2,9 +2,9 @@
 
 use super::points::{Outcome, Row};
 use super::report::{self, Histogram};
-use super::search::Objective;
+use super::search::{Objective, SearchRun};
 use super::study::Study;
-use super::sweep::{ArcSummary, SearchSummary};
+use super::sweep::ArcSummary;
 use super::{Edge, Pattern, Point};
 use anyhow::{Context, Result};
 use std::fmt::Write as _;
@@ -44,13 +44,13 @@ fn measured(row: &Row) -> Option<(f64, f64, f64)> {
 }
 
 /// The worst end point of an objective's searches, and whether every one of them finished.
-pub fn worst_search(summary: &ArcSummary, objective: Objective) -> Option<(&SearchSummary, bool)> {
+pub fn worst_search(summary: &ArcSummary, objective: Objective) -> Option<(&SearchRun, bool)> {
     worst_in(&summary.searches, objective)
 }
 
-pub fn worst_in(searches: &[SearchSummary], objective: Objective) -> Option<(&SearchSummary, bool)> {
-    let runs: Vec<&SearchSummary> = searches.iter().filter(|run| run.objective == objective).collect();
-    let mut best: Option<&SearchSummary> = None;
+pub fn worst_in(searches: &[SearchRun], objective: Objective) -> Option<(&SearchRun, bool)> {
+    let runs: Vec<&SearchRun> = searches.iter().filter(|run| run.objective == objective).collect();
+    let mut best: Option<&SearchRun> = None;
     for run in &runs {
         if best.is_none_or(|held| objective.worse(run.change_ps, held.change_ps)) {
             best = Some(run);
@@ -266,14 +266,14 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
     writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     for (summary, rows) in arcs {
         let nominal = summary.calibration.as_ref().map(|c| format!("{:.2} / {:.2}", c.nominal_delay_ps[0], c.nominal_delay_ps[1])).unwrap_or_else(|| "none".into());
-        let worst = |searches: &[SearchSummary], objective| match worst_in(searches, objective) {
+        let worst = |searches: &[SearchRun], objective| match worst_in(searches, objective) {
             Some((run, finished)) => {
                 let pct = row_at(rows, &run.end).and_then(measured).map(|(_, _, pct)| format!(" ({pct:+.2} %)")).unwrap_or_default();
                 format!("{:+.2} ps{pct}{}", run.change_ps, if finished { "" } else { ", unfinished" })
             }
             None => "none".into(),
         };
-        let all: Vec<&SearchSummary> = summary.searches.iter().chain(&summary.supply_searches).collect();
+        let all: Vec<&SearchRun> = summary.searches.iter().chain(&summary.supply_searches).collect();
         let searches = if all.is_empty() {
             "not run".to_string()
         } else {
@@ -283,7 +283,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         let rail = if summary.rail_checks.is_empty() {
             "not run".to_string()
         } else {
-            summary.rail_checks.iter().map(|check| format!("{} {}", check.objective.name(), if check.passed { "passed" } else { "FAILED" })).collect::<Vec<_>>().join(", ")
+            summary.rail_checks.iter().map(|check| format!("{} {}", check.objective.name(), if check.passed() { "passed" } else { "FAILED" })).collect::<Vec<_>>().join(", ")
         };
         let flagged = report::flagged_rows(rows).len();
         writeln!(
@@ -385,7 +385,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
                 continue;
             };
             let (delay, pct) = row_at(rows, &run.end).and_then(measured).map(|(delay, _, pct)| (format!("{delay:.2}"), format!(" ({pct:+.2} %)"))).unwrap_or_default();
-            let runs: Vec<&SearchSummary> = searches.iter().filter(|other| other.objective == objective).collect();
+            let runs: Vec<&SearchRun> = searches.iter().filter(|other| other.objective == objective).collect();
             let passes: Vec<String> = runs.iter().map(|other| other.passes.to_string()).collect();
             let state = if finished { format!("finished, passes {}", passes.join(" and ")) } else { format!("UNFINISHED, passes {}", passes.join(" and ")) };
             writeln!(
@@ -418,7 +418,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
                 check.search_worst.1,
                 check.worse.len(),
                 check.failed.len(),
-                if check.passed { "It passed." } else { "It FAILED." }
+                if check.passed() { "It passed." } else { "It FAILED." }
             )?;
         }
 
@@ -469,9 +469,9 @@ mod tests {
         Point { edge, pattern, skew, vdd: [1; 4], ground: [0; 4] }
     }
 
-    fn search(objective: Objective, change_ps: f64, finished: bool) -> SearchSummary {
+    fn search(objective: Objective, change_ps: f64, finished: bool) -> SearchRun {
         let end = point(Edge::Rise, Pattern::Opposite, 4);
-        SearchSummary { objective, start: end, end, change_ps, passes: 2, finished, limit_reached: !finished, failed: Vec::new() }
+        SearchRun { objective, start: end, end, change_ps, passes: 2, finished, limit_reached: !finished, failed: Vec::new() }
     }
 
     fn arc(rows_at_middle: [(Edge, Pattern, f64); 4]) -> (ArcSummary, Vec<Row>) {
@@ -480,23 +480,7 @@ mod tests {
             .iter()
             .map(|&(edge, pattern, change_ps)| Row { part: "nominal".into(), point: point(edge, pattern, 4), outcome: Outcome::Measured { delay_ps: 70.0 + change_ps, change_ps, change_pct: change_ps / 0.7, crossings: 1, rung: 0 } })
             .collect();
-        let summary = ArcSummary {
-            made_by: "test".into(),
-            victim: "BUFx4_ASAP7_75t_R:A".into(),
-            corner: "tt_hot".into(),
-            temp: 125.0,
-            state: "(no side inputs)".into(),
-            inverting: false,
-            calibration: Some(calibration),
-            searches: Vec::new(),
-            supply_searches: Vec::new(),
-            rail_checks: Vec::new(),
-            transients: 0,
-            failed_points: 0,
-            retried_points: 0,
-            seconds: 0.0,
-            stopped: None,
-        };
+        let summary = ArcSummary { calibration: Some(calibration), ..ArcSummary::new("test", "BUFx4_ASAP7_75t_R:A", "tt_hot", 125.0, "(no side inputs)", false) };
         (summary, rows)
     }
 

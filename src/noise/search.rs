@@ -33,19 +33,20 @@ impl Objective {
 /// The delay change of a measured point in ps, or why it failed.
 pub type Outcome = std::result::Result<f64, String>;
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct SearchRun {
     pub objective: Objective,
     pub start: Point,
     pub end: Point,
-    pub value: f64,
+    /// Delay change at the end point, in ps
+    pub change_ps: f64,
     pub passes: usize,
     pub finished: bool,
     pub failed: Vec<(Point, String)>,
     pub limit_reached: bool,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct RailCheck {
     pub objective: Objective,
     pub search_worst: (Point, f64),
@@ -234,7 +235,7 @@ pub fn search(
             objective,
             start: *start,
             end: *start,
-            value,
+            change_ps: value,
             passes: 0,
             finished: false,
             failed: Vec::new(),
@@ -279,7 +280,7 @@ pub fn search(
                 continue;
             }
             let mut target = None;
-            let mut worst = run.value;
+            let mut worst = run.change_ps;
             for point in &around[index] {
                 match value_of(&known[point]) {
                     Ok(value) => {
@@ -299,7 +300,7 @@ pub fn search(
             match target {
                 Some(point) => {
                     run.end = point;
-                    run.value = worst;
+                    run.change_ps = worst;
                     if run.passes == max_passes {
                         run.limit_reached = true;
                         active[index] = false;
@@ -319,7 +320,7 @@ pub fn search(
 pub fn worst_of(runs: &[SearchRun]) -> Option<&SearchRun> {
     let mut worst: Option<&SearchRun> = None;
     for run in runs {
-        if worst.is_none_or(|best| run.objective.worse(run.value, best.value)) {
+        if worst.is_none_or(|best| run.objective.worse(run.change_ps, best.change_ps)) {
             worst = Some(run);
         }
     }
@@ -506,13 +507,13 @@ mod tests {
         println!("slowdown search towards a maximum");
         let (runs, _, _) = run(Objective::Slowdown, &[start], 30, |point| Ok(10.0 - distance(point)));
         let slowdown = &runs.unwrap()[0];
-        assert_eq!((slowdown.end, slowdown.value), (peak, 10.0));
+        assert_eq!((slowdown.end, slowdown.change_ps), (peak, 10.0));
         assert!(slowdown.finished && !slowdown.limit_reached && slowdown.failed.is_empty());
 
         println!("speedup search towards a minimum");
         let (runs, _, _) = run(Objective::Speedup, &[start], 30, |point| Ok(distance(point) - 10.0));
         let speedup = &runs.unwrap()[0];
-        assert_eq!((speedup.end, speedup.value), (peak, -10.0));
+        assert_eq!((speedup.end, speedup.change_ps), (peak, -10.0));
         assert!(speedup.finished);
     }
 
@@ -527,7 +528,7 @@ mod tests {
             assert_eq!(run.finished, finished);
             assert_eq!(run.limit_reached, !finished);
             assert_eq!(run.passes, limit.min(9));
-            assert_eq!(run.value, if finished { 16.0 } else { 2.0 * limit as f64 });
+            assert_eq!(run.change_ps, if finished { 16.0 } else { 2.0 * limit as f64 });
             assert_eq!(calls, limit.min(9));
             assert!(count <= 28 * limit);
         }
@@ -544,7 +545,7 @@ mod tests {
         let run = &runs.unwrap()[0];
         assert_eq!(run.failed, vec![(broken, "no convergence".to_string())]);
         assert!(!run.finished && !run.limit_reached);
-        assert_eq!((run.end, run.value), (point(Edge::Rise, Pattern::Same, 3, [2; 4], [2; 4]), 16.0));
+        assert_eq!((run.end, run.change_ps), (point(Edge::Rise, Pattern::Same, 3, [2; 4], [2; 4]), 16.0));
     }
 
     #[test]
@@ -623,7 +624,7 @@ mod tests {
 
     fn finished_run(objective: Objective, value: f64) -> SearchRun {
         let start = space().nominal(Edge::Rise, Pattern::Same, 3);
-        SearchRun { objective, start, end: start, value, passes: 1, finished: true, failed: Vec::new(), limit_reached: false }
+        SearchRun { objective, start, end: start, change_ps: value, passes: 1, finished: true, failed: Vec::new(), limit_reached: false }
     }
 
     #[test]
@@ -636,7 +637,7 @@ mod tests {
         ] {
             println!("worst {} of {values:?}", objective.name());
             let runs = values.map(|value| finished_run(objective, value));
-            assert_eq!(worst_of(&runs).unwrap().value, expected);
+            assert_eq!(worst_of(&runs).unwrap().change_ps, expected);
         }
         assert!(worst_of(&[]).is_none());
     }

@@ -2,7 +2,7 @@
 
 use super::circuit::{self, Circuit, Measure, Run};
 use super::points::{self, Levels, Row};
-use super::search::{self, Objective, SearchRun};
+use super::search::{self, Objective, RailCheck, SearchRun};
 use super::study::{Study, VictimName};
 use super::{Edge, Point, STAGES, Space};
 use crate::characterise::{self, Kit};
@@ -329,46 +329,6 @@ pub fn change_of(row: &Row) -> search::Outcome {
     }
 }
 
-/// One search as the arc's summary keeps it.
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct SearchSummary {
-    pub objective: Objective,
-    pub start: Point,
-    pub end: Point,
-    pub change_ps: f64,
-    pub passes: usize,
-    pub finished: bool,
-    pub limit_reached: bool,
-    pub failed: Vec<(Point, String)>,
-}
-
-impl From<&SearchRun> for SearchSummary {
-    fn from(run: &SearchRun) -> SearchSummary {
-        SearchSummary {
-            objective: run.objective,
-            start: run.start,
-            end: run.end,
-            change_ps: run.value,
-            passes: run.passes,
-            finished: run.finished,
-            limit_reached: run.limit_reached,
-            failed: run.failed.clone(),
-        }
-    }
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct RailSummary {
-    pub objective: Objective,
-    pub search_worst: (Point, f64),
-    pub vectors: usize,
-    pub sweep_worst: Option<(Point, f64)>,
-    pub worse: Vec<(Point, f64)>,
-    pub failed: Vec<(Point, String)>,
-    pub rerun_of_search_point: Option<f64>,
-    pub passed: bool,
-}
-
 /// What one victim arc at one corner gave, beside its points file.
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct ArcSummary {
@@ -379,11 +339,11 @@ pub struct ArcSummary {
     pub state: String,
     pub inverting: bool,
     pub calibration: Option<Calibration>,
-    pub searches: Vec<SearchSummary>,
+    pub searches: Vec<SearchRun>,
     /// Searches with every ground at 0, for the reference's case of supply noise alone
     #[serde(default)]
-    pub supply_searches: Vec<SearchSummary>,
-    pub rail_checks: Vec<RailSummary>,
+    pub supply_searches: Vec<SearchRun>,
+    pub rail_checks: Vec<RailCheck>,
     /// Transients run, retries included
     pub transients: usize,
     /// Points left without a value after every solver rung
@@ -396,6 +356,27 @@ pub struct ArcSummary {
 }
 
 impl ArcSummary {
+    /// The summary of an arc before any of its parts has run.
+    pub fn new(made_by: &str, victim: &str, corner: &str, temp: f64, state: &str, inverting: bool) -> ArcSummary {
+        ArcSummary {
+            made_by: made_by.to_string(),
+            victim: victim.to_string(),
+            corner: corner.to_string(),
+            temp,
+            state: state.to_string(),
+            inverting,
+            calibration: None,
+            searches: Vec::new(),
+            supply_searches: Vec::new(),
+            rail_checks: Vec::new(),
+            transients: 0,
+            failed_points: 0,
+            retried_points: 0,
+            seconds: 0.0,
+            stopped: None,
+        }
+    }
+
     /// Reasons the arc does not pass: a stop, an unfinished search or a failed rail check.
     pub fn faults(&self) -> Vec<String> {
         let mut faults = Vec::new();
@@ -412,7 +393,7 @@ impl ArcSummary {
             }
         }
         for check in &self.rail_checks {
-            if !check.passed {
+            if !check.passed() {
                 faults.push(format!(
                     "{} rail check failed: {} worse vector(s), {} failed vector(s) of {}",
                     check.objective.name(),
@@ -534,23 +515,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     let (circuit, when, _) = victim_circuit(kit, study, victim, corner, state)?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let engine = Engine::new(&label, &base, jobs, &circuit, &osdi, &study.retry_options);
-    let mut summary = ArcSummary {
-        made_by: made_by.to_string(),
-        victim: victim.label(),
-        corner: corner.name.clone(),
-        temp: corner.temp,
-        state: when,
-        inverting: circuit.inverting,
-        calibration: None,
-        searches: Vec::new(),
-        supply_searches: Vec::new(),
-        rail_checks: Vec::new(),
-        transients: 0,
-        failed_points: 0,
-        retried_points: 0,
-        seconds: 0.0,
-        stopped: None,
-    };
+    let mut summary = ArcSummary::new(made_by, &victim.label(), &corner.name, corner.temp, &when, circuit.inverting);
 
     // calibration: each victim edge alone, each aggressor edge alone
     let calibration = calibrate(&engine, &circuit, study);
@@ -611,9 +576,9 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
         };
         let runs = search::search(&space, objective, &starts, study.max_passes, &mut known, &mut evaluate)?;
         if let Some(best) = search::worst_of(&runs) {
-            worst.insert(objective, (best.end, best.value));
+            worst.insert(objective, (best.end, best.change_ps));
         }
-        summary.searches.extend(runs.iter().map(SearchSummary::from));
+        summary.searches.extend(runs);
     }
 
     // supply noise alone: the same search with every ground at 0, from the nominal rails' worst
@@ -633,7 +598,7 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
                 Ok(outcomes)
             };
             let runs = search::search(&supply_space, objective, &starts, study.max_passes, &mut known, &mut evaluate)?;
-            summary.supply_searches.extend(runs.iter().map(SearchSummary::from));
+            summary.supply_searches.extend(runs);
         }
     }
 
@@ -651,17 +616,7 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
                 results.push((*vector, change_of(&row)));
                 rows.push(row);
             }
-            let check = search::judge_rail_check(objective, (point, value), &results);
-            summary.rail_checks.push(RailSummary {
-                objective,
-                search_worst: check.search_worst,
-                vectors: check.vectors,
-                sweep_worst: check.sweep_worst,
-                worse: check.worse.clone(),
-                failed: check.failed.clone(),
-                rerun_of_search_point: check.rerun_of_search_point,
-                passed: check.passed(),
-            });
+            summary.rail_checks.push(search::judge_rail_check(objective, (point, value), &results));
         }
     }
     Ok(())
