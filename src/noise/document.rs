@@ -327,7 +327,8 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
 
     // each arc
     for (summary, rows) in arcs {
-        let stem = format!("{}_{}", summary.victim.replace(':', "_"), summary.corner);
+        // the study's name leads, so that studies sharing a report folder keep their own files
+        let stem = format!("{}_{}_{}", study.name, summary.victim.replace(':', "_"), summary.corner);
         writeln!(text, "## {} at {}\n", summary.victim, temperature(summary))?;
         let Some(calibration) = &summary.calibration else {
             writeln!(text, "The arc stopped before its study: {}\n", summary.stopped.clone().unwrap_or_default())?;
@@ -529,6 +530,7 @@ mod tests {
         rows.push(Row { part: "sample".into(), point: point(Edge::Rise, Pattern::Same, 0), outcome: Outcome::Measured { delay_ps: 68.0, change_ps: -2.0, change_pct: -2.86, crossings: 2, rung: 1 } });
         let study = Study::parse(include_str!("../../studies/ci.toml"), Path::new("studies/ci.toml")).unwrap();
         let dir = std::env::temp_dir().join(format!("prong-document-{}", std::process::id()));
+        let (summary_kept, rows_kept) = (summary.clone(), rows.clone());
         let written = write_report(&dir, &study, &[(summary, rows)], "made by a test", Some(12.0)).unwrap();
         let text = std::fs::read_to_string(dir.join("ci.md")).unwrap();
         println!("{}", written.iter().map(|path| path.display().to_string()).collect::<Vec<_>>().join("\n"));
@@ -538,6 +540,16 @@ mod tests {
         assert!(text.contains("sample: fall quiet_low -,"));
         assert!(text.contains("1 measured point(s) had a receiver output that crossed"));
         assert!(text.contains("| speedup | not searched |"));
+        assert!(dir.join("ci_BUFx4_ASAP7_75t_R_A_tt_hot.txt").is_file());
+
+        // a second study in the same folder leaves the first study's histograms alone
+        let first = std::fs::read_to_string(dir.join("ci_BUFx4_ASAP7_75t_R_A_tt_hot.txt")).unwrap();
+        let probe = Study { name: "probe".into(), ..study.clone() };
+        let mut other_rows = rows_kept.clone();
+        other_rows.push(Row { part: "sample".into(), point: point(Edge::Fall, Pattern::Same, 8), outcome: Outcome::Measured { delay_ps: 60.0, change_ps: -12.0, change_pct: -16.7, crossings: 1, rung: 0 } });
+        write_report(&dir, &probe, &[(summary_kept, other_rows)], "made by a test", Some(12.0)).unwrap();
+        assert_eq!(std::fs::read_to_string(dir.join("ci_BUFx4_ASAP7_75t_R_A_tt_hot.txt")).unwrap(), first);
+        assert!(dir.join("probe_BUFx4_ASAP7_75t_R_A_tt_hot.txt").is_file());
         std::fs::remove_dir_all(&dir).unwrap();
     }
 }

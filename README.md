@@ -117,7 +117,7 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 | `build/noise/NAME/VICTIM_CORNER.csv` | every point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
 | `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
 | `REPORT/NAME.md` | the study's report: worst cases with their cause, the table of crosstalk alone, the findings of the reference judged on each arc, failed points |
-| `REPORT/VICTIM_CORNER_pct.svg`, `_ps.svg`, `.txt` | histograms of the sample's delay change, in percent and in ps |
+| `REPORT/NAME_VICTIM_CORNER_pct.svg`, `_ps.svg`, `.txt` | histograms of the sample's delay change, in percent and in ps |
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
