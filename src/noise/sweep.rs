@@ -559,24 +559,27 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
     let drawn = search::sample(&space, study.sample_points, study.seed)?;
     let sampled = measure("sample", &drawn, rows, &mut known)?;
 
+    // the searches of both objectives on a space, from the worst measured points of a list
+    let search_both = |space: &Space, from: &[(Point, search::Outcome)], source: &str, scope: &str, prefix: &str, rows: &mut Vec<Row>, known: &mut HashMap<Point, search::Outcome>| -> Result<Vec<Vec<SearchRun>>> {
+        let mut found = Vec::new();
+        for objective in [Objective::Slowdown, Objective::Speedup] {
+            let starts = search::starts(from, objective, study.starts);
+            if starts.len() < study.starts {
+                bail!("{source} holds {} measured point(s), fewer than the {} start(s) of the {scope}{} search", starts.len(), study.starts, objective.name());
+            }
+            let part = format!("{prefix}_{}", objective.name());
+            let mut evaluate = |points: &[Point]| measure(&part, points, &mut *rows, &mut HashMap::new());
+            found.push(search::search(space, objective, &starts, study.max_passes, &mut *known, &mut evaluate)?);
+        }
+        Ok(found)
+    };
+
     // search for each objective from the sample's worst points
     let sample_outcomes: Vec<(Point, search::Outcome)> = drawn.iter().copied().zip(sampled).collect();
     let mut worst: HashMap<Objective, (Point, f64)> = HashMap::new();
-    for objective in [Objective::Slowdown, Objective::Speedup] {
-        let starts = search::starts(&sample_outcomes, objective, study.starts);
-        if starts.len() < study.starts {
-            bail!("the sample holds {} measured point(s), fewer than the {} start(s) of the {} search", starts.len(), study.starts, objective.name());
-        }
-        let part = format!("search_{}", objective.name());
-        let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
-            let mut rows_here = Vec::new();
-            let outcomes = measure(&part, points, &mut rows_here, &mut HashMap::new())?;
-            rows.extend(rows_here);
-            Ok(outcomes)
-        };
-        let runs = search::search(&space, objective, &starts, study.max_passes, &mut known, &mut evaluate)?;
+    for runs in search_both(&space, &sample_outcomes, "the sample", "", "search", rows, &mut known)? {
         if let Some(best) = search::worst_of(&runs) {
-            worst.insert(objective, (best.end, best.change_ps));
+            worst.insert(best.objective, (best.end, best.change_ps));
         }
         summary.searches.extend(runs);
     }
@@ -585,19 +588,7 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
     if study.supply_only {
         let supply_space = Space { ground_levels: 1, nominal_ground: 0, ..space.clone() };
         let nominal_outcomes: Vec<(Point, search::Outcome)> = space.nominal_points().into_iter().map(|point| (point, known[&point].clone())).collect();
-        for objective in [Objective::Slowdown, Objective::Speedup] {
-            let starts = search::starts(&nominal_outcomes, objective, study.starts);
-            if starts.len() < study.starts {
-                bail!("the nominal rails hold {} measured point(s), fewer than the {} start(s) of the supply-only {} search", starts.len(), study.starts, objective.name());
-            }
-            let part = format!("supply_{}", objective.name());
-            let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
-                let mut rows_here = Vec::new();
-                let outcomes = measure(&part, points, &mut rows_here, &mut HashMap::new())?;
-                rows.extend(rows_here);
-                Ok(outcomes)
-            };
-            let runs = search::search(&supply_space, objective, &starts, study.max_passes, &mut known, &mut evaluate)?;
+        for runs in search_both(&supply_space, &nominal_outcomes, "the nominal rails", "supply-only ", "supply", rows, &mut known)? {
             summary.supply_searches.extend(runs);
         }
     }
