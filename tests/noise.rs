@@ -341,6 +341,16 @@ fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
     println!("{error}");
     assert!(error.contains(&format!("{}:2", points_path.display())), "{error}");
 
+    // a summary of another skew count, and one with neither a calibration nor a stop reason
+    let mut stale = summary.clone();
+    stale.calibration.as_mut().unwrap().skews_ps.pop();
+    std::fs::write(&summary_path, serde_json::to_string_pretty(&stale)?)?;
+    let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
+    println!("{error}");
+    assert!(error.contains("holds 8 skews"), "{error}");
+    std::fs::write(&summary_path, serde_json::to_string_pretty(&ArcSummary { calibration: None, ..summary.clone() })?)?;
+    assert!(format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err()).contains("neither a calibration nor a reason"));
+
     // a summary of another arc
     std::fs::write(&summary_path, serde_json::to_string_pretty(&ArcSummary { corner: "tt_hot".into(), ..summary })?)?;
     assert!(format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err()).contains("not BUFx4_ASAP7_75t_R:A at tt_cold"));

@@ -268,7 +268,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         let nominal = summary.calibration.as_ref().map(|c| format!("{:.2} / {:.2}", c.nominal_delay_ps[0], c.nominal_delay_ps[1])).unwrap_or_else(|| "none".into());
         let worst = |searches: &[SearchRun], objective| match worst_in(searches, objective) {
             Some((run, finished)) => {
-                let pct = row_at(rows, &run.end).and_then(measured).map(|(_, _, pct)| format!(" ({pct:+.2} %)")).unwrap_or_default();
+                let pct = row_at(rows, &run.end).and_then(measured).map(|(_, _, pct)| format!(" ({pct:+.2} %)")).unwrap_or_else(|| " (no row in the points file)".to_string());
                 format!("{:+.2} ps{pct}{}", run.change_ps, if finished { "" } else { ", unfinished" })
             }
             None => "none".into(),
@@ -331,7 +331,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         let stem = format!("{}_{}_{}", study.name, summary.victim.replace(':', "_"), summary.corner);
         writeln!(text, "## {} at {}\n", summary.victim, temperature(summary))?;
         let Some(calibration) = &summary.calibration else {
-            writeln!(text, "The arc stopped before its study: {}\n", summary.stopped.clone().unwrap_or_default())?;
+            writeln!(text, "The arc stopped before its study: {}\n", summary.stopped.as_deref().unwrap_or("no reason was recorded"))?;
             continue;
         };
         writeln!(
@@ -340,8 +340,8 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
             summary.state,
             calibration.wire_transition_ps[0],
             calibration.wire_transition_ps[1],
-            calibration.skews_ps.first().copied().unwrap_or(0.0),
-            calibration.skews_ps.last().copied().unwrap_or(0.0),
+            calibration.skews_ps[0],
+            calibration.skews_ps[calibration.skews_ps.len() - 1],
             summary.corner
         )?;
         if let Some(reason) = &summary.stopped {
@@ -385,7 +385,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
                 writeln!(text, "| {}{scope} | not searched | | | | | | |", objective.name())?;
                 continue;
             };
-            let (delay, pct) = row_at(rows, &run.end).and_then(measured).map(|(delay, _, pct)| (format!("{delay:.2}"), format!(" ({pct:+.2} %)"))).unwrap_or_default();
+            let (delay, pct) = row_at(rows, &run.end).and_then(measured).map(|(delay, _, pct)| (format!("{delay:.2}"), format!(" ({pct:+.2} %)"))).unwrap_or_else(|| ("no row in the points file".to_string(), String::new()));
             let runs: Vec<&SearchRun> = searches.iter().filter(|other| other.objective == objective).collect();
             let passes: Vec<String> = runs.iter().map(|other| other.passes.to_string()).collect();
             let state = if finished { format!("finished, passes {}", passes.join(" and ")) } else { format!("UNFINISHED, passes {}", passes.join(" and ")) };

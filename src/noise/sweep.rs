@@ -446,7 +446,7 @@ fn slowest_state(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner,
             slowest = Some((state, total));
         }
     }
-    Ok(slowest.map(|(state, _)| state).unwrap_or(0))
+    slowest.map(|(state, _)| state).with_context(|| format!("{} at {}: no state gave a nominal delay", victim.label(), corner.name))
 }
 
 /// A victim edge at nominal rails with the aggressor held low, placed at the settle.
@@ -647,12 +647,18 @@ pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -
         bail!("{} holds {} at {}, not {} at {corner}", path.display(), summary.victim, summary.corner, victim.label());
     }
     let rows = match &summary.calibration {
-        Some(calibration) => points::read_points(&points_path(root, study, victim, corner), &levels_of(study, calibration))?,
+        Some(calibration) => {
+            // a summary left by an earlier study file of another skew count is stale
+            if calibration.skews_ps.len() != study.skews {
+                bail!("{} holds {} skews where {} has {}; run the study again", path.display(), calibration.skews_ps.len(), study.path.display(), study.skews);
+            }
+            points::read_points(&points_path(root, study, victim, corner), &levels_of(study, calibration))?
+        }
+        None if summary.stopped.is_none() => bail!("{} has neither a calibration nor a reason why the arc stopped", path.display()),
         None => Vec::new(),
     };
     Ok((summary, rows))
 }
-
 
 #[cfg(test)]
 mod tests {
