@@ -16,19 +16,8 @@ const GRID_CORNERS: [(usize, usize); 4] = [(0, 0), (0, 6), (6, 0), (6, 6)];
 const MOVE_PCT: f64 = 0.5;
 const MOVE_PS: f64 = 0.1;
 
-fn project() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn run_dir(test: &str) -> PathBuf {
-    project().join("build/test-runs").join(test)
-}
-
-fn corner(name: &str) -> Result<Corner> {
-    let limits = project().join("signoff/asap7.limits.toml");
-    let corners = config::read_corners(&limits)?;
-    Ok(config::find_corner(&corners, name, &limits)?.clone())
-}
+mod common;
+use common::{corner, project, run_dir};
 
 /// Corner, models, header, grid and run folder of the step cell at one corner.
 fn corner_setup(kit: &Kit, flat: &FlatCell, corner_name: &str, dir: &Path) -> Result<(Corner, PathBuf, Header, Grid, RunFolder)> {

@@ -2,7 +2,7 @@
 
 use anyhow::{Context, Result, bail};
 use prong::characterise::Kit;
-use prong::config::{self, Corner};
+use prong::config;
 use prong::ngspice::RunFolder;
 use prong::noise::circuit::{Circuit, Measure, Run};
 use prong::noise::points::{self, Outcome};
@@ -11,21 +11,9 @@ use prong::noise::study::{Study, VictimName};
 use prong::noise::sweep::{self, ArcSummary, Calibration, Engine};
 use prong::noise::{Edge, Pattern, Point, STAGES};
 use prong::plan;
-use std::path::{Path, PathBuf};
 
-fn project() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn run_dir(test: &str) -> PathBuf {
-    project().join("build/test-runs").join(test)
-}
-
-fn corner(name: &str) -> Result<Corner> {
-    let limits = project().join("signoff/asap7.limits.toml");
-    let corners = config::read_corners(&limits)?;
-    Ok(config::find_corner(&corners, name, &limits)?.clone())
-}
+mod common;
+use common::{corner, project, run_dir};
 
 fn ci_study() -> Result<Study> {
     Study::read(&project().join("studies/ci.toml"))
