@@ -230,4 +230,9 @@ Found while testing
      - The skews reach from minus to plus the victim wire's transition at nominal rails. With a slow victim driver and a fast aggressor driver the wires cross together later than at nominal rails, so the worst slowdown of BUFx4_ASAP7_75t_R at ``tt_cold`` lies at the end of that range (+43.42 ps at +22.3 ps).
      - low
      - None in the study, whose range is the plan's. The report marks a worst case at the end of the range, and ``studies/skew_probe.toml`` runs the same arc with skews twice as far in steps of the same size.
-     - The probe in ``reports/noise/skew_probe.md`` (commit 807e2d3) found +43.75 ps at +27.9 ps, 0.33 ps more than the study, and its rail check passed.
+     - The probe in ``reports/noise/skew_probe.md`` (commits 807e2d3 and c459a3e, the same result) found +43.75 ps at +27.9 ps, 0.33 ps more than the study, and its rail check passed.
+   * - T9
+     - The skew probe wrote its histograms into ``reports/noise`` under the same names as the BUFx4 study's (victim and corner only), so the committed histograms of BUFx4_ASAP7_75t_R at ``tt_cold`` were the probe's while ``bufx4.md`` described the study's sample.
+     - medium
+     - Histogram files lead with the study's name. Both studies were run again at commit c459a3e into the same folder, and every points file of the BUFx4 study came out identical to the run at ddf662b.
+     - ``src/noise/document.rs::report_names_every_arc_and_its_files``, which writes a second study into the same folder and checks that the first study's file is unchanged.

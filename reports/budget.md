@@ -55,11 +55,11 @@ Command: `prong noise --study studies/coupled_paths.toml --report reports/noise 
 | BUFx4_ASAP7_75t_SL:A | -40 C | 1,019 | 62 | 14,462 | 597 |
 | BUFx4_ASAP7_75t_SL:A | 125 C | 972 | 49 | 14,128 | 581 |
 
-Before the rail checks an arc runs the calibration (4), the nominal rails (40), the sample (200), the two searches (about 550) and the two supply-only searches (about 230), with retries counted. The search rounds hold fewer transients than the workers can take at once, so that part uses the cores less well than the rail checks, which run 13,122 transients an arc. The whole study took 3,052 s for 85,859 transients, which is 0.28 s a transient on one worker.
+Before the rail checks an arc runs the calibration (4), the nominal rails (40), the sample (200), the two searches (about 550) and the two supply-only searches (about 230), with retries counted. The search rounds hold fewer transients than the workers can take at once, so that part uses the cores less well than the rail checks, which run 13,122 transients an arc. The whole study took 3,052 s for 85,859 transients, which is 0.28 s a transient on one worker. The same command at commit c459a3e, whose report is the one in `reports/noise/bufx4.md`, wrote the same points to every points file and took 3,498 s, with 520 s to 639 s an arc. That report says "with uncommitted changes" because the earlier report files had been removed from the tree and not yet committed. No source file differed from the commit.
 
 CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and one start for each objective) ran 591 transients in 70 s on 2 workers in the CI run at commit 14f7ff2 (0.24 s a transient on one worker), and in 115 s at commit 4dc4f17 (0.39 s).
 
-The probe of the skew range (`studies/skew_probe.toml`, commit 807e2d3, 8 workers) ran 7,637 transients in 412 s.
+The probe of the skew range (`studies/skew_probe.toml`, 8 workers) ran 7,637 transients in 412 s at commit 807e2d3, and in 447 s at commit c459a3e with the same result.
 
 ## CI
 

@@ -1,8 +1,8 @@
 # Coupled-path study `bufx4`
 
-Written by `./target/release/prong noise --study studies/coupled_paths.toml --report reports/noise --jobs 8` (PRONG 0.1.0, commit ddf662b31e81). Do not edit; run the command again.
+Written by `./target/release/prong noise --study studies/coupled_paths.toml --report reports/noise --jobs 8` (PRONG 0.1.0, commit c459a3e6689f with uncommitted changes). Do not edit; run the command again.
 
-The run took 3052 s of wall time for 85859 transients, retries included. 0 point(s) have no value, and 1103 were measured on a retry.
+The run took 3498 s of wall time for 85859 transients, retries included. 0 point(s) have no value, and 1103 were measured on a retry.
 
 Each victim arc drives a 20 um M2 wire of three pi segments into a BUFx4 receiver loaded with 10 fF. An aggressor path of the same form, driven by BUFx4, runs beside it with a 0.5 fF capacitor at each of the four wire nodes. Every gate has its own VDD and ground source. Inputs are the driver waveform at 20 ps, and the study runs with `.option noopiter klu abstol=1e-9`.
 
@@ -10,7 +10,7 @@ A point whose transient fails is run again with rung 1 `.option noopiter abstol=
 
 The delay runs from the victim input's 50 % crossing to the last crossing of the receiver output, in its final direction, at the middle of the receiver's own rails. A change is the delay less the nominal delay of the same edge (quiet-low aggressor, nominal rails), so a slowdown is positive. The reference writes a slowdown as a negative variation, so compare magnitudes.
 
-Edges and patterns are those of the wires. Skews run in 9 steps from minus to plus the victim wire's 10 % to 90 % transition, with the aggressor placed so that both wires cross together at the middle skew. Each stage's VDD is [0.9, 1.0, 1.1] of nominal and its ground [0.0, 0.05, 0.1] of nominal VDD. Rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver, aggressor receiver.
+Edges and patterns are those of the wires. Skews run in 9 steps from minus to plus the victim wire's 10 % to 90 % transition at nominal rails, with the aggressor placed so that both wires cross together at the middle skew. Each stage's VDD is [0.9, 1.0, 1.1] of nominal and its ground [0.0, 0.05, 0.1] of nominal VDD. Rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver, aggressor receiver.
 
 For each arc and temperature the study runs every pattern and skew at nominal rails, a sample of 200 points drawn with seed 20261220, and a search for the worst slowdown and the worst speedup from the sample's 2 worst point(s) for each. The search moves one factor at a time and repeats passes until no neighbour is worse, at most 10 passes from each start. A search that reaches that limit or meets a failed neighbour is unfinished. For the reference's case of supply noise alone, the same search runs again with every ground at 0, starting from the worst points at nominal rails.
 
@@ -18,12 +18,12 @@ For each arc and temperature the study runs every pattern and skew at nominal ra
 
 | Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Worst slowdown, supply noise alone | Searches | Rail check | Transients | No value | Retried | Several crossings | Time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| BUFx4_ASAP7_75t_R:A | -40 C | (no side inputs) | 73.81 / 76.61 | +43.42 ps (+56.68 %) | -14.24 ps (-18.59 %) | +23.07 ps (+30.12 %) | 8 of 8 finished | slowdown passed, speedup passed | 14233 | 0 | 98 | 0 | 415 |
-| BUFx4_ASAP7_75t_R:A | 125 C | (no side inputs) | 80.96 / 85.81 | +37.20 ps (+43.35 %) | -14.47 ps (-16.87 %) | +21.37 ps (+24.91 %) | 8 of 8 finished | slowdown passed, speedup passed | 14433 | 0 | 300 | 0 | 481 |
-| BUFx4_ASAP7_75t_L:A | -40 C | (no side inputs) | 59.52 / 61.30 | +24.47 ps (+41.10 %) | -9.70 ps (-15.82 %) | +14.39 ps (+23.47 %) | 8 of 8 finished | slowdown passed, speedup passed | 14337 | 0 | 210 | 0 | 491 |
-| BUFx4_ASAP7_75t_L:A | 125 C | (no side inputs) | 65.97 / 69.19 | +23.92 ps (+36.25 %) | -9.88 ps (-14.28 %) | +11.65 ps (+17.65 %) | 8 of 8 finished | slowdown passed, speedup passed | 14266 | 0 | 124 | 0 | 486 |
-| BUFx4_ASAP7_75t_SL:A | -40 C | (no side inputs) | 50.60 / 51.81 | +16.05 ps (+31.72 %) | -7.03 ps (-13.58 %) | +9.86 ps (+19.03 %) | 8 of 8 finished | slowdown passed, speedup passed | 14462 | 0 | 335 | 0 | 597 |
-| BUFx4_ASAP7_75t_SL:A | 125 C | (no side inputs) | 57.17 / 59.43 | +17.68 ps (+30.92 %) | -7.57 ps (-12.74 %) | +9.59 ps (+16.77 %) | 8 of 8 finished | slowdown passed, speedup passed | 14128 | 0 | 36 | 0 | 581 |
+| BUFx4_ASAP7_75t_R:A | -40 C | (no side inputs) | 73.81 / 76.61 | +43.42 ps (+56.68 %) | -14.24 ps (-18.59 %) | +23.07 ps (+30.12 %) | 8 of 8 finished | slowdown passed, speedup passed | 14233 | 0 | 98 | 0 | 564 |
+| BUFx4_ASAP7_75t_R:A | 125 C | (no side inputs) | 80.96 / 85.81 | +37.20 ps (+43.35 %) | -14.47 ps (-16.87 %) | +21.37 ps (+24.91 %) | 8 of 8 finished | slowdown passed, speedup passed | 14433 | 0 | 300 | 0 | 596 |
+| BUFx4_ASAP7_75t_L:A | -40 C | (no side inputs) | 59.52 / 61.30 | +24.47 ps (+41.10 %) | -9.70 ps (-15.82 %) | +14.39 ps (+23.47 %) | 8 of 8 finished | slowdown passed, speedup passed | 14337 | 0 | 210 | 0 | 549 |
+| BUFx4_ASAP7_75t_L:A | 125 C | (no side inputs) | 65.97 / 69.19 | +23.92 ps (+36.25 %) | -9.88 ps (-14.28 %) | +11.65 ps (+17.65 %) | 8 of 8 finished | slowdown passed, speedup passed | 14266 | 0 | 124 | 0 | 520 |
+| BUFx4_ASAP7_75t_SL:A | -40 C | (no side inputs) | 50.60 / 51.81 | +16.05 ps (+31.72 %) | -7.03 ps (-13.58 %) | +9.86 ps (+19.03 %) | 8 of 8 finished | slowdown passed, speedup passed | 14462 | 0 | 335 | 0 | 639 |
+| BUFx4_ASAP7_75t_SL:A | 125 C | (no side inputs) | 57.17 / 59.43 | +17.68 ps (+30.92 %) | -7.57 ps (-12.74 %) | +9.59 ps (+16.77 %) | 8 of 8 finished | slowdown passed, speedup passed | 14128 | 0 | 36 | 0 | 630 |
 
 ## Against the reference
 
@@ -69,9 +69,9 @@ Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern
 
 Rail check (speedup): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is -14.24 ps at VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1, against the search's -14.24 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg)
+![delay change in percent](bufx4_BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg](BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg), [BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg](BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg) and the text tables in [BUFx4_ASAP7_75t_R_A_tt_cold.txt](BUFx4_ASAP7_75t_R_A_tt_cold.txt).
+Histograms of the 200 measured sample points: [bufx4_BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg](bufx4_BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg), [bufx4_BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg](bufx4_BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg) and the text tables in [bufx4_BUFx4_ASAP7_75t_R_A_tt_cold.txt](bufx4_BUFx4_ASAP7_75t_R_A_tt_cold.txt).
 
 No transient failed.
 
@@ -105,9 +105,9 @@ Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern
 
 Rail check (speedup): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is -14.47 ps at VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1, against the search's -14.47 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_R_A_tt_hot_pct.svg)
+![delay change in percent](bufx4_BUFx4_ASAP7_75t_R_A_tt_hot_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_R_A_tt_hot_pct.svg](BUFx4_ASAP7_75t_R_A_tt_hot_pct.svg), [BUFx4_ASAP7_75t_R_A_tt_hot_ps.svg](BUFx4_ASAP7_75t_R_A_tt_hot_ps.svg) and the text tables in [BUFx4_ASAP7_75t_R_A_tt_hot.txt](BUFx4_ASAP7_75t_R_A_tt_hot.txt).
+Histograms of the 200 measured sample points: [bufx4_BUFx4_ASAP7_75t_R_A_tt_hot_pct.svg](bufx4_BUFx4_ASAP7_75t_R_A_tt_hot_pct.svg), [bufx4_BUFx4_ASAP7_75t_R_A_tt_hot_ps.svg](bufx4_BUFx4_ASAP7_75t_R_A_tt_hot_ps.svg) and the text tables in [bufx4_BUFx4_ASAP7_75t_R_A_tt_hot.txt](bufx4_BUFx4_ASAP7_75t_R_A_tt_hot.txt).
 
 No transient failed.
 
@@ -141,9 +141,9 @@ Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern
 
 Rail check (speedup): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is -9.70 ps at VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1, against the search's -9.70 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_L_A_tt_cold_pct.svg)
+![delay change in percent](bufx4_BUFx4_ASAP7_75t_L_A_tt_cold_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_L_A_tt_cold_pct.svg](BUFx4_ASAP7_75t_L_A_tt_cold_pct.svg), [BUFx4_ASAP7_75t_L_A_tt_cold_ps.svg](BUFx4_ASAP7_75t_L_A_tt_cold_ps.svg) and the text tables in [BUFx4_ASAP7_75t_L_A_tt_cold.txt](BUFx4_ASAP7_75t_L_A_tt_cold.txt).
+Histograms of the 200 measured sample points: [bufx4_BUFx4_ASAP7_75t_L_A_tt_cold_pct.svg](bufx4_BUFx4_ASAP7_75t_L_A_tt_cold_pct.svg), [bufx4_BUFx4_ASAP7_75t_L_A_tt_cold_ps.svg](bufx4_BUFx4_ASAP7_75t_L_A_tt_cold_ps.svg) and the text tables in [bufx4_BUFx4_ASAP7_75t_L_A_tt_cold.txt](bufx4_BUFx4_ASAP7_75t_L_A_tt_cold.txt).
 
 No transient failed.
 
@@ -177,9 +177,9 @@ Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern
 
 Rail check (speedup): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is -9.88 ps at VDD 1.1 1.1 1.1 0.9 / ground 0 0.05 0 0.1, against the search's -9.88 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_L_A_tt_hot_pct.svg)
+![delay change in percent](bufx4_BUFx4_ASAP7_75t_L_A_tt_hot_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_L_A_tt_hot_pct.svg](BUFx4_ASAP7_75t_L_A_tt_hot_pct.svg), [BUFx4_ASAP7_75t_L_A_tt_hot_ps.svg](BUFx4_ASAP7_75t_L_A_tt_hot_ps.svg) and the text tables in [BUFx4_ASAP7_75t_L_A_tt_hot.txt](BUFx4_ASAP7_75t_L_A_tt_hot.txt).
+Histograms of the 200 measured sample points: [bufx4_BUFx4_ASAP7_75t_L_A_tt_hot_pct.svg](bufx4_BUFx4_ASAP7_75t_L_A_tt_hot_pct.svg), [bufx4_BUFx4_ASAP7_75t_L_A_tt_hot_ps.svg](bufx4_BUFx4_ASAP7_75t_L_A_tt_hot_ps.svg) and the text tables in [bufx4_BUFx4_ASAP7_75t_L_A_tt_hot.txt](bufx4_BUFx4_ASAP7_75t_L_A_tt_hot.txt).
 
 No transient failed.
 
@@ -213,9 +213,9 @@ Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern
 
 Rail check (speedup): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is -7.03 ps at VDD 1.1 1.1 1.1 0.9 / ground 0 0.1 0 0.1, against the search's -7.03 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_SL_A_tt_cold_pct.svg)
+![delay change in percent](bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_SL_A_tt_cold_pct.svg](BUFx4_ASAP7_75t_SL_A_tt_cold_pct.svg), [BUFx4_ASAP7_75t_SL_A_tt_cold_ps.svg](BUFx4_ASAP7_75t_SL_A_tt_cold_ps.svg) and the text tables in [BUFx4_ASAP7_75t_SL_A_tt_cold.txt](BUFx4_ASAP7_75t_SL_A_tt_cold.txt).
+Histograms of the 200 measured sample points: [bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold_pct.svg](bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold_pct.svg), [bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold_ps.svg](bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold_ps.svg) and the text tables in [bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold.txt](bufx4_BUFx4_ASAP7_75t_SL_A_tt_cold.txt).
 
 No transient failed.
 
@@ -249,9 +249,9 @@ Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern
 
 Rail check (speedup): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is -7.57 ps at VDD 1.1 1.1 1.1 0.9 / ground 0 0.1 0 0.1, against the search's -7.57 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_SL_A_tt_hot_pct.svg)
+![delay change in percent](bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_SL_A_tt_hot_pct.svg](BUFx4_ASAP7_75t_SL_A_tt_hot_pct.svg), [BUFx4_ASAP7_75t_SL_A_tt_hot_ps.svg](BUFx4_ASAP7_75t_SL_A_tt_hot_ps.svg) and the text tables in [BUFx4_ASAP7_75t_SL_A_tt_hot.txt](BUFx4_ASAP7_75t_SL_A_tt_hot.txt).
+Histograms of the 200 measured sample points: [bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot_pct.svg](bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot_pct.svg), [bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot_ps.svg](bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot_ps.svg) and the text tables in [bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot.txt](bufx4_BUFx4_ASAP7_75t_SL_A_tt_hot.txt).
 
 No transient failed.
 

@@ -1,8 +1,8 @@
 # Coupled-path study `skew_probe`
 
-Written by `./target/release/prong noise --study studies/skew_probe.toml --report reports/noise --jobs 8` (PRONG 0.1.0, commit 807e2d3906a5). Do not edit; run the command again.
+Written by `./target/release/prong noise --study studies/skew_probe.toml --report reports/noise --jobs 8` (PRONG 0.1.0, commit c459a3e6689f with uncommitted changes). Do not edit; run the command again.
 
-The run took 412 s of wall time for 7637 transients, retries included. 0 point(s) have no value, and 71 were measured on a retry.
+The run took 447 s of wall time for 7637 transients, retries included. 0 point(s) have no value, and 71 were measured on a retry.
 
 Each victim arc drives a 20 um M2 wire of three pi segments into a BUFx4 receiver loaded with 10 fF. An aggressor path of the same form, driven by BUFx4, runs beside it with a 0.5 fF capacitor at each of the four wire nodes. Every gate has its own VDD and ground source. Inputs are the driver waveform at 20 ps, and the study runs with `.option noopiter klu abstol=1e-9`.
 
@@ -18,7 +18,7 @@ For each arc and temperature the study runs every pattern and skew at nominal ra
 
 | Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Worst slowdown | Worst speedup | Worst slowdown, supply noise alone | Searches | Rail check | Transients | No value | Retried | Several crossings | Time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| BUFx4_ASAP7_75t_R:A | -40 C | (no side inputs) | 73.81 / 76.61 | +43.75 ps (+59.27 %) | -14.24 ps (-18.59 %) | none | 4 of 4 finished | slowdown passed | 7637 | 0 | 71 | 0 | 412 |
+| BUFx4_ASAP7_75t_R:A | -40 C | (no side inputs) | 73.81 / 76.61 | +43.75 ps (+59.27 %) | -14.24 ps (-18.59 %) | none | 4 of 4 finished | slowdown passed | 7637 | 0 | 71 | 0 | 447 |
 
 ## Against the reference
 
@@ -62,9 +62,9 @@ Change in delay (%) from crosstalk alone, at nominal rails:
 
 Rail check (slowdown): all 6561 rail vectors at the search's worst edge, pattern and skew. The sweep's worst is +43.75 ps at VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0.05, against the search's +43.75 ps; 0 vector(s) worse, 0 failed. It passed.
 
-![delay change in percent](BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg)
+![delay change in percent](skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg)
 
-Histograms of the 200 measured sample points: [BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg](BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg), [BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg](BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg) and the text tables in [BUFx4_ASAP7_75t_R_A_tt_cold.txt](BUFx4_ASAP7_75t_R_A_tt_cold.txt).
+Histograms of the 200 measured sample points: [skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg](skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold_pct.svg), [skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg](skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold_ps.svg) and the text tables in [skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold.txt](skew_probe_BUFx4_ASAP7_75t_R_A_tt_cold.txt).
 
 No transient failed.
 
