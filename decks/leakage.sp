@@ -2,6 +2,7 @@
 * Filled by `prong characterise` into build/runs/@CORNER@/@CELL@/leakage_@RUNG@.sp.
 * Each input vector is solved at its DC operating point; every source current
 * and every output level is printed so that the rung's answer can be checked.
+* A temperature sweep reaches the corner from 25 C; its last point is read.
 
 .include "@MODELS@"
 .include "cell.sp"
@@ -27,7 +28,7 @@ quit
 @ALTERS@
 reset
 echo "point @BLOCK@"
-op
+@ANALYSIS@
 @PRINTS@
 destroy all
 *@end

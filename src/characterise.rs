@@ -1,12 +1,14 @@
 // Sessions, worker pool and library files
 
 use crate::config::{self, Corner};
+use crate::grids::GridFile;
 use crate::header::{self, Header};
 use crate::liberty::{self, CellModel};
 use crate::logic::{self, Logic};
 use crate::netlist::{self, FlatCell};
 use crate::ngspice::RunFolder;
-use crate::plan::{self, DeckOptions, Grid};
+use crate::ngspice::SessionLog;
+use crate::plan::{self, ArcDeck, BlockRequest, DeckOptions, Grid};
 use crate::tables::{self, LeakageState, OperatingPoint};
 use crate::verilog;
 use anyhow::{Context, Result, anyhow, bail};
@@ -60,7 +62,7 @@ pub fn cell_grid(kit: &Kit, cell: &str, corner: &Corner) -> Result<(Header, Grid
 }
 
 /// The corner's model file and the cell's run folder, build/runs/CORNER/CELL.
-fn run_folder(kit: &Kit, root: &Path, flat: &FlatCell, corner: &Corner) -> Result<(PathBuf, RunFolder)> {
+pub(crate) fn run_folder(kit: &Kit, root: &Path, flat: &FlatCell, corner: &Corner) -> Result<(PathBuf, RunFolder)> {
     let (models, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let dir = root.join("build/runs").join(&corner.name).join(&flat.name);
     let folder = RunFolder::prepare(&dir, &flat.spice, &plan::spiceinit(&osdi))?;
@@ -110,9 +112,10 @@ pub struct Progress {
 }
 
 /// One cell at one corner: arcs, pin capacitance and leakage, each in its own ngspice session.
-pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, progress: &Progress) -> Result<CellModel> {
+pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, grid_file: &GridFile, progress: &Progress) -> Result<CellModel> {
     let (flat, logic) = load_cell(kit, cell)?;
     let (header, grid, area) = cell_grid(kit, cell, corner)?;
+    let pin_grids = grid_file.pin_grids(cell, &corner.name, &logic.inputs, &grid)?;
     let (models, folder) = run_folder(kit, root, &flat, corner)?;
     // drop an earlier session's record, so a failed session leaves none for --collect
     let record = model_path(root, &corner.name, cell);
@@ -120,12 +123,12 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, pr
         std::fs::remove_file(&record).with_context(|| format!("cannot remove {}", record.display()))?;
     }
 
-    // arcs
-    let deck = plan::arc_deck(&flat, &logic, &grid, &header, corner, &models, &DeckOptions::default())?;
-    let points = deck.blocks.len() * deck.slew_indexes.len() * deck.load_indexes.len();
+    // arcs, with failed points run again on the next rung of the timing ladder
+    let requests = plan::arc_requests(&flat, &logic, &pin_grids, &DeckOptions::default())?;
+    let points: usize = 2 * requests.iter().map(|request| request.slew_indexes.len() * request.load_indexes.len()).sum::<usize>();
     progress.points_total.fetch_add(points, Ordering::Relaxed);
     let counted = AtomicUsize::new(0);
-    let log = folder.run_watched("arc.sp", &deck.text, &|seen| {
+    let ladder = run_arc_ladder(&folder, "arc", &flat, &logic, &requests, &header, corner, &models, &|seen| {
         let seen = seen.min(points);
         let before = counted.swap(seen, Ordering::Relaxed);
         if seen > before {
@@ -133,9 +136,9 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, pr
         }
     });
     // points that never began still count as done, as failed ones
-    progress.points_done.fetch_add(points - counted.load(Ordering::Relaxed), Ordering::Relaxed);
-    let log = log?;
-    let arcs = tables::arc_tables(cell, &logic, &grid, &deck, &log, corner.vdd).with_context(|| format!("{cell} at {}", corner.name))?;
+    progress.points_done.fetch_add(points - counted.load(Ordering::Relaxed).min(points), Ordering::Relaxed);
+    let ladder = ladder?;
+    let arcs = tables::arc_tables(cell, &logic, &ladder.deck, &ladder.log, corner.vdd).with_context(|| format!("{cell} at {}", corner.name))?;
 
     // pin capacitance on the slowest edge of the grid and its smallest load
     let mut cap_states = Vec::new();
@@ -161,7 +164,100 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, pr
         leakage,
         slews: grid.slews_ps,
         loads: grid.loads_ff,
+        timing_rungs: ladder.notes,
     })
+}
+
+/// An arc session run up the timing ladder, with the log of each failed point replaced by the
+/// rung that served it.
+pub struct LadderRun {
+    pub deck: ArcDeck,
+    pub log: SessionLog,
+    /// Points served by a later rung, one line a block
+    pub notes: Vec<String>,
+}
+
+/// Run the requested arc states on the first rung of the timing ladder, then each block that
+/// holds a failed point again on the next rung, as `NAME.sp`, `NAME_RUNG.sp` and so on.
+#[allow(clippy::too_many_arguments)]
+pub fn run_arc_ladder(
+    folder: &RunFolder,
+    name: &str,
+    flat: &FlatCell,
+    logic: &Logic,
+    requests: &[BlockRequest],
+    header: &Header,
+    corner: &Corner,
+    models: &Path,
+    on_points: &(dyn Fn(usize) + Sync),
+) -> Result<LadderRun> {
+    let (_, first_options) = plan::TIMING_RUNGS[0];
+    let deck = plan::arc_session(flat, logic, requests, header, corner, models, 1.0, first_options)?;
+    let mut log = folder.run_watched(&format!("{name}.sp"), &deck.text, on_points)?;
+    let mut notes = Vec::new();
+    for (rung_name, options) in plan::TIMING_RUNGS.iter().skip(1) {
+        // blocks with a failed point, by request
+        let failed = |block: &plan::Block| {
+            block.slew_indexes.iter().any(|i| block.load_indexes.iter().any(|j| log.values(&format!("{}[{i},{j}]", block.id), &[]).is_err()))
+        };
+        let retry: Vec<BlockRequest> = requests
+            .iter()
+            .filter(|request| {
+                deck.blocks.iter().any(|block| block.arc == request.arc && block.state == request.state && block.grid == request.grid && failed(block))
+            })
+            .cloned()
+            .collect();
+        if retry.is_empty() {
+            break;
+        }
+        let retry_deck = plan::arc_session(flat, logic, &retry, header, corner, models, 1.0, options)?;
+        let retry_log = folder.run(&format!("{name}_{rung_name}.sp"), &retry_deck.text)?;
+
+        // take each failed point from the later rung where it ran there
+        for block in &deck.blocks {
+            let Some(again) = retry_deck.blocks.iter().find(|other| {
+                other.arc == block.arc && other.state == block.state && other.input_rise == block.input_rise && other.grid == block.grid
+            }) else {
+                continue;
+            };
+            let mut served = 0;
+            for i in &block.slew_indexes {
+                for j in &block.load_indexes {
+                    let id = format!("{}[{i},{j}]", block.id);
+                    if log.values(&id, &[]).is_ok() {
+                        continue;
+                    }
+                    let Some(point) = retry_log.points.iter().find(|point| point.id == format!("{}[{i},{j}]", again.id)) else {
+                        continue;
+                    };
+                    if point.failure.is_none() && retry_log.prelude_failure.is_none() {
+                        served += 1;
+                    }
+                    let renamed = crate::ngspice::PointLog {
+                        id: id.clone(),
+                        values: point.values.iter().map(|(key, value)| (key.replacen(&format!("{}_", again.id), &format!("{}_", block.id), 1), *value)).collect(),
+                        failure: point.failure.clone().or_else(|| retry_log.prelude_failure.clone()).map(|reason| format!("{rung_name} rung: {reason}")),
+                    };
+                    match log.points.iter_mut().find(|point| point.id == id) {
+                        Some(slot) => *slot = renamed,
+                        None => log.points.push(renamed),
+                    }
+                }
+            }
+            if served > 0 {
+                let arc = &logic.arcs[block.arc];
+                notes.push(format!(
+                    "{} to {} with {}, input {}: {served} point(s) on the {rung_name} rung ({})",
+                    arc.pin,
+                    arc.output,
+                    arc.states[block.state].when,
+                    if block.input_rise { "rise" } else { "fall" },
+                    options
+                ));
+            }
+        }
+    }
+    Ok(LadderRun { deck, log, notes })
 }
 
 /// Leakage of every input vector, climbing the solver ladder for vectors that fail.
@@ -203,20 +299,33 @@ pub fn leakage_states(folder: &RunFolder, flat: &FlatCell, logic: &Logic, corner
     Ok(out)
 }
 
-/// Solve the start vector of every arc state under the timing options, as the timing runs start.
-pub fn check_start_vectors(kit: &Kit, root: &Path, cell: &str, corner: &Corner) -> Result<Vec<(usize, std::result::Result<f64, String>)>> {
+/// Solve the start vector of every arc state up the timing ladder, as the timing runs start.
+/// Each vector comes with the rung that served it, or the last rung tried and every reason.
+pub fn check_start_vectors(kit: &Kit, root: &Path, cell: &str, corner: &Corner) -> Result<Vec<(usize, &'static str, std::result::Result<f64, String>)>> {
     let (flat, logic) = load_cell(kit, cell)?;
     let (models, folder) = run_folder(kit, root, &flat, corner)?;
     let vectors = plan::start_vectors(&logic);
-    let deck = plan::operating_point_deck(&flat, &logic, &vectors, "timing", plan::TIMING_OPTIONS, corner, &models)?;
-    let log = folder.run("start.sp", &deck)?;
-    Ok(vectors
-        .iter()
-        .map(|&vector| {
-            let result = operating_point(&flat, &logic, &log, vector).and_then(|point| tables::accept_operating_point(&point, corner.vdd));
-            (vector, result)
-        })
-        .collect())
+    let mut results: Vec<(usize, &'static str, std::result::Result<f64, String>)> =
+        vectors.iter().map(|&vector| (vector, plan::TIMING_RUNGS[0].0, Err("not run".to_string()))).collect();
+    for (rung, (rung_name, options)) in plan::TIMING_RUNGS.iter().enumerate() {
+        let pending: Vec<usize> = results.iter().filter(|(_, _, result)| result.is_err()).map(|(vector, _, _)| *vector).collect();
+        if pending.is_empty() {
+            break;
+        }
+        let deck = plan::operating_point_deck(&flat, &logic, &pending, rung_name, options, corner, &models)?;
+        let deck_name = if rung == 0 { "start.sp".to_string() } else { format!("start_{rung_name}.sp") };
+        let log = folder.run(&deck_name, &deck)?;
+        for entry in results.iter_mut().filter(|(vector, _, _)| pending.contains(vector)) {
+            let result = operating_point(&flat, &logic, &log, entry.0).and_then(|point| tables::accept_operating_point(&point, corner.vdd));
+            let earlier = match &entry.2 {
+                Err(reason) if rung > 0 => format!("{reason}; "),
+                _ => String::new(),
+            };
+            entry.1 = rung_name;
+            entry.2 = result.map_err(|reason| format!("{earlier}{rung_name}: {reason}"));
+        }
+    }
+    Ok(results)
 }
 
 pub fn operating_point(flat: &FlatCell, logic: &Logic, log: &crate::ngspice::SessionLog, vector: usize) -> std::result::Result<OperatingPoint, String> {
@@ -285,7 +394,8 @@ pub fn commit_note() -> String {
 
 /// Characterise cells at corners with a pool of workers, then write one library per corner.
 /// With `write` false the sessions only leave their records, for a later `--collect`.
-pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs: usize, command: &str, write: bool) -> Result<Summary> {
+#[allow(clippy::too_many_arguments)]
+pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], grid_file: &GridFile, jobs: usize, command: &str, write: bool) -> Result<Summary> {
     let started = Instant::now();
     let work: Vec<(String, Corner)> =
         corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
@@ -339,11 +449,10 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], jobs:
                         }
                         let (cell, corner) = &work[k];
                         let session_start = Instant::now();
-                        let result = characterise_cell(kit, root, cell, corner, &progress);
+                        let result = characterise_cell(kit, root, cell, corner, grid_file, &progress);
                         match &result {
                             Ok(model) => {
-                                let states: usize = model.logic.arcs.iter().map(|arc| arc.states.len()).sum();
-                                let edges = 2 * states * model.slews.len() * model.loads.len();
+                                let edges: usize = model.arcs.iter().flat_map(|arc| &arc.power).map(|group| 2 * group.rise_power.values.len() * group.rise_power.index_2.len()).sum();
                                 eprintln!("\n{cell} at {}: {edges} edges in {:.1} s", corner.name, session_start.elapsed().as_secs_f64());
                             }
                             Err(error) => eprintln!("\n{cell} at {}: {error:#}", corner.name),
@@ -428,7 +537,7 @@ fn write_outputs(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], f
         };
         let verilog = root.join("build/verilog").join(format!("{cell}.v"));
         std::fs::create_dir_all(verilog.parent().unwrap())?;
-        std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner)), note))
+        std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner)), note)?)
             .with_context(|| format!("cannot write {}", verilog.display()))?;
     }
     Ok(written)
@@ -464,6 +573,7 @@ mod tests {
             leakage: Vec::new(),
             slews: vec![5.0, 10.0],
             loads: vec![0.36, 0.72],
+            timing_rungs: Vec::new(),
         }
     }
 

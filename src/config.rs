@@ -35,6 +35,7 @@ struct LibrarySection {
     cells: Vec<String>,
     corners: Vec<String>,
     specification: String,
+    grids: String,
     #[serde(default)]
     jobs: Option<usize>,
 }
@@ -43,6 +44,33 @@ struct LibrarySection {
 struct LimitsFile {
     #[serde(default)]
     corner: Vec<LimitsCorner>,
+    #[serde(default)]
+    limits: Option<ArcLimits>,
+}
+
+/// Sign-off's bound on a table entry: within `arc_error_pct` percent or `arc_error_ps`.
+#[derive(Debug, Clone, Copy, Deserialize)]
+pub struct ArcLimits {
+    pub arc_error_pct: f64,
+    pub arc_error_ps: f64,
+}
+
+impl ArcLimits {
+    /// The larger of the two allowances at a value, in ps.
+    pub fn bound_ps(&self, value_ps: f64) -> f64 {
+        (self.arc_error_pct / 100.0 * value_ps.abs()).max(self.arc_error_ps)
+    }
+}
+
+/// The arc error bound of the specification's limits file.
+pub fn read_arc_limits(limits: &Path) -> Result<ArcLimits> {
+    let text = std::fs::read_to_string(limits).with_context(|| format!("cannot read {}", limits.display()))?;
+    let file: LimitsFile = toml::from_str(&text).with_context(|| format!("{} is not a valid limits file", limits.display()))?;
+    let arc = file.limits.ok_or_else(|| anyhow!("{} has no [limits] with arc_error_pct and arc_error_ps", limits.display()))?;
+    if !(arc.arc_error_pct > 0.0 && arc.arc_error_ps > 0.0) {
+        bail!("{}: arc_error_pct and arc_error_ps must be positive", limits.display());
+    }
+    Ok(arc)
 }
 
 #[derive(Debug, Deserialize)]
@@ -61,6 +89,8 @@ pub struct Project {
     pub cells: Vec<String>,
     pub corners: Vec<String>,
     pub specification: PathBuf,
+    /// Each pin's refined grid, written by `prong characterise --refine`
+    pub grids: PathBuf,
     pub jobs: Option<usize>,
     /// CI's fixed sample: cells and corners
     pub sample: Option<(Vec<String>, Vec<String>)>,
@@ -87,6 +117,7 @@ impl Project {
             cells: file.library.cells,
             corners: file.library.corners,
             specification: root.join(file.library.specification),
+            grids: root.join(file.library.grids),
             jobs: file.library.jobs,
             sample: file.sample.map(|sample| (sample.cells, sample.corners)),
         })
@@ -192,7 +223,7 @@ mod tests {
         Project::read(&dir)
     }
 
-    const LIBRARY: &str = "[library]\ncells = [\"INVx1_ASAP7_75t_R\"]\ncorners = [\"tt\"]\nspecification = \"limits.toml\"\n";
+    const LIBRARY: &str = "[library]\ncells = [\"INVx1_ASAP7_75t_R\"]\ncorners = [\"tt\"]\nspecification = \"limits.toml\"\ngrids = \"grids.toml\"\n";
 
     #[test]
     fn sample_is_read_and_checked() {
@@ -204,5 +235,23 @@ mod tests {
         assert!(format!("{empty:#}").contains("[sample] needs at least one cell"), "{empty:#}");
         let unknown = project_with("unknown", &format!("{LIBRARY}[sample]\ncells = [\"A\"]\ncorners = [\"tt\"]\njobs = 2\n")).unwrap_err();
         assert!(format!("{unknown:#}").contains("not a valid project file"), "{unknown:#}");
+    }
+
+    #[test]
+    fn arc_limits_are_read_and_bound_the_larger_allowance() {
+        let dir = std::env::temp_dir().join(format!("prong-limits-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("limits.toml");
+        std::fs::write(&path, "kind = \"models\"\n[limits]\narc_error_pct = 5\narc_error_ps = 2\n").unwrap();
+        let limits = read_arc_limits(&path).unwrap();
+        assert_eq!(limits.bound_ps(20.0), 2.0);
+        assert_eq!(limits.bound_ps(100.0), 5.0);
+        assert_eq!(limits.bound_ps(-100.0), 5.0);
+
+        std::fs::write(&path, "kind = \"models\"\n").unwrap();
+        assert!(format!("{:#}", read_arc_limits(&path).unwrap_err()).contains("no [limits]"));
+        std::fs::write(&path, "[limits]\narc_error_pct = 5\n").unwrap();
+        assert!(read_arc_limits(&path).is_err());
+        assert!(read_arc_limits(&dir.join("missing.toml")).is_err());
     }
 }

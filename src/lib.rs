@@ -2,6 +2,7 @@
 
 pub mod characterise;
 pub mod config;
+pub mod grids;
 pub mod header;
 pub mod liberty;
 pub mod libfile;
@@ -10,5 +11,6 @@ pub mod netlist;
 pub mod noise;
 pub mod ngspice;
 pub mod plan;
+pub mod refine;
 pub mod tables;
 pub mod verilog;

@@ -18,6 +18,9 @@ pub struct CellModel {
     pub leakage: Vec<LeakageState>,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    /// Arc points that a later rung of the timing ladder served
+    #[serde(default)]
+    pub timing_rungs: Vec<String>,
 }
 
 pub fn number(value: f64) -> String {
@@ -85,14 +88,8 @@ pub fn write_library(corner: &Corner, header: &Header, cells: &[CellModel], prov
     let _ = writeln!(out, "  }}");
     let _ = writeln!(out, "  default_operating_conditions : {conditions};");
 
-    // one template per grid shape in use
-    let mut templates: Vec<(Vec<f64>, Vec<f64>, String)> = Vec::new();
-    for cell in cells {
-        if !templates.iter().any(|(s, l, _)| *s == cell.slews && *l == cell.loads) {
-            let name = template_name(cell.slews.len(), cell.loads.len(), templates.len() + 1);
-            templates.push((cell.slews.clone(), cell.loads.clone(), name));
-        }
-    }
+    // one template per grid in use, refined pins included
+    let templates = templates_of(cells);
     for (slews, loads, name) in &templates {
         let _ = writeln!(out, "  lu_table_template ({name}) {{");
         let _ = writeln!(out, "    variable_1 : input_net_transition;");
@@ -135,11 +132,30 @@ pub fn write_library(corner: &Corner, header: &Header, cells: &[CellModel], prov
     }
 
     for cell in cells {
-        let template = &templates.iter().find(|(s, l, _)| *s == cell.slews && *l == cell.loads).unwrap().2;
-        write_cell(&mut out, cell, template, h);
+        write_cell(&mut out, cell, &templates, h);
     }
     let _ = writeln!(out, "}}");
     out
+}
+
+type Templates = Vec<(Vec<f64>, Vec<f64>, String)>;
+
+fn templates_of(cells: &[CellModel]) -> Templates {
+    let mut templates: Templates = Vec::new();
+    let tables = cells.iter().flat_map(|cell| cell.arcs.iter()).flat_map(|arc| {
+        arc.groups.iter().map(|group| &group.cell_rise).chain(arc.power.iter().map(|group| &group.rise_power))
+    });
+    for table in tables {
+        if !templates.iter().any(|(s, l, _)| *s == table.index_1 && *l == table.index_2) {
+            let name = template_name(table.index_1.len(), table.index_2.len(), templates.len() + 1);
+            templates.push((table.index_1.clone(), table.index_2.clone(), name));
+        }
+    }
+    templates
+}
+
+fn template_of<'a>(templates: &'a Templates, table: &Table) -> &'a str {
+    templates.iter().find(|(s, l, _)| *s == table.index_1 && *l == table.index_2).map(|(_, _, name)| name.as_str()).expect("templates are made from every table")
 }
 
 fn write_table(out: &mut String, kind: &str, template: &str, table: &Table) {
@@ -182,8 +198,11 @@ fn write_power(out: &mut String, pin: &str, group: &PowerGroup, template: &str) 
     let _ = writeln!(out, "      }}");
 }
 
-fn write_cell(out: &mut String, cell: &CellModel, template: &str, header: &Header) {
+fn write_cell(out: &mut String, cell: &CellModel, templates: &Templates, header: &Header) {
     let _ = writeln!(out, "  cell ({}) {{", cell.name);
+    for note in &cell.timing_rungs {
+        let _ = writeln!(out, "    /* solver: {note} */");
+    }
     let _ = writeln!(out, "    area : {};", number(cell.area));
     for (pin, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
         let _ = writeln!(out, "    pg_pin ({pin}) {{\n      direction : input;\n      pg_type : {kind};\n      voltage_name : \"{pin}\";\n    }}");
@@ -211,12 +230,12 @@ fn write_cell(out: &mut String, cell: &CellModel, template: &str, header: &Heade
         let _ = writeln!(out, "      output_voltage : default_VDD_VSS_output;");
         for arc in cell.arcs.iter().filter(|arc| arc.output == output.name) {
             for group in &arc.groups {
-                write_group(out, &arc.pin, group, template);
+                write_group(out, &arc.pin, group, template_of(templates, &group.cell_rise));
             }
         }
         for arc in cell.arcs.iter().filter(|arc| arc.output == output.name) {
             for group in &arc.power {
-                write_power(out, &arc.pin, group, template);
+                write_power(out, &arc.pin, group, template_of(templates, &group.rise_power));
             }
         }
         let _ = writeln!(out, "    }}");

@@ -20,21 +20,73 @@ pub const SETTLE_SHARE: f64 = 0.01;
 /// Options of every timing run, whose operating points the start check solves.
 pub const TIMING_OPTIONS: &str = ".option klu abstol=1e-9";
 
+/// Solver ladder of the timing runs: a point whose run fails is run again on the next rung.
+/// At -40 C the KLU start of XOR2xp5_ASAP7_75t_R with A and B high is singular at n_b_3,
+/// while the sparse solver converges there and agrees with KLU elsewhere.
+pub const TIMING_RUNGS: [(&str, &str); 2] = [("klu", TIMING_OPTIONS), ("sparse", ".option sparse abstol=1e-9")];
+
 /// Solver options of the leakage ladder, the default first.
-pub const LEAKAGE_RUNGS: [(&str, &str); 4] = [
+pub const LEAKAGE_RUNGS: [(&str, &str); 5] = [
     ("default", ""),
     ("noopiter", ".option noopiter"),
     ("klu", ".option klu"),
     ("pivtol", ".option pivtol=1e-20 pivrel=1e-5"),
+    (TEMPERATURE_STEP_RUNG, ""),
 ];
 
-#[derive(Debug, Clone)]
+/// The leakage rung that reaches the corner's temperature by a DC sweep of temperature from
+/// TEMPERATURE_STEP_FROM_C, each step starting from the one before, on the default solver.
+pub const TEMPERATURE_STEP_RUNG: &str = "tempstep";
+pub const TEMPERATURE_STEP_FROM_C: f64 = 25.0;
+pub const TEMPERATURE_STEP_C: f64 = 5.0;
+
+/// The analysis that solves a leakage rung's operating point.
+pub fn leakage_analysis(rung_name: &str, temp: f64) -> String {
+    if rung_name == TEMPERATURE_STEP_RUNG {
+        let step = if temp < TEMPERATURE_STEP_FROM_C { -TEMPERATURE_STEP_C } else { TEMPERATURE_STEP_C };
+        format!("dc temp {TEMPERATURE_STEP_FROM_C} {temp} {step}")
+    } else {
+        "op".to_string()
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub slews_ps: Vec<f64>,
     pub loads_ff: Vec<f64>,
 }
 
-/// One state and input edge of an arc, swept over the grid.
+/// The grid of each input pin, shared by every state of the pin.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinGrids {
+    pub pins: Vec<(String, Grid)>,
+}
+
+/// A grid for each pin: one grid for all, or each pin's own.
+pub trait GridOfPin {
+    fn of_pin(&self, pin: &str) -> Result<&Grid>;
+}
+
+impl GridOfPin for Grid {
+    fn of_pin(&self, _pin: &str) -> Result<&Grid> {
+        Ok(self)
+    }
+}
+
+impl GridOfPin for PinGrids {
+    fn of_pin(&self, pin: &str) -> Result<&Grid> {
+        self.pins.iter().find(|(name, _)| name == pin).map(|(_, grid)| grid).ok_or_else(|| anyhow!("no grid for pin {pin}"))
+    }
+}
+
+impl PinGrids {
+    /// The same grid for every pin.
+    pub fn uniform(pins: &[String], grid: &Grid) -> PinGrids {
+        PinGrids { pins: pins.iter().map(|pin| (pin.clone(), grid.clone())).collect() }
+    }
+}
+
+/// One state and input edge of an arc, swept over its own grid at the given indexes.
 #[derive(Debug, Clone)]
 pub struct Block {
     pub id: String,
@@ -42,14 +94,42 @@ pub struct Block {
     pub state: usize,
     pub input_rise: bool,
     pub output_rise: bool,
+    pub grid: Grid,
+    pub slew_indexes: Vec<usize>,
+    pub load_indexes: Vec<usize>,
+}
+
+impl Block {
+    pub fn points(&self) -> usize {
+        self.slew_indexes.len() * self.load_indexes.len()
+    }
+
+    /// Whether the block runs every point of its grid.
+    pub fn whole(&self) -> bool {
+        self.slew_indexes.len() == self.grid.slews_ps.len() && self.load_indexes.len() == self.grid.loads_ff.len()
+    }
+}
+
+/// One arc state to run over a grid, both input edges.
+#[derive(Debug, Clone)]
+pub struct BlockRequest {
+    pub arc: usize,
+    pub state: usize,
+    pub grid: Grid,
+    pub slew_indexes: Vec<usize>,
+    pub load_indexes: Vec<usize>,
 }
 
 #[derive(Debug, Clone)]
 pub struct ArcDeck {
     pub text: String,
     pub blocks: Vec<Block>,
-    pub slew_indexes: Vec<usize>,
-    pub load_indexes: Vec<usize>,
+}
+
+impl ArcDeck {
+    pub fn points(&self) -> usize {
+        self.blocks.iter().map(Block::points).sum()
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -186,102 +266,142 @@ pub(crate) fn sci(value: f64) -> String {
     format!("{value:.6e}")
 }
 
-/// The arc session of one cell at one corner.
+/// The arc session of one cell at one corner, each pin over its own grid.
 pub fn arc_deck(
     cell: &FlatCell,
     logic: &Logic,
-    grid: &Grid,
+    grids: &impl GridOfPin,
     header: &Header,
     corner: &Corner,
     models: &Path,
     options: &DeckOptions,
 ) -> Result<ArcDeck> {
-    let shape = edge_shape(&header.driver_waveform)?;
-    let (main, block_template) = split_template(ARC_TEMPLATE)?;
-    let slew_indexes = options.slew_indexes.clone().unwrap_or_else(|| (0..grid.slews_ps.len()).collect());
-    let load_indexes = options.load_indexes.clone().unwrap_or_else(|| (0..grid.loads_ff.len()).collect());
-    for &i in &slew_indexes {
-        if i >= grid.slews_ps.len() {
-            bail!("{}: slew index {i} is outside the grid of {} slews", cell.name, grid.slews_ps.len());
-        }
-    }
-    for &j in &load_indexes {
-        if j >= grid.loads_ff.len() {
-            bail!("{}: load index {j} is outside the grid of {} loads", cell.name, grid.loads_ff.len());
-        }
-    }
-    let vdd = corner.vdd;
-    let slews = grid.slews_ps.iter().map(|s| sci(s * 1e-12)).collect::<Vec<_>>().join(" ");
-    let loads_f = grid.loads_ff.iter().map(|c| sci(c * 1e-15)).collect::<Vec<_>>().join(" ");
-    let join = |list: &[usize]| list.iter().map(usize::to_string).collect::<Vec<_>>().join(" ");
+    let requests = arc_requests(cell, logic, grids, options)?;
+    arc_session(cell, logic, &requests, header, corner, models, options.step_factor, TIMING_OPTIONS)
+}
 
-    let edge_end = shape.times.iter().cloned().fold(0.0, f64::max);
-    let mut blocks = Vec::new();
-    let mut text_blocks = String::new();
+/// Every state of the chosen arcs over its pin's grid at the chosen indexes.
+pub fn arc_requests(cell: &FlatCell, logic: &Logic, grids: &impl GridOfPin, options: &DeckOptions) -> Result<Vec<BlockRequest>> {
+    let mut requests = Vec::new();
     for (a, arc) in logic.arcs.iter().enumerate() {
         if let Some(wanted) = &options.arcs {
             if !wanted.iter().any(|(pin, out)| *pin == arc.pin && *out == arc.output) {
                 continue;
             }
         }
-        for (s, state) in arc.states.iter().enumerate() {
-            for input_rise in [true, false] {
-                let output_rise = match state.sense {
-                    Sense::PositiveUnate => input_rise,
-                    Sense::NegativeUnate => !input_rise,
-                    Sense::NonUnate => bail!("{}: state {} of {} is not unate", cell.name, state.when, arc.pin),
-                };
-                let id = format!("b{}", blocks.len());
-                let mut levels = vec![(arc.pin.clone(), !input_rise, input_rise)];
-                for (pin, level) in &state.side {
-                    levels.push((pin.clone(), *level, *level));
-                }
-                let edge = |rise: bool| if rise { "rise" } else { "fall" };
-                let in_pct = if input_rise { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall };
-                let out_pct = if output_rise { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall };
-                let (lower, upper) = if output_rise {
-                    (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
-                } else {
-                    (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
-                };
-                let (from, to) = if output_rise { (lower, upper) } else { (upper, lower) };
-                let settle_condition = if output_rise {
-                    format!("> {}", sci(vdd * (1.0 - SETTLE_SHARE)))
-                } else {
-                    format!("< {}", sci(vdd * SETTLE_SHARE))
-                };
-                let settled = format!("vend {settle_condition}");
-                let out = spice_name(&arc.output);
-                text_blocks.push_str(&fill(
-                    &block_template,
-                    &[
-                        ("BLOCK", id.clone()),
-                        ("PIN", spice_name(&arc.pin)),
-                        ("INPUT_EDGE", edge(input_rise).into()),
-                        ("OUTPUT", arc.output.clone()),
-                        ("OUTPUT_EDGE", edge(output_rise).into()),
-                        ("WHEN", if state.side.is_empty() { "no side inputs".into() } else { state.when.clone() }),
-                        ("ALTERS", alters(&levels, vdd)),
-                        ("SLEW_INDEXES", join(&slew_indexes)),
-                        ("LOAD_INDEXES", join(&load_indexes)),
-                        ("FIRST_LOAD", load_indexes[0].to_string()),
-                        ("SLEWS", slews.clone()),
-                        ("LOADS_F", loads_f.clone()),
-                        ("TSTART", sci(TSTART_PS * 1e-12)),
-                        ("EDGE_END", format!("{edge_end:.9}")),
-                        ("OUT", out),
-                        ("SETTLED", settled),
-                        ("SETTLE_CONDITION", settle_condition),
-                        ("VIN", sci(vdd * in_pct / 100.0)),
-                        ("IN_DIR", edge(input_rise).into()),
-                        ("VOUT", sci(vdd * out_pct / 100.0)),
-                        ("OUT_DIR", edge(output_rise).into()),
-                        ("VSLEW_FROM", sci(vdd * from / 100.0)),
-                        ("VSLEW_TO", sci(vdd * to / 100.0)),
-                    ],
-                )?);
-                blocks.push(Block { id, arc: a, state: s, input_rise, output_rise });
+        let grid = grids.of_pin(&arc.pin).map_err(|error| anyhow!("{}: {error}", cell.name))?;
+        let slew_indexes = options.slew_indexes.clone().unwrap_or_else(|| (0..grid.slews_ps.len()).collect());
+        let load_indexes = options.load_indexes.clone().unwrap_or_else(|| (0..grid.loads_ff.len()).collect());
+        for (s, _) in arc.states.iter().enumerate() {
+            requests.push(BlockRequest { arc: a, state: s, grid: grid.clone(), slew_indexes: slew_indexes.clone(), load_indexes: load_indexes.clone() });
+        }
+    }
+    Ok(requests)
+}
+
+/// An arc session of the requested states, each over its own grid and indexes.
+#[allow(clippy::too_many_arguments)]
+pub fn arc_session(
+    cell: &FlatCell,
+    logic: &Logic,
+    requests: &[BlockRequest],
+    header: &Header,
+    corner: &Corner,
+    models: &Path,
+    step_factor: f64,
+    options: &str,
+) -> Result<ArcDeck> {
+    let shape = edge_shape(&header.driver_waveform)?;
+    let (main, block_template) = split_template(ARC_TEMPLATE)?;
+    let vdd = corner.vdd;
+    let join = |list: &[usize]| list.iter().map(usize::to_string).collect::<Vec<_>>().join(" ");
+    let edge_end = shape.times.iter().cloned().fold(0.0, f64::max);
+    let mut blocks = Vec::new();
+    let mut text_blocks = String::new();
+    for request in requests {
+        let arc = logic.arcs.get(request.arc).ok_or_else(|| anyhow!("{}: no arc {}", cell.name, request.arc))?;
+        let state = arc.states.get(request.state).ok_or_else(|| anyhow!("{}: {} has no state {}", cell.name, arc.pin, request.state))?;
+        let grid = &request.grid;
+        if request.slew_indexes.is_empty() || request.load_indexes.is_empty() {
+            bail!("{}: {} with {} has no point to run", cell.name, arc.pin, state.when);
+        }
+        for &i in &request.slew_indexes {
+            if i >= grid.slews_ps.len() {
+                bail!("{}: slew index {i} is outside the grid of {} slews", cell.name, grid.slews_ps.len());
             }
+        }
+        for &j in &request.load_indexes {
+            if j >= grid.loads_ff.len() {
+                bail!("{}: load index {j} is outside the grid of {} loads", cell.name, grid.loads_ff.len());
+            }
+        }
+        let slews = grid.slews_ps.iter().map(|s| sci(s * 1e-12)).collect::<Vec<_>>().join(" ");
+        let loads_f = grid.loads_ff.iter().map(|c| sci(c * 1e-15)).collect::<Vec<_>>().join(" ");
+        for input_rise in [true, false] {
+            let output_rise = match state.sense {
+                Sense::PositiveUnate => input_rise,
+                Sense::NegativeUnate => !input_rise,
+                Sense::NonUnate => bail!("{}: state {} of {} is not unate", cell.name, state.when, arc.pin),
+            };
+            let id = format!("b{}", blocks.len());
+            let mut levels = vec![(arc.pin.clone(), !input_rise, input_rise)];
+            for (pin, level) in &state.side {
+                levels.push((pin.clone(), *level, *level));
+            }
+            let edge = |rise: bool| if rise { "rise" } else { "fall" };
+            let in_pct = if input_rise { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall };
+            let out_pct = if output_rise { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall };
+            let (lower, upper) = if output_rise {
+                (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+            } else {
+                (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+            };
+            let (from, to) = if output_rise { (lower, upper) } else { (upper, lower) };
+            let settle_condition = if output_rise {
+                format!("> {}", sci(vdd * (1.0 - SETTLE_SHARE)))
+            } else {
+                format!("< {}", sci(vdd * SETTLE_SHARE))
+            };
+            let settled = format!("vend {settle_condition}");
+            let out = spice_name(&arc.output);
+            text_blocks.push_str(&fill(
+                &block_template,
+                &[
+                    ("BLOCK", id.clone()),
+                    ("PIN", spice_name(&arc.pin)),
+                    ("INPUT_EDGE", edge(input_rise).into()),
+                    ("OUTPUT", arc.output.clone()),
+                    ("OUTPUT_EDGE", edge(output_rise).into()),
+                    ("WHEN", if state.side.is_empty() { "no side inputs".into() } else { state.when.clone() }),
+                    ("ALTERS", alters(&levels, vdd)),
+                    ("SLEW_INDEXES", join(&request.slew_indexes)),
+                    ("LOAD_INDEXES", join(&request.load_indexes)),
+                    ("FIRST_LOAD", request.load_indexes[0].to_string()),
+                    ("SLEWS", slews.clone()),
+                    ("LOADS_F", loads_f.clone()),
+                    ("TSTART", sci(TSTART_PS * 1e-12)),
+                    ("EDGE_END", format!("{edge_end:.9}")),
+                    ("OUT", out),
+                    ("SETTLED", settled),
+                    ("SETTLE_CONDITION", settle_condition),
+                    ("VIN", sci(vdd * in_pct / 100.0)),
+                    ("IN_DIR", edge(input_rise).into()),
+                    ("VOUT", sci(vdd * out_pct / 100.0)),
+                    ("OUT_DIR", edge(output_rise).into()),
+                    ("VSLEW_FROM", sci(vdd * from / 100.0)),
+                    ("VSLEW_TO", sci(vdd * to / 100.0)),
+                ],
+            )?);
+            blocks.push(Block {
+                id,
+                arc: request.arc,
+                state: request.state,
+                input_rise,
+                output_rise,
+                grid: grid.clone(),
+                slew_indexes: request.slew_indexes.clone(),
+                load_indexes: request.load_indexes.clone(),
+            });
         }
     }
     if blocks.is_empty() {
@@ -294,7 +414,7 @@ pub fn arc_deck(
             ("CELL", cell.name.clone()),
             ("CORNER", corner.name.clone()),
             ("MODELS", models.display().to_string()),
-            ("OPTIONS", TIMING_OPTIONS.to_string()),
+            ("OPTIONS", options.to_string()),
             ("TEMP", format!("{}", corner.temp)),
             ("VDD", format!("{vdd}")),
             ("TSTART", sci(TSTART_PS * 1e-12)),
@@ -302,11 +422,11 @@ pub fn arc_deck(
             ("INPUT_SOURCES", input_sources(&logic.inputs, &shape)),
             ("PORTS", ports_line(cell)),
             ("LOADS", loads(cell)),
-            ("STEP_FACTOR", format!("{}", options.step_factor)),
+            ("STEP_FACTOR", format!("{step_factor}")),
             ("BLOCKS", text_blocks),
         ],
     )?;
-    Ok(ArcDeck { text, blocks, slew_indexes, load_indexes })
+    Ok(ArcDeck { text, blocks })
 }
 
 /// One pin-capacitance edge: a pin, its edge and the side levels.
@@ -417,7 +537,7 @@ pub fn leakage_deck(
     models: &Path,
 ) -> Result<String> {
     let (rung_name, options) = LEAKAGE_RUNGS.get(rung).ok_or_else(|| anyhow!("no leakage rung {rung}"))?;
-    operating_point_deck(cell, logic, vectors, rung_name, options, corner, models)
+    solved_deck(cell, logic, vectors, rung_name, options, &leakage_analysis(rung_name, corner.temp), corner, models)
 }
 
 /// DC operating points of the given vectors under the given solver options.
@@ -430,19 +550,41 @@ pub fn operating_point_deck(
     corner: &Corner,
     models: &Path,
 ) -> Result<String> {
+    solved_deck(cell, logic, vectors, rung_name, options, "op", corner, models)
+}
+
+/// Operating points of the given vectors, each solved by the given analysis; a sweep's last
+/// point is read.
+#[allow(clippy::too_many_arguments)]
+fn solved_deck(
+    cell: &FlatCell,
+    logic: &Logic,
+    vectors: &[usize],
+    rung_name: &str,
+    options: &str,
+    analysis: &str,
+    corner: &Corner,
+    models: &Path,
+) -> Result<String> {
     let (main, block_template) = split_template(LEAKAGE_TEMPLATE)?;
     let mut text_blocks = String::new();
     for &vector in vectors {
         let levels: Vec<(String, bool, bool)> =
             logic.vector(vector).into_iter().map(|(pin, level)| (pin, level, level)).collect();
-        let mut prints = String::from("let i_vdd = vvdd#branch\necho \"v@BLOCK@_i_vdd = $&i_vdd\"\nlet i_vss = vvss#branch\necho \"v@BLOCK@_i_vss = $&i_vss\"\n");
+        // a sweep's vectors hold every step, and ngspice refuses to index an operating point's scalars
+        let last = |vector: &str| if analysis == "op" { vector.to_string() } else { format!("{vector}[length({vector})-1]") };
+        let mut prints = format!(
+            "let i_vdd = {}\necho \"v@BLOCK@_i_vdd = $&i_vdd\"\nlet i_vss = {}\necho \"v@BLOCK@_i_vss = $&i_vss\"\n",
+            last("vvdd#branch"),
+            last("vvss#branch")
+        );
         for pin in &logic.inputs {
             let name = spice_name(pin);
-            prints.push_str(&format!("let i_{name} = v{name}#branch\necho \"v@BLOCK@_i_{name} = $&i_{name}\"\n"));
+            prints.push_str(&format!("let i_{name} = {}\necho \"v@BLOCK@_i_{name} = $&i_{name}\"\n", last(&format!("v{name}#branch"))));
         }
         for out in &cell.outputs {
             let name = spice_name(out);
-            prints.push_str(&format!("let v_{name} = v({name})\necho \"v@BLOCK@_v_{name} = $&v_{name}\"\n"));
+            prints.push_str(&format!("let v_{name} = {}\necho \"v@BLOCK@_v_{name} = $&v_{name}\"\n", last(&format!("v({name})"))));
         }
         let side: Vec<(String, bool)> = logic.vector(vector);
         let block = fill(
@@ -450,6 +592,7 @@ pub fn operating_point_deck(
             &[
                 ("WHEN", crate::logic::when_of(&side)),
                 ("ALTERS", alters(&levels, corner.vdd)),
+                ("ANALYSIS", analysis.to_string()),
                 ("PRINTS", prints),
                 ("BLOCK", vector.to_string()),
             ],

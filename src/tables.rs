@@ -2,7 +2,7 @@
 
 use crate::logic::{Logic, Sense};
 use crate::ngspice::SessionLog;
-use crate::plan::{ArcDeck, CapDeck, Grid};
+use crate::plan::{ArcDeck, CapDeck};
 use anyhow::{Result, bail};
 use serde::{Deserialize, Serialize};
 
@@ -35,6 +35,39 @@ impl Table {
         }
         Ok(out)
     }
+}
+
+impl Table {
+    /// Bilinear interpolation inside the table, as an NLDM reader does between index points.
+    pub fn interpolate(&self, slew_ps: f64, load_ff: f64) -> Result<f64> {
+        let rows = self.index_1.len();
+        let columns = self.index_2.len();
+        if rows == 0 || columns == 0 || self.values.len() != rows || self.values.iter().any(|row| row.len() != columns) {
+            bail!("table of {rows} by {columns} index points holds {} rows of values that do not match", self.values.len());
+        }
+        let (i, u) = bracket(&self.index_1, slew_ps).map_err(|reason| anyhow::anyhow!("index_1: {reason}"))?;
+        let (j, v) = bracket(&self.index_2, load_ff).map_err(|reason| anyhow::anyhow!("index_2: {reason}"))?;
+        let at = |i: usize, j: usize| self.values[i.min(rows - 1)][j.min(columns - 1)];
+        let low = at(i, j) + (at(i, j + 1) - at(i, j)) * v;
+        let high = at(i + 1, j) + (at(i + 1, j + 1) - at(i + 1, j)) * v;
+        Ok(low + (high - low) * u)
+    }
+}
+
+/// The interval of an increasing index that holds a value, and the value's share of it.
+fn bracket(index: &[f64], value: f64) -> std::result::Result<(usize, f64), String> {
+    if index.windows(2).any(|pair| !(pair[1] > pair[0])) {
+        return Err(format!("{index:?} is not increasing"));
+    }
+    let (first, last) = (index[0], index[index.len() - 1]);
+    if !(value >= first && value <= last) {
+        return Err(format!("{value} lies outside {first} to {last}"));
+    }
+    if index.len() == 1 {
+        return Ok((0, 0.0));
+    }
+    let k = index.windows(2).position(|pair| value <= pair[1]).unwrap_or(index.len() - 2);
+    Ok((k, (value - index[k]) / (index[k + 1] - index[k])))
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -91,9 +124,9 @@ pub struct LeakageState {
 }
 
 /// Arc tables of one cell from its session log. A failed point fails the cell with the point named.
-pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &SessionLog, vdd: f64) -> Result<Vec<ArcTables>> {
-    if deck.slew_indexes.len() != grid.slews_ps.len() || deck.load_indexes.len() != grid.loads_ff.len() {
-        bail!("{cell}: the session ran part of the grid, so it cannot make whole tables");
+pub fn arc_tables(cell: &str, logic: &Logic, deck: &ArcDeck, log: &SessionLog, vdd: f64) -> Result<Vec<ArcTables>> {
+    if let Some(block) = deck.blocks.iter().find(|block| !block.whole()) {
+        bail!("{cell}: the session ran part of the grid of block {}, so it cannot make whole tables", block.id);
     }
     let mut failures = Vec::new();
     let mut out = Vec::new();
@@ -106,6 +139,7 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
             // delay, slew and energy per output edge
             let mut tables: [Option<(Table, Table, Table)>; 2] = [None, None];
             for block in deck.blocks.iter().filter(|b| b.arc == a && b.state == s) {
+                let grid = &block.grid;
                 let mut delay = vec![vec![f64::NAN; grid.loads_ff.len()]; grid.slews_ps.len()];
                 let mut slew = delay.clone();
                 let mut energy = delay.clone();
@@ -275,10 +309,58 @@ pub fn accept_operating_point(point: &OperatingPoint, vdd: f64) -> std::result::
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::plan::Grid;
     use crate::plan::ArcDeck;
 
     fn table(values: Vec<Vec<f64>>) -> Table {
         Table { index_1: vec![5.0, 10.0, 20.0], index_2: vec![1.0, 2.0, 4.0], values }
+    }
+
+    // corners 5, 13, 15 and 31, and no plane through any four points
+    fn uneven_table() -> Table {
+        Table {
+            index_1: vec![10.0, 20.0, 40.0],
+            index_2: vec![1.0, 2.0, 4.0],
+            values: vec![vec![5.0, 7.0, 13.0], vec![8.0, 11.0, 19.0], vec![15.0, 20.0, 31.0]],
+        }
+    }
+
+    #[test]
+    fn interpolation_off_the_grid_and_in_the_last_interval() {
+        let table = uneven_table();
+        let close = |got: f64, want: f64| assert!((got - want).abs() < 1e-12, "{got} against {want}");
+
+        // first interval, halfway on both axes: the mean of 5, 7, 8 and 11
+        close(table.interpolate(15.0, 1.5).unwrap(), 7.75);
+
+        // last interval, a quarter of the way on index_2 and three quarters on index_1:
+        // 11 + 8 * 0.25 = 13 and 20 + 11 * 0.25 = 22.75, then 13 + 9.75 * 0.75
+        close(table.interpolate(35.0, 2.5).unwrap(), 20.3125);
+
+        // the same shares on swapped axes would give 19.8125
+        assert!((table.interpolate(35.0, 2.5).unwrap() - 19.8125).abs() > 0.4);
+
+        // grid points and the far corner
+        close(table.interpolate(20.0, 2.0).unwrap(), 11.0);
+        close(table.interpolate(40.0, 4.0).unwrap(), 31.0);
+        close(table.interpolate(10.0, 4.0).unwrap(), 13.0);
+    }
+
+    #[test]
+    fn interpolation_refuses_points_outside_and_bad_tables() {
+        let table = uneven_table();
+        assert!(table.interpolate(40.001, 2.0).is_err());
+        assert!(table.interpolate(9.999, 2.0).is_err());
+        assert!(table.interpolate(20.0, 4.5).is_err());
+        assert!(table.interpolate(f64::NAN, 2.0).is_err());
+
+        let mut ragged = uneven_table();
+        ragged.values[1].pop();
+        assert!(ragged.interpolate(15.0, 1.5).is_err());
+
+        let mut unsorted = uneven_table();
+        unsorted.index_2 = vec![1.0, 4.0, 2.0];
+        assert!(unsorted.interpolate(15.0, 1.5).is_err());
     }
 
     #[test]
@@ -319,8 +401,17 @@ mod tests {
         let cell = crate::netlist::parse_cell(netlist, "TINV", "inline").unwrap();
         let logic = crate::logic::recognise(&cell).unwrap();
         let grid = Grid { slews_ps: vec![5.0, 10.0], loads_ff: vec![1.0, 2.0] };
-        let block = |id: &str, input_rise| crate::plan::Block { id: id.into(), arc: 0, state: 0, input_rise, output_rise: !input_rise };
-        let deck = ArcDeck { text: String::new(), blocks: vec![block("b0", true), block("b1", false)], slew_indexes: vec![0, 1], load_indexes: vec![0, 1] };
+        let block = |id: &str, input_rise| crate::plan::Block {
+            id: id.into(),
+            arc: 0,
+            state: 0,
+            input_rise,
+            output_rise: !input_rise,
+            grid: grid.clone(),
+            slew_indexes: vec![0, 1],
+            load_indexes: vec![0, 1],
+        };
+        let deck = ArcDeck { text: String::new(), blocks: vec![block("b0", true), block("b1", false)] };
         let mut text = String::new();
         for b in ["b0", "b1"] {
             for i in 0..2 {
@@ -356,8 +447,8 @@ mod tests {
 
     #[test]
     fn arc_tables_put_each_edge_in_its_table() {
-        let (logic, grid, deck, log) = inverter_session(&[]);
-        let arcs = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap();
+        let (logic, _, deck, log) = inverter_session(&[]);
+        let arcs = arc_tables("TINV", &logic, &deck, &log, 0.7).unwrap();
         let group = &arcs[0].groups[0];
         assert!(group.when.is_none());
         // input rise gives the output fall of b0, input fall the output rise of b1
@@ -400,13 +491,13 @@ mod tests {
 
     #[test]
     fn arc_tables_refuse_a_missing_or_bad_point() {
-        let (logic, grid, deck, log) = inverter_session(&[("-b1_slew[1,0]", 0.0)]);
-        let error = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap_err().to_string();
+        let (logic, _, deck, log) = inverter_session(&[("-b1_slew[1,0]", 0.0)]);
+        let error = arc_tables("TINV", &logic, &deck, &log, 0.7).unwrap_err().to_string();
         assert!(error.contains("printed no b1_slew[1,0]") && error.contains("10 ps, 1 fF"), "{error}");
-        let (logic, grid, deck, log) = inverter_session(&[("b0_slew[0,1]", 0.0)]);
-        assert!(arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap_err().to_string().contains("not positive"));
-        let (logic, grid, deck, log) = inverter_session(&[("b0_delay[0,1]", -1e-12)]);
-        let negative = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap()[0].groups[0].cell_fall.values[0][1];
+        let (logic, _, deck, log) = inverter_session(&[("b0_slew[0,1]", 0.0)]);
+        assert!(arc_tables("TINV", &logic, &deck, &log, 0.7).unwrap_err().to_string().contains("not positive"));
+        let (logic, _, deck, log) = inverter_session(&[("b0_delay[0,1]", -1e-12)]);
+        let negative = arc_tables("TINV", &logic, &deck, &log, 0.7).unwrap()[0].groups[0].cell_fall.values[0][1];
         assert!((negative + 1.0).abs() < 1e-9, "{negative}");
     }
 

@@ -14,7 +14,7 @@ pub fn specify_entry(slews: usize, loads: usize) -> (usize, usize) {
 }
 
 /// Module with the cell's function and, where tables are given, a specify block from them.
-pub fn write_module(logic: &Logic, model: Option<(&CellModel, &str)>, provenance: &str) -> String {
+pub fn write_module(logic: &Logic, model: Option<(&CellModel, &str)>, provenance: &str) -> anyhow::Result<String> {
     let mut ports: Vec<String> = logic.inputs.clone();
     ports.extend(logic.outputs.iter().map(|o| o.name.clone()));
     let mut out = format!("// {provenance}\n`timescale 1ps/1fs\nmodule {} ({});\n", logic.cell, ports.join(", "));
@@ -28,25 +28,32 @@ pub fn write_module(logic: &Logic, model: Option<(&CellModel, &str)>, provenance
         out.push_str(&format!("  assign {} = {};\n", output.name, verilog_expression(&output.function)));
     }
     if let Some((model, corner)) = model {
+        // the point is taken from the cell's shipped grid, which every refined pin grid holds
         let (i, j) = specify_entry(model.slews.len(), model.loads.len());
-        out.push_str(&format!(
-            "  // delays: the {corner} tables of the group without `when` at {} ps and {} fF\n  specify\n",
-            model.slews[i], model.loads[j]
-        ));
+        let (slew, load) = (model.slews[i], model.loads[j]);
+        out.push_str(&format!("  // delays: the {corner} tables of the group without `when` at {slew} ps and {load} fF\n  specify\n"));
         for arc in &model.arcs {
             let group = arc.groups.iter().find(|g| g.when.is_none()).unwrap_or(&arc.groups[0]);
+            let at = |table: &crate::tables::Table| -> anyhow::Result<f64> {
+                let row = table.index_1.iter().position(|&s| s == slew);
+                let column = table.index_2.iter().position(|&l| l == load);
+                match (row, column) {
+                    (Some(row), Some(column)) => Ok(table.values[row][column]),
+                    _ => anyhow::bail!("{} {}: the table's grid lacks {slew} ps or {load} fF", model.name, arc.pin),
+                }
+            };
             out.push_str(&format!(
                 "    ({} => {}) = ({}, {});\n",
                 arc.pin,
                 arc.output,
-                crate::liberty::number(group.cell_rise.values[i][j]),
-                crate::liberty::number(group.cell_fall.values[i][j])
+                crate::liberty::number(at(&group.cell_rise)?),
+                crate::liberty::number(at(&group.cell_fall)?)
             ));
         }
         out.push_str("  endspecify\n");
     }
     out.push_str("endmodule\n");
-    out
+    Ok(out)
 }
 
 #[cfg(test)]
@@ -94,9 +101,10 @@ mod tests {
             leakage: Vec::new(),
             slews: vec![5.0, 10.0, 20.0, 40.0],
             loads: vec![1.0, 2.0, 4.0],
+            timing_rungs: Vec::new(),
         };
         assert_eq!(specify_entry(4, 3), (2, 1));
-        let text = write_module(&logic, Some((&model, "tt")), "test");
+        let text = write_module(&logic, Some((&model, "tt")), "test").unwrap();
         // entry [2][1] is offset + 21, rise then fall
         assert!(text.contains("(A => Y) = (2021, 2121);"), "{text}");
         assert!(text.contains("(B => Y) = (3021, 3121);"), "{text}");

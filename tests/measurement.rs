@@ -345,7 +345,7 @@ fn inverter_supply_energy_is_the_load_cv2() -> Result<()> {
     };
     let rise_fj = supplied_fj(true)?;
     let fall_fj = supplied_fj(false)?;
-    let tables = tables::arc_tables(cell, &logic, &grid, &deck, &log, vdd)?;
+    let tables = tables::arc_tables(cell, &logic, &deck, &log, vdd)?;
     let power = &tables[0].power[0];
     let (rise_internal, fall_internal) = (power.rise_power.values[0][0], power.fall_power.values[0][0]);
     eprintln!(

@@ -6,7 +6,7 @@ use prong::logic::{self, Logic};
 use prong::netlist::FlatCell;
 use prong::ngspice::RunFolder;
 use prong::plan;
-use prong::tables;
+use prong::tables::{self, LeakageState};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -279,6 +279,12 @@ fn maj_cold_pivtol_rung_refused_and_klu_accepted() {
     }
 }
 
+/// The cells of the library that `prong characterise` builds.
+fn library_cells() -> Vec<String> {
+    config::Project::read(&root()).expect("prong.toml").cells
+}
+
+// Print each cell's lines in one piece, because the two library-wide tests run side by side.
 #[test]
 fn start_vectors_solve_at_tt_cold() {
     let started = Instant::now();
@@ -286,23 +292,82 @@ fn start_vectors_solve_at_tt_cold() {
     let corner = corner("tt_cold");
     models(&kit, &corner);
     let root = test_runs("start_vectors_solve_at_tt_cold");
+    let cells = library_cells();
     let mut failures = Vec::new();
-    for cell in ["INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R", "MAJx2_ASAP7_75t_R"] {
-        eprintln!("{cell} at {}: start vectors under '{}'", corner.name, plan::TIMING_OPTIONS);
-        let (_, logic) = characterise::load_cell(&kit, cell).expect("cell");
-        let results = characterise::check_start_vectors(&kit, &root, cell, &corner).expect("start vector session");
-        let solved = results.iter().filter(|(_, result)| result.is_ok()).count();
-        for (vector, result) in &results {
-            eprintln!("  {:<24} {}", logic::when_of(&logic.vector(*vector)), describe(result));
-            if let Err(reason) = result {
-                failures.push(format!("{cell} {}: {reason}", logic::when_of(&logic.vector(*vector))));
+    for (number, cell) in cells.iter().enumerate() {
+        let mut lines = vec![format!(
+            "{cell} ({} of {}) at {}: start vectors up the timing ladder",
+            number + 1,
+            cells.len(),
+            corner.name
+        )];
+        let session = characterise::load_cell(&kit, cell)
+            .and_then(|(_, logic)| Ok((logic, characterise::check_start_vectors(&kit, &root, cell, &corner)?)));
+        match session {
+            Ok((logic, results)) => {
+                if results.is_empty() {
+                    failures.push(format!("{cell} has no start vector"));
+                }
+                let solved = results.iter().filter(|(_, _, result)| result.is_ok()).count();
+                for (vector, rung, result) in &results {
+                    let when = logic::when_of(&logic.vector(*vector));
+                    lines.push(format!("  {when:<24} {rung:<8} {}", describe(result)));
+                    if let Err(reason) = result {
+                        failures.push(format!("{cell} {when}: {reason}"));
+                    }
+                }
+                lines.push(format!("  {solved} of {} start vectors accepted", results.len()));
+            }
+            Err(error) => {
+                lines.push(format!("  no start check: {error:#}"));
+                failures.push(format!("{cell}: {error:#}"));
             }
         }
-        eprintln!("  {solved} of {} start vectors accepted", results.len());
-        assert!(!results.is_empty(), "{cell} has no start vector");
+        eprintln!("{}", lines.join("\n"));
     }
-    eprintln!("  done in {:.1} s", started.elapsed().as_secs_f64());
+    eprintln!("start vectors at {}: done in {:.1} s", corner.name, started.elapsed().as_secs_f64());
     assert!(failures.is_empty(), "start vectors refused: {}", failures.join("; "));
+}
+
+/// Leakage of every vector of one cell, in a run folder of its own.
+fn cell_leakage(kit: &Kit, cell: &str, corner: &Corner, models: &Path, dir: &Path) -> anyhow::Result<Vec<LeakageState>> {
+    let (flat, logic) = characterise::load_cell(kit, cell)?;
+    let spiceinit = plan::spiceinit(&config::osdi_file(&kit.pdk_root));
+    let run = RunFolder::prepare(dir, &flat.spice, &spiceinit)?;
+    characterise::leakage_states(&run, &flat, &logic, corner, models)
+}
+
+#[test]
+fn leakage_vectors_pass_the_ladder_at_tt_cold() {
+    let test = "leakage_vectors_pass_the_ladder_at_tt_cold";
+    let started = Instant::now();
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let models = models(&kit, &corner);
+    let cells = library_cells();
+    let default_rung = plan::LEAKAGE_RUNGS[0].0;
+    let mut failures = Vec::new();
+    for (number, cell) in cells.iter().enumerate() {
+        let cell_started = Instant::now();
+        let mut lines = vec![format!("{cell} ({} of {}) at {}: leakage ladder", number + 1, cells.len(), corner.name)];
+        match cell_leakage(&kit, cell, &corner, &models, &test_runs(test).join(cell)) {
+            Ok(states) => {
+                let climbed: Vec<&LeakageState> = states.iter().filter(|state| state.rung != default_rung).collect();
+                lines.push(format!("  {} vectors, {} beyond the {default_rung} rung", states.len(), climbed.len()));
+                for state in climbed {
+                    lines.push(format!("  {:<24} rung {:<8} {:>10.3} pW", state.when, state.rung, state.power_pw));
+                }
+            }
+            Err(error) => {
+                lines.push(format!("  failed: {error:#}"));
+                failures.push(format!("{cell}: {error:#}"));
+            }
+        }
+        lines.push(format!("  {:.1} s", cell_started.elapsed().as_secs_f64()));
+        eprintln!("{}", lines.join("\n"));
+    }
+    eprintln!("leakage ladder at {}: done in {:.1} s", corner.name, started.elapsed().as_secs_f64());
+    assert!(failures.is_empty(), "{} of {} cells fail the leakage ladder: {}", failures.len(), cells.len(), failures.join("; "));
 }
 
 // The log parser's unit tests hold the case of a transient op inside a point.
