@@ -3,8 +3,8 @@
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand, ValueEnum};
 use prong::characterise::{self, Kit};
-use prong::config::{self, Project};
-use std::path::PathBuf;
+use prong::config::{self, Corner, Project};
+use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
 #[command(name = "prong", version, about = "Characterise ASAP7 cells with ngspice and write NLDM Liberty")]
@@ -29,7 +29,7 @@ enum Command {
         format: Format,
     },
     /// Characterise cells at corners and write build/lib/CORNER/prong_CORNER.lib
-    #[command(after_help = "With no option it builds the library of prong.toml, and with --sample CI's sample.\n\nExample:\n  prong characterise\n  prong characterise --sample --jobs 2\n  prong characterise --cells INVx1_ASAP7_75t_R --corners tt\n  prong characterise --sample --cells XOR2xp5_ASAP7_75t_L --session-only\n  prong characterise --sample --collect")]
+    #[command(after_help = "With no option it builds the library of prong.toml, and with --sample CI's sample.\n\nExample:\n  prong characterise\n  prong characterise --sample --jobs 2\n  prong characterise --cells INVx1_ASAP7_75t_R --corners tt\n  prong characterise --sample --cells XOR2xp5_ASAP7_75t_L --session-only\n  prong characterise --sample --collect\n  prong characterise --jobs-file build/jobs.txt")]
     Characterise {
         /// Cells, comma separated (default: prong.toml)
         #[arg(long, value_delimiter = ',')]
@@ -46,6 +46,9 @@ enum Command {
         /// Run no session; write the libraries from the records in build/runs
         #[arg(long, conflicts_with = "jobs")]
         collect: bool,
+        /// Run nothing; write one shell line a session to FILE, for GNU parallel or a job array
+        #[arg(long, value_name = "FILE", conflicts_with_all = ["collect", "session_only"])]
+        jobs_file: Option<PathBuf>,
         /// Parallel ngspice sessions (default: prong.toml, else one per core)
         #[arg(long)]
         jobs: Option<usize>,
@@ -84,8 +87,10 @@ fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Arcs { cell, format } => arcs(&cell, format),
-        Command::Characterise { cells, corners, sample, session_only, collect, jobs, project } => {
-            let mode = if collect {
+        Command::Characterise { cells, corners, sample, session_only, collect, jobs_file, jobs, project } => {
+            let mode = if let Some(path) = jobs_file {
+                Mode::JobsFile(path)
+            } else if collect {
                 Mode::Collect
             } else if session_only {
                 Mode::SessionOnly
@@ -148,9 +153,10 @@ enum Mode {
     Build,
     SessionOnly,
     Collect,
+    JobsFile(PathBuf),
 }
 
-fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, sample: bool, mode: Mode, jobs: Option<usize>, root: &std::path::Path) -> Result<()> {
+fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, sample: bool, mode: Mode, jobs: Option<usize>, root: &Path) -> Result<()> {
     let project = Project::read(root)?;
     let kit = Kit::from_env()?;
     let defined = config::read_corners(&project.specification)?;
@@ -159,6 +165,7 @@ fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, sample
     } else {
         (project.cells.clone(), project.corners.clone())
     };
+    let (given_cells, given_corners) = (cells.clone(), corners.clone());
     let cells = cells.unwrap_or(default_cells);
     let corner_names = corners.unwrap_or(default_corners);
     if cells.is_empty() || corner_names.is_empty() {
@@ -178,6 +185,11 @@ fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, sample
     if jobs == 0 {
         bail!("--jobs must be at least 1");
     }
+    if let Mode::JobsFile(path) = &mode {
+        let selection = Selection { sample, cells: given_cells, corners: given_corners };
+        return jobs_file(path, &project.root, &cells, &chosen, &selection, jobs);
+    }
+
     let command = std::env::args().collect::<Vec<_>>().join(" ");
     let summary = if mode == Mode::Collect {
         eprintln!("collecting {} cell(s) at {} corner(s) from build/runs", cells.len(), chosen.len());
@@ -186,21 +198,60 @@ fn characterise(cells: Option<Vec<String>>, corners: Option<Vec<String>>, sample
         eprintln!("characterising {} cell(s) at {} corner(s) with {jobs} worker(s)", cells.len(), chosen.len());
         characterise::build(&kit, &project.root, &cells, &chosen, jobs, &command, mode == Mode::Build)?
     };
-    eprintln!(
-        "{} session(s), {} point(s), {} failure(s), {:.0} s",
-        summary.sessions,
-        summary.points,
-        summary.failures.len(),
-        summary.seconds
-    );
+
+    // print one screen on standard error and the libraries on standard output
+    let log = characterise::write_failure_log(&project.root, &summary, &command)?;
+    for line in summary.lines(&log) {
+        eprintln!("{line}");
+    }
     for path in &summary.written {
         println!("{}", path.display());
     }
-    if !summary.failures.is_empty() {
-        for failure in &summary.failures {
-            eprintln!("failed: {failure}");
-        }
-        bail!("{} cell(s) at a corner failed or have no finished session; they are left out of the libraries above", summary.failures.len());
+    let failures = summary.failures().len();
+    if failures > 0 {
+        bail!("{failures} cell(s) at a corner failed or have no finished session; they are left out of the libraries above");
     }
+    Ok(())
+}
+
+/// The options that chose the cells and corners, given again to `--collect`.
+struct Selection {
+    sample: bool,
+    cells: Option<Vec<String>>,
+    corners: Option<Vec<String>>,
+}
+
+/// Write one session line for each cell at each corner, in the order a build runs them.
+fn jobs_file(path: &Path, root: &Path, cells: &[String], corners: &[Corner], selection: &Selection, jobs: usize) -> Result<()> {
+    let root = std::fs::canonicalize(root).with_context(|| format!("cannot resolve the project folder {}", root.display()))?;
+    let program = std::env::current_exe().context("cannot find the path of the running prong")?;
+    let mut text = String::new();
+    for corner in corners {
+        for cell in cells {
+            text.push_str(&characterise::job_line(&root, &program, cell, &corner.name)?);
+            text.push('\n');
+        }
+    }
+    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot write the jobs file {}: cannot make its folder", path.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write the jobs file {}", path.display()))?;
+
+    // repeat the selection in the collect line
+    let mut collect = vec![characterise::shell_word(&program.to_string_lossy()), "characterise".to_string()];
+    if selection.sample {
+        collect.push("--sample".to_string());
+    }
+    if let Some(cells) = &selection.cells {
+        collect.extend(["--cells".to_string(), characterise::shell_word(&cells.join(","))]);
+    }
+    if let Some(corners) = &selection.corners {
+        collect.extend(["--corners".to_string(), characterise::shell_word(&corners.join(","))]);
+    }
+    collect.push("--collect".to_string());
+    let file = characterise::shell_word(&path.to_string_lossy());
+    eprintln!("wrote {} session line(s) to {}; run them, then write the libraries:", cells.len() * corners.len(), path.display());
+    eprintln!("  parallel -j {jobs} < {file}");
+    eprintln!("  cd {} && {}", characterise::shell_word(&root.to_string_lossy()), collect.join(" "));
     Ok(())
 }

@@ -170,10 +170,28 @@ pub fn arc_tables(cell: &str, logic: &Logic, grid: &Grid, deck: &ArcDeck, log: &
         out.push(ArcTables { pin: arc.pin.clone(), output: arc.output.clone(), groups, power });
     }
     if !failures.is_empty() {
-        bail!("{} failed point(s), no value given to any:\n  {}", failures.len(), failures.join("\n  "));
+        return Err(FailedPoints(failures).into());
     }
     Ok(out)
 }
+
+/// The points of an arc session that gave no value, one line each, so a build can count them.
+#[derive(Debug)]
+pub struct FailedPoints(pub Vec<String>);
+
+impl FailedPoints {
+    pub fn count(&self) -> usize {
+        self.0.len()
+    }
+}
+
+impl std::fmt::Display for FailedPoints {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} failed point(s), no value given to any:\n  {}", self.0.len(), self.0.join("\n  "))
+    }
+}
+
+impl std::error::Error for FailedPoints {}
 
 /// The group without `when`: at every point the greatest delay and transition of the states.
 pub fn slowest_group(states: &[TimingGroup], sense: Sense) -> Result<TimingGroup> {
@@ -408,6 +426,17 @@ mod tests {
         let (logic, grid, deck, log) = inverter_session(&[("b0_delay[0,1]", -1e-12)]);
         let negative = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).unwrap()[0].groups[0].cell_fall.values[0][1];
         assert!((negative + 1.0).abs() < 1e-9, "{negative}");
+    }
+
+    #[test]
+    fn failed_points_keep_their_count_under_context() {
+        use anyhow::Context;
+        let (logic, grid, deck, log) = inverter_session(&[("-b1_slew[1,0]", 0.0), ("b0_slew[0,1]", 0.0), ("-b0_delay[1,1]", 0.0)]);
+        let error = arc_tables("TINV", &logic, &grid, &deck, &log, 0.7).context("TINV at tt").context("session").unwrap_err();
+        let found = error.chain().find_map(|cause| cause.downcast_ref::<FailedPoints>()).expect("FailedPoints in the chain");
+        assert_eq!(found.count(), 3);
+        assert!(format!("{error:#}").contains("session: TINV at tt: 3 failed point(s), no value given to any:\n  TINV A"), "{error:#}");
+        assert_eq!(error.downcast_ref::<FailedPoints>().map(FailedPoints::count), Some(3));
     }
 
     fn point(i_vdd: f64, i_vss: f64, input: f64, out: f64) -> OperatingPoint {
