@@ -607,7 +607,8 @@ fn solved_deck(
             ("RUNG", rung_name.to_string()),
             ("MODELS", models.display().to_string()),
             ("OPTIONS", options.to_string()),
-            ("TEMP", format!("{}", corner.temp)),
+            // a temperature sweep starts its operating point at the deck's own temperature
+            ("TEMP", if analysis.starts_with("dc temp") { format!("{TEMPERATURE_STEP_FROM_C}") } else { format!("{}", corner.temp) }),
             ("VDD", format!("{}", corner.vdd)),
             ("LEVEL_PARAMS", level_params(&logic.inputs)),
             ("INPUT_SOURCES", static_sources(&logic.inputs)),

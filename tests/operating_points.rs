@@ -574,3 +574,92 @@ fn gmin_stepped_start_matches_the_sparse_solver() {
         assert!((a - b).abs() <= 1e-4 * b.abs(), "{name}: {a} with KLU against {b} sparse");
     }
 }
+
+/// XOR2xp5_ASAP7_75t_R at tt_cold: pin A falling with B high starts from A and B high, where
+/// the KLU start is singular. The timing ladder must serve those points on the sparse solver
+/// and say so, and the rising edge, which KLU starts, must agree with the sparse solver.
+#[test]
+fn timing_ladder_serves_the_cold_xor_start_on_the_sparse_solver() {
+    let test = "timing_ladder_serves_the_cold_xor_start_on_the_sparse_solver";
+    let cell = "XOR2xp5_ASAP7_75t_R";
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let models = models(&kit, &corner);
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let (header, _, _) = characterise::cell_grid(&kit, cell, &corner).expect("grid");
+    let a = logic.arcs.iter().position(|arc| arc.pin == "A").expect("arc from A");
+    let state = logic.arcs[a].states.iter().position(|state| state.side == vec![("B".to_string(), true)]).expect("state B high");
+    let grid = plan::Grid { slews_ps: vec![20.0], loads_ff: vec![0.72, 1.44] };
+    let request = plan::BlockRequest { arc: a, state, grid, slew_indexes: vec![0], load_indexes: vec![0, 1] };
+
+    // the ladder: KLU first, then the sparse solver for the failed block
+    eprintln!("{test}: {cell} at tt_cold, A with B high, up the timing ladder");
+    let run = folder(&kit, &flat, &test_runs(test).join("ladder"));
+    let ladder = characterise::run_arc_ladder(&run, "arc", &flat, &logic, std::slice::from_ref(&request), &header, &corner, &models, &|_| {})
+        .expect("ladder session");
+    let first = prong::ngspice::parse_log(&std::fs::read_to_string(run.dir.join("arc.log")).expect("first rung's log"));
+    let names = |block: &str, j: usize| ["delay", "slew"].map(|q| format!("{block}_{q}[0,{j}]")).to_vec();
+    let fall = ladder.deck.blocks.iter().find(|block| !block.input_rise).expect("input fall block");
+    let rise = ladder.deck.blocks.iter().find(|block| block.input_rise).expect("input rise block");
+    for j in 0..2 {
+        let refused = first.values(&format!("{}[0,{j}]", fall.id), &names(&fall.id, j)).unwrap_err();
+        eprintln!("{test}: KLU refuses the fall at load {j}: {refused}");
+        assert!(refused.contains("Transient op"), "the KLU start no longer fails, so this case tests nothing: {refused}");
+        let served = ladder.log.values(&format!("{}[0,{j}]", fall.id), &names(&fall.id, j)).expect("the sparse rung serves the point");
+        eprintln!("{test}: sparse rung gives {:.3} ps delay, {:.3} ps slew", served[0] * 1e12, served[1] * 1e12);
+        assert!(served[0] > 0.0 && served[1] > 0.0);
+    }
+    assert_eq!(ladder.notes.len(), 1, "{:?}", ladder.notes);
+    assert!(ladder.notes[0].contains("input fall: 2 point(s) on the sparse rung"), "{}", ladder.notes[0]);
+
+    // the rise on both solvers
+    let (_, sparse_options) = plan::TIMING_RUNGS[1];
+    let sparse_deck = plan::arc_session(&flat, &logic, std::slice::from_ref(&request), &header, &corner, &models, 1.0, sparse_options).expect("deck");
+    let sparse = folder(&kit, &flat, &test_runs(test).join("sparse")).run("arc.sp", &sparse_deck.text).expect("sparse session");
+    let sparse_rise = sparse_deck.blocks.iter().find(|block| block.input_rise).expect("rise block");
+    for j in 0..2 {
+        let klu = ladder.log.values(&format!("{}[0,{j}]", rise.id), &names(&rise.id, j)).expect("KLU rise");
+        let other = sparse.values(&format!("{}[0,{j}]", sparse_rise.id), &names(&sparse_rise.id, j)).expect("sparse rise");
+        for (k, name) in ["delay", "slew"].iter().enumerate() {
+            eprintln!("{test}: rise {name} at load {j}: {:.4} ps KLU, {:.4} ps sparse", klu[k] * 1e12, other[k] * 1e12);
+            assert!((klu[k] - other[k]).abs() <= 1e-3 * other[k].abs(), "{name}: the solvers differ by more than 0.1 %");
+        }
+    }
+}
+
+/// AOI22xp33_ASAP7_75t_R at tt_cold: the temperature-step rung must serve the vector with every
+/// input high, which fails every other rung, and agree with the default solver within the 20 %
+/// of the nearest-temperature rule on every vector that both solve.
+#[test]
+fn temperature_step_rung_agrees_with_the_default_solver_at_tt_cold() {
+    let test = "temperature_step_rung_agrees_with_the_default_solver_at_tt_cold";
+    let cell = "AOI22xp33_ASAP7_75t_R";
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let models = models(&kit, &corner);
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let step = plan::LEAKAGE_RUNGS.iter().position(|(name, _)| *name == plan::TEMPERATURE_STEP_RUNG).expect("tempstep rung");
+    let vectors: Vec<usize> = (0..1usize << logic.inputs.len()).collect();
+    let run = folder(&kit, &flat, &test_runs(test));
+    let default_log = run.run("default.sp", &plan::leakage_deck(&flat, &logic, &vectors, 0, &corner, &models).expect("deck")).expect("default session");
+    let step_log = run.run("tempstep.sp", &plan::leakage_deck(&flat, &logic, &vectors, step, &corner, &models).expect("deck")).expect("tempstep session");
+    let accept = |log: &prong::ngspice::SessionLog, vector: usize| {
+        characterise::operating_point(&flat, &logic, log, vector).and_then(|point| tables::accept_operating_point(&point, corner.vdd))
+    };
+    let all_high = vectors.len() - 1;
+    let mut compared = 0;
+    for &vector in &vectors {
+        let when = logic::when_of(&logic.vector(vector));
+        let (stepped, default) = (accept(&step_log, vector), accept(&default_log, vector));
+        eprintln!("{test}: {when:<24} tempstep {}; default {}", describe(&stepped), describe(&default));
+        if vector == all_high {
+            assert!(stepped.is_ok(), "{when}: the tempstep rung does not serve the vector it is there for");
+        }
+        if let (Ok(stepped), Ok(default)) = (stepped, default) {
+            compared += 1;
+            assert!((stepped - default).abs() <= 0.2 * default, "{when}: {stepped:.3} pW stepped against {default:.3} pW");
+        }
+    }
+    eprintln!("{test}: {compared} vectors compared");
+    assert!(compared >= 8, "only {compared} vectors are solved by both");
+}

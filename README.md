@@ -17,7 +17,7 @@ You need a machine with the ASAP7 kit under `$PDK_ROOT` (netlists, ngspice model
 | jq, patch | reading Yosys's netlist, and planting the test fault |
 | `signoff` | the project's sign-off, which simulates the library again |
 
-Build PRONG and characterise the library of `prong.toml` (24 cells at `tt` and `ss`):
+Build PRONG and characterise the library of `prong.toml` (24 cells at the five corners of the specification):
 
 ```
 cargo build --release --locked
@@ -46,7 +46,26 @@ arc A1 -> Y (negative_unate, 3 states)
   ...
 ```
 
-`prong characterise` with no option builds the cells and corners of `[library]` in `prong.toml`, and `--sample` those of `[sample]`, which is CI's sample. `--cells` and `--corners` narrow the build, and `--jobs` sets the number of parallel ngspice sessions (one per core by default). Progress (sessions and points done) goes to standard error. The command writes these files.
+`prong characterise` with no option builds the cells and corners of `[library]` in `prong.toml`, which is the whole library at five corners, and `--sample` those of `[sample]`, which is CI's sample. `--cells` and `--corners` narrow the build, and `--jobs` sets the number of parallel ngspice sessions (one per core by default).
+
+Progress goes to standard error as a bar. On a terminal it is redrawn in place, and when standard error is a file or a batch log a line is printed every 30 s and at the end.
+
+```
+[##########----------]  50 %  sessions 0/2  points 148/294  failed 0  0:03 elapsed  ~0:03 left
+```
+
+The points are the arc points of every session (each state's two input edges over its pin's grid), counted from the netlists and the grid file before the first session starts. The time left is the time so far scaled by the points still to run over the points done, and it reads `~?` until the first point is done. `failed` counts the failed points of the sessions finished so far. A line is also printed as each session ends, with its points and time or the first line of its failure.
+
+At the end a summary of one screen gives a row for each corner (cells written of those asked, points and failed points), the totals with the wall time, and the cells left out with the first line of each reason. The first 10 are named and the rest are counted. The library paths go to standard output.
+
+```
+corner    cells     points  failed points
+tt          2/2        294              0
+ss          2/2        294              0
+total: 4 session(s), 588 points, 0 failed points, 0:02 wall time
+```
+
+The command writes these files.
 
 | Sample cell | Why it is in CI's sample |
 |---|---|
@@ -59,15 +78,45 @@ arc A1 -> Y (negative_unate, 3 states)
 |---|---|
 | `build/lib/CORNER/prong_CORNER.lib` | one library per corner, every flavour in it |
 | `build/verilog/CELL.v` | the cell's function and a `specify` block from its Liberty |
-| `build/runs/CORNER/CELL/` | the run folder of one cell at one corner: decks, `.spiceinit`, `cell.sp`, logs and `model.json` |
+| `build/runs/CORNER/CELL/` | the run folder of one cell at one corner: decks, `.spiceinit`, `cell.sp`, logs and `model.json`, or `failure.json` after a failed session |
+| `build/characterise.log` | every failure of the last `prong characterise`, in full |
 
-A cell whose session fails at any point is left out of the library, the failed points are listed with the cell, corner, arc, state, slew and load, and the command exits with status 1. No failed point is ever given a value.
+A cell whose session fails at any point is left out of its corner's library, and the command exits with status 1. No failed point is ever given a value. Every failure of the run is written in full to `build/characterise.log`, which the next run replaces. Each failed point is listed there with its cell, corner, arc, state, edge, slew and load. A session that fails for another reason, such as a leakage vector that fails every solver rung, is listed too, with 0 failed points. A failed session also leaves `failure.json` in its run folder, and `--collect` leaves that cell out with the same reason until a session of it succeeds.
 
 A finished session leaves `model.json`, its cell's tables, in its run folder, and a session that starts removes the one before. `--session-only` runs the sessions and writes no library, and `--collect` runs no session and writes the libraries and Verilog from those records. A cell or corner without a record is named, left out and makes the command exit with status 1. This is how the planted fault rebuilds one cell:
 
 ```
 prong characterise --sample --cells XOR2xp5_ASAP7_75t_L --session-only
 prong characterise --sample --collect
+```
+
+### Running the sessions elsewhere
+
+`--jobs-file FILE` runs nothing. It writes one shell line for each session of the chosen cells and corners, which are chosen as for a build (`[library]`, `--sample`, `--cells`, `--corners`). Every name is checked first, so an unknown cell or corner fails and no file is written. Each line changes to the project folder by its absolute path and runs the same `prong` binary, also by its absolute path, with `--session-only --jobs 1` for one cell at one corner. When every line has run, `--collect` with the same selection writes the libraries. With GNU parallel (`apt-get install parallel`) on this machine:
+
+```
+./target/release/prong characterise --jobs-file build/jobs.txt
+parallel -j 8 < build/jobs.txt
+./target/release/prong characterise --collect
+```
+
+In a Slurm job array with one task a line (`--array=1-120` for the 120 lines of the library in `prong.toml`), each task runs its own line:
+
+```
+sed -n "${SLURM_ARRAY_TASK_ID}p" build/jobs.txt | sh
+```
+
+The binary and the project folder must be at the same paths on every machine that runs a line, and `PDK_ROOT` and `FLOW_HOME` must be set there as for a build. `--jobs-file` cannot be given with `--collect` or `--session-only`, and a path that cannot be written fails with its name.
+
+### Grids
+
+Each pin has one grid, shared by all its states, so the group without `when` can take the slowest state at every point. The grids start from the index vectors that the cell's own timing groups carry in the shipped Liberty of its flavour and process (`tt_cold` and `tt_hot` take the TT file), and `prong characterise --refine` refines them. For each interval of each axis it simulates the midpoint at every point of the other axis and compares it with linear interpolation between the interval's ends. Every delay and transition table of every state, and of the group without `when`, is checked. Where interpolation misses by more than half of the specification's bound (the larger of `arc_error_pct` and `arc_error_ps` in `signoff/asap7.limits.toml`), the midpoint joins the axis, and the check runs again on the new intervals until none misses or the axis holds 10 points. Each session writes `refine.log` in its run folder with the edges of each pass.
+
+The refined grids are written to `grids/asap7.toml`, whose first line names the command that wrote it, and every build reads them. A build fails for a cell whose grid is missing or no longer holds the shipped points, and names the `--refine` command to run. `--refine` with `--cells` and `--corners` rewrites only those entries.
+
+```
+./target/release/prong characterise --refine
+./target/release/prong characterise --refine --cells AOI22xp33_ASAP7_75t_R --corners tt
 ```
 
 Corners are defined once, in the specification's limits file `signoff/asap7.limits.toml`.
@@ -138,7 +187,9 @@ Each cell at each corner runs three ngspice sessions in its run folder, each loa
 
 Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time is four times an estimate from the neighbour's delay and transition, scaled up by the load where the neighbour's was lighter, and a `stop when` breakpoint ends each transient once the input edge is over and the output has passed 99 % of its swing, so the supply charge holds the whole edge. A point whose output has not got that far by the stop time fails. A singular matrix at the start is accepted only when ngspice's gmin or source stepping takes it up on the next line.
 
-A leakage vector whose operating point fails is solved again with `noopiter`, then `klu`, then `pivtol=1e-20 pivrel=1e-5`. An answer is accepted only when no transient operating point was used, the source currents balance within 1 pA or 1 %, every input current is below 1 nA and every output lies within 10 % of its rail. The rung that served is written as a comment on each `leakage_power` group.
+A point that fails is run again on the sparse solver (`.option sparse abstol=1e-9`), and the rung that served each such point is written as a comment on its cell in the Liberty. At -40 C the KLU start of XOR2xp5_ASAP7_75t_R with A and B high stops at a singular matrix, while the sparse solver converges there, and the two solvers agree within 0.001 ps where both converge.
+
+A leakage vector whose operating point fails is solved again with `noopiter`, then `klu`, then `pivtol=1e-20 pivrel=1e-5`, and last with a DC sweep of temperature from 25 C to the corner's temperature in steps of 5 C on the default solver (`tempstep`), where each step starts from the one before. An answer is accepted only when no transient operating point was used, the source currents balance within 1 pA or 1 %, every input current is below 1 nA and every output lies within 10 % of its rail. The rung that served is written as a comment on each `leakage_power` group.
 
 For a pin with several sensitising states, the Liberty holds one timing group per state with `when` and `sdf_cond`, and one group without `when` that holds, at every table point, the greatest delay and the greatest transition over the states. Its sense is the states' common sense, or `non_unate` where they differ (XOR2xp5). Each state also has an `internal_power` group with `rise_power` and `fall_power` tables for the output's edges, with `when` where the pin has several states. `doc/shipped_differences.rst` lists where the written Liberty differs in form from the shipped library.
 
