@@ -579,9 +579,13 @@ def bench_folder(run_dir, out_dir, core, style, limit=None, keys_wanted=None):
                for name in ("delay", "slew")
                if name in session_points[k].values and name in point_results[k].values
                and abs(float(session_points[k].values[name]) - float(point_results[k].values[name])) > TOLERANCE_S]
+    identical = {name: sum(1 for k in chosen if k in session_points and k in point_results
+                           and name in point_results[k].values
+                           and session_points[k].values.get(name) == point_results[k].values[name])
+                 for name in ("delay", "slew")}
     ok = not failures and not mismatched and not too_far
     return {"session": session, "per_point": per_point, "total": len(keys), "failures": failures,
-            "worst": worst, "mismatched": mismatched, "too_far": too_far, "ok": ok, "compared": len(chosen)}
+            "worst": worst, "identical": identical, "mismatched": mismatched, "too_far": too_far, "ok": ok, "compared": len(chosen)}
 
 
 def report(result, args=None):
@@ -596,8 +600,9 @@ def report(result, args=None):
     for line in result["too_far"][:20]:
         say(f"DIFFERS  {line}")
     for name, (diff, key) in result["worst"].items():
-        where = f" at {key[0]}[{key[1]},{key[2]}]" if key else ""
-        say(f"largest {name} difference, per-point against session: {diff * 1e12:.6f} ps{where}")
+        where = f" at {key[0]}[{key[1]},{key[2]}]" if key and diff > 0 else ""
+        say(f"largest {name} difference, per-point against session: {diff * 1e12:.6f} ps{where}; "
+            f"identical as printed at {result['identical'][name]} of {result['compared']} points")
     say(f"step and stop time: {result['compared'] - len(result['mismatched'])} of {result['compared']} "
         "points identical as printed" if not result["mismatched"] else
         f"step and stop time: {len(result['mismatched'])} differences")
