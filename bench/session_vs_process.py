@@ -13,7 +13,10 @@ Characterises one cell at one corner (AOI22xp33_ASAP7_75t_R at tt by default) tw
 Both variants get the same two extra lines per block: `echo "bN_tstop[$i,$j] = $&tstop"`
 after the point marker, and `rusage trantime` after `tran`. `reset` builds a new circuit and
 with it new statistics, so `rusage trantime` right after `tran` gives that transient's own
-analysis time in both variants (ngspice counts it as user CPU time of its process).
+analysis time in both variants. The ngspice 45 build here measures it as elapsed time (it
+has no getrusage; a transient stopped with SIGSTOP for 2 s reports 2 s more), so the script
+prints the transient's share of both the CPU time and the wall time of the processes, and
+the time they spent off their core (wall - CPU), which shows whether another process shared it.
 
 Both runs go to one core (taskset -c K), one process at a time. The script compares every
 point's delay and slew (at most 0.01 ps apart), its step and its stop time (identical as
@@ -340,13 +343,18 @@ class Run:
     system: float = 0.0
     tran: float = 0.0
     loop: float = 0.0  # per-point: the loop's elapsed time, this script's work between processes included
+    busy: float = float("nan")  # the share of the whole machine's CPU time that was busy during the run
 
     @property
     def cpu(self):
         return self.user + self.system
 
+    @property
+    def off_core(self):
+        return self.wall - self.cpu
 
-def run_ngspice(folder, deck_name, core, on_wait=None):
+
+def run_ngspice(folder, deck_name, core):
     """`taskset -c CORE ngspice -b DECK` in the folder, stdout to DECK.log and stderr to
     DECK.err. Returns (exit code, wall seconds, user seconds, system seconds)."""
     stem = Path(deck_name).stem
@@ -358,6 +366,22 @@ def run_ngspice(folder, deck_name, core, on_wait=None):
         wall = time.perf_counter() - start
     child.returncode = os.waitstatus_to_exitcode(status)
     return child.returncode, wall, usage.ru_utime, usage.ru_stime
+
+
+def machine_ticks():
+    """(busy, total) clock ticks of all cores from /proc/stat, or None where there is none."""
+    try:
+        fields = [int(f) for f in Path("/proc/stat").read_text().splitlines()[0].split()[1:9]]
+    except (OSError, ValueError, IndexError):
+        return None
+    idle = fields[3] + fields[4]
+    return sum(fields) - idle, sum(fields)
+
+
+def busy_share(before, after):
+    if before is None or after is None or after[1] <= before[1]:
+        return float("nan")
+    return 100.0 * (after[0] - before[0]) / (after[1] - before[1])
 
 
 def stderr_failures(path):
@@ -414,6 +438,7 @@ def run_points(folder, deck, keys, presets, core, style, label="per-point"):
     for key in keys:
         name = f"{key[0]}_{key[1]}_{key[2]}.sp"
         (folder / name).write_text(point_text(deck, *key, presets[key], style))
+    ticks = machine_ticks()
     started = time.perf_counter()
     last = started
     for n, key in enumerate(keys, 1):
@@ -442,6 +467,7 @@ def run_points(folder, deck, keys, presets, core, style, label="per-point"):
             last = now
     run.points = len(keys)
     run.loop = time.perf_counter() - started
+    run.busy = busy_share(ticks, machine_ticks())
     return run, results, failures
 
 
@@ -499,12 +525,22 @@ def prong_path(args):
     return Path(args.prong).resolve() if args.prong else ROOT / "target/release/prong"
 
 
+def set_nice(niceness):
+    """The niceness of this script, which the ngspice processes it starts inherit."""
+    if niceness == 0:
+        return
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, niceness)
+    except OSError as error:
+        raise BenchError(f"cannot set niceness {niceness} ({error.strerror}); a negative one needs root")
+
+
 def default_core():
     return max(os.sched_getaffinity(0))
 
 
-def share(run):
-    return 100.0 * run.tran / run.cpu if run.cpu > 0 else float("nan")
+def percent(part, whole):
+    return 100.0 * part / whole if whole > 0 else float("nan")
 
 
 def benchmark(args):
@@ -515,10 +551,12 @@ def benchmark(args):
     version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
     version = next(iter(re.findall(r"ngspice-\S+", version)), "ngspice (version unknown)")
     say(f"cell     {args.cell} at {args.corner}, {version}, core {args.core}, per-point style {args.style}")
-    say("load     average %.2f %.2f %.2f over 1, 5, 15 min at the start, on %d cores" % (*os.getloadavg(), os.cpu_count()))
+    say("load     average %.2f %.2f %.2f over 1, 5, 15 min at the start, on %d cores; ngspice at nice %d"
+        % (*os.getloadavg(), os.cpu_count(), args.nice))
     run_dir = ROOT / "build/runs" / args.corner / args.cell
     if not args.reuse:
         run_prong(prong, Path("."), args.cell, args.corner)
+    set_nice(args.nice)
     result = bench_folder(run_dir, ROOT / "build/bench", args.core, args.style, args.points)
     result["elapsed"] = time.perf_counter() - started
     report(result, args)
@@ -548,8 +586,9 @@ def bench_folder(run_dir, out_dir, core, style, limit=None, keys_wanted=None):
     session_dir = out_dir / "session"
     copy_run_folder(run_dir, session_dir)
     say(f"session: {session_dir}, 1 process, {len(keys)} points")
+    ticks = machine_ticks()
     code, wall, user, system = run_session(session_dir, session_text(timed), len(keys), core)
-    session = Run("session", 1, len(keys), wall, user, system)
+    session = Run("session", 1, len(keys), wall, user, system, busy=busy_share(ticks, machine_ticks()))
     failures = []
     session_points = parse_log(read_log(session_dir / "arc.log"), f"{session_dir / 'arc.log'}")
     failures += check_points(session_points, keys, "session", need=("delay", "slew", "step", "tstop"), timed=True)
@@ -608,27 +647,41 @@ def report(result, args=None):
         f"step and stop time: {len(result['mismatched'])} differences")
     say()
     head = (f"{'run':<10} {'processes':>9} {'points':>6} {'wall time (s)':>13} {'CPU time (s)':>12} "
-            f"{'transient analysis (s)':>22} {'share (%)':>9}")
+            f"{'off core (s)':>12} {'transient analysis (s)':>22} {'share of CPU (%)':>16} {'share of wall (%)':>17} "
+            f"{'machine busy (%)':>16}")
     say(head)
     say("-" * len(head))
     for run in (session, per_point):
         say(f"{run.name:<10} {run.processes:>9} {run.points:>6} {run.wall:>13.2f} {run.cpu:>12.2f} "
-            f"{run.tran:>22.2f} {share(run):>9.1f}")
+            f"{run.off_core:>12.2f} {run.tran:>22.2f} {percent(run.tran, run.cpu):>16.1f} "
+            f"{percent(run.tran, run.wall):>17.1f} {run.busy:>16.0f}")
     say()
     per_session = session.wall / session.points
     per_process = per_point.wall / per_point.points if per_point.points else float("nan")
+    cpu_session = session.cpu / session.points
+    cpu_process = per_point.cpu / per_point.points if per_point.points else float("nan")
     if per_point.points == total:
-        say(f"ratio of wall times, per-point / session: {per_point.wall / session.wall:.2f}")
+        say(f"ratio of wall times, per-point / session: {per_point.wall / session.wall:.2f} "
+            f"(of CPU times: {per_point.cpu / session.cpu:.2f})")
     else:
         say(f"ratio of wall times PER POINT (per-point ran {per_point.points} of {total} points), "
-            f"per-point / session: {per_process / per_session:.2f}")
+            f"per-point / session: {per_process / per_session:.2f} (of CPU times: {cpu_process / cpu_session:.2f})")
     say(f"wall per point: session {per_session * 1e3:.1f} ms, per-point {per_process * 1e3:.1f} ms; "
         f"outside the transient: session {(session.wall - session.tran) / session.points * 1e3:.1f} ms, "
         f"per-point {(per_point.wall - per_point.tran) / max(per_point.points, 1) * 1e3:.1f} ms")
     say("wall time: each ngspice process from spawn to exit, summed; CPU time: user + system of the "
-        "processes (wait4);")
-    say("transient analysis: the sum of ngspice's `rusage trantime` over the points, user CPU time; "
-        "share = transient analysis / CPU time.")
+        "processes (wait4); off core: wall - CPU;")
+    say(f"machine busy: the share of all {os.cpu_count()} cores' time that was not idle during the run "
+        "(/proc/stat), this run's own core included.")
+    say("transient analysis: ngspice's `rusage trantime` summed over the points; this ngspice build "
+        "measures it as elapsed time,")
+    say("  so share of CPU (transient analysis / CPU time) holds only while off core is near 0; "
+        "share of wall compares elapsed with elapsed.")
+    for run in (session, per_point):
+        if run.off_core > max(0.03 * run.wall, 0.5):
+            say(f"WARNING  the {run.name} run spent {run.off_core:.1f} s of {run.wall:.1f} s off its core: "
+                "other processes shared it, so its wall time and shares are inflated; rerun on a quiet "
+                "machine or another --core")
     say(f"the per-point loop took {per_point.loop:.2f} s with this script's work between the processes")
     if "elapsed" in result:
         say(f"the benchmark took {result['elapsed']:.0f} s" + ("" if args.reuse else ", prong characterise included"))
@@ -775,6 +828,9 @@ def main():
     parser.add_argument("--style", choices=STYLES, default="netlist",
                         help="per-point decks: 'netlist' writes the point's values into .param and loads the "
                              "circuit once (default); 'reset' keeps the block's alterparam and reset")
+    parser.add_argument("--nice", type=int, default=0, metavar="N",
+                        help="run the timed ngspice processes at this niceness, e.g. -20 (needs root) so that "
+                             "other work on a busy machine leaves their core alone; default 0")
     parser.add_argument("--reuse", action="store_true",
                         help="skip prong characterise and use the run folder it left in build/runs")
     parser.add_argument("--cell", default=CELL, help=argparse.SUPPRESS)
