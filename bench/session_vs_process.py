@@ -1,31 +1,5 @@
 #!/usr/bin/env python3
-"""Session loop against one ngspice process per point, on the same decks.
-
-Characterises one cell at one corner (AOI22xp33_ASAP7_75t_R at tt by default) twice:
-
-1. session: the arc session deck arc.sp as PRONG writes it, one ngspice process that runs
-   every point with alterparam and reset;
-2. per-point: one ngspice process per (block, slew index, load index), each deck made from
-   arc.sp by keeping that point's block, cutting its foreach lists to the point and presetting
-   the row variables (rowt, rowd, rowl) to the slew, delay and load of the neighbour that the
-   session measured before it, so that the deck computes the session's step and stop time.
-
-Both variants get the same two extra lines per block: `echo "bN_tstop[$i,$j] = $&tstop"`
-after the point marker, and `rusage trantime` after `tran`. `reset` builds a new circuit and
-with it new statistics, so `rusage trantime` right after `tran` gives that transient's own
-analysis time in both variants. The ngspice 45 build here measures it as elapsed time (it
-has no getrusage; a transient stopped with SIGSTOP for 2 s reports 2 s more), so the script
-prints the transient's share of both the CPU time and the wall time of the processes, and
-the time they spent off their core (wall - CPU), which shows whether another process shared it.
-
-Both runs go to one core (taskset -c K), one process at a time. The script compares every
-point's delay and slew (at most 0.01 ps apart), its step and its stop time (identical as
-printed) and fails if any point fails or differs. Python 3 standard library only.
-
-    python3 bench/session_vs_process.py                 # the full benchmark
-    python3 bench/session_vs_process.py --points 50     # quick try: ratio per point
-    python3 bench/session_vs_process.py --self-test     # checks in seconds on INVx1
-"""
+"""Session loop against one ngspice process per point, on the same decks."""
 
 import argparse
 import os

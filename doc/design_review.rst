@@ -93,8 +93,8 @@ Review of later changes
    * - DR13
      - The planned 'tool:' row for sign-off at -40 C rested on a netlist difference.
      - high
-     - Not built yet, because no corner below 0 C is characterised.
-     - Not built: ``asap7:liberty:tt_cold/present``.
+     - Sign-off raises every resistor below 0.05 Ohm to 0.05 Ohm in the file of the ``netlist`` key as well, so that key cannot give it the kit's own values. With PRONG's converted netlist, NAND3xp33_ASAP7_75t_R at ``tt_cold`` runs every transient in sign-off and is judged on it. MAJx2_ASAP7_75t_R fails there on both netlists and stands in ``signoff/pending`` under its ``run`` item with a 'tool:' reason.
+     - ``signoff_netlist::converted_netlist_gives_kit_delays_at_tt`` (sign-off's values on the two netlists of both cells at ``tt`` agree within 0.05 ps or 0.5 %) and ``signoff_netlist::hand_deck_matches_cold_liberty`` (a deck written by hand for MAJx2_ASAP7_75t_R at ``tt_cold``, A rising with B high and C low, 40 ps and 11.52 fF, against the written table).
    * - DR14
      - The VDD leakage reading depends on the solver.
      - medium

@@ -193,6 +193,16 @@ A leakage vector whose operating point fails is solved again with `noopiter`, th
 
 For a pin with several sensitising states, the Liberty holds one timing group per state with `when` and `sdf_cond`, and one group without `when` that holds, at every table point, the greatest delay and the greatest transition over the states. Its sense is the states' common sense, or `non_unate` where they differ (XOR2xp5). Each state also has an `internal_power` group with `rise_power` and `fall_power` tables for the output's edges, with `when` where the pin has several states. `doc/shipped_differences.rst` lists where the written Liberty differs in form from the shipped library.
 
+## Benchmark
+
+`bench/session_vs_process.py` measures what the session loop saves over running one ngspice process per point. It runs `prong characterise --cells AOI22xp33_ASAP7_75t_R --corners tt --session-only --jobs 1`, then times two runs on one core (`taskset`), one process at a time: the arc session deck as PRONG writes it, and one deck per point cut from that session deck. Each per-point deck carries the point's levels, slew and load in its `.param` lines and has its row variables preset to the neighbour that the session measured before it, so it gets the same step and stop time.
+
+```
+python3 bench/session_vs_process.py
+```
+
+It takes about four minutes and prints the commit, the command line and a table of wall time, CPU time, transient analysis time and their shares for both runs, with the ratio of wall times. It exits 1 if any point fails, if any delay or slew differs by more than 0.01 ps, or if any step or stop time differs, because then the two runs are not on the same decks. Use `--prong PATH` for another binary, `--points N` for a quick try (the ratio is then per point), `--nice -20` on a busy machine (as root) so other processes leave the core alone, and `--self-test` for a check of a few seconds on INVx1_ASAP7_75t_R. Outputs go to `build/bench/`. This ngspice build reports `rusage trantime` as elapsed time, so the shares hold only while the "off core" column is near zero.
+
 ## Sign-off and open items
 
 `signoff/sample.toml` judges the cells that CI builds at `tt` and `ss`, and `signoff/asap7.toml` judges the whole library. Each includes its locked specification (`signoff/sample.limits.toml`, `signoff/asap7.limits.toml`), which is a copy of the project's lock and must not be edited. Run them from the project's root after the matching build:
@@ -203,6 +213,8 @@ For a pin with several sensitising states, the Liberty holds one timing group pe
 ```
 
 Both list the planted fault `tests/faults/drop_side_state.patch`, which sign-off applies to a copy of the project. It leaves the state B out of XOR2xp5 pin A, rebuilds the binary and the XOR2xp5 sessions, and must make the `arcs` check fail. `reports/faults.md` gives its margin, and `reports/library.md` the verdict on the whole library.
+
+At `tt_cold`, sign-off's own netlist of NAND3xp33_ASAP7_75t_R finds no operating point for some of its transients, while PRONG's converted netlist runs them all, so `signoff/asap7.toml` judges that cell on the converted netlist (`build/runs/CORNER/CELL/cell.sp`, the netlist PRONG simulated at that corner). `tests/signoff_netlist.rs` runs `signoff/netlist_tt_kit.toml` and `signoff/netlist_tt_converted.toml`, which judge MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at `tt` on the kit's and on the converted netlist, and fails when any of sign-off's ngspice values differ between the two by more than both 0.05 ps and 0.5 %. MAJx2_ASAP7_75t_R at `tt_cold` fails in sign-off on both netlists and stands in `signoff/pending` with its reason. `signoff/majx2_cold_kit.toml` and `signoff/majx2_cold_converted.toml` show it, and a deck written by hand in `tests/cases/signoff_netlist/` checks one point of that cell's `tt_cold` tables.
 
 `synth/map.sh LIB...` maps `synth/designs/adder4.v` with each library given, writes the netlist to `build/synth/CORNER/`, and fails when Yosys fails or a cell outside the library remains:
 
