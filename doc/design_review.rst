@@ -237,7 +237,7 @@ Found while testing
      - Histogram files lead with the study's name. Both studies were run again at commit c459a3e into the same folder, and every points file of the BUFx4 study came out identical to the run at ddf662b.
      - ``src/noise/document.rs::report_names_every_arc_and_its_files``, which writes a second study into the same folder and checks that the first study's file is unchanged.
    * - T10
-     - The first build at ``tt_cold`` left two cells out. The KLU start of XOR2xp5_ASAP7_75t_R with A and B high stops at a singular matrix on ``n_b_3``, gmin and source stepping fail and the transient operating point fails, so 98 points of pin A falling and pin B falling failed. The same operating point converges with KLU when the sources are written as numbers instead of parameters, so the failure turns on rounding and no option set converges every case. AOI22xp33_ASAP7_75t_R with every input high failed every leakage rung: the default solver and ``klu`` reached an answer only through the transient operating point, with VDD at -2 pA and VSS at -294 pA, which does not balance, and ``noopiter`` and ``pivtol`` failed outright.
+     - The first build at ``tt_cold`` left two cells out. The KLU start of XOR2xp5_ASAP7_75t_R with A and B high stops at a singular matrix on ``n_b_3``, gmin and source stepping fail and the transient operating point fails, so 98 points of pin A falling and pin B falling failed, and so did pin A's falling edge in the pin-capacitance session. The same operating point converges with KLU when the sources are written as numbers instead of parameters, so the failure turns on rounding and no option set converges every case. AOI22xp33_ASAP7_75t_R with every input high failed every leakage rung: the default solver and ``klu`` reached an answer only through the transient operating point, with VDD at -2 pA and VSS at -294 pA, which does not balance, and ``noopiter`` and ``pivtol`` failed outright.
      - high
-     - The timing runs climb a ladder of two rungs. A block with a failed point runs again on the sparse solver (``.option sparse abstol=1e-9``), and each served point replaces the failed one, with the rung written as a comment on the cell in the Liberty. The leakage ladder gains a last rung, ``tempstep``, which solves the operating point at 25 C and sweeps the temperature to the corner's in 5 C steps, each from the one before, on the default solver. Its last point is a DC solution with no transient start.
-     - ``operating_points::timing_ladder_serves_the_cold_xor_start_on_the_sparse_solver`` (KLU refuses both points, the sparse rung serves them, and on the rising edge the two solvers agree within 0.0001 ps). ``operating_points::temperature_step_rung_agrees_with_the_default_solver_at_tt_cold`` (the rung serves the all-high vector at 2.019 pW, and on the 13 vectors that both solve it lies within 10 % of the default solver). ``operating_points::start_vectors_solve_at_tt_cold`` and ``leakage_vectors_pass_the_ladder_at_tt_cold`` over all 24 cells.
+     - The timing runs climb a ladder of two rungs. A block with a failed point runs again on the sparse solver (``.option sparse abstol=1e-9``), and each served point replaces the failed one, with the rung written as a comment on the cell in the Liberty. The pin-capacitance session takes a failed edge from the same session run on the sparse solver. The leakage ladder gains a last rung, ``tempstep``, which solves the operating point at 25 C and sweeps the temperature to the corner's in 5 C steps, each from the one before, on the default solver. Its last point is a DC solution with no transient start.
+     - ``operating_points::timing_ladder_serves_the_cold_xor_start_on_the_sparse_solver`` (KLU refuses both points, the sparse rung serves them, and on the rising edge the two solvers agree within 0.0001 ps). ``operating_points::capacitance_ladder_serves_the_cold_xor_start_on_the_sparse_solver``. ``operating_points::temperature_step_rung_agrees_with_the_default_solver_at_tt_cold`` (the rung serves the all-high vector at 2.019 pW, and on the 13 vectors that both solve it lies within 10 % of the default solver). ``operating_points::start_vectors_solve_at_tt_cold`` and ``leakage_vectors_pass_the_ladder_at_tt_cold`` over all 24 cells.

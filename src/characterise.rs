@@ -149,8 +149,9 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, gr
     }
     let slowest = *grid.slews_ps.last().ok_or_else(|| anyhow!("{cell}: empty slew grid"))?;
     let smallest = grid.loads_ff[0];
-    let cap_deck = plan::pin_cap_deck(&flat, &logic.inputs, &cap_states, slowest, smallest, &header, corner, &models)?;
-    let cap_log = folder.run("pin_cap.sp", &cap_deck.text)?;
+    let (cap_deck, cap_log, cap_notes) = run_cap_ladder(&folder, &flat, &logic.inputs, &cap_states, slowest, smallest, &header, corner, &models)?;
+    let mut timing_rungs = ladder.notes;
+    timing_rungs.extend(cap_notes);
     let capacitances = tables::pin_capacitances(cell, &cap_deck, &cap_log).with_context(|| format!("{cell} at {}", corner.name))?;
 
     let leakage = leakage_states(&folder, &flat, &logic, corner, &models).with_context(|| format!("{cell} at {}", corner.name))?;
@@ -164,8 +165,54 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, gr
         leakage,
         slews: grid.slews_ps,
         loads: grid.loads_ff,
-        timing_rungs: ladder.notes,
+        timing_rungs,
     })
+}
+
+/// The pin-capacitance session run up the timing ladder: each edge that fails is taken from the
+/// same session run again on the next rung, as `pin_cap_RUNG.sp`.
+#[allow(clippy::too_many_arguments)]
+pub fn run_cap_ladder(
+    folder: &RunFolder,
+    flat: &FlatCell,
+    inputs: &[String],
+    cap_states: &[(String, Vec<(String, bool)>)],
+    slowest: f64,
+    smallest: f64,
+    header: &Header,
+    corner: &Corner,
+    models: &Path,
+) -> Result<(plan::CapDeck, SessionLog, Vec<String>)> {
+    let (_, first_options) = plan::TIMING_RUNGS[0];
+    let cap_deck = plan::pin_cap_deck(flat, inputs, cap_states, slowest, smallest, header, corner, models, first_options)?;
+    let mut cap_log = folder.run("pin_cap.sp", &cap_deck.text)?;
+    let mut notes = Vec::new();
+
+    // run the session again on each later rung while an edge fails, and take those edges from it
+    for (rung_name, options) in plan::TIMING_RUNGS.iter().skip(1) {
+        let failed: Vec<&plan::CapBlock> = cap_deck.blocks.iter().filter(|block| cap_log.values(&block.id, &[]).is_err()).collect();
+        if failed.is_empty() {
+            break;
+        }
+        let retry_deck = plan::pin_cap_deck(flat, inputs, cap_states, slowest, smallest, header, corner, models, options)?;
+        let retry_log = folder.run(&format!("pin_cap_{rung_name}.sp"), &retry_deck.text)?;
+        for block in failed {
+            let Some(point) = retry_log.points.iter().find(|point| point.id == block.id) else {
+                continue;
+            };
+            let mut point = point.clone();
+            if let Some(reason) = retry_log.prelude_failure.clone().or(point.failure.take()) {
+                point.failure = Some(format!("{rung_name} rung: {reason}"));
+            } else {
+                notes.push(format!("pin {} {} capacitance on the {rung_name} rung ({options})", block.pin, if block.rise { "rise" } else { "fall" }));
+            }
+            match cap_log.points.iter_mut().find(|slot| slot.id == block.id) {
+                Some(slot) => *slot = point,
+                None => cap_log.points.push(point),
+            }
+        }
+    }
+    Ok((cap_deck, cap_log, notes))
 }
 
 /// An arc session run up the timing ladder, with the log of each failed point replaced by the

@@ -454,6 +454,7 @@ pub fn pin_cap_deck(
     header: &Header,
     corner: &Corner,
     models: &Path,
+    options: &str,
 ) -> Result<CapDeck> {
     let shape = edge_shape(&header.driver_waveform)?;
     let (main, block_template) = split_template(PIN_CAP_TEMPLATE)?;
@@ -492,7 +493,7 @@ pub fn pin_cap_deck(
             ("CELL", cell.name.clone()),
             ("CORNER", corner.name.clone()),
             ("MODELS", models.display().to_string()),
-            ("OPTIONS", TIMING_OPTIONS.to_string()),
+            ("OPTIONS", options.to_string()),
             ("TEMP", format!("{}", corner.temp)),
             ("VDD", format!("{vdd}")),
             ("SLEW", sci(slew_ps * 1e-12)),

@@ -291,7 +291,7 @@ fn pin_cap_of_capacitor(test: &str, file: &str, want_ff: f64) -> Result<()> {
     let states = vec![("A".to_string(), Vec::new())];
 
     // run one slow edge each way
-    let deck = plan::pin_cap_deck(&cell, &inputs, &states, 320.0, 0.72, &header, &corner, &models)?;
+    let deck = plan::pin_cap_deck(&cell, &inputs, &states, 320.0, 0.72, &header, &corner, &models, plan::TIMING_OPTIONS)?;
     let folder = RunFolder::prepare(&run_dir(test), &cell.spice, &plan::spiceinit(&osdi))?;
     eprintln!("{test}: running {} edges of {file} at tt, 320 ps, 0.72 fF", deck.blocks.len());
     let log = folder.run("pin_cap.sp", &deck.text)?;

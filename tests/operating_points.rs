@@ -663,3 +663,28 @@ fn temperature_step_rung_agrees_with_the_default_solver_at_tt_cold() {
     eprintln!("{test}: {compared} vectors compared");
     assert!(compared >= 8, "only {compared} vectors are solved by both");
 }
+
+/// XOR2xp5_ASAP7_75t_R at tt_cold: the capacitance edges of pin A falling with B high start
+/// where the KLU start is singular, so the ladder must take them from the sparse solver.
+#[test]
+fn capacitance_ladder_serves_the_cold_xor_start_on_the_sparse_solver() {
+    let test = "capacitance_ladder_serves_the_cold_xor_start_on_the_sparse_solver";
+    let cell = "XOR2xp5_ASAP7_75t_R";
+    let kit = kit();
+    let corner = corner("tt_cold");
+    let models = models(&kit, &corner);
+    let (flat, logic) = characterise::load_cell(&kit, cell).expect("cell");
+    let (header, _, _) = characterise::cell_grid(&kit, cell, &corner).expect("grid");
+    let states = vec![("A".to_string(), vec![("B".to_string(), true)]), ("A".to_string(), vec![("B".to_string(), false)])];
+    let run = folder(&kit, &flat, &test_runs(test));
+    eprintln!("{test}: {cell} at tt_cold, pin A with B high and low, 320 ps and 0.36 fF");
+    let (deck, log, notes) = characterise::run_cap_ladder(&run, &flat, &logic.inputs, &states, 320.0, 0.36, &header, &corner, &models).expect("ladder");
+    let first = prong::ngspice::parse_log(&std::fs::read_to_string(run.dir.join("pin_cap.log")).expect("first rung's log"));
+    let refused: Vec<&plan::CapBlock> = deck.blocks.iter().filter(|block| first.values(&block.id, &[]).is_err()).collect();
+    eprintln!("{test}: KLU refuses {} edge(s); notes {notes:?}", refused.len());
+    assert!(!refused.is_empty(), "the KLU start no longer fails, so this case tests nothing");
+    assert_eq!(notes.len(), refused.len(), "{notes:?}");
+    let capacitances = tables::pin_capacitances(cell, &deck, &log).expect("every edge served");
+    eprintln!("{test}: {capacitances:?}");
+    assert!(capacitances.iter().all(|pin| pin.rise > 0.2 && pin.rise < 2.0 && pin.fall > 0.2 && pin.fall < 2.0), "{capacitances:?}");
+}

@@ -187,7 +187,7 @@ Each cell at each corner runs three ngspice sessions in its run folder, each loa
 
 Every transient starts from the DC operating point of its first vector and runs with `.option klu abstol=1e-9`. A start that ngspice reaches only through its transient operating point fails the point. The time step is a tenth of the smaller of the input slew and the output transition of the neighbouring point already measured, and at most 2 ps. The stop time is four times an estimate from the neighbour's delay and transition, scaled up by the load where the neighbour's was lighter, and a `stop when` breakpoint ends each transient once the input edge is over and the output has passed 99 % of its swing, so the supply charge holds the whole edge. A point whose output has not got that far by the stop time fails. A singular matrix at the start is accepted only when ngspice's gmin or source stepping takes it up on the next line.
 
-A point that fails is run again on the sparse solver (`.option sparse abstol=1e-9`), and the rung that served each such point is written as a comment on its cell in the Liberty. At -40 C the KLU start of XOR2xp5_ASAP7_75t_R with A and B high stops at a singular matrix, while the sparse solver converges there, and the two solvers agree within 0.001 ps where both converge.
+A point that fails, and an edge of the pin-capacitance session that fails, is run again on the sparse solver (`.option sparse abstol=1e-9`), and the rung that served each such point is written as a comment on its cell in the Liberty. At -40 C the KLU start of XOR2xp5_ASAP7_75t_R with A and B high stops at a singular matrix, while the sparse solver converges there, and the two solvers agree within 0.001 ps where both converge.
 
 A leakage vector whose operating point fails is solved again with `noopiter`, then `klu`, then `pivtol=1e-20 pivrel=1e-5`, and last with a DC sweep of temperature from 25 C to the corner's temperature in steps of 5 C on the default solver (`tempstep`), where each step starts from the one before. An answer is accepted only when no transient operating point was used, the source currents balance within 1 pA or 1 %, every input current is below 1 nA and every output lies within 10 % of its rail. The rung that served is written as a comment on each `leakage_power` group.
 
