@@ -51,16 +51,18 @@ def kit_medians(folder, corners):
             rows = list(csv.DictReader(handle))
         if not rows:
             fail(f"{path} is empty")
-        column = next((key for key in rows[0] if "pct" in key or "error" in key), None)
-        cell_column = next((key for key in rows[0] if key in ("cell", "name")), None)
-        if column is None or cell_column is None:
-            fail(f"{path}: no error or cell column in {list(rows[0])}")
+        if not {"cell", "own_ps", "kit_ps"} <= set(rows[0]):
+            fail(f"{path}: no cell, own_ps or kit_ps column in {list(rows[0])}")
         kinds = {}
         errors = []
         for row in rows:
-            value = abs(float(row[column]))
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError:
+                fail(f"{path}: unparsed row {row}")
+            value = 100.0 * abs(own - kit) / abs(kit)
             errors.append(value)
-            kinds.setdefault(row[cell_column].split("_ASAP7")[0], []).append(value)
+            kinds.setdefault(row["cell"].split("_ASAP7")[0], []).append(value)
         out[corner] = (statistics.median(errors), len(errors), {kind: (statistics.median(values), sorted(values)[int(0.9 * (len(values) - 1))]) for kind, values in kinds.items()})
     return out
 
