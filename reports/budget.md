@@ -42,6 +42,22 @@ A session's time also holds its pin-capacitance and leakage sessions, which take
 
 The whole library (24 cells at `tt` and `ss`, 48 sessions and 19,992 edges) took 212 s with `prong characterise --jobs 6` at commit 8a8bb2f, on 6 workers of the 8-core machine.
 
+## The whole library at five corners
+
+| Run | Command | Commit | Sessions | Edges | Time (s) | Workers |
+|---|---|---|---|---|---|---|
+| grid refinement | `prong characterise --refine --jobs 6` | 0c1ae7f | 120 | 139,020 | 1,666 | 6 |
+| build on the refined grids | `prong characterise --jobs 8` | 4497828 | 120 | 51,156 | 523 | 8 |
+| sign-off, with the fault's rebuild of XOR2xp5 | `taskset -c 2-7 signoff run signoff/asap7.toml` | 8df07b2 | | | about 450 | 6 cores |
+
+Neither run of PRONG had the machine to itself. Other tests used two cores during the refinement, and a CI run held cores 0 and 1 during the build. The plan's budget for the whole library was 30 min on 8 cores, and the build took under 9 min. Refinement is run once, when the grids change, and its grids are committed, so neither CI nor a build pays for it.
+
+Refinement runs each pin's grid and the midpoints of both axes (133 edges a state and edge on a 7 by 7 grid, against 49 in a build), then the new intervals. Most cells settled in one pass, and the XOR2xp5 sessions took two or three. Its slowest sessions were AOI22xp33 (3,192 edges, 218 s at `tt`) and XOR2xp5_ASAP7_75t_R at `tt_cold` (227 s, with its KLU failures run again on the sparse solver).
+
+## Session loop against one process per point
+
+`python3 bench/session_vs_process.py --nice -20` at commit c3d593f ran the arc session of AOI22xp33_ASAP7_75t_R at `tt` (1,176 points) on one core. The session loop took 63.8 s and one ngspice process per point took 85.1 s, 1.33 times as long, on the same decks (the same delay, slew, step and stop time at every point). The transient analysis took 81.9 % of the session's CPU time and 68.4 % of the per-point processes' CPU time. `reports/library.md` gives the whole table.
+
 ## Coupled-path study
 
 Command: `prong noise --study studies/coupled_paths.toml --report reports/noise --jobs 8` at commit ddf662b, on all 8 cores of the machine. Each worker runs decks of up to 60 transients in its own ngspice, so the time per transient below includes loading the models once a deck. A transient of the coupled BUFx4 paths runs at a 2 ps step and stops 320 to 510 ps after time zero, from the calibration of each arc.

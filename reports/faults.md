@@ -33,3 +33,7 @@ Over the 48 sampled items of pin A in the three flavours of the whole-library ru
 Sign-off's faults check did not catch the fault: "no item of arcs went from pass to fail", with 2349 of 2349 arcs items passing on the faulted copy of the whole library, and 448 of 448 on the faulted copy of CI's sample. Its arcs check compares the `positive_unate` group without `when` with the side states of that sense only, which is the state !B that the group now holds. Its liberty check only notes, for a library of kind models, "arcs that the library leaves out: XOR2xp5_ASAP7_75t_L (A fall to Y rise, A rise to Y fall)". The item stands in `signoff/pending` as `sample:faults:drop_side_state` and `asap7:faults:drop_side_state`, with a reason that starts with 'tool:'.
 
 PRONG's own recognition test stands in. The second fault entry, `drop_side_state_recognition`, plants the same patch and runs `cargo test --release --locked --test recognition all_cells_match_shipped_liberty`, which compares each recognised state with the shipped Liberty and fails on the faulted copy with "shipped when "B" selects [B=1], which no recognised state selects" for all three XOR2xp5 flavours. Sign-off reported it caught in CI's run at commit e94bba3 ("the command exited with 101 and printed 'which no recognised state selects'") and in the whole-library run at commit a59951d.
+
+## At five corners
+
+`signoff run signoff/asap7.toml` at commit 8df07b2, on the whole library at five corners with its refined grids, gave the same outcome. On the faulted copy 5793 of 5794 arcs items passed, so no item went from pass to fail. The other item is MAJx2_ASAP7_75t_R's `run` item at `tt_cold`, which fails on the clean library as well. `drop_side_state_recognition` was caught. The margins above were not read again from this run.
