@@ -79,18 +79,18 @@ The probe of the skew range (`studies/skew_probe.toml`, 8 workers) ran 7,637 tra
 
 ## CI
 
-Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone. The verdict of the sign-off step was `SIGNOFF OPEN sample` in both runs below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the run at 4dc4f17. During the run at 14f7ff2 a study run (the one that T7 of the design review stopped) ran on cores 2 to 7, and builds and tests of this change ran beside it without a core limit.
+Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone, with `HOME` an empty folder. The verdict of the sign-off step was `SIGNOFF OPEN sample` in every run below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the runs at 4dc4f17 and 2ddb0b5. During the run at 14f7ff2 a study run held cores 2 to 7.
 
-| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 |
-|---|---|---|
-| packages | 0 | 0 |
-| tools | 0 | 0 |
-| build (with crate downloads) | 38 | 51 |
-| tests | 127 | 188 |
-| characterise sample (3,920 edges) | 92 | 157 |
-| noise study (ci cut, 591 transients) | 70 | 115 |
-| yosys map | 1 | 0 |
-| sign-off, with both fault entries rebuilt | 80 | 120 |
-| whole run | 409 | 632 |
+| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 |
+|---|---|---|---|
+| packages | 0 | 0 | 1 |
+| tools | 0 | 0 | 0 |
+| build (with crate downloads) | 38 | 51 | 56 |
+| tests | 127 | 188 | 347 |
+| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) |
+| noise study (ci cut, 591 transients) | 70 | 115 | 119 |
+| yosys map | 1 | 0 | 0 |
+| sign-off, with both fault entries rebuilt | 80 | 120 | 146 |
+| whole run | 409 | 632 | 796 |
 
-The same steps took up to 70 % longer in the later run, although the machine was otherwise idle then, and the cause was not found. The tests added since 14f7ff2 can explain part of the rise in the tests step only. Both runs stay well inside the 60 minutes on 2 cores.
+The tests step grew with the tests added since 4dc4f17: the start vectors and leakage ladder of all 24 cells at `tt_cold`, the solver ladders, the jobs file, and `tests/signoff_netlist.rs`, which characterises MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at two corners and runs sign-off twice (112 s of the step). The sample grew by 252 edges on the refined grids of XOR2xp5_ASAP7_75t_L. The same steps took up to 70 % longer at 4dc4f17 than at 14f7ff2, although the machine was otherwise idle then, and the cause was not found. Every run stays well inside the 60 minutes on 2 cores.
