@@ -103,12 +103,10 @@ pub fn load_model(root: &Path, corner: &str, cell: &str) -> Result<CellModel> {
     Ok(record.model)
 }
 
-/// Counters the progress line reads.
+/// Points of one session that the progress bar reads.
 #[derive(Default)]
 pub struct Progress {
     pub points_done: AtomicUsize,
-    pub points_total: AtomicUsize,
-    pub sessions_done: AtomicUsize,
 }
 
 /// One cell at one corner: arcs, pin capacitance and leakage, each in its own ngspice session.
@@ -126,7 +124,6 @@ pub fn characterise_cell(kit: &Kit, root: &Path, cell: &str, corner: &Corner, gr
     // arcs, with failed points run again on the next rung of the timing ladder
     let requests = plan::arc_requests(&flat, &logic, &pin_grids, &DeckOptions::default())?;
     let points: usize = 2 * requests.iter().map(|request| request.slew_indexes.len() * request.load_indexes.len()).sum::<usize>();
-    progress.points_total.fetch_add(points, Ordering::Relaxed);
     let counted = AtomicUsize::new(0);
     let ladder = run_arc_ladder(&folder, "arc", &flat, &logic, &requests, &header, corner, &models, &|seen| {
         let seen = seen.min(points);
@@ -206,10 +203,7 @@ pub fn run_cap_ladder(
             } else {
                 notes.push(format!("pin {} {} capacitance on the {rung_name} rung ({options})", block.pin, if block.rise { "rise" } else { "fall" }));
             }
-            match cap_log.points.iter_mut().find(|slot| slot.id == block.id) {
-                Some(slot) => *slot = point,
-                None => cap_log.points.push(point),
-            }
+            cap_log.put(point);
         }
     }
     Ok((cap_deck, cap_log, notes))
@@ -280,15 +274,11 @@ pub fn run_arc_ladder(
                     if point.failure.is_none() && retry_log.prelude_failure.is_none() {
                         served += 1;
                     }
-                    let renamed = crate::ngspice::PointLog {
-                        id: id.clone(),
+                    log.put(crate::ngspice::PointLog {
+                        id,
                         values: point.values.iter().map(|(key, value)| (key.replacen(&format!("{}_", again.id), &format!("{}_", block.id), 1), *value)).collect(),
                         failure: point.failure.clone().or_else(|| retry_log.prelude_failure.clone()).map(|reason| format!("{rung_name} rung: {reason}")),
-                    };
-                    match log.points.iter_mut().find(|point| point.id == id) {
-                        Some(slot) => *slot = renamed,
-                        None => log.points.push(renamed),
-                    }
+                    });
                 }
             }
             if served > 0 {
@@ -623,7 +613,7 @@ pub fn planned_points(kit: &Kit, work: &[(String, Corner)], grid_file: &GridFile
 }
 
 /// `map` over a slice on a number of threads, the results in the slice's order.
-fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, map: impl Fn(&T) -> R + Sync) -> Vec<R> {
+pub(crate) fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, map: impl Fn(&T) -> R + Sync) -> Vec<R> {
     let next = AtomicUsize::new(0);
     let results: Mutex<Vec<Option<R>>> = Mutex::new((0..items.len()).map(|_| None).collect());
     std::thread::scope(|scope| {

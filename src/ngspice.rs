@@ -21,6 +21,14 @@ pub struct SessionLog {
 }
 
 impl SessionLog {
+    /// Put a point in place of the one with its id, or add it where there is none.
+    pub fn put(&mut self, point: PointLog) {
+        match self.points.iter_mut().find(|slot| slot.id == point.id) {
+            Some(slot) => *slot = point,
+            None => self.points.push(point),
+        }
+    }
+
     /// The named values of one point; a failed point, a missing point or a missing name is an error.
     pub fn values(&self, id: &str, names: &[String]) -> std::result::Result<Vec<f64>, String> {
         if let Some(reason) = &self.prelude_failure {

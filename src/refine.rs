@@ -321,47 +321,34 @@ pub struct RefineRun {
 pub fn refine_all(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], limits: &ArcLimits, jobs: usize) -> RefineRun {
     let started = std::time::Instant::now();
     let work: Vec<(String, Corner)> = corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
-    let next = std::sync::atomic::AtomicUsize::new(0);
     let finished = std::sync::atomic::AtomicUsize::new(0);
-    let results: std::sync::Mutex<Vec<Option<Result<Refinement>>>> = std::sync::Mutex::new((0..work.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..jobs.max(1) {
-            scope.spawn(|| {
-                loop {
-                    let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                    let Some((cell, corner)) = work.get(k) else {
-                        break;
-                    };
-                    let session_start = std::time::Instant::now();
-                    let result = refine_cell(kit, root, cell, corner, limits);
-                    let count = finished.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
-                    match &result {
-                        Ok(done) => {
-                            let added: usize = done.pins.iter().map(|pin| pin.added_slews.len() + pin.added_loads.len()).sum();
-                            eprintln!(
-                                "[{count}/{}] {cell} at {}: {} passes, {} edges, {added} point(s) added, {:.0} s (elapsed {:.0} s)",
-                                work.len(),
-                                corner.name,
-                                done.passes,
-                                done.edges,
-                                session_start.elapsed().as_secs_f64(),
-                                started.elapsed().as_secs_f64()
-                            );
-                        }
-                        Err(error) => eprintln!("[{count}/{}] {cell} at {}: {error:#}", work.len(), corner.name),
-                    }
-                    results.lock().unwrap()[k] = Some(result);
-                }
-            });
+    let results = characterise::parallel_map(&work, jobs, |(cell, corner)| {
+        let session_start = std::time::Instant::now();
+        let result = refine_cell(kit, root, cell, corner, limits);
+        let count = finished.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
+        match &result {
+            Ok(done) => {
+                let added: usize = done.pins.iter().map(|pin| pin.added_slews.len() + pin.added_loads.len()).sum();
+                eprintln!(
+                    "[{count}/{}] {cell} at {}: {} passes, {} edges, {added} point(s) added, {:.0} s (elapsed {:.0} s)",
+                    work.len(),
+                    corner.name,
+                    done.passes,
+                    done.edges,
+                    session_start.elapsed().as_secs_f64(),
+                    started.elapsed().as_secs_f64()
+                );
+            }
+            Err(error) => eprintln!("[{count}/{}] {cell} at {}: {error:#}", work.len(), corner.name),
         }
+        result
     });
     let mut done = Vec::new();
     let mut failures = Vec::new();
-    for ((cell, corner), result) in work.iter().zip(results.into_inner().unwrap()) {
+    for ((cell, corner), result) in work.iter().zip(results) {
         match result {
-            Some(Ok(refinement)) => done.push(refinement),
-            Some(Err(error)) => failures.push(format!("{cell} at {}: {error:#}", corner.name)),
-            None => failures.push(format!("{cell} at {}: the worker stopped before it", corner.name)),
+            Ok(refinement) => done.push(refinement),
+            Err(error) => failures.push(format!("{cell} at {}: {error:#}", corner.name)),
         }
     }
     RefineRun { done, failures, seconds: started.elapsed().as_secs_f64() }
