@@ -408,8 +408,31 @@ fn parse_value(text: &str) -> Option<f64> {
 /// Resistors below this are the extractor's shorts (the kit's are 10 uOhm, and its next smallest 31 mOhm).
 pub const SHORT_OHMS: f64 = 1e-3;
 
-fn is_short(tokens: &[String]) -> bool {
-    tokens[0].starts_with(['r', 'R']) && tokens.len() >= 4 && parse_value(&tokens[3]).is_some_and(|ohms| ohms < SHORT_OHMS)
+/// One element line as ngspice reads it with BSIM-CMG through OSDI, under a new name.
+fn clean_line(name: &str, nodes: &[String], rest: &[String]) -> String {
+    if name.starts_with(['m', 'M']) {
+        // OSDI devices take the N prefix and refuse W
+        let mut kept = vec![format!("N{name}")];
+        kept.extend(nodes.iter().cloned());
+        kept.extend(rest.iter().filter(|token| !token.to_ascii_lowercase().starts_with("w=")).cloned());
+        kept.join(" ")
+    } else if name.starts_with(['r', 'R']) && rest.first().and_then(|value| parse_value(value)).is_some_and(|ohms| ohms < SHORT_OHMS) {
+        // A 10 uOhm resistor stamps 1e5 S into the matrix, and round-off then moves the
+        // supply current by picoamperes, the size of a cell's leakage. Write it as the
+        // short it marks.
+        format!("V{name} {} 0", nodes.join(" "))
+    } else {
+        let mut kept = vec![name.to_string()];
+        kept.extend(nodes.iter().cloned());
+        kept.extend(rest.iter().cloned());
+        kept.join(" ")
+    }
+}
+
+/// Nodes an element line connects: drain, gate, source and bulk of a transistor, two of a
+/// resistor or capacitor.
+fn node_count(tokens: &[String]) -> usize {
+    if tokens[0].starts_with(['m', 'M']) { 4 } else { 2 }
 }
 
 /// Write the cell and its parasitic subcircuits as ngspice reads them with BSIM-CMG through OSDI.
@@ -419,23 +442,11 @@ fn clean_text(top: &Subckt, used: &BTreeSet<String>, all: &HashMap<String, Subck
         out.push_str(&format!(".subckt {} {}\n", subckt.name, subckt.ports.join(" ")));
         for line in &subckt.body {
             let tokens = &line.tokens;
-            if tokens[0].starts_with(['m', 'M']) {
-                // OSDI devices take the N prefix and refuse W
-                let mut kept = vec![format!("N{}", tokens[0])];
-                kept.extend(
-                    tokens[1..]
-                        .iter()
-                        .filter(|token| !token.to_ascii_lowercase().starts_with("w="))
-                        .cloned(),
-                );
-                out.push_str(&kept.join(" "));
-            } else if is_short(tokens) {
-                // A 10 uOhm resistor stamps 1e5 S into the matrix, and round-off then moves the
-                // supply current by picoamperes, the size of a cell's leakage. Write it as the
-                // short it marks.
-                out.push_str(&format!("V{} {} {} 0", tokens[0], tokens[1], tokens[2]));
-            } else {
+            if tokens[0].starts_with(['x', 'X']) {
                 out.push_str(&tokens.join(" "));
+            } else {
+                let count = node_count(tokens);
+                out.push_str(&clean_line(&tokens[0], &tokens[1..=count], &tokens[count + 1..]));
             }
             out.push('\n');
         }
@@ -446,6 +457,104 @@ fn clean_text(top: &Subckt, used: &BTreeSet<String>, all: &HashMap<String, Subck
     }
     emit(top);
     out
+}
+
+/// The cell as one subcircuit with no instance inside, each parasitic subcircuit written out in
+/// place, for tools that cannot read nested subcircuits (OpenSTA's `write_path_spice` takes the
+/// line after an instance for part of it). Elements and nodes of the k-th instance take the
+/// suffix `_xk`, and only node 0 is global, as in ngspice's own expansion.
+pub fn flat_subckt(text: &str, cell: &str, source: &str) -> Result<String> {
+    let subckts = split_subckts(text, source)?;
+    let top = subckts.get(&cell.to_ascii_lowercase()).ok_or_else(|| anyhow!("{source}: no subcircuit named {cell}"))?;
+    let mut flat = Expansion::default();
+    expand(top, None, &HashMap::new(), &subckts, &mut flat, source, 0)?;
+    let Expansion { lines, made_nodes, top_nodes, .. } = flat;
+
+    // refuse a made-up name that meets another
+    if let Some(node) = made_nodes.intersection(&top_nodes).next() {
+        bail!("{source}: {cell}: node {node} of the cell meets a node made by flattening");
+    }
+    let mut names = BTreeSet::new();
+    for (name, _) in &lines {
+        if !names.insert(name.to_ascii_lowercase()) {
+            bail!("{source}: {cell}: two elements are named {name} once flattened");
+        }
+    }
+    let mut out = format!(".subckt {} {}\n", top.name, top.ports.join(" "));
+    for (_, line) in lines {
+        out.push_str(&line);
+        out.push('\n');
+    }
+    out.push_str(".ends\n");
+    Ok(out)
+}
+
+/// A flattened cell: element lines by name, and the nodes that flattening made or kept.
+#[derive(Default)]
+struct Expansion {
+    lines: Vec<(String, String)>,
+    instances: usize,
+    made_nodes: BTreeSet<String>,
+    top_nodes: BTreeSet<String>,
+}
+
+/// Lines of one subcircuit instance, its own instances expanded in place.
+fn expand(
+    subckt: &Subckt,
+    instance: Option<usize>,
+    ports: &HashMap<String, String>,
+    all: &HashMap<String, Subckt>,
+    flat: &mut Expansion,
+    source: &str,
+    depth: usize,
+) -> Result<()> {
+    if depth > 8 {
+        bail!("{source}: subcircuits nest too deep at {}", subckt.name);
+    }
+    let suffix = instance.map(|k| format!("_x{k}"));
+    let resolve = |node: &str, flat: &mut Expansion| -> String {
+        match (ports.get(&node.to_ascii_lowercase()), &suffix) {
+            (Some(outer), _) => outer.clone(),
+            _ if node == "0" => node.to_string(),
+            (None, Some(suffix)) => {
+                let made = format!("{node}{suffix}");
+                flat.made_nodes.insert(made.to_ascii_lowercase());
+                made
+            }
+            (None, None) => {
+                flat.top_nodes.insert(node.to_ascii_lowercase());
+                node.to_string()
+            }
+        }
+    };
+    for line in &subckt.body {
+        let tokens = &line.tokens;
+        let at = |what: &str| format!("{source}:{}: {}: {what}", line.number, subckt.name);
+        if tokens[0].starts_with(['x', 'X']) {
+            let target = tokens.last().unwrap().to_ascii_lowercase();
+            let inner = all.get(&target).ok_or_else(|| anyhow!(at(&format!("instance of unknown subcircuit {}", tokens.last().unwrap()))))?;
+            let actuals = &tokens[1..tokens.len() - 1];
+            if actuals.len() != inner.ports.len() {
+                bail!(at(&format!("{} connects {} nodes to {} ports", tokens[0], actuals.len(), inner.ports.len())));
+            }
+            let map = inner.ports.iter().zip(actuals).map(|(formal, actual)| (formal.to_ascii_lowercase(), resolve(actual, flat))).collect();
+            flat.instances += 1;
+            let k = flat.instances;
+            expand(inner, Some(k), &map, all, flat, source, depth + 1)?;
+            continue;
+        }
+        let nodes = node_count(tokens);
+        if tokens.len() < nodes + 2 {
+            bail!(at(&format!("{} needs {nodes} nodes and a value or model", tokens[0])));
+        }
+        let name = match &suffix {
+            Some(suffix) => format!("{}{suffix}", tokens[0]),
+            None => tokens[0].clone(),
+        };
+        let connected: Vec<String> = tokens[1..=nodes].iter().map(|node| resolve(node, flat)).collect();
+        flat.lines.push((name.clone(), clean_line(&name, &connected, &tokens[nodes + 1..])));
+    }
+    Ok(())
 }
 
 /// Netlist file of a flavour in the kit.
@@ -485,6 +594,34 @@ x_PM_TINV%A vss A N_g1 N_g2
         assert!(cell.spice.contains("x_PM_TINV%A vss A N_g1 N_g2 PM_TINV%A"));
         assert!(cell.spice.contains("\nVr3 2 9 0\n"), "{}", cell.spice);
         assert!(cell.spice.contains("\nr2 1 2 3.0\n"));
+    }
+
+    #[test]
+    fn flat_subckt_writes_the_parasitics_in_place() {
+        let flat = flat_subckt(INVERTER, "TINV", "inline").unwrap();
+        assert!(!flat.lines().any(|line| line.starts_with(['x', 'X'])), "{flat}");
+        assert_eq!(flat.matches(".subckt").count(), 1, "{flat}");
+        assert!(flat.starts_with(".subckt TINV VSS VDD A Y\n"), "{flat}");
+        assert!(flat.contains("\nNM0 Y N_g1 VSS VSS nmos_rvt L=2e-08 nfin=3\n"), "{flat}");
+        // the instance's ports map to the cell's nodes, its own nodes take the suffix
+        assert!(flat.contains("\nc1_x1 N_g1 vss 0.01f\n"), "{flat}");
+        assert!(flat.contains("\nr1_x1 A N_g1 10.0\n"), "{flat}");
+        assert!(flat.contains("\nr2_x1 N_g1 N_g2 3.0\n"), "{flat}");
+        assert!(flat.contains("\nVr3_x1 N_g2 9_x1 0\n"), "{flat}");
+        assert!(flat.ends_with(".ends\n"));
+    }
+
+    #[test]
+    fn flat_subckt_refuses_names_that_meet() {
+        let clash = INVERTER.replace("M1 Y N_g2 VDD VDD", "M1 Y 9_x1 VDD VDD");
+        let error = flat_subckt(&clash, "TINV", "inline").unwrap_err().to_string();
+        assert!(error.contains("9_x1"), "{error}");
+        let twice = INVERTER.replace("M1 Y N_g2", "r1_x1 Y N_g2 5.0\nM1 Y N_g2");
+        let error = flat_subckt(&twice, "TINV", "inline").unwrap_err().to_string();
+        assert!(error.contains("r1_x1"), "{error}");
+        let short = INVERTER.replace("x_PM_TINV%A vss A N_g1 N_g2", "x_PM_TINV%A vss A N_g1");
+        assert!(flat_subckt(&short, "TINV", "inline").is_err());
+        assert!(flat_subckt(INVERTER, "NOCELL", "inline").is_err());
     }
 
     #[test]
