@@ -12,5 +12,7 @@ pub mod noise;
 pub mod ngspice;
 pub mod plan;
 pub mod refine;
+pub mod spef;
+pub mod structural;
 pub mod tables;
 pub mod verilog;

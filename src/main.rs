@@ -84,6 +84,22 @@ enum Command {
         #[arg(long, default_value = ".")]
         project: PathBuf,
     },
+    /// Write SPEF of a gate-level netlist's wires, each net as three pi segments
+    #[command(after_help = "The wire file gives each net's length in um and its layer, one net a line:\n  # net  length_um  layer\n  n1  12.5  M2\n  y   5     M3\nEvery net that an instance drives needs a line, and a wired net must have exactly one driver and one load.\n\nExample:\n  prong spef --verilog tests/cases/spef/chain.v --wires tests/cases/spef/chain.wires --output build/paths/chain.spef\n  prong spef --verilog tests/cases/spef/chain.v --wires tests/cases/spef/chain.wires --output build/paths/chain.spef --rc $FLOW_HOME/platforms/asap7/setRC.tcl")]
+    Spef {
+        /// Gate-level Verilog of one module
+        #[arg(long)]
+        verilog: PathBuf,
+        /// Wire file of net, length in um and layer
+        #[arg(long)]
+        wires: PathBuf,
+        /// SPEF file to write
+        #[arg(long)]
+        output: PathBuf,
+        /// Layer R and C per um as set_layer_rc lines (default: $FLOW_HOME/platforms/asap7/setRC.tcl)
+        #[arg(long)]
+        rc: Option<PathBuf>,
+    },
 }
 
 fn main() {
@@ -107,6 +123,7 @@ fn main() {
         Command::Noise { study, victims, corners, jobs, report, report_only, project } => {
             prong::noise::run::noise(&project, &study, victims, corners, jobs, report, report_only)
         }
+        Command::Spef { verilog, wires, output, rc } => spef(&verilog, &wires, &output, rc),
     };
     if let Err(error) = result {
         eprintln!("prong: {error:#}");
@@ -150,6 +167,39 @@ fn arcs(cell: &str, format: Format) -> Result<()> {
             }
         }
     }
+    Ok(())
+}
+
+fn spef(verilog: &Path, wires: &Path, output: &Path, rc: Option<PathBuf>) -> Result<()> {
+    use prong::spef::{self, CellPins};
+    let design = prong::structural::read_design(verilog)?;
+    let kit = Kit::from_env()?;
+
+    // read the layer values from setRC.tcl once
+    let rc = rc.unwrap_or_else(|| kit.flow_home.join("platforms/asap7/setRC.tcl"));
+    let rc_text = std::fs::read_to_string(&rc).with_context(|| format!("cannot read {}", rc.display()))?;
+    let rc_source = rc.display().to_string();
+    let layer_rc = |layer: &str| prong::noise::circuit::parse_layer_rc(&rc_text, &rc_source, layer);
+    let wire_file = spef::read_wires(wires, &design, &layer_rc)?;
+
+    // take pin directions from the kit netlists
+    let pins = |cell: &str| -> Result<CellPins> {
+        let path = kit.netlist(cell)?;
+        let flat = prong::netlist::read_cell(&path, cell)?;
+        Ok(CellPins { inputs: flat.inputs, outputs: flat.outputs })
+    };
+    let nets = spef::connect(&design, &wire_file, &pins)?;
+    let text = spef::write_spef(&design, &nets, &spef::date_now()?);
+
+    // write only once the whole text is made
+    if let Some(folder) = output.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    }
+    std::fs::write(output, text).with_context(|| format!("cannot write {}", output.display()))?;
+    println!("{}", output.display());
+    let ohm: f64 = nets.iter().map(|net| net.resistance_ohm()).sum();
+    let ff: f64 = nets.iter().map(|net| net.capacitance_ff()).sum();
+    eprintln!("{} net(s) of {}: {ohm:.3} Ohm and {ff:.5} fF of wire in all", nets.len(), design.name);
     Ok(())
 }
 

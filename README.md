@@ -172,6 +172,39 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 
 `studies/coupled_paths.toml` studies BUFx4 of the three flavours at `tt_cold` and `tt_hot`, and its report is `reports/noise/bufx4.md`. `studies/skew_probe.toml` runs one of those arcs with skews that reach twice as far (`skew_span = 2.0`), and its report is `reports/noise/skew_probe.md`. The glitch runs with a quiet victim, the other cells' arcs and `--states` are not built yet and stand in `signoff/pending`.
 
+## Wire parasitics
+
+`prong spef` writes SPEF (IEEE 1481) for a chain of cells, for OpenSTA's `read_spef`. You give it one module of gate-level Verilog and a wire file, and it writes each wired net as three pi segments, the same network as the coupled-path study.
+
+```
+./target/release/prong spef --verilog tests/cases/spef/chain.v --wires tests/cases/spef/chain.wires --output build/paths/chain.spef
+```
+
+The Verilog must hold exactly one module with scalar ports and wires declared by `input`, `output` and `wire`, and cell instances with named connections (`.A(n1)`). Anything else, such as `assign`, buses or positional connections, is refused with its file and line.
+
+The wire file gives a net, its length in um and its layer on each line, and `#` starts a comment.
+
+```
+# net  length_um  layer
+n1  12.5  M2
+y   5     M3
+```
+
+Every net that an instance output drives must have exactly one line. An input port's net can be given a line too, and without one it gets no parasitics. A wired net must have exactly one driver (an instance output or an input port) and exactly one load (an instance input or an output port), and a net with a fanout of two is refused rather than given a guessed topology. A length must be a finite positive number, and the layer must have a `set_layer_rc -layer` line in the platform's `setRC.tcl`, which `--rc` can replace.
+
+For a wire of length L on a layer of r Ohm and c fF per um, R = rL and C = cL. The nodes are the driver pin (`u1:Y`) or input port, the inner nodes `NET:1` and `NET:2`, and the load pin or output port.
+
+| Node | Capacitance to ground |
+|---|---|
+| driver | C/6 |
+| `NET:1` | C/3 |
+| `NET:2` | C/3 |
+| load | C/6 |
+
+Three resistors of R/3 join the nodes in series. The total on each `*D_NET` line is C alone, because OpenSTA adds the pin capacitance from the Liberty. Units are ps, fF, Ohm and H. The pin directions on the `*CONN` lines come from each cell's kit netlist, so `PDK_ROOT` must be set.
+
+The path written goes to standard output, and the number of nets with their total R and C goes to standard error. Any refusal exits with status 1 and writes no file. `prong::spef::parse_spef` reads such a file back and refuses a line it does not know, with the line named.
+
 ## Measurement
 
 Each cell at each corner runs three ngspice sessions in its run folder, each loading the models once: the arc session (`arc.sp`), the pin-capacitance session (`pin_cap.sp`) and the leakage session (`leakage_RUNG.sp`). Their templates are in `decks/`. Every swept value is a `.param` that the control loop changes with `alterparam` and `reset`, and every result is printed as `name = value`. You can rerun a deck by hand in its run folder with `ngspice -b arc.sp` and read the same numbers that PRONG parsed.
