@@ -4,6 +4,7 @@ use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand, ValueEnum};
 use prong::characterise::{self, Kit};
 use prong::config::{self, Corner, Project};
+use prong::pending::{self, Key};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -84,6 +85,19 @@ enum Command {
         #[arg(long, default_value = ".")]
         project: PathBuf,
     },
+    /// Fail when a row of the pending list stands under an accuracy gate, unless it is a `tool:` row whose stand-in test passed
+    #[command(after_help = "A row stands under a gate when each part of the gate's key matches the row's part at the same place, with * matching any one part. Such a row passes only when its reason starts with `tool:` and names stand-in tests as FILE_STEM::TEST (lib::TEST for the library's unit tests), each of which passed in the test log.\n\nExample:\n  prong pending --file signoff/pending --gate '*:arcs' --gate '*:reference' --gate prong:consumer:timed_paths --test-log build/ci/tests.log")]
+    Pending {
+        /// Pending list
+        #[arg(long, default_value = "signoff/pending")]
+        file: PathBuf,
+        /// Key of an accuracy gate, NAME:CHECK or NAME:CHECK:ITEM with * for any part; give at least one
+        #[arg(long = "gate", value_name = "KEY")]
+        gates: Vec<String>,
+        /// Output of the `cargo test` run that holds the stand-in tests
+        #[arg(long, value_name = "FILE")]
+        test_log: Option<PathBuf>,
+    },
 }
 
 fn main() {
@@ -107,6 +121,7 @@ fn main() {
         Command::Noise { study, victims, corners, jobs, report, report_only, project } => {
             prong::noise::run::noise(&project, &study, victims, corners, jobs, report, report_only)
         }
+        Command::Pending { file, gates, test_log } => pending(&file, &gates, test_log.as_deref()),
     };
     if let Err(error) = result {
         eprintln!("prong: {error:#}");
@@ -149,6 +164,42 @@ fn arcs(cell: &str, format: Format) -> Result<()> {
                 }
             }
         }
+    }
+    Ok(())
+}
+
+/// Judge the rows of the pending list that stand under the gates, and print each verdict.
+fn pending(file: &Path, gates: &[String], test_log: Option<&Path>) -> Result<()> {
+    // refuse here rather than in clap, so that every error exits with status 1
+    if gates.is_empty() {
+        bail!("give at least one --gate; with none every row would pass");
+    }
+    let test_log = test_log.context("give --test-log, the output of the `cargo test` run that holds the stand-in tests")?;
+    let gates = gates.iter().map(|gate| Key::parse(gate).with_context(|| format!("--gate {gate}"))).collect::<Result<Vec<_>>>()?;
+    let rows = pending::read_pending(file)?;
+    let log = pending::read_test_log(test_log)?;
+    let judgements = pending::check(&rows, &gates, &log)?;
+
+    // print each gated row, its reason and its verdict
+    for judgement in &judgements {
+        let under: Vec<String> = judgement.gates.iter().map(Key::to_string).collect();
+        println!("{}:{}: {} (under {})", file.display(), judgement.row.line, judgement.row.key, under.join(", "));
+        println!("  reason: {}", judgement.row.reason);
+        println!("  {}", judgement.verdict);
+    }
+    let violations = judgements.iter().filter(|judgement| !judgement.passes()).count();
+    let keys: Vec<String> = gates.iter().map(Key::to_string).collect();
+    println!(
+        "{} of {} row(s) stand under the gates {}, {violations} violation(s); {} test(s) passed in {} ({} test line(s))",
+        judgements.len(),
+        rows.len(),
+        keys.join(" "),
+        log.passed.len(),
+        test_log.display(),
+        log.tests
+    );
+    if violations > 0 {
+        bail!("{violations} row(s) of {} stand under an accuracy gate without a passing stand-in test", file.display());
     }
     Ok(())
 }

@@ -223,3 +223,10 @@ synth/map.sh build/lib/tt/prong_tt.lib build/lib/ss/prong_ss.lib
 ```
 
 `signoff/pending` is the one list of what is not met or not built yet, a row each with its reason. No release is cut while it holds a row. `doc/design_review.rst` records each finding of the design review and the test or run that covers it.
+
+Some checks are accuracy gates, and a model that misses one must fail CI. Their keys are `*:arcs`, `*:reference` and `prong:consumer:timed_paths`, kept in the `accuracy_keys` array near the top of `.ci/run`, and each new gate's key is added there. A row stands under a gate when each part of the gate's key matches the row's part at the same place (`*` matches any one part) and the row has at least as many parts. For example `*:arcs` covers `sample:arcs` and `asap7:arcs:MAJx2_ASAP7_75t_R/tt_cold/run` but not `asap7:arcsx:X`. Such a row may stand only as a true tool row, whose reason starts with `tool:` and names its stand-in tests as `FILE_STEM::TEST` (`lib::TEST` for the library's unit tests), every one of which passed. CI keeps the output of its tests step in `build/ci/tests.log` and runs `prong pending` on it in the step after. The command prints each row under a gate with its verdict and exits with status 1 on any other row, on a garbled line of the list and on a log that holds no test. You can run it by hand after the tests:
+
+```
+mkdir -p build/ci && cargo test --release --locked 2>&1 | tee build/ci/tests.log
+./target/release/prong pending --file signoff/pending --gate '*:arcs' --gate '*:reference' --gate prong:consumer:timed_paths --test-log build/ci/tests.log
+```
