@@ -10,6 +10,7 @@ pub mod logic;
 pub mod netlist;
 pub mod noise;
 pub mod ngspice;
+pub mod paths;
 pub mod pending;
 pub mod plan;
 pub mod refine;

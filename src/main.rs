@@ -114,6 +114,28 @@ enum Command {
         #[arg(long, value_name = "FILE")]
         test_log: Option<PathBuf>,
     },
+    /// Time paths of cells with OpenSTA and with ngspice, and judge OpenSTA against ngspice
+    #[command(after_help = "Each path NAME of a list has NAME.v, NAME.wires and NAME.sdc beside the list. Run folders go to build/paths/LIST/CORNER/NAME/, results to build/paths/LIST/results.json.\n\nExample:\n  prong paths --list tests/cases/paths/ci.toml --jobs 2\n  prong paths --list tests/cases/paths/library.toml --corners tt,tt_cold\n  prong paths --list tests/cases/paths/ci.toml --list tests/cases/paths/library.toml --report reports/timed_paths.md --report-only")]
+    Paths {
+        /// Path list; give --list again for several
+        #[arg(long = "list", required = true)]
+        lists: Vec<PathBuf>,
+        /// Corners, comma separated (default: each list's own)
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+        /// Paths timed at once (default: one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Write the Markdown report of the lists' latest results to FILE
+        #[arg(long, value_name = "FILE")]
+        report: Option<PathBuf>,
+        /// Run nothing; write the report from the results in build/paths
+        #[arg(long, requires = "report")]
+        report_only: bool,
+        /// Project folder that holds prong.toml
+        #[arg(long, default_value = ".")]
+        project: PathBuf,
+    },
 }
 
 fn main() {
@@ -139,6 +161,7 @@ fn main() {
         }
         Command::Spef { verilog, wires, output, rc } => spef(&verilog, &wires, &output, rc),
         Command::Pending { file, gates, test_log } => pending(&file, &gates, test_log.as_deref()),
+        Command::Paths { lists, corners, jobs, report, report_only, project } => prong::paths::paths(&project, &lists, corners, jobs, report, report_only),
     };
     if let Err(error) = result {
         eprintln!("prong: {error:#}");
@@ -186,25 +209,10 @@ fn arcs(cell: &str, format: Format) -> Result<()> {
 }
 
 fn spef(verilog: &Path, wires: &Path, output: &Path, rc: Option<PathBuf>) -> Result<()> {
-    use prong::spef::{self, CellPins};
     let design = prong::structural::read_design(verilog)?;
     let kit = Kit::from_env()?;
-
-    // read the layer values from setRC.tcl once
     let rc = rc.unwrap_or_else(|| kit.flow_home.join("platforms/asap7/setRC.tcl"));
-    let rc_text = std::fs::read_to_string(&rc).with_context(|| format!("cannot read {}", rc.display()))?;
-    let rc_source = rc.display().to_string();
-    let layer_rc = |layer: &str| prong::noise::circuit::parse_layer_rc(&rc_text, &rc_source, layer);
-    let wire_file = spef::read_wires(wires, &design, &layer_rc)?;
-
-    // take pin directions from the kit netlists
-    let pins = |cell: &str| -> Result<CellPins> {
-        let path = kit.netlist(cell)?;
-        let flat = prong::netlist::read_cell(&path, cell)?;
-        Ok(CellPins { inputs: flat.inputs, outputs: flat.outputs })
-    };
-    let nets = spef::connect(&design, &wire_file, &pins)?;
-    let text = spef::write_spef(&design, &nets, &spef::date_now()?);
+    let (text, nets) = prong::spef::design_spef(&kit, &design, wires, &rc)?;
 
     // write only once the whole text is made
     if let Some(folder) = output.parent().filter(|folder| !folder.as_os_str().is_empty()) {

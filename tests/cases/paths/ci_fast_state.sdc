@@ -1,0 +1,8 @@
+# Side inputs, input edge and load of ci_fast_state
+set_case_analysis 1 [get_ports xor_a]
+set_case_analysis 1 [get_ports aoi_a2]
+set_case_analysis 0 [get_ports aoi_b1]
+set_case_analysis 0 [get_ports aoi_b2]
+set_case_analysis 1 [get_ports nand_a]
+set_input_transition 40 [get_ports a]
+set_load 10 [get_ports y]

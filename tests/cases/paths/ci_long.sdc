@@ -1,0 +1,9 @@
+# Side inputs, input edge and load of ci_long
+set_case_analysis 1 [get_ports xor1_b]
+set_case_analysis 1 [get_ports nand_b]
+set_case_analysis 0 [get_ports aoi_a1]
+set_case_analysis 1 [get_ports aoi_a2]
+set_case_analysis 1 [get_ports aoi_b1]
+set_case_analysis 0 [get_ports xor2_a]
+set_input_transition 10 [get_ports a]
+set_load 10 [get_ports y]
