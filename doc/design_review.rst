@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, and a review of the study plan five more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
+The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, and a review of the timed paths five more, three of which belong to parts built so far. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
 
 Tests are named as ``FILE::TEST`` under ``tests/`` or ``src/``. You run all of them with ``cargo test --release --locked``.
 
@@ -179,6 +179,36 @@ Review of the study plan
      - Edge and pattern are defined at the wires (``Pattern::aggressor_levels``), and the victim's input edge follows from the sense of its studied state, so "opposite" always means wires that switch opposite ways.
      - ``noise::aligned_opposite_slows_and_same_speeds_up`` on BUFx4_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R pin A at ``tt_hot``.
 
+Review of the timed paths
+-------------------------
+
+These findings were made on the timed paths, the per-edge search, the skew past the span, the accuracy guard and the second planted fault. The three below belong to the timed paths and the guard. TR2 and TR3 belong to the study's per-edge search, which is not built yet (``prong:study:glitch`` and ``prong:study:other_arcs``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - TR1
+     - ``write_path_spice`` ends its deck in a 1e-4 Ohm resistor to the output port and puts no capacitor there, while OpenSTA times the path with ``set_load 10``. On two AOI22xp33_R cells about 120 ps of a 143 ps path is the load, so every path would miss 10 %.
+     - high
+     - ``prong paths`` adds one capacitor on the output port, of the value that the path file's ``set_load`` gives OpenSTA, with the corner's temperature, the timing options and PRONG's step rule. A deck of OpenSTA's that already loads the output port is refused, so the load is never doubled.
+     - ``paths::pair_passes_the_gate_with_one_load_on_its_output`` (exactly one capacitor on ``y`` outside every subcircuit, ``cload y 0 10f``, and none in OpenSTA's own deck). ``src/paths.rs::path_deck_adds_one_load_the_corner_and_the_measure`` and ``path_decks_that_differ_from_the_path_file_are_refused``.
+   * - TR4
+     - The accuracy guard meets ``asap7:arcs:MAJx2_ASAP7_75t_R/tt_cold/run``, a true 'tool:' row that the project cannot clear, so every landing would fail, and a ``prong:`` key that no row uses would never act.
+     - high
+     - ``.ci/run`` keeps the keys of the accuracy gates in one array (``*:arcs``, ``*:reference`` and ``prong:consumer:timed_paths``). Its "accuracy guard" step runs ``prong pending`` on ``signoff/pending`` and on the log of the tests step, and fails on a row under any key unless the reason starts with ``tool:`` and names stand-in tests that passed in that log.
+     - ``src/pending.rs::plain_row_fails_tool_row_with_passed_stand_in_passes``, ``tool_rows_without_a_passed_stand_in_fail``, ``keys_just_outside_a_gate_are_not_under_it`` and ``every_violation_is_reported_in_either_order``. CI's accuracy guard step, where the MAJx2_R row passes on ``signoff_netlist::hand_deck_matches_cold_liberty``.
+   * - TR5
+     - The counts were off. XOR2xp5 in both states makes 21 study arcs a flavour, 126 batches and at most 262,584 transients, and the timed paths at OpenSTA's fixed 0.1 ps step would add about 20 minutes to CI.
+     - low
+     - The path decks run on PRONG's step rule, a tenth of the smallest slew that OpenSTA reports on the path and at most 2 ps, with one path checked at half the step. The study counts are corrected in the plan, and the study of every arc is not built yet (``prong:study:other_arcs``).
+     - ``paths::half_the_step_moves_the_path_delay_by_less_than_half_a_percent`` (the pair path at ``tt``: 0.0016 % rising and 0.0052 % falling). CI's timed paths step time in ``reports/budget.md``.
+
 Found while testing
 -------------------
 
@@ -241,3 +271,23 @@ Found while testing
      - high
      - The timing runs climb a ladder of two rungs. A block with a failed point runs again on the sparse solver (``.option sparse abstol=1e-9``), and each served point replaces the failed one, with the rung written as a comment on the cell in the Liberty. The pin-capacitance session takes a failed edge from the same session run on the sparse solver. The leakage ladder gains a last rung, ``tempstep``, which solves the operating point at 25 C and sweeps the temperature to the corner's in 5 C steps, each from the one before, on the default solver. Its last point is a DC solution with no transient start.
      - ``operating_points::timing_ladder_serves_the_cold_xor_start_on_the_sparse_solver`` (KLU refuses both points, the sparse rung serves them, and on the rising edge the two solvers agree within 0.0001 ps). ``operating_points::capacitance_ladder_serves_the_cold_xor_start_on_the_sparse_solver``. ``operating_points::temperature_step_rung_agrees_with_the_default_solver_at_tt_cold`` (the rung serves the all-high vector at 2.019 pW, and on the 13 vectors that both solve it lies within 10 % of the default solver). ``operating_points::start_vectors_solve_at_tt_cold`` and ``leakage_vectors_pass_the_ladder_at_tt_cold`` over all 24 cells.
+   * - T11
+     - OpenSTA 3.1.0's ``write_path_spice`` stopped with "Error: 1605 The subkct file ... is missing definitions for", followed by capacitor values and ``.ends``, when it was given the cells as the sessions simulate them, each parasitic net a subcircuit instance. It takes the line after an instance inside a subcircuit for part of that instance.
+     - medium
+     - ``netlist::flat_subckt`` writes each cell as one subcircuit with every parasitic element in place (elements and nodes of the k-th instance take the suffix ``_xk``), and refuses a made-up name that meets another. The path run gives OpenSTA those subcircuits.
+     - ``src/netlist.rs::flat_subckt_writes_the_parasitics_in_place`` and ``flat_subckt_refuses_names_that_meet``. ``paths::flat_cell_simulates_as_the_cell_netlist`` (NAND2xp33_R, B rising, 26.2932 ps from both netlists).
+   * - T12
+     - With ``sta_cond_default_arcs_enabled 0``, OpenSTA 3.1.0 disables every group without ``when`` in a cell that has any conditional group, not only where the same pins have one. OAI21xp5's A1 and A2 have one state each and no ``when``, as the shipped library writes them, so they lost their only arc and OpenSTA found no path through ``lib_r`` and ``lib_sl``.
+     - high
+     - ``sta/timed_paths.tcl`` leaves the variable at 1. Under case analysis OpenSTA 3.1.0 already disables a pin's group without ``when`` once the constants decide its conditional groups, and times the group whose ``when`` matches.
+     - Every path of ``tests/cases/paths/library.toml`` is timed at every corner (``reports/timed_paths.md``). The second calculation of every run finds each stage's delay in its matching group.
+   * - T13
+     - OpenSTA 3.1.0 merges into an output pin the slews of the edges that it holds disabled by a constant, both those from a held pin and the conditional groups whose ``when`` the constants make false. On ``lib_mixed`` with a falling input at ``tt``, XOR2xp5_L's output slew read 108.9 ps, where its matching group gives 61.1 ps and ngspice 58.0 ps, and the path read 378.79 ps against ngspice's 339.72 ps (+11.5 %). The part from held pins is the leak that OpenSTA pull request 401 ("dcalc: no slew merge for constant disabled arcs") removes upstream.
+     - high
+     - ``sta/timed_paths.tcl`` disables every cell edge that OpenSTA reports disabled by a constant before it times the path, so delay calculation sees the same arcs as the search. The delay before that step is kept and reported as OpenSTA's delay as it stands.
+     - The "as is" columns of ``reports/timed_paths.md``. ``lib_mixed`` falling at ``tt`` then reads 356.23 ps (+4.86 %).
+   * - T14
+     - At ``tt_cold`` the falling start of ``lib_mixed``, where every stage has its own supplies as ``write_path_spice`` writes them, found no operating point with KLU or the sparse solver. Gmin and source stepping failed, and so did ngspice's transient operating point.
+     - medium
+     - Path decks climb a ladder of three rungs: KLU, the sparse solver, and KLU with ``pivtol=1e-20 pivrel=1e-5``. Each rung refuses a transient start, and the rung that served is in the report.
+     - ``paths::every_rung_of_the_path_ladder_gives_the_same_delay`` (the pair path at ``tt``, both edges, the three rungs within 0.01 ps). ``lib_mixed`` at ``tt_cold`` in ``reports/timed_paths.md``.

@@ -12,7 +12,7 @@ You need a machine with the ASAP7 kit under `$PDK_ROOT` (netlists, ngspice model
 |---|---|
 | Rust (cargo) | building PRONG |
 | ngspice 45 with OSDI | every measurement |
-| OpenSTA (`sta`) | reading the Liberty, within sign-off |
+| OpenSTA (`sta`) 3.1.0 | timing the paths, reading every written Liberty and SPEF, and reading the Liberty within sign-off |
 | Yosys | mapping a small adder with each library, and reading the Liberty within sign-off |
 | jq, patch | reading Yosys's netlist, and planting the test fault |
 | `signoff` | the project's sign-off, which simulates the library again |
@@ -30,7 +30,7 @@ Run the tests:
 cargo test --release --locked
 ```
 
-The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
+The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), times the paths of `tests/cases/paths/ci.toml` (`prong paths`), reads every library and SPEF with `sta/read_all.tcl`, maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
 ## Commands
 
@@ -204,6 +204,49 @@ For a wire of length L on a layer of r Ohm and c fF per um, R = rL and C = cL. T
 Three resistors of R/3 join the nodes in series. The total on each `*D_NET` line is C alone, because OpenSTA adds the pin capacitance from the Liberty. Units are ps, fF, Ohm and H. The pin directions on the `*CONN` lines come from each cell's kit netlist, so `PDK_ROOT` must be set.
 
 The path written goes to standard output, and the number of nets with their total R and C goes to standard error. Any refusal exits with status 1 and writes no file. `prong::spef::parse_spef` reads such a file back and refuses a line it does not know, with the line named.
+
+## Timed paths
+
+`prong paths` times chains of PRONG cells with OpenSTA and with ngspice, and judges OpenSTA's path delay against ngspice's. A path list names its paths and corners, and each path NAME has three files beside the list: `NAME.v` (one module of gate-level Verilog), `NAME.wires` (its wires, as for `prong spef`) and `NAME.sdc` (its path file). The path file holds a `set_case_analysis` on every side input, a `set_input_transition` on the one free input and a `set_load` on the one output, in the library's units, and nothing else.
+
+```
+./target/release/prong characterise --sample
+./target/release/prong paths --list tests/cases/paths/ci.toml --jobs 2
+```
+
+The gate asks that OpenSTA's path delay lie within 10 % of ngspice's, for a rising and for a falling input, on every path at every corner of the list. `prong paths` exits with status 1 on any miss and on any path that could not be timed, which never gets a value. Each path at each corner runs these steps in its own folder, `build/paths/LIST/CORNER/NAME/`.
+
+1. PRONG traces the chain from the free input to the output, and finds each cell's arc and the state that the case analysis holds. A path that is not a chain, a side input that no case analysis holds, and levels that do not sensitise a cell are refused.
+2. It writes the path's SPEF and each of its cells as one flat subcircuit (`cells.sp`), because `write_path_spice` cannot read a cell whose parasitic nets are subcircuit instances.
+3. OpenSTA runs `timed_paths.tcl` on the corner's library `build/lib/CORNER/prong_CORNER.lib`. It reports the path and the delay calculation of each cell for both input edges, and writes both path decks with `write_path_spice -simulator ngspice` into `decks/`.
+4. The second calculation looks up each cell's delay in the written Liberty, in the group of its held state, at the slew and Ceff that OpenSTA reports, with the cell's edges taken from PRONG's own recognised senses. Each cell must agree with OpenSTA within 0.05 ps or 0.1 %, and the sum with OpenSTA's wire delays must give OpenSTA's path delay. A slew or Ceff outside the written table is refused, not extrapolated.
+5. ngspice runs OpenSTA's deck on the kit's transistor netlists with what PRONG adds: the corner's temperature, the timing options, one capacitor on the output port of the path file's load, and PRONG's step rule (a tenth of the smallest slew that OpenSTA reports on the path, at most 2 ps) up to three times OpenSTA's own end time. PRONG first checks that the input is the library's driver waveform at the path file's slew and that every supply and side input is at its level. The delay runs from the input's crossing to the output's at the library's thresholds, and the output must end within 1 % of its rail.
+
+A deck whose start fails on KLU runs again on the sparse solver and then on KLU with `pivtol=1e-20 pivrel=1e-5`, because every stage has supplies of its own and at -40 C some starts converge only on that rung. A start that ngspice reaches only through its transient operating point fails on every rung.
+
+Two settings of OpenSTA 3.1.0 matter here, and `timed_paths.tcl` explains both.
+
+| Setting | Why |
+|---|---|
+| `sta_cond_default_arcs_enabled` left at 1 | Under case analysis OpenSTA already leaves out a pin's group without `when` where the constants decide its conditional groups. At 0 it also drops the only group of a one-state pin in a cell that has conditional groups, such as OAI21xp5's A1. |
+| every cell edge that OpenSTA holds disabled by a constant is disabled with `set_disable_timing` | OpenSTA 3.1.0 still merges the slews of such edges into the output pin, so a stage takes the slew of a state that the path does not hold. The delay before this step is reported as "OpenSTA as is". |
+
+| File | Holds |
+|---|---|
+| `build/paths/LIST/CORNER/NAME/sta.log` | what `timed_paths.tcl` printed |
+| `build/paths/LIST/CORNER/NAME/decks/` | OpenSTA's own path decks |
+| `build/paths/LIST/CORNER/NAME/path_EDGE_RUNG.sp`, `.log` | the deck that ngspice ran on each rung tried, and its log |
+| `build/paths/LIST/results.json` | every path's delays, errors, step, rung and failure, with the command, the commit and each library's first line |
+
+You can rerun a path by hand in its folder, `sta -no_splash -exit timed_paths.tcl` with the `PRONG_` variables that the script names, and `ngspice -b path_rise_klu.sp`. `--report FILE` writes the Markdown report of the lists given, and with `--report-only` it writes it from their `results.json` without running anything.
+
+`tests/cases/paths/ci.toml` holds CI's paths, built from the cells of CI's sample at `tt` and `ss`, with XOR2xp5_L in both senses and AOI22xp33_R in its slowest and fastest state. `tests/cases/paths/library.toml` holds a path through all eight kinds in each flavour and one that mixes the flavours, at the five corners, and needs the whole library built. `reports/timed_paths.md` gives the results of both.
+
+`sta/read_all.tcl`, run from the project folder, reads every library under `build/lib` and every SPEF under `build/paths` over the library of its corner, one OpenSTA process a corner, and fails on any warning or error, or when it finds nothing to read.
+
+```
+sta -no_splash -exit sta/read_all.tcl
+```
 
 ## Measurement
 
