@@ -25,7 +25,7 @@ fn copy_crate(into: &Path) -> Result<()> {
         std::fs::remove_dir_all(into)?;
     }
     std::fs::create_dir_all(into)?;
-    for item in ["Cargo.toml", "Cargo.lock", "src", "decks"] {
+    for item in ["Cargo.toml", "Cargo.lock", "src", "decks", "sta"] {
         run(Command::new("cp").arg("-r").arg(project().join(item)).arg(into), &format!("copy of {item}"))?;
     }
     Ok(())
