@@ -69,6 +69,11 @@ pub(crate) fn run_folder(kit: &Kit, root: &Path, flat: &FlatCell, corner: &Corne
     Ok((models, folder))
 }
 
+/// The library of a corner, build/lib/CORNER/prong_CORNER.lib.
+pub fn library_path(root: &Path, corner: &str) -> PathBuf {
+    root.join("build/lib").join(corner).join(format!("prong_{corner}.lib"))
+}
+
 /// File a finished session leaves in its run folder, which `--collect` reads.
 pub const MODEL_FILE: &str = "model.json";
 
@@ -884,7 +889,7 @@ fn write_outputs(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], f
         }
         let header = header_for(kit, &models, corner)?;
         let text = liberty::write_library(corner, &header, &models, note);
-        let path = root.join("build/lib").join(&corner.name).join(format!("prong_{}.lib", corner.name));
+        let path = library_path(root, &corner.name);
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         written.push(path);

@@ -379,7 +379,8 @@ impl Flattener {
     }
 }
 
-fn parse_value(text: &str) -> Option<f64> {
+/// A SPICE number with its scale suffix, such as `0.5f` or `1meg`.
+pub fn parse_value(text: &str) -> Option<f64> {
     let lower = text.to_ascii_lowercase();
     let suffixes = [
         ("meg", 1e6),

@@ -650,13 +650,29 @@ pub struct DeckSettings {
     pub stop_ps: f64,
 }
 
+/// A finite SPICE number of a deck.
 fn spice_number(text: &str) -> Option<f64> {
-    let lower = text.to_ascii_lowercase();
-    let (number, scale) = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3)]
-        .iter()
-        .find_map(|(suffix, scale)| lower.strip_suffix(suffix).map(|number| (number.to_string(), *scale)))
-        .unwrap_or((lower.clone(), 1.0));
-    number.parse::<f64>().ok().filter(|value| value.is_finite()).map(|value| value * scale)
+    crate::netlist::parse_value(text).filter(|value| value.is_finite())
+}
+
+/// Capacitors outside every subcircuit of a deck that touch a node, as (name, value).
+pub fn top_capacitors(deck: &str, node: &str) -> Vec<(String, String)> {
+    let mut inside = false;
+    let mut found = Vec::new();
+    for line in deck.lines() {
+        let tokens: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = tokens.first().map(|word| word.to_ascii_lowercase()) else {
+            continue;
+        };
+        if first == ".subckt" {
+            inside = true;
+        } else if first == ".ends" {
+            inside = false;
+        } else if !inside && first.starts_with('c') && tokens.len() >= 4 && (tokens[1] == node || tokens[2] == node) {
+            found.push((tokens[0].to_string(), tokens[3].to_string()));
+        }
+    }
+    found
 }
 
 /// Time at which a piecewise-linear edge first crosses a level.
@@ -672,6 +688,9 @@ fn crossing(points: &[(f64, f64)], level: f64) -> Option<f64> {
 /// the path file's load on the output port, PRONG's step rule and the delay measure. The input
 /// edge and every side input must be as the path file sets them.
 pub fn path_deck(opensta: &str, source: &str, chain: &Chain, settings: &DeckSettings) -> Result<String> {
+    if let Some((name, value)) = top_capacitors(opensta, &chain.to).first() {
+        bail!("{source}: OpenSTA's deck already loads {} with {name} of {value}", chain.to);
+    }
     let lines: Vec<&str> = opensta.lines().collect();
     let mut kept: Vec<String> = Vec::new();
     let mut includes = 0;
@@ -732,9 +751,6 @@ pub fn path_deck(opensta: &str, source: &str, chain: &Chain, settings: &DeckSett
             if sources.insert(tokens[1].to_string(), volts).is_some() {
                 bail!("{at}: {} has two sources", tokens[1]);
             }
-        }
-        if subckt.is_none() && tokens.len() >= 4 && tokens[0].starts_with(['c', 'C']) && (tokens[1] == chain.to || tokens[2] == chain.to) {
-            bail!("{at}: OpenSTA's deck already loads {} with '{line}'", chain.to);
         }
         kept.push(lines[index - 1].to_string());
     }
@@ -942,10 +958,6 @@ pub fn runs_dir(root: &Path, list: &str) -> PathBuf {
     root.join("build/paths").join(list)
 }
 
-pub fn library_path(root: &Path, corner: &str) -> PathBuf {
-    root.join("build/lib").join(corner).join(format!("prong_{corner}.lib"))
-}
-
 /// Time one path at one corner, both edges. A failure before the edges is the path's failure.
 pub fn time_path(setting: &Setting, entry: &PathEntry, corner: &Corner) -> PathResult {
     let mut result = PathResult { name: entry.name.clone(), about: entry.about.clone(), corner: corner.name.clone(), edges: Vec::new(), failure: None };
@@ -1003,7 +1015,7 @@ fn prepare_and_time(setting: &Setting, entry: &PathEntry, corner: &Corner) -> Re
     std::fs::write(dir.join(".spiceinit"), plan::spiceinit(&osdi)).with_context(|| format!("cannot write {}/.spiceinit", dir.display()))?;
 
     // OpenSTA
-    let library = library_path(setting.root, &corner.name);
+    let library = characterise::library_path(setting.root, &corner.name);
     if !library.is_file() {
         bail!("no library {}; run `prong characterise` for corner {} first", library.display(), corner.name);
     }
@@ -1253,7 +1265,7 @@ pub fn paths(root: &Path, lists: &[PathBuf], corners: Option<Vec<String>>, jobs:
             let libraries = chosen
                 .iter()
                 .map(|corner| {
-                    let path = library_path(root, &corner.name);
+                    let path = characterise::library_path(root, &corner.name);
                     let first = std::fs::read_to_string(&path).ok().and_then(|text| text.lines().next().map(|line| program_by_name_quoted(line)));
                     let relative = path.strip_prefix(root).map(Path::to_path_buf).unwrap_or(path);
                     (corner.name.clone(), relative.display().to_string(), first.unwrap_or_else(|| "missing".to_string()))
@@ -1611,27 +1623,11 @@ set_load 10 [get_ports y]
         }
     }
 
-    /// Capacitors outside every subcircuit that touch a node.
-    fn top_capacitors<'a>(deck: &'a str, node: &str) -> Vec<&'a str> {
-        let mut inside = false;
-        let mut found = Vec::new();
-        for line in deck.lines() {
-            let tokens: Vec<&str> = line.split_whitespace().collect();
-            match tokens.first().map(|word| word.to_ascii_lowercase()) {
-                Some(word) if word == ".subckt" => inside = true,
-                Some(word) if word == ".ends" => inside = false,
-                Some(word) if !inside && word.starts_with('c') && tokens.len() >= 4 && (tokens[1] == node || tokens[2] == node) => found.push(line),
-                _ => {}
-            }
-        }
-        found
-    }
-
     #[test]
     fn path_deck_adds_one_load_the_corner_and_the_measure() {
         let deck = path_deck(FIXTURE_DECK, "pair", &pair_chain(), &deck_settings()).unwrap();
         assert_eq!(top_capacitors(FIXTURE_DECK, "y").len(), 0);
-        assert_eq!(top_capacitors(&deck, "y"), vec!["cload y 0 10f"]);
+        assert_eq!(top_capacitors(&deck, "y"), vec![("cload".to_string(), "10f".to_string())]);
         assert_eq!(deck.matches("\n.temp 25\n").count(), 1, "{deck}");
         assert_eq!(deck.matches(".option klu abstol=1e-9").count(), 1);
         assert!(!deck.lines().any(|line| line.starts_with(".tran") || line.starts_with(".print")), "{deck}");

@@ -61,24 +61,21 @@ fn time_pair(test: &str, step_factor: f64) -> (PathResult, PathBuf) {
     (result, runs.join("tt/pair"))
 }
 
-/// Capacitors outside every subcircuit that touch a node, as (name, value).
-fn top_capacitors(deck: &str, node: &str) -> Vec<(String, String)> {
-    let mut inside = false;
-    let mut found = Vec::new();
-    for line in deck.lines() {
-        let tokens: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = tokens.first().map(|word| word.to_ascii_lowercase()) else {
-            continue;
-        };
-        if first == ".subckt" {
-            inside = true;
-        } else if first == ".ends" {
-            inside = false;
-        } else if !inside && first.starts_with('c') && tokens.len() >= 4 && (tokens[1] == node || tokens[2] == node) {
-            found.push((tokens[0].to_string(), tokens[3].to_string()));
-        }
+/// The settings of the pair path's deck at tt for one edge of a run.
+fn deck_settings(edge: &paths::EdgeResult, stop_ps: f64) -> DeckSettings {
+    DeckSettings {
+        temp: 25.0,
+        vdd: 0.7,
+        options: String::new(),
+        input_rise: edge.input_rise,
+        output_rise: edge.output_rise,
+        input_threshold: 0.5,
+        output_threshold: 0.5,
+        slew_lower: 0.1,
+        slew_upper: 0.9,
+        step_ps: edge.step_ps.unwrap(),
+        stop_ps,
     }
-    found
 }
 
 #[test]
@@ -95,9 +92,9 @@ fn pair_passes_the_gate_with_one_load_on_its_output() {
     // exactly one capacitor on the output port at the top level, the path file's 10 fF
     for edge in ["rise", "fall"] {
         let deck = std::fs::read_to_string(dir.join(format!("path_{edge}_klu.sp"))).unwrap();
-        assert_eq!(top_capacitors(&deck, "y"), vec![("cload".to_string(), "10f".to_string())], "{edge}");
+        assert_eq!(paths::top_capacitors(&deck, "y"), vec![("cload".to_string(), "10f".to_string())], "{edge}");
         let opensta = std::fs::read_to_string(dir.join(format!("decks/{edge}.sp_1.sp"))).unwrap();
-        assert!(top_capacitors(&opensta, "y").is_empty(), "OpenSTA's own {edge} deck now loads y; PRONG's load would be a second one");
+        assert!(paths::top_capacitors(&opensta, "y").is_empty(), "OpenSTA's own {edge} deck now loads y; PRONG's load would be a second one");
         assert_eq!(deck.matches("\n.temp 25\n").count(), 1);
     }
 }
@@ -158,19 +155,8 @@ fn a_path_that_ngspice_cannot_run_fails_without_a_value() {
     assert!(result.passes(), "{result:?}");
     let chain = pair_chain();
     let edge = &result.edges[0];
-    let settings = DeckSettings {
-        temp: 25.0,
-        vdd: 0.7,
-        options: String::new(),
-        input_rise: true,
-        output_rise: edge.output_rise,
-        input_threshold: 0.5,
-        output_threshold: 0.5,
-        slew_lower: 0.1,
-        slew_upper: 0.9,
-        step_ps: edge.step_ps.unwrap(),
-        stop_ps: 30.0,
-    };
+    assert!(edge.input_rise);
+    let settings = deck_settings(edge, 30.0);
 
     // the output cannot have settled 30 ps after the input
     let error = format!("{:#}", paths::simulate(&dir, "rise", &chain, &settings).unwrap_err());
@@ -193,19 +179,7 @@ fn every_rung_of_the_path_ladder_gives_the_same_delay() {
     assert!(result.passes(), "{result:?}");
     let chain = pair_chain();
     for edge in &result.edges {
-        let settings = DeckSettings {
-            temp: 25.0,
-            vdd: 0.7,
-            options: String::new(),
-            input_rise: edge.input_rise,
-            output_rise: edge.output_rise,
-            input_threshold: 0.5,
-            output_threshold: 0.5,
-            slew_lower: 0.1,
-            slew_upper: 0.9,
-            step_ps: edge.step_ps.unwrap(),
-            stop_ps: 1000.0,
-        };
+        let settings = deck_settings(edge, 1000.0);
         let name = paths::edge_name(edge.input_rise);
         let delays: Vec<f64> = paths::PATH_RUNGS
             .iter()

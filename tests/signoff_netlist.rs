@@ -290,29 +290,10 @@ fn subckt_ports(path: &Path, cell: &str) -> Result<Vec<String>> {
 /// Value of a delay table at one grid point, by pin, related pin and `when`.
 fn table_value(library: &Path, table: &str, related: &str, when: &str, slew_ps: f64, load_ff: f64) -> Result<f64> {
     let top = libfile::read_file(library)?;
-    let pin = top.group("cell", CELL)?.group("pin", "Y")?;
-    let mut timing = None;
-    for group in pin.groups_of("timing") {
-        let related_pin = group.attr_str("related_pin")?;
-        let group_when = group.simple_attr("when")?.map(|attr| attr.value.as_str());
-        if related_pin == related && group_when == Some(when) {
-            if timing.is_some() {
-                bail!("{}: two timing groups of {related} when {when}", library.display());
-            }
-            timing = Some(group);
-        }
-    }
-    let timing = timing.ok_or_else(|| anyhow!("{}: no timing group of {related} when {when}", library.display()))?;
-    let values = timing
-        .groups_of(table)
-        .next()
-        .ok_or_else(|| anyhow!("{}: {related} when {when} has no {table}", library.display()))?;
-    let slews = values.numbers("index_1")?;
-    let loads = values.numbers("index_2")?;
-    let row = slews.iter().position(|slew| (slew - slew_ps).abs() < 1e-9).ok_or_else(|| anyhow!("no slew {slew_ps} ps in {slews:?}"))?;
-    let column = loads.iter().position(|load| (load - load_ff).abs() < 1e-9).ok_or_else(|| anyhow!("no load {load_ff} fF in {loads:?}"))?;
-    let rows = values.number_rows("values")?;
-    rows.get(row).and_then(|cells| cells.get(column)).copied().ok_or_else(|| anyhow!("{table} is smaller than its indices"))
+    let values = prong::paths::liberty_table(&top, CELL, "Y", related, Some(when), table)?;
+    let row = values.index_1.iter().position(|slew| (slew - slew_ps).abs() < 1e-9).ok_or_else(|| anyhow!("no slew {slew_ps} ps in {:?}", values.index_1))?;
+    let column = values.index_2.iter().position(|load| (load - load_ff).abs() < 1e-9).ok_or_else(|| anyhow!("no load {load_ff} fF in {:?}", values.index_2))?;
+    values.values.get(row).and_then(|cells| cells.get(column)).copied().ok_or_else(|| anyhow!("{table} is smaller than its indices"))
 }
 
 #[test]
