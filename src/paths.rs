@@ -833,6 +833,12 @@ pub fn path_deck(opensta: &str, source: &str, chain: &Chain, settings: &DeckSett
     Ok(text)
 }
 
+/// Whether an output has ended within SETTLED_SHARE of the swing from its final rail.
+pub fn settled(end: f64, output_rise: bool, vdd: f64) -> bool {
+    let target = if output_rise { vdd } else { 0.0 };
+    (end - target).abs() <= SETTLED_SHARE * vdd
+}
+
 /// The step rule: a tenth of the smallest slew on the path, at most 2 ps.
 pub fn step_ps(chain: &Chain, path: &StaPath) -> f64 {
     let smallest = path.points.iter().map(|point| point.slew_ps).fold(chain.slew_ps, f64::min);
@@ -1130,7 +1136,7 @@ pub fn simulate_rung(dir: &Path, edge: &str, chain: &Chain, settings: &DeckSetti
         Ok(values) => {
             let (delay, end) = (values[0], values[1]);
             let target = if settings.output_rise { settings.vdd } else { 0.0 };
-            if (end - target).abs() > SETTLED_SHARE * settings.vdd {
+            if !settled(end, settings.output_rise, settings.vdd) {
                 Err(format!("the output ends at {end:.4} V, short of {target} V at the stop time {:.1} ps", settings.stop_ps))
             } else if !(delay > 0.0) {
                 Err(format!("the delay {delay} is not positive"))
@@ -1592,6 +1598,32 @@ set_load 10 [get_ports y]
     }
 
     #[test]
+    fn second_calculation_brackets_the_least_and_greatest_ceff_in_either_order() {
+        let u1 = table(10.0).interpolate(20.0, 3.0).unwrap();
+        let u2 = table(30.0).interpolate(55.0, 6.0).unwrap();
+        let (path, mut dcalc) = pair_report(u1, u2, false);
+        // a second u2 arc of the same edges at a larger Ceff, after and then before the first
+        let arc = DcalcArc { from_rise: false, to_rise: true, ceff_ff: 8.0, input_slew_ps: 55.0, delay_ps: 0.0 };
+        for at in [1, 0] {
+            let mut arcs = dcalc[1].arcs.clone();
+            arcs.insert(at, arc.clone());
+            let mut report = dcalc.clone();
+            report[1].arcs = arcs;
+            let second = second_calculation(&pair_chain(), true, &path, &report, &lookup).unwrap();
+            let stage = &second.stages[1];
+            assert!((stage.liberty_low_ps - u2).abs() < 1e-9, "{stage:?}");
+            assert!((stage.liberty_high_ps - table(30.0).interpolate(55.0, 8.0).unwrap()).abs() < 1e-9, "{stage:?}");
+        }
+        // an arc of the other edges leaves the bracket alone
+        dcalc[1].arcs.push(DcalcArc { from_rise: true, to_rise: false, ceff_ff: 10.5, input_slew_ps: 55.0, delay_ps: 0.0 });
+        let second = second_calculation(&pair_chain(), true, &path, &dcalc, &lookup).unwrap();
+        assert_eq!(second.stages[1].liberty_low_ps, second.stages[1].liberty_high_ps);
+        // no arc of the stage's edges is an error
+        dcalc[1].arcs.retain(|arc| arc.from_rise);
+        assert!(format!("{:#}", second_calculation(&pair_chain(), true, &path, &dcalc, &lookup).unwrap_err()).contains("has no arc fall to rise"));
+    }
+
+    #[test]
     fn second_calculation_catches_swapped_edges() {
         let u1 = table(10.0).interpolate(20.0, 3.0).unwrap();
         let u2 = table(30.0).interpolate(55.0, 6.0).unwrap();
@@ -1637,6 +1669,30 @@ set_load 10 [get_ports y]
         // OpenSTA's source and side levels are kept as written
         assert!(deck.contains("v1 a 0 pwl("));
         assert!(deck.contains("u2/A 0 0.700"));
+    }
+
+    #[test]
+    fn path_deck_limits_hold_just_inside_and_fail_just_past() {
+        let chain = pair_chain();
+        let settings = deck_settings();
+        // the input edge within 1 % of the path file's slew
+        for (slew, accepted) in [(20.1, true), (19.9, true), (20.25, false), (19.75, false)] {
+            let result = path_deck(FIXTURE_DECK, "pair", &Chain { slew_ps: slew, ..chain.clone() }, &settings);
+            assert_eq!(result.is_ok(), accepted, "slew {slew}: {result:?}");
+        }
+        // a side input within 1 mV of its level
+        let side = FIXTURE_DECK.lines().find(|line| line.ends_with("u2/A 0 0.700")).unwrap();
+        for (volts, accepted) in [("0.7009", true), ("0.6991", true), ("0.7011", false), ("0.6989", false)] {
+            let text = FIXTURE_DECK.replace(side, &side.replace("0.700", volts));
+            assert_eq!(path_deck(&text, "pair", &chain, &settings).is_ok(), accepted, "side input at {volts} V");
+        }
+    }
+
+    #[test]
+    fn output_settles_within_one_percent_of_its_rail() {
+        assert!(settled(0.6931, true, 0.7) && !settled(0.6929, true, 0.7));
+        assert!(settled(0.0069, false, 0.7) && !settled(0.0071, false, 0.7));
+        assert!(settled(-0.0069, false, 0.7) && !settled(0.7, false, 0.7) && !settled(0.0, true, 0.7));
     }
 
     #[test]
