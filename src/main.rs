@@ -212,7 +212,12 @@ fn spef(verilog: &Path, wires: &Path, output: &Path, rc: Option<PathBuf>) -> Res
     let design = prong::structural::read_design(verilog)?;
     let kit = Kit::from_env()?;
     let rc = rc.unwrap_or_else(|| kit.flow_home.join("platforms/asap7/setRC.tcl"));
-    let (text, nets) = prong::spef::design_spef(&kit, &design, wires, &rc)?;
+    // take pin directions from the kit netlists
+    let pins = |cell: &str| -> Result<prong::spef::CellPins> {
+        let flat = prong::netlist::read_cell(&kit.netlist(cell)?, cell)?;
+        Ok(prong::spef::CellPins { inputs: flat.inputs, outputs: flat.outputs })
+    };
+    let (text, nets) = prong::spef::design_spef(&design, wires, &rc, &pins)?;
 
     // write only once the whole text is made
     if let Some(folder) = output.parent().filter(|folder| !folder.as_os_str().is_empty()) {

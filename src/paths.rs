@@ -1005,7 +1005,11 @@ fn prepare_and_time(setting: &Setting, entry: &PathEntry, corner: &Corner) -> Re
     // SPEF, flat subcircuits, models and run folder files
     let spef = dir.join(format!("{}.spef", entry.name));
     let set_rc = kit.flow_home.join("platforms/asap7/setRC.tcl");
-    let (spef_text, _) = crate::spef::design_spef(kit, &design, &list.wires(entry), &set_rc)?;
+    let pins = |cell: &str| {
+        let (flat, _) = cells.get(cell).ok_or_else(|| anyhow!("cell {cell} was not loaded"))?;
+        Ok(crate::spef::CellPins { inputs: flat.inputs.clone(), outputs: flat.outputs.clone() })
+    };
+    let (spef_text, _) = crate::spef::design_spef(&design, &list.wires(entry), &set_rc, &pins)?;
     std::fs::write(&spef, &spef_text).with_context(|| format!("cannot write {}", spef.display()))?;
     for (from, to) in [(&verilog, dir.join(format!("{}.v", entry.name))), (&sdc, dir.join(format!("{}.sdc", entry.name)))] {
         std::fs::copy(from, &to).with_context(|| format!("cannot copy {} to {}", from.display(), to.display()))?;
@@ -1151,7 +1155,7 @@ pub fn simulate_rung(dir: &Path, edge: &str, chain: &Chain, settings: &DeckSetti
 // ---------------------------------------------------------------------------
 // Report
 
-fn cell(value: Option<f64>, digits: usize) -> String {
+fn entry(value: Option<f64>, digits: usize) -> String {
     value.map_or_else(|| "-".to_string(), |value| format!("{value:.digits$}"))
 }
 
@@ -1201,12 +1205,12 @@ pub fn report(records: &[RunRecord], made_by: &str) -> String {
                         result.name,
                         edge_name(edge.input_rise),
                         edge_name(edge.output_rise),
-                        cell(edge.opensta_ps, 2),
-                        cell(edge.ngspice_ps, 2),
+                        entry(edge.opensta_ps, 2),
+                        entry(edge.ngspice_ps, 2),
                         edge.error_pct().map_or_else(|| "-".to_string(), |error| format!("{error:+.2}")),
-                        cell(edge.liberty_sum_ps, 2),
-                        cell(edge.opensta_as_is_ps, 2),
-                        cell(edge.step_ps, 2),
+                        entry(edge.liberty_sum_ps, 2),
+                        entry(edge.opensta_as_is_ps, 2),
+                        entry(edge.step_ps, 2),
                         edge.rung.as_deref().unwrap_or("-"),
                     ));
                 }

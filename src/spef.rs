@@ -223,22 +223,14 @@ pub fn connect(design: &Design, wire_file: &WireFile, pins: &dyn Fn(&str) -> Res
     Ok(nets)
 }
 
-/// The wired nets of a design and their SPEF, with R and C per um from a setRC.tcl and the
-/// pin directions from the kit's netlists.
-pub fn design_spef(kit: &crate::characterise::Kit, design: &Design, wires: &Path, rc: &Path) -> Result<(String, Vec<WiredNet>)> {
+/// The wired nets of a design and their SPEF, with R and C per um from a setRC.tcl.
+pub fn design_spef(design: &Design, wires: &Path, rc: &Path, pins: &dyn Fn(&str) -> Result<CellPins>) -> Result<(String, Vec<WiredNet>)> {
     // read the layer values from setRC.tcl once
     let rc_text = std::fs::read_to_string(rc).with_context(|| format!("cannot read {}", rc.display()))?;
     let rc_source = rc.display().to_string();
     let layer_rc = |layer: &str| crate::noise::circuit::parse_layer_rc(&rc_text, &rc_source, layer);
     let wire_file = read_wires(wires, design, &layer_rc)?;
-
-    // take pin directions from the kit netlists
-    let pins = |cell: &str| -> Result<CellPins> {
-        let path = kit.netlist(cell)?;
-        let flat = crate::netlist::read_cell(&path, cell)?;
-        Ok(CellPins { inputs: flat.inputs, outputs: flat.outputs })
-    };
-    let nets = connect(design, &wire_file, &pins)?;
+    let nets = connect(design, &wire_file, pins)?;
     Ok((write_spef(design, &nets, &date_now()?), nets))
 }
 
