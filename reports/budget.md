@@ -77,20 +77,37 @@ CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and on
 
 The probe of the skew range (`studies/skew_probe.toml`, 8 workers) ran 7,637 transients in 412 s at commit 807e2d3, and in 447 s at commit c459a3e with the same result.
 
+## Timed paths
+
+A path at a corner costs one OpenSTA run, which reports both edges and writes both decks, and one ngspice transient an edge on PRONG's step rule (at most 2 ps), so under two seconds on one worker. At OpenSTA's own fixed 0.1 ps step the same transients would take 20 times as many time steps, a figure counted and not run.
+
+| Run | Command | Commit | Path runs | Time (s) | Workers |
+|---|---|---|---|---|---|
+| CI's paths on the sample, `tt` and `ss` | `prong paths --list tests/cases/paths/ci.toml --jobs 4` | 45ae209 | 8 | 19 | 4 |
+| the library's paths at five corners | `prong paths --list tests/cases/paths/library.toml --jobs 5` | 45ae209 | 20 | 46 | 5 |
+| CI's timed paths step | `.ci/run` | ca14387 | 8 | 29 | 2 |
+
+The library's paths ran over the whole library built at commit a24e511 (`prong characterise --jobs 5`, 120 sessions, 51,156 points, 0 failed, 1,178 s on 5 workers while other work held the rest of the machine).
+
 ## CI
 
 Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone, with `HOME` an empty folder. The verdict of the sign-off step was `SIGNOFF OPEN sample` in every run below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the runs at 4dc4f17 and 2ddb0b5. During the run at 14f7ff2 a study run held cores 2 to 7.
 
-| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 |
-|---|---|---|---|
-| packages | 0 | 0 | 1 |
-| tools | 0 | 0 | 0 |
-| build (with crate downloads) | 38 | 51 | 56 |
-| tests | 127 | 188 | 347 |
-| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) |
-| noise study (ci cut, 591 transients) | 70 | 115 | 119 |
-| yosys map | 1 | 0 | 0 |
-| sign-off, with both fault entries rebuilt | 80 | 120 | 146 |
-| whole run | 409 | 632 | 796 |
+| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 | Time (s), commit ca14387 |
+|---|---|---|---|---|
+| packages | 0 | 0 | 1 | 0 |
+| tools | 0 | 0 | 0 | 0 |
+| build (with crate downloads) | 38 | 51 | 56 | 110 |
+| tests | 127 | 188 | 347 | 572 |
+| accuracy guard | | | | 0 |
+| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) | 188 (4,172 edges) |
+| noise study (ci cut, 591 transients) | 70 | 115 | 119 | 174 |
+| timed paths (8 path runs) | | | | 29 |
+| opensta read all | | | | 1 |
+| yosys map | 1 | 0 | 0 | 0 |
+| sign-off, with both fault entries rebuilt | 80 | 120 | 146 | 262 |
+| whole run | 409 | 632 | 796 | 1,337 |
+
+During the run at ca14387 a second CI run of an earlier commit held cores 0 and 1 for most of its time, and other runs of PRONG used cores 4 to 7, so its steps ran slower than on an idle machine. Of its tests step, `tests/paths.rs` took 26 s (it characterises INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at `tt` and times the pair path eight times) and `tests/spef.rs` 1 s.
 
 The tests step grew with the tests added since 4dc4f17: the start vectors and leakage ladder of all 24 cells at `tt_cold`, the solver ladders, the jobs file, and `tests/signoff_netlist.rs`, which characterises MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at two corners and runs sign-off twice (112 s of the step). The sample grew by 252 edges on the refined grids of XOR2xp5_ASAP7_75t_L. The same steps took up to 70 % longer at 4dc4f17 than at 14f7ff2, although the machine was otherwise idle then, and the cause was not found. Every run stays well inside the 60 minutes on 2 cores.
