@@ -396,6 +396,12 @@ fn number_at(text: &str, at: &str) -> Result<f64> {
     text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| anyhow!("{at}: '{text}' is not a number"))
 }
 
+/// Lines of `report_checks` around its points: titles, column heads, rules and the closing note.
+fn is_report_frame(line: &str) -> bool {
+    const STARTS: [&str; 6] = ["Startpoint:", "Endpoint:", "Path Group:", "Path Type:", "(Path is unconstrained)", "Cap "];
+    line.is_empty() || line.chars().all(|c| c == '-') || STARTS.iter().any(|start| line.starts_with(start))
+}
+
 /// Read what `sta/timed_paths.tcl` printed. A warning, an error, an unread section or a
 /// missing end fails.
 pub fn parse_sta(text: &str, source: &str) -> Result<StaRun> {
@@ -465,6 +471,9 @@ pub fn parse_sta(text: &str, source: &str) -> Result<StaRun> {
                     continue;
                 }
                 let Some(marker) = tokens.iter().position(|token| *token == "^" || *token == "v") else {
+                    if !is_report_frame(line) {
+                        bail!("{at}: unparsed line '{line}' in the path report");
+                    }
                     continue;
                 };
                 if tokens.get(marker + 1) == Some(&"input") {
@@ -1514,6 +1523,8 @@ set_load 10 [get_ports y]
             (FIXTURE_REPORT.replacen("prong: as_is rise 189.105392", "prong: as_is rise 189.1x5392", 1), "is not a number"),
             (FIXTURE_REPORT.replacen("prong: disabled 1\n", "", 1), "no count of disabled edges"),
             (FIXTURE_REPORT.replacen("prong: disabled 1", "prong: disabled -1", 1), "not a count"),
+            (FIXTURE_REPORT.replacen("Path Type: max", "Path Type: max\nsomething nobody expected", 1), "unparsed line"),
+            (FIXTURE_REPORT.replacen("   4.0454   33.9665   22.6849   22.6849 v u1/Y", "   4.0454   33.9665   22.6849   22.6849 x u1/Y", 1), "unparsed line"),
         ];
         for (text, reason) in cases {
             assert_ne!(text, FIXTURE_REPORT, "the case for '{reason}' changes nothing");
