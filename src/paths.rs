@@ -1086,17 +1086,18 @@ fn prepare_and_time(setting: &Setting, entry: &PathEntry, corner: &Corner) -> Re
             let second = second_calculation(&chain, input_rise, path, &run.dcalc, &table)?;
             edge.liberty_sum_ps = Some(second.liberty_sum_ps);
             second.check()?;
-            let (input_pct, output_pct) = if input_rise { ("rise", "rise") } else { ("fall", "fall") };
+            // the input edge's thresholds, and its slew thresholds for the check of the input edge
+            let input = edge_name(input_rise);
             let settings = DeckSettings {
                 temp: corner.temp,
                 vdd: corner.vdd,
                 options: String::new(),
                 input_rise,
                 output_rise,
-                input_threshold: share(&format!("input_threshold_pct_{input_pct}"))?,
+                input_threshold: share(&format!("input_threshold_pct_{input}"))?,
                 output_threshold: share(&format!("output_threshold_pct_{}", edge_name(output_rise)))?,
-                slew_lower: share(&format!("slew_lower_threshold_pct_{output_pct}"))?,
-                slew_upper: share(&format!("slew_upper_threshold_pct_{output_pct}"))?,
+                slew_lower: share(&format!("slew_lower_threshold_pct_{input}"))?,
+                slew_upper: share(&format!("slew_upper_threshold_pct_{input}"))?,
                 step_ps: step_ps(&chain, path) * setting.step_factor,
                 stop_ps: stop_ps(path),
             };
