@@ -131,3 +131,16 @@ meas tran agg_mid when v(wa3)=@VWIRE_MID@ @AGG_DIR@=1
 let agg_cross = agg_mid - @TA@
 echo "@ID@_agg_cross = $&agg_cross"
 *@end
+
+*@glitch
+* glitch on a quiet victim: the largest excursion of the receiver input and output towards
+* the other rail after the aggressor edge starts, from their levels at that start
+meas tran in_base find v(wv3) at=@TA@
+meas tran in_far @FAR@ v(wv3) from=@TA@
+meas tran out_base find v(outv) at=@TA@
+meas tran out_far @FAR@ v(outv) from=@TA@
+let glitch_in = (in_far - in_base) * @SIGN@
+let glitch_out = (out_far - out_base) * @SIGN@
+echo "@ID@_glitch_in = $&glitch_in"
+echo "@ID@_glitch_out = $&glitch_out"
+*@end

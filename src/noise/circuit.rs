@@ -58,6 +58,8 @@ pub enum Measure {
     Delay,
     VictimWire,
     AggressorWire,
+    /// Peaks at the receiver input and output of a quiet victim
+    Glitch,
 }
 
 /// Everything of the circuit that stays fixed for one victim arc at one corner.
@@ -173,6 +175,7 @@ impl Circuit {
             (Measure::Delay, section(&named, "delay")?),
             (Measure::VictimWire, section(&named, "victim_wire")?),
             (Measure::AggressorWire, section(&named, "aggressor_wire")?),
+            (Measure::Glitch, section(&named, "glitch")?),
         ];
         let segment_ohm = self.wire.ohm_per_um * self.wire_length_um / SEGMENTS as f64;
         let segment_f = self.wire.ff_per_um * self.wire_length_um / SEGMENTS as f64 * 1e-15;
@@ -255,6 +258,9 @@ impl Circuit {
         if run.measures.contains(&Measure::AggressorWire) && !Run::switches(run.aggressor_levels) {
             bail!("run {}: the aggressor wire crossing needs a switching aggressor", run.id);
         }
+        if run.measures.contains(&Measure::Glitch) && (Run::switches(run.victim_levels) || !Run::switches(run.aggressor_levels)) {
+            bail!("run {}: a glitch needs a quiet victim and a switching aggressor", run.id);
+        }
         Ok(())
     }
 
@@ -295,6 +301,7 @@ impl Circuit {
             (Measure::Delay, section(&named, "delay")?),
             (Measure::VictimWire, section(&named, "victim_wire")?),
             (Measure::AggressorWire, section(&named, "aggressor_wire")?),
+            (Measure::Glitch, section(&named, "glitch")?),
         ];
         self.measure_text(run, &templates)
     }
@@ -309,6 +316,8 @@ impl Circuit {
         let settled = if output_rises { format!("> {}", sci(low + 0.9 * (high - low))) } else { format!("< {}", sci(low + 0.1 * (high - low))) };
         let aggressor_rises = run.aggressor_levels.1 && !run.aggressor_levels.0;
         let nominal_mid = self.vdd / 2.0;
+        // a quiet wire held low is harmed by a rise, one held high by a fall
+        let wire_high = self.wire_rises(run.victim_levels.1);
         let mut text = String::new();
         for measure in &run.measures {
             let body = measures.iter().find(|(kind, _)| kind == measure).map(|(_, body)| *body).ok_or_else(|| anyhow!("no template for {measure:?}"))?;
@@ -329,6 +338,8 @@ impl Circuit {
                 ("VWIRE_FROM", sci(if output_rises { 0.1 * self.vdd } else { 0.9 * self.vdd })),
                 ("VWIRE_TO", sci(if output_rises { 0.9 * self.vdd } else { 0.1 * self.vdd })),
                 ("AGG_DIR", dir(aggressor_rises).into()),
+                ("FAR", if wire_high { "min" } else { "max" }.into()),
+                ("SIGN", if wire_high { "-1" } else { "1" }.into()),
             ],
         )
     }
@@ -374,7 +385,7 @@ mod tests {
     fn template_has_every_section() {
         let (main, named) = sections(TEMPLATE).unwrap();
         assert!(main.starts_with("* PRONG coupled paths"));
-        for name in ["point", "delay", "victim_wire", "aggressor_wire"] {
+        for name in ["point", "delay", "victim_wire", "aggressor_wire", "glitch"] {
             assert!(section(&named, name).is_ok(), "{name}");
         }
     }

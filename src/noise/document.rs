@@ -52,7 +52,7 @@ pub fn worst_in(searches: &[SearchRun], objective: Objective) -> Option<(&Search
     let runs: Vec<&SearchRun> = searches.iter().filter(|run| run.objective == objective).collect();
     let mut best: Option<&SearchRun> = None;
     for run in &runs {
-        if best.is_none_or(|held| objective.worse(run.change_ps, held.change_ps)) {
+        if best.is_none_or(|held| objective.worse(run.value, held.value)) {
             best = Some(run);
         }
     }
@@ -269,7 +269,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
         let worst = |searches: &[SearchRun], objective| match worst_in(searches, objective) {
             Some((run, finished)) => {
                 let pct = row_at(rows, &run.end).and_then(measured).map(|(_, _, pct)| format!(" ({pct:+.2} %)")).unwrap_or_else(|| " (no row in the points file)".to_string());
-                format!("{:+.2} ps{pct}{}", run.change_ps, if finished { "" } else { ", unfinished" })
+                format!("{:+.2} ps{pct}{}", run.value, if finished { "" } else { ", unfinished" })
             }
             None => "none".into(),
         };
@@ -393,7 +393,7 @@ pub fn write_report(dir: &Path, study: &Study, arcs: &[(ArcSummary, Vec<Row>)], 
                 text,
                 "| {}{scope} | {:+.2} ps{pct} | {delay} | {} | {} {} | {} | {} | {state} |",
                 objective.name(),
-                run.change_ps,
+                run.value,
                 reference_pattern(&run.end, summary.inverting),
                 run.end.edge.name(),
                 run.end.pattern.name(),

@@ -2,6 +2,7 @@
 
 pub mod circuit;
 pub mod document;
+pub mod glitch;
 pub mod points;
 pub mod report;
 pub mod run;
@@ -85,7 +86,8 @@ impl Pattern {
 }
 
 /// One point of the study space. Skew and rails are indexes into the study's lists; a quiet
-/// pattern carries the middle skew, because its skew changes nothing.
+/// pattern carries the middle skew, because its skew changes nothing. Skew indexes run over the
+/// span and the steps past it on each side, so the span's own skews start at `Space::reach`.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 pub struct Point {
     pub edge: Edge,
@@ -98,7 +100,10 @@ pub struct Point {
 /// The sizes of the study's factors and the nominal level of each rail.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Space {
+    /// Skews across the span, the sample's and the nominal runs' own
     pub skews: usize,
+    /// Skew steps past each end of the span that a search may take
+    pub reach: usize,
     pub vdd_levels: usize,
     pub ground_levels: usize,
     pub nominal_vdd: usize,
@@ -106,8 +111,23 @@ pub struct Space {
 }
 
 impl Space {
+    /// Every skew index, past the span included.
+    pub fn total_skews(&self) -> usize {
+        self.skews + 2 * self.reach
+    }
+
     pub fn middle_skew(&self) -> usize {
-        self.skews / 2
+        self.reach + self.skews / 2
+    }
+
+    /// Skew indexes of the span's two ends.
+    pub fn span_ends(&self) -> (usize, usize) {
+        (self.reach, self.reach + self.skews - 1)
+    }
+
+    pub fn in_span(&self, skew: usize) -> bool {
+        let (first, last) = self.span_ends();
+        (first..=last).contains(&skew)
     }
 
     /// The point with a quiet pattern's skew set to the middle.
@@ -124,15 +144,16 @@ impl Space {
         self.canonical(Point { edge, pattern, skew, vdd: [self.nominal_vdd; STAGES], ground: [self.nominal_ground; STAGES] })
     }
 
-    /// Every pattern and skew at nominal rails for each edge, quiet patterns once.
+    /// Every pattern and skew of the span at nominal rails for each edge, quiet patterns once.
     pub fn nominal_points(&self) -> Vec<Point> {
+        let (first, last) = self.span_ends();
         let mut points = Vec::new();
         for edge in Edge::ALL {
             for pattern in Pattern::ALL {
                 if pattern.is_quiet() {
                     points.push(self.nominal(edge, pattern, self.middle_skew()));
                 } else {
-                    for skew in 0..self.skews {
+                    for skew in first..=last {
                         points.push(self.nominal(edge, pattern, skew));
                     }
                 }
@@ -141,17 +162,75 @@ impl Space {
         points
     }
 
-    /// Distinct points of the whole space.
+    /// Distinct points of the space that the sample draws from, skews of the span only.
     pub fn size(&self) -> u64 {
         let patterns = 2 + 2 * self.skews as u64;
-        let rails = (self.vdd_levels as u64).pow(STAGES as u32) * (self.ground_levels as u64).pow(STAGES as u32);
-        2 * patterns * rails
+        2 * patterns * self.rail_vectors()
     }
 
-    pub fn contains(&self, point: &Point) -> bool {
-        point.skew < self.skews
-            && point.vdd.iter().all(|&level| level < self.vdd_levels)
-            && point.ground.iter().all(|&level| level < self.ground_levels)
-            && (!point.pattern.is_quiet() || point.skew == self.middle_skew())
+    /// Distinct VDD and ground vectors.
+    pub fn rail_vectors(&self) -> u64 {
+        (self.vdd_levels as u64).pow(STAGES as u32) * (self.ground_levels as u64).pow(STAGES as u32)
     }
+
+    /// Whether a search may reach the point: any skew up to the reach past the span.
+    pub fn contains(&self, point: &Point) -> bool {
+        point.skew < self.total_skews() && self.rails_inside(&point.vdd, &point.ground) && (!point.pattern.is_quiet() || point.skew == self.middle_skew())
+    }
+
+    pub fn rails_inside(&self, vdd: &[usize; STAGES], ground: &[usize; STAGES]) -> bool {
+        vdd.iter().all(|&level| level < self.vdd_levels) && ground.iter().all(|&level| level < self.ground_levels)
+    }
+
+    /// Distinct glitch points: both quiet levels against both aggressor edges at every rail vector.
+    pub fn glitch_size(&self) -> u64 {
+        4 * self.rail_vectors()
+    }
+
+    /// The four glitch cases at nominal rails.
+    pub fn glitch_nominal_points(&self) -> Vec<GlitchPoint> {
+        let mut points = Vec::new();
+        for level in Level::ALL {
+            for aggressor in Edge::ALL {
+                points.push(GlitchPoint { level, aggressor, vdd: [self.nominal_vdd; STAGES], ground: [self.nominal_ground; STAGES] });
+            }
+        }
+        points
+    }
+}
+
+/// The level at which the victim input is held for a glitch run.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+pub enum Level {
+    Low,
+    High,
+}
+
+impl Level {
+    pub const ALL: [Level; 2] = [Level::Low, Level::High];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Level::Low => "low",
+            Level::High => "high",
+        }
+    }
+
+    pub fn parse(text: &str) -> Option<Level> {
+        Level::ALL.into_iter().find(|level| level.name() == text)
+    }
+
+    pub fn is_high(self) -> bool {
+        self == Level::High
+    }
+}
+
+/// One glitch run: the victim input held at a level while the aggressor wire switches.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+pub struct GlitchPoint {
+    pub level: Level,
+    /// Edge of the aggressor wire
+    pub aggressor: Edge,
+    pub vdd: [usize; STAGES],
+    pub ground: [usize; STAGES],
 }

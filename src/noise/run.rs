@@ -89,8 +89,8 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
     let mut arcs = Vec::new();
     for victim in &victims {
         for corner in &corners {
-            let (summary, rows) = sweep::load_arc(&project.root, &study, victim, &corner.name)?;
-            arcs.push((summary, rows));
+            let result = sweep::load_arc(&project.root, &study, victim, &corner.name)?;
+            arcs.push((result.summary, result.rows));
         }
     }
     let wall = if report_only { None } else { Some(started.elapsed().as_secs_f64()) };

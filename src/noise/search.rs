@@ -5,7 +5,7 @@ use std::collections::{HashMap, HashSet};
 use anyhow::{Context, Result, anyhow, bail, ensure};
 use serde::{Deserialize, Serialize};
 
-use super::{Edge, Pattern, Point, STAGES, Space};
+use super::{Edge, GlitchPoint, Pattern, Point, STAGES, Space};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
 pub enum Objective {
@@ -30,21 +30,89 @@ impl Objective {
     }
 }
 
-/// The delay change of a measured point in ps, or why it failed.
+/// Where a glitch search takes its peak.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
+pub enum GlitchObjective {
+    /// Receiver input, the victim wire's far end
+    Input,
+    /// Receiver output
+    Output,
+}
+
+impl GlitchObjective {
+    pub const ALL: [GlitchObjective; 2] = [GlitchObjective::Input, GlitchObjective::Output];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            GlitchObjective::Input => "receiver input",
+            GlitchObjective::Output => "receiver output",
+        }
+    }
+}
+
+/// What a search drives towards.
+pub trait Goal: Copy + PartialEq + std::fmt::Debug {
+    fn name(self) -> &'static str;
+    /// True when `a` is strictly worse than `b`.
+    fn worse(self, a: f64, b: f64) -> bool;
+}
+
+impl Goal for Objective {
+    fn name(self) -> &'static str {
+        Objective::name(self)
+    }
+
+    fn worse(self, a: f64, b: f64) -> bool {
+        Objective::worse(self, a, b)
+    }
+}
+
+impl Goal for GlitchObjective {
+    fn name(self) -> &'static str {
+        GlitchObjective::name(self)
+    }
+
+    fn worse(self, a: f64, b: f64) -> bool {
+        a > b
+    }
+}
+
+/// A point that a search can stand on.
+pub trait SearchPoint: Copy + Eq + std::hash::Hash + std::fmt::Debug {
+    fn label(&self) -> String;
+}
+
+impl SearchPoint for Point {
+    fn label(&self) -> String {
+        label(self)
+    }
+}
+
+impl SearchPoint for GlitchPoint {
+    fn label(&self) -> String {
+        glitch_label(self)
+    }
+}
+
+/// The measured value of a point (delay change in ps, or glitch peak in mV), or why it failed.
 pub type Outcome = std::result::Result<f64, String>;
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct SearchRun {
-    pub objective: Objective,
-    pub start: Point,
-    pub end: Point,
-    /// Delay change at the end point, in ps
-    pub change_ps: f64,
+pub struct SearchRun<P = Point, O = Objective> {
+    pub objective: O,
+    pub start: P,
+    pub end: P,
+    /// Value at the end point: delay change in ps, or glitch peak in mV
+    #[serde(alias = "change_ps")]
+    pub value: f64,
     pub passes: usize,
     pub finished: bool,
-    pub failed: Vec<(Point, String)>,
+    pub failed: Vec<(P, String)>,
     pub limit_reached: bool,
 }
+
+/// A glitch search at one quiet level.
+pub type GlitchSearch = SearchRun<GlitchPoint, GlitchObjective>;
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct RailCheck {
@@ -74,6 +142,10 @@ pub fn label(point: &Point) -> String {
     )
 }
 
+pub fn glitch_label(point: &GlitchPoint) -> String {
+    format!("input {} aggressor {} vdd {:?} ground {:?}", point.level.name(), point.aggressor.name(), point.vdd, point.ground)
+}
+
 /// A measured change, with a value that is not finite counted as a failure.
 fn value_of(outcome: &Outcome) -> std::result::Result<f64, String> {
     match outcome {
@@ -83,9 +155,10 @@ fn value_of(outcome: &Outcome) -> std::result::Result<f64, String> {
     }
 }
 
+/// Points one move away, on the same victim edge: a search for one edge never leaves it.
 pub fn neighbours(space: &Space, point: &Point) -> Vec<Point> {
     let point = space.canonical(*point);
-    let mut moves = vec![Point { edge: point.edge.flipped(), ..point }];
+    let mut moves = Vec::new();
 
     // change the pattern, keeping the skew
     for pattern in Pattern::ALL {
@@ -94,9 +167,20 @@ pub fn neighbours(space: &Space, point: &Point) -> Vec<Point> {
         }
     }
 
-    // change the skew of a switching aggressor
+    // change the skew of a switching aggressor within the span, and one step on past an end
+    // that the point stands at or beyond, so that a worst at the end is bracketed
     if !point.pattern.is_quiet() {
-        for skew in (0..space.skews).filter(|&skew| skew != point.skew) {
+        let (first, last) = space.span_ends();
+        let mut skews: Vec<usize> = (first..=last).collect();
+        if point.skew <= first {
+            skews.extend(point.skew.checked_sub(1));
+            skews.push(point.skew + 1);
+        }
+        if point.skew >= last {
+            skews.push(point.skew - 1);
+            skews.extend(Some(point.skew + 1).filter(|&skew| skew < space.total_skews()));
+        }
+        for skew in skews.into_iter().filter(|&skew| skew != point.skew) {
             moves.push(Point { skew, ..point });
         }
     }
@@ -120,6 +204,26 @@ pub fn neighbours(space: &Space, point: &Point) -> Vec<Point> {
     // keep each canonical point once
     let mut seen = HashSet::from([point]);
     moves.into_iter().map(|next| space.canonical(next)).filter(|next| seen.insert(*next)).collect()
+}
+
+/// Glitch points one move away at the same quiet level: the aggressor edge, then each rail.
+pub fn glitch_neighbours(space: &Space, point: &GlitchPoint) -> Vec<GlitchPoint> {
+    let mut moves = vec![GlitchPoint { aggressor: point.aggressor.flipped(), ..*point }];
+    for stage in 0..STAGES {
+        for level in (0..space.vdd_levels).filter(|&level| level != point.vdd[stage]) {
+            let mut vdd = point.vdd;
+            vdd[stage] = level;
+            moves.push(GlitchPoint { vdd, ..*point });
+        }
+    }
+    for stage in 0..STAGES {
+        for level in (0..space.ground_levels).filter(|&level| level != point.ground[stage]) {
+            let mut ground = point.ground;
+            ground[stage] = level;
+            moves.push(GlitchPoint { ground, ..*point });
+        }
+    }
+    moves
 }
 
 /// Splitmix64, so that a seed gives the same sample on every machine.
@@ -169,27 +273,35 @@ fn point_at(space: &Space, index: u64) -> Point {
     let (pattern, skew) = match pair {
         0 => (Pattern::QuietLow, space.middle_skew()),
         1 => (Pattern::QuietHigh, space.middle_skew()),
-        pair if pair < 2 + skews => (Pattern::Same, (pair - 2) as usize),
-        pair => (Pattern::Opposite, (pair - 2 - skews) as usize),
+        pair if pair < 2 + skews => (Pattern::Same, space.reach + (pair - 2) as usize),
+        pair => (Pattern::Opposite, space.reach + (pair - 2 - skews) as usize),
     };
     Point { edge, pattern, skew, vdd, ground }
 }
 
-pub fn sample(space: &Space, count: usize, seed: u64) -> Result<Vec<Point>> {
-    ensure!(
-        space.skews > 0 && space.vdd_levels > 0 && space.ground_levels > 0,
-        "study space has {} skews, {} vdd levels and {} ground levels, at least 1 of each expected",
-        space.skews,
-        space.vdd_levels,
-        space.ground_levels
-    );
-    let size = space.size();
-    ensure!(count > 0, "sample of 0 points asked for, at least 1 expected");
-    ensure!(count as u64 <= size, "sample of {count} points asked for, but the study space holds only {size}");
+/// The glitch point numbered `index` in the order level, aggressor edge, vdd rails, ground rails.
+fn glitch_point_at(space: &Space, index: u64) -> GlitchPoint {
+    let mut rest = index;
+    let mut ground = [0; STAGES];
+    for stage in (0..STAGES).rev() {
+        ground[stage] = (rest % space.ground_levels as u64) as usize;
+        rest /= space.ground_levels as u64;
+    }
+    let mut vdd = [0; STAGES];
+    for stage in (0..STAGES).rev() {
+        vdd[stage] = (rest % space.vdd_levels as u64) as usize;
+        rest /= space.vdd_levels as u64;
+    }
+    let aggressor = Edge::ALL[(rest % 2) as usize];
+    let level = super::Level::ALL[(rest / 2) as usize];
+    GlitchPoint { level, aggressor, vdd, ground }
+}
 
+/// Distinct indexes below `size`, drawn with a fixed seed.
+fn draw(size: u64, count: usize, seed: u64) -> Vec<u64> {
     // shuffle the whole space when most of it is wanted, because drawing would mostly repeat
     let mut random = Random(seed);
-    let indexes = if count as u64 > size / 2 {
+    if count as u64 > size / 2 {
         let mut all: Vec<u64> = (0..size).collect();
         for slot in 0..count {
             let pick = slot as u64 + random.below(size - slot as u64);
@@ -207,10 +319,35 @@ pub fn sample(space: &Space, count: usize, seed: u64) -> Result<Vec<Point>> {
             }
         }
         picked
-    };
-    Ok(indexes.into_iter().map(|index| point_at(space, index)).collect())
+    }
 }
 
+/// A fixed-seed sample of the space, skews of the span only.
+pub fn sample(space: &Space, count: usize, seed: u64) -> Result<Vec<Point>> {
+    ensure!(
+        space.skews > 0 && space.vdd_levels > 0 && space.ground_levels > 0,
+        "study space has {} skews, {} vdd levels and {} ground levels, at least 1 of each expected",
+        space.skews,
+        space.vdd_levels,
+        space.ground_levels
+    );
+    let size = space.size();
+    ensure!(count > 0, "sample of 0 points asked for, at least 1 expected");
+    ensure!(count as u64 <= size, "sample of {count} points asked for, but the study space holds only {size}");
+    Ok(draw(size, count, seed).into_iter().map(|index| point_at(space, index)).collect())
+}
+
+/// A fixed-seed sample of the glitch space, every rail vector at both quiet levels and both
+/// aggressor edges.
+pub fn glitch_sample(space: &Space, count: usize, seed: u64) -> Result<Vec<GlitchPoint>> {
+    ensure!(space.vdd_levels > 0 && space.ground_levels > 0, "glitch space has {} vdd levels and {} ground levels, at least 1 of each expected", space.vdd_levels, space.ground_levels);
+    let size = space.glitch_size();
+    ensure!(count > 0, "glitch sample of 0 points asked for, at least 1 expected");
+    ensure!(count as u64 <= size, "glitch sample of {count} points asked for, but the glitch space holds only {size}");
+    Ok(draw(size, count, seed).into_iter().map(|index| glitch_point_at(space, index)).collect())
+}
+
+/// Search the study space for the worst delay change from each start, in lockstep.
 pub fn search(
     space: &Space,
     objective: Objective,
@@ -219,39 +356,52 @@ pub fn search(
     known: &mut HashMap<Point, Outcome>,
     evaluate: &mut dyn FnMut(&[Point]) -> Result<Vec<Outcome>>,
 ) -> Result<Vec<SearchRun>> {
+    search_with(objective, starts, max_passes, known, &|point| neighbours(space, point), &|point| space.contains(point), evaluate)
+}
+
+/// Search the glitch space for the largest peak from each start, in lockstep.
+pub fn glitch_search(
+    space: &Space,
+    objective: GlitchObjective,
+    starts: &[GlitchPoint],
+    max_passes: usize,
+    known: &mut HashMap<GlitchPoint, Outcome>,
+    evaluate: &mut dyn FnMut(&[GlitchPoint]) -> Result<Vec<Outcome>>,
+) -> Result<Vec<GlitchSearch>> {
+    let contains = |point: &GlitchPoint| space.rails_inside(&point.vdd, &point.ground);
+    search_with(objective, starts, max_passes, known, &|point| glitch_neighbours(space, point), &contains, evaluate)
+}
+
+/// Move each start to its worst neighbour, pass after pass, until no neighbour is worse or the
+/// pass limit is reached. The new neighbours of every active start go to `evaluate` as one batch.
+pub fn search_with<P: SearchPoint, O: Goal>(
+    objective: O,
+    starts: &[P],
+    max_passes: usize,
+    known: &mut HashMap<P, Outcome>,
+    neighbours: &dyn Fn(&P) -> Vec<P>,
+    contains: &dyn Fn(&P) -> bool,
+    evaluate: &mut dyn FnMut(&[P]) -> Result<Vec<Outcome>>,
+) -> Result<Vec<SearchRun<P, O>>> {
     ensure!(max_passes > 0, "{} search pass limit is 0, at least 1 expected", objective.name());
     ensure!(!starts.is_empty(), "{} search has no start points", objective.name());
 
     // check every start against its measurement
     let mut runs = Vec::with_capacity(starts.len());
     for start in starts {
-        ensure!(space.contains(start), "search start {} lies outside the study space", label(start));
+        ensure!(contains(start), "search start {} lies outside the study space", start.label());
         let value = match known.get(start) {
-            None => bail!("search start {} has not been measured", label(start)),
-            Some(outcome) => value_of(outcome)
-                .map_err(|reason| anyhow!("search start {} failed when measured: {reason}", label(start)))?,
+            None => bail!("search start {} has not been measured", start.label()),
+            Some(outcome) => value_of(outcome).map_err(|reason| anyhow!("search start {} failed when measured: {reason}", start.label()))?,
         };
-        runs.push(SearchRun {
-            objective,
-            start: *start,
-            end: *start,
-            change_ps: value,
-            passes: 0,
-            finished: false,
-            failed: Vec::new(),
-            limit_reached: false,
-        });
+        runs.push(SearchRun { objective, start: *start, end: *start, value, passes: 0, finished: false, failed: Vec::new(), limit_reached: false });
     }
 
     let mut active = vec![true; runs.len()];
     let mut round = 0;
     while active.contains(&true) {
         round += 1;
-        let around: Vec<Vec<Point>> = runs
-            .iter()
-            .zip(&active)
-            .map(|(run, &on)| if on { neighbours(space, &run.end) } else { Vec::new() })
-            .collect();
+        let around: Vec<Vec<P>> = runs.iter().zip(&active).map(|(run, &on)| if on { neighbours(&run.end) } else { Vec::new() }).collect();
 
         // measure the new neighbours of every active start in one batch
         let mut batch = Vec::new();
@@ -262,15 +412,8 @@ pub fn search(
             }
         }
         if !batch.is_empty() {
-            let outcomes = evaluate(&batch)
-                .with_context(|| format!("{} search round {round}: measuring {} points", objective.name(), batch.len()))?;
-            ensure!(
-                outcomes.len() == batch.len(),
-                "{} search round {round}: {} outcomes returned for {} points",
-                objective.name(),
-                outcomes.len(),
-                batch.len()
-            );
+            let outcomes = evaluate(&batch).with_context(|| format!("{} search round {round}: measuring {} points", objective.name(), batch.len()))?;
+            ensure!(outcomes.len() == batch.len(), "{} search round {round}: {} outcomes returned for {} points", objective.name(), outcomes.len(), batch.len());
             known.extend(batch.into_iter().zip(outcomes));
         }
 
@@ -280,7 +423,7 @@ pub fn search(
                 continue;
             }
             let mut target = None;
-            let mut worst = run.change_ps;
+            let mut worst = run.value;
             for point in &around[index] {
                 match value_of(&known[point]) {
                     Ok(value) => {
@@ -300,7 +443,7 @@ pub fn search(
             match target {
                 Some(point) => {
                     run.end = point;
-                    run.change_ps = worst;
+                    run.value = worst;
                     if run.passes == max_passes {
                         run.limit_reached = true;
                         active[index] = false;
@@ -317,10 +460,10 @@ pub fn search(
 }
 
 /// The run that ended worst. Every run must share one objective; ties keep the earlier run.
-pub fn worst_of(runs: &[SearchRun]) -> Option<&SearchRun> {
-    let mut worst: Option<&SearchRun> = None;
+pub fn worst_of<P, O: Goal>(runs: &[SearchRun<P, O>]) -> Option<&SearchRun<P, O>> {
+    let mut worst: Option<&SearchRun<P, O>> = None;
     for run in runs {
-        if worst.is_none_or(|best| run.objective.worse(run.change_ps, best.change_ps)) {
+        if worst.is_none_or(|best| run.objective.worse(run.value, best.value)) {
             worst = Some(run);
         }
     }
@@ -328,9 +471,9 @@ pub fn worst_of(runs: &[SearchRun]) -> Option<&SearchRun> {
 }
 
 /// The worst distinct measured points, worst first. Failed points are skipped and ties keep the measured order.
-pub fn starts(measured: &[(Point, Outcome)], objective: Objective, count: usize) -> Vec<Point> {
+pub fn starts<P: SearchPoint, O: Goal>(measured: &[(P, Outcome)], objective: O, count: usize) -> Vec<P> {
     let mut seen = HashSet::new();
-    let mut ranked: Vec<(Point, f64)> = Vec::new();
+    let mut ranked: Vec<(P, f64)> = Vec::new();
     for (point, outcome) in measured {
         if let Ok(value) = value_of(outcome)
             && seen.insert(*point)

@@ -16,7 +16,15 @@ struct StudyFile {
     sample: SampleSection,
     search: SearchSection,
     #[serde(default)]
+    glitch: Option<GlitchSection>,
+    #[serde(default)]
     rail_check: Option<RailCheckSection>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GlitchSection {
+    points: usize,
 }
 
 #[derive(Debug, Deserialize)]
@@ -65,6 +73,8 @@ struct SearchSection {
     starts: usize,
     max_passes: usize,
     supply_only: bool,
+    #[serde(default)]
+    supply_only_victims: Option<Vec<String>>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -74,21 +84,44 @@ struct RailCheckSection {
     objectives: Vec<String>,
 }
 
-/// A victim arc named in a study file, `CELL:PIN`.
+/// A victim arc named in a study file, `CELL:PIN`, or `CELL:PIN:WHEN` for the side state whose
+/// Liberty `when` is WHEN.
 #[derive(Debug, Clone, PartialEq)]
 pub struct VictimName {
     pub cell: String,
     pub pin: String,
+    pub when: Option<String>,
 }
 
 impl VictimName {
-    pub fn label(&self) -> String {
-        format!("{}:{}", self.cell, self.pin)
+    pub fn new(cell: &str, pin: &str) -> VictimName {
+        VictimName { cell: cell.to_string(), pin: pin.to_string(), when: None }
     }
 
-    /// File stem of the arc's points and figures.
+    pub fn label(&self) -> String {
+        match &self.when {
+            None => format!("{}:{}", self.cell, self.pin),
+            Some(when) => format!("{}:{}:{when}", self.cell, self.pin),
+        }
+    }
+
+    /// File stem of the arc's points and figures, with a `when` spelled in letters.
     pub fn stem(&self) -> String {
-        format!("{}_{}", self.cell, self.pin)
+        match &self.when {
+            None => format!("{}_{}", self.cell, self.pin),
+            Some(when) => {
+                let mut spelled = String::new();
+                for character in when.chars() {
+                    match character {
+                        '!' => spelled.push_str("not"),
+                        character if character.is_ascii_alphanumeric() => spelled.push(character),
+                        _ if !spelled.ends_with('_') => spelled.push('_'),
+                        _ => {}
+                    }
+                }
+                format!("{}_{}_{}", self.cell, self.pin, spelled.trim_matches('_'))
+            }
+        }
     }
 }
 
@@ -114,9 +147,14 @@ pub struct Study {
     pub ground: Vec<f64>,
     pub seed: u64,
     pub sample_points: usize,
+    /// Glitch runs at sampled rails; 0 runs no glitch part
+    pub glitch_points: usize,
+    /// Starts of each objective on each victim edge
     pub starts: usize,
     pub max_passes: usize,
     pub supply_only: bool,
+    /// Victims that the supply-only search runs on, every victim when empty
+    pub supply_only_victims: Vec<VictimName>,
     pub rail_check: Vec<VictimName>,
     pub rail_objectives: Vec<Objective>,
 }
@@ -135,11 +173,13 @@ fn key_line(text: &str, key: &str) -> usize {
 }
 
 fn parse_victim(text: &str) -> Option<VictimName> {
-    let (cell, pin) = text.split_once(':')?;
-    if cell.is_empty() || pin.is_empty() || pin.contains(':') {
+    let mut fields = text.splitn(3, ':');
+    let (cell, pin) = (fields.next()?, fields.next()?);
+    let when = fields.next().map(str::trim);
+    if cell.is_empty() || pin.is_empty() || when.is_some_and(|when| when.is_empty() || when.contains(':')) {
         return None;
     }
-    Some(VictimName { cell: cell.to_string(), pin: pin.to_string() })
+    Some(VictimName { cell: cell.to_string(), pin: pin.to_string(), when: when.map(str::to_string) })
 }
 
 impl Study {
@@ -226,6 +266,25 @@ impl Study {
         if file.search.max_passes == 0 {
             bail!("{}: max_passes must be at least 1", at("max_passes"));
         }
+        let glitch_points = file.glitch.as_ref().map(|glitch| glitch.points).unwrap_or(0);
+        if file.glitch.is_some() && glitch_points == 0 {
+            bail!("{}: the glitch part needs at least one sampled point", at("[glitch]"));
+        }
+        let supply_only_victims = match &file.search.supply_only_victims {
+            None => Vec::new(),
+            Some(names) => {
+                if !file.search.supply_only {
+                    bail!("{}: supply_only_victims is given while supply_only is false", at("supply_only_victims"));
+                }
+                let names = parse_victims(names, &at("supply_only_victims"))?;
+                for name in &names {
+                    if !victims.contains(name) {
+                        bail!("{}: supply-only victim {} is not among [arcs] victims", at("supply_only_victims"), name.label());
+                    }
+                }
+                names
+            }
+        };
 
         // rail check
         let (rail_check, rail_objectives) = match &file.rail_check {
@@ -272,21 +331,33 @@ impl Study {
             ground: factors.ground.clone(),
             seed: file.sample.seed,
             sample_points: file.sample.points,
+            glitch_points,
             starts: file.search.starts,
             max_passes: file.search.max_passes,
             supply_only: file.search.supply_only,
+            supply_only_victims,
             rail_check,
             rail_objectives,
         };
         if study.sample_points as u64 > study.space().size() {
             bail!("{}: the sample of {} points is larger than the space of {}", at("points"), study.sample_points, study.space().size());
         }
+        if study.glitch_points as u64 > study.space().glitch_size() {
+            bail!("{}: the glitch sample of {} points is larger than the glitch space of {}", at("[glitch]"), study.glitch_points, study.space().glitch_size());
+        }
         Ok(study)
     }
 
+    /// Whether the supply-only search runs on a victim.
+    pub fn supply_only_for(&self, victim: &VictimName) -> bool {
+        self.supply_only && (self.supply_only_victims.is_empty() || self.supply_only_victims.contains(victim))
+    }
+
+    /// The search's skews reach twice the span, in steps of the span's own size.
     pub fn space(&self) -> Space {
         Space {
             skews: self.skews,
+            reach: self.skews / 2,
             vdd_levels: self.vdd.len(),
             ground_levels: self.ground.len(),
             nominal_vdd: self.vdd.iter().position(|&level| level == 1.0).unwrap_or(0),
@@ -294,11 +365,14 @@ impl Study {
         }
     }
 
-    /// Skew values in ps for a victim wire transition: evenly from minus to plus the span.
+    /// Skew values in ps for a victim wire transition: evenly from minus to plus twice the span,
+    /// the span's own skews in the middle.
     pub fn skews_ps(&self, transition_ps: f64) -> Vec<f64> {
+        let space = self.space();
         let half = (self.skews / 2) as f64;
         let reach = transition_ps * self.skew_span;
-        (0..self.skews).map(|index| reach * (index as f64 - half) / half).collect()
+        let middle = space.middle_skew() as f64;
+        (0..space.total_skews()).map(|index| reach * (index as f64 - middle) / half).collect()
     }
 }
 
@@ -388,11 +462,14 @@ objectives = ["slowdown"]
         let space = study.space();
         assert_eq!((space.nominal_vdd, space.nominal_ground), (1, 0));
         assert_eq!(space.size(), 2 * 20 * 6561);
-        assert_eq!(study.skews_ps(166.0)[0], -166.0);
-        assert_eq!(study.skews_ps(166.0)[8], 166.0);
-        assert_eq!(study.skews_ps(166.0)[4], 0.0);
+        // the span from -166 ps to +166 ps sits in the middle of twice the span
+        let skews = study.skews_ps(166.0);
+        assert_eq!(skews.len(), 17);
+        assert_eq!((skews[0], skews[4], skews[8], skews[12], skews[16]), (-332.0, -166.0, 0.0, 166.0, 332.0));
+        assert_eq!(space.span_ends(), (4, 12));
         let wider = Study { skew_span: 2.0, ..study.clone() };
-        assert_eq!(wider.skews_ps(166.0)[0], -332.0);
+        assert_eq!(wider.skews_ps(166.0)[4], -332.0);
+        assert_eq!(study.glitch_points, 0);
     }
 
     #[test]

@@ -1,10 +1,11 @@
 // Study runs
 
 use super::circuit::{self, Circuit, Measure, Run};
+use super::glitch::{self, GlitchOutcome, GlitchRow};
 use super::points::{self, Levels, Row};
-use super::search::{self, Objective, RailCheck, SearchRun};
+use super::search::{self, GlitchObjective, GlitchSearch, Objective, RailCheck, SearchRun};
 use super::study::{Study, VictimName};
-use super::{Edge, Point, STAGES, Space};
+use super::{Edge, GlitchPoint, Point, STAGES, Space};
 use crate::characterise::{self, Kit};
 use crate::config::{self, Corner};
 use crate::logic::Sense;
@@ -119,6 +120,64 @@ pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point
     }
 }
 
+/// The transient of one glitch point: the victim input held, the aggressor edge placed where
+/// a victim edge would start.
+pub fn glitch_run_of(study: &Study, calibration: &Calibration, point: &GlitchPoint, id: &str) -> Run {
+    let high = point.level.is_high();
+    let rises = point.aggressor == Edge::Rise;
+    let mut vdd = [0.0; STAGES];
+    let mut ground = [0.0; STAGES];
+    for stage in 0..STAGES {
+        vdd[stage] = study.vdd[point.vdd[stage]];
+        ground[stage] = study.ground[point.ground[stage]];
+    }
+    Run {
+        id: id.to_string(),
+        description: search::glitch_label(point),
+        vdd,
+        ground,
+        victim_levels: (high, high),
+        victim_start_ps: calibration.victim_start_ps,
+        aggressor_levels: (!rises, rises),
+        aggressor_start_ps: calibration.victim_start_ps,
+        stop_ps: calibration.victim_start_ps + calibration.window_ps,
+        measures: vec![Measure::Glitch],
+    }
+}
+
+/// A glitch point's row from what its run printed; shares are of the receiver's own VDD.
+pub fn glitch_row_of(study: &Study, circuit: &Circuit, part: &str, point: &GlitchPoint, printed: &Printed) -> GlitchRow {
+    let receiver_vdd = study.vdd[point.vdd[1]] * circuit.vdd;
+    let outcome = match printed {
+        Ok(values) => match (values.get("glitch_in"), values.get("glitch_out")) {
+            (Some(&input), Some(&output)) if input.is_finite() && output.is_finite() => {
+                let (input_mv, output_mv) = (input * 1e3, output * 1e3);
+                GlitchOutcome::Measured {
+                    input_mv,
+                    input_pct: glitch::share_pct(input_mv, receiver_vdd),
+                    output_mv,
+                    output_pct: glitch::share_pct(output_mv, receiver_vdd),
+                    rung: values.get("rung").copied().unwrap_or(0.0) as u32,
+                }
+            }
+            (input, output) => GlitchOutcome::Failed { reason: format!("glitch peaks {input:?} V and {output:?} V are not both numbers") },
+        },
+        Err(reason) => GlitchOutcome::Failed { reason: reason.clone() },
+    };
+    GlitchRow { part: part.to_string(), point: *point, outcome }
+}
+
+/// The state of a pin whose `when` is given, as the Liberty writes it.
+pub fn state_named(kit: &Kit, victim: &VictimName, when: &str) -> Result<usize> {
+    let (_, logic) = characterise::load_cell(kit, &victim.cell)?;
+    let arc = logic.arcs.iter().find(|arc| arc.pin == victim.pin).ok_or_else(|| anyhow!("{} has no arc from pin {} (its inputs are {})", victim.cell, victim.pin, logic.inputs.join(", ")))?;
+    let normal = |text: &str| text.chars().filter(|character| !character.is_whitespace()).collect::<String>();
+    arc.states.iter().position(|state| normal(&state.when) == normal(when)).ok_or_else(|| {
+        let names: Vec<&str> = arc.states.iter().map(|state| state.when.as_str()).collect();
+        anyhow!("victim {}: pin {} has no state '{when}' (its states are {})", victim.label(), victim.pin, names.join(", "))
+    })
+}
+
 /// The circuit of a victim arc at a corner, with the victim's side inputs in a given state.
 pub fn victim_circuit(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, state: usize) -> Result<(Circuit, String, usize)> {
     let (flat, logic) = characterise::load_cell(kit, &victim.cell)?;
@@ -174,6 +233,7 @@ fn names_of(run: &Run) -> Vec<String> {
             Measure::Delay => &["delay", "crossings"],
             Measure::VictimWire => &["wire_cross", "wire_transition"],
             Measure::AggressorWire => &["agg_cross"],
+            Measure::Glitch => &["glitch_in", "glitch_out"],
         };
         names.extend(keys.iter().map(|key| format!("{}_{key}", run.id)));
     }
@@ -344,6 +404,15 @@ pub struct ArcSummary {
     #[serde(default)]
     pub supply_searches: Vec<SearchRun>,
     pub rail_checks: Vec<RailCheck>,
+    /// The corner's VDD in V, which the glitch shares are taken against
+    #[serde(default)]
+    pub vdd: f64,
+    /// Whether the glitch part ran, so that a glitch points file stands beside the points file
+    #[serde(default)]
+    pub glitch: bool,
+    /// Searches for the largest glitch at each quiet level
+    #[serde(default)]
+    pub glitch_searches: Vec<GlitchSearch>,
     /// Transients run, retries included
     pub transients: usize,
     /// Points left without a value after every solver rung
@@ -369,6 +438,9 @@ impl ArcSummary {
             searches: Vec::new(),
             supply_searches: Vec::new(),
             rail_checks: Vec::new(),
+            vdd: 0.0,
+            glitch: false,
+            glitch_searches: Vec::new(),
             transients: 0,
             failed_points: 0,
             retried_points: 0,
@@ -390,6 +462,15 @@ impl ArcSummary {
                 let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
                 let joined = [why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and ");
                 faults.push(format!("{scope}{} search from {} is unfinished: {joined}", run.objective.name(), search::label(&run.start)));
+            }
+        }
+        for run in &self.glitch_searches {
+            if !run.finished {
+                let why = if run.limit_reached { "reached its pass limit".to_string() } else { String::new() };
+                let failed: Vec<String> = run.failed.iter().map(|(point, reason)| format!("{} ({reason})", search::glitch_label(point))).collect();
+                let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
+                let joined = [why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and ");
+                faults.push(format!("glitch search for the largest {} peak from {} is unfinished: {joined}", run.objective.name(), search::glitch_label(&run.start)));
             }
         }
         for check in &self.rail_checks {
@@ -418,6 +499,10 @@ pub fn study_dir(root: &Path, study: &Study) -> PathBuf {
 
 pub fn points_path(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> PathBuf {
     study_dir(root, study).join(format!("{}_{corner}.csv", victim.stem()))
+}
+
+pub fn glitch_path(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> PathBuf {
+    study_dir(root, study).join(format!("{}_{corner}_glitch.csv", victim.stem()))
 }
 
 pub fn summary_path(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> PathBuf {
@@ -504,18 +589,22 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     let label = format!("{} at {}", victim.label(), corner.name);
     let base = study_dir(root, study).join("runs").join(format!("{}_{}", victim.stem(), corner.name));
     let started = Instant::now();
-    for path in [points_path(root, study, victim, &corner.name), summary_path(root, study, victim, &corner.name)] {
+    for path in [points_path(root, study, victim, &corner.name), glitch_path(root, study, victim, &corner.name), summary_path(root, study, victim, &corner.name)] {
         if path.exists() {
             std::fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
         }
     }
 
     // side state and circuit
-    let state = slowest_state(kit, study, victim, corner, &base, jobs)?;
+    let state = match &victim.when {
+        Some(when) => state_named(kit, victim, when)?,
+        None => slowest_state(kit, study, victim, corner, &base, jobs)?,
+    };
     let (circuit, when, _) = victim_circuit(kit, study, victim, corner, state)?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let engine = Engine::new(&label, &base, jobs, &circuit, &osdi, &study.retry_options);
     let mut summary = ArcSummary::new(made_by, &victim.label(), &corner.name, corner.temp, &when, circuit.inverting);
+    summary.vdd = corner.vdd;
 
     // calibration: each victim edge alone, each aggressor edge alone
     let calibration = calibrate(&engine, &circuit, study);
@@ -523,17 +612,26 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
         Ok(calibration) => calibration,
         Err(error) => {
             summary.stopped = Some(format!("{error:#}"));
-            return finish(root, study, victim, corner, &engine, summary, &[], None, started);
+            return finish(root, study, victim, corner, &engine, summary, &[], &[], None, started);
         }
     };
     summary.calibration = Some(calibration.clone());
 
     // every part after the calibration; a part that stops keeps the points run before it
     let mut rows: Vec<Row> = Vec::new();
-    if let Err(error) = study_parts(study, &circuit, &calibration, &engine, victim, &mut summary, &mut rows) {
+    let mut glitch_rows: Vec<GlitchRow> = Vec::new();
+    let delay = study_parts(study, &circuit, &calibration, &engine, victim, &mut summary, &mut rows);
+    let glitch = match &delay {
+        Ok(()) if study.glitch_points > 0 => {
+            summary.glitch = true;
+            glitch_parts(study, &circuit, &calibration, &engine, &mut summary, &mut glitch_rows)
+        }
+        _ => Ok(()),
+    };
+    if let Err(error) = delay.and(glitch) {
         summary.stopped = Some(format!("{error:#}"));
     }
-    finish(root, study, victim, corner, &engine, summary, &rows, Some(&calibration), started)
+    finish(root, study, victim, corner, &engine, summary, &rows, &glitch_rows, Some(&calibration), started)
 }
 
 /// Nominal rails, sample, searches and rail checks of one arc, in that order.
@@ -559,13 +657,19 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
     let drawn = search::sample(&space, study.sample_points, study.seed)?;
     let sampled = measure("sample", &drawn, rows, &mut known)?;
 
-    // the searches of both objectives on a space, from the worst measured points of a list
+    // the searches of both objectives on a space, one for each victim edge from the worst
+    // measured points of that edge in a list; both edges run in lockstep
     let search_both = |space: &Space, from: &[(Point, search::Outcome)], source: &str, scope: &str, prefix: &str, rows: &mut Vec<Row>, known: &mut HashMap<Point, search::Outcome>| -> Result<Vec<Vec<SearchRun>>> {
         let mut found = Vec::new();
         for objective in [Objective::Slowdown, Objective::Speedup] {
-            let starts = search::starts(from, objective, study.starts);
-            if starts.len() < study.starts {
-                bail!("{source} holds {} measured point(s), fewer than the {} start(s) of the {scope}{} search", starts.len(), study.starts, objective.name());
+            let mut starts = Vec::new();
+            for edge in Edge::ALL {
+                let of_edge: Vec<(Point, search::Outcome)> = from.iter().filter(|(point, _)| point.edge == edge).cloned().collect();
+                let chosen = search::starts(&of_edge, objective, study.starts);
+                if chosen.len() < study.starts {
+                    bail!("{source} holds {} measured point(s) on the {} edge, fewer than the {} start(s) of the {scope}{} search", chosen.len(), edge.name(), study.starts, objective.name());
+                }
+                starts.extend(chosen);
             }
             let part = format!("{prefix}_{}", objective.name());
             let mut evaluate = |points: &[Point]| measure(&part, points, &mut *rows, &mut HashMap::new());
@@ -574,18 +678,18 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
         Ok(found)
     };
 
-    // search for each objective from the sample's worst points
+    // search for each objective and edge from the sample's worst points
     let sample_outcomes: Vec<(Point, search::Outcome)> = drawn.iter().copied().zip(sampled).collect();
     let mut worst: HashMap<Objective, (Point, f64)> = HashMap::new();
     for runs in search_both(&space, &sample_outcomes, "the sample", "", "search", rows, &mut known)? {
         if let Some(best) = search::worst_of(&runs) {
-            worst.insert(best.objective, (best.end, best.change_ps));
+            worst.insert(best.objective, (best.end, best.value));
         }
         summary.searches.extend(runs);
     }
 
     // supply noise alone: the same search with every ground at 0, from the nominal rails' worst
-    if study.supply_only {
+    if study.supply_only_for(victim) {
         let supply_space = Space { ground_levels: 1, nominal_ground: 0, ..space.clone() };
         let nominal_outcomes: Vec<(Point, search::Outcome)> = space.nominal_points().into_iter().map(|point| (point, known[&point].clone())).collect();
         for runs in search_both(&supply_space, &nominal_outcomes, "the nominal rails", "supply-only ", "supply", rows, &mut known)? {
@@ -613,12 +717,66 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
     Ok(())
 }
 
+/// Glitch runs of one arc: the four cases at nominal rails, the glitch sample, and a search for
+/// the largest peak at the receiver input and at its output from each quiet level's largest.
+fn glitch_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engine: &Engine, summary: &mut ArcSummary, rows: &mut Vec<GlitchRow>) -> Result<()> {
+    let space = study.space();
+    let mut known: HashMap<GlitchPoint, GlitchRow> = HashMap::new();
+    let mut measure = |part: &str, wanted: &[GlitchPoint], rows: &mut Vec<GlitchRow>| -> Result<()> {
+        let fresh: Vec<GlitchPoint> = {
+            let mut seen = std::collections::HashSet::new();
+            wanted.iter().filter(|point| !known.contains_key(*point) && seen.insert(**point)).copied().collect()
+        };
+        let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| glitch_run_of(study, calibration, point, &format!("g{index}"))).collect();
+        let printed = engine.run(circuit, part, &runs)?;
+        for (point, result) in fresh.iter().zip(&printed) {
+            let row = glitch_row_of(study, circuit, part, point, result);
+            known.insert(*point, row.clone());
+            rows.push(row);
+        }
+        Ok(())
+    };
+    measure("glitch_nominal", &space.glitch_nominal_points(), rows)?;
+    let drawn = search::glitch_sample(&space, study.glitch_points, study.seed)?;
+    measure("glitch_sample", &drawn, rows)?;
+
+    // one search for each peak, both quiet levels in lockstep
+    let outcome = |row: &GlitchRow, objective: GlitchObjective| -> search::Outcome {
+        match &row.outcome {
+            GlitchOutcome::Measured { .. } => Ok(row.peak_mv(objective).unwrap_or(f64::NAN)),
+            GlitchOutcome::Failed { reason } => Err(reason.clone()),
+        }
+    };
+    for objective in GlitchObjective::ALL {
+        let sampled: Vec<(GlitchPoint, search::Outcome)> = rows.iter().filter(|row| row.part == "glitch_sample").map(|row| (row.point, outcome(row, objective))).collect();
+        let mut starts = Vec::new();
+        for level in super::Level::ALL {
+            let of_level: Vec<(GlitchPoint, search::Outcome)> = sampled.iter().filter(|(point, _)| point.level == level).cloned().collect();
+            let chosen = search::starts(&of_level, objective, 1);
+            if chosen.is_empty() {
+                bail!("the glitch sample holds no measured point with the victim input {}, so the search for the largest {} peak has no start", level.name(), objective.name());
+            }
+            starts.extend(chosen);
+        }
+        let mut values: HashMap<GlitchPoint, search::Outcome> = rows.iter().map(|row| (row.point, outcome(row, objective))).collect();
+        let part = format!("glitch_search_{}", if objective == GlitchObjective::Input { "input" } else { "output" });
+        let mut evaluate = |points: &[GlitchPoint]| -> Result<Vec<search::Outcome>> {
+            let before = rows.len();
+            measure(&part, points, &mut *rows)?;
+            let fresh: HashMap<GlitchPoint, search::Outcome> = rows[before..].iter().map(|row| (row.point, outcome(row, objective))).collect();
+            Ok(points.iter().map(|point| fresh[point].clone()).collect())
+        };
+        summary.glitch_searches.extend(search::glitch_search(&space, objective, &starts, study.max_passes, &mut values, &mut evaluate)?);
+    }
+    Ok(())
+}
+
 /// Write the points file and the summary of an arc, and hand the summary back.
 #[allow(clippy::too_many_arguments)]
-fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engine: &Engine, mut summary: ArcSummary, rows: &[Row], calibration: Option<&Calibration>, started: Instant) -> Result<ArcSummary> {
+fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engine: &Engine, mut summary: ArcSummary, rows: &[Row], glitch_rows: &[GlitchRow], calibration: Option<&Calibration>, started: Instant) -> Result<ArcSummary> {
     summary.transients = engine.transients.load(Ordering::Relaxed);
-    summary.failed_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Failed { .. })).count();
-    summary.retried_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Measured { rung, .. } if rung > 0)).count();
+    summary.failed_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Failed { .. })).count() + glitch_rows.iter().filter(|row| matches!(row.outcome, GlitchOutcome::Failed { .. })).count();
+    summary.retried_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Measured { rung, .. } if rung > 0)).count() + glitch_rows.iter().filter(|row| matches!(row.outcome, GlitchOutcome::Measured { rung, .. } if rung > 0)).count();
     summary.seconds = started.elapsed().as_secs_f64();
     if let Some(calibration) = calibration {
         let comments = vec![
@@ -630,6 +788,11 @@ fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engi
             ),
         ];
         points::write_points(&points_path(root, study, victim, &corner.name), &comments, &levels_of(study, calibration), rows)?;
+        if summary.glitch {
+            let mut comments = comments.clone();
+            comments.push(format!("glitch peaks towards the other rail at the receiver input and output, in mV and in % of the receiver's own VDD ({} V nominal)", corner.vdd));
+            glitch::write_glitch_points(&glitch_path(root, study, victim, &corner.name), &comments, &levels_of(study, calibration), glitch_rows)?;
+        }
     }
     let path = summary_path(root, study, victim, &corner.name);
     let text = serde_json::to_string_pretty(&summary)?;
@@ -638,8 +801,16 @@ fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engi
     Ok(summary)
 }
 
-/// Read an arc's summary and points file back.
-pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> Result<(ArcSummary, Vec<Row>)> {
+/// An arc's summary with its points and glitch points, as read back from build/noise.
+#[derive(Debug, Clone)]
+pub struct ArcResult {
+    pub summary: ArcSummary,
+    pub rows: Vec<Row>,
+    pub glitch: Vec<GlitchRow>,
+}
+
+/// Read an arc's summary, points file and glitch points file back.
+pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> Result<ArcResult> {
     let path = summary_path(root, study, victim, corner);
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the study of {} at {corner} first", path.display(), victim.label()))?;
     let summary: ArcSummary = serde_json::from_str(&text).map_err(|error| anyhow!("{}:{}: {error}", path.display(), error.line()))?;
@@ -649,15 +820,25 @@ pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -
     let rows = match &summary.calibration {
         Some(calibration) => {
             // a summary left by an earlier study file of another skew count is stale
-            if calibration.skews_ps.len() != study.skews {
-                bail!("{} holds {} skews where {} has {}; run the study again", path.display(), calibration.skews_ps.len(), study.path.display(), study.skews);
+            let skews = study.space().total_skews();
+            if calibration.skews_ps.len() != skews {
+                bail!("{} holds {} skews where {} has {skews} with the steps past the span; run the study again", path.display(), calibration.skews_ps.len(), study.path.display());
             }
             points::read_points(&points_path(root, study, victim, corner), &levels_of(study, calibration))?
         }
         None if summary.stopped.is_none() => bail!("{} has neither a calibration nor a reason why the arc stopped", path.display()),
         None => Vec::new(),
     };
-    Ok((summary, rows))
+    let glitch = match &summary.calibration {
+        Some(calibration) if summary.glitch => {
+            if !(summary.vdd.is_finite() && summary.vdd > 0.0) {
+                bail!("{} ran the glitch part but records VDD {}", path.display(), summary.vdd);
+            }
+            glitch::read_glitch_points(&glitch_path(root, study, victim, corner), &levels_of(study, calibration), summary.vdd)?
+        }
+        _ => Vec::new(),
+    };
+    Ok(ArcResult { summary, rows, glitch })
 }
 
 #[cfg(test)]
