@@ -21,14 +21,23 @@ fn ci_study() -> Result<Study> {
 
 fn victim(label: &str) -> VictimName {
     let (cell, pin) = label.split_once(':').unwrap();
-    VictimName { cell: cell.into(), pin: pin.into() }
+    VictimName::new(cell, pin)
 }
 
 /// Circuit, engine and calibration of a victim arc at a corner, with the study's solver ladder.
 fn calibrated(test: &str, study: &Study, label: &str, corner_name: &str) -> Result<(Circuit, Engine, Calibration)> {
+    let victim = study.victims.iter().find(|victim| victim.label() == label).cloned().unwrap_or_else(|| victim(label));
+    calibrated_victim(test, study, &victim, corner_name)
+}
+
+/// The same for a victim in the side state that its study takes.
+fn calibrated_victim(test: &str, study: &Study, victim: &VictimName, corner_name: &str) -> Result<(Circuit, Engine, Calibration)> {
+    let label = victim.label();
+    let label = label.as_str();
     let kit = Kit::from_env()?;
     let corner = corner(corner_name)?;
-    let (circuit, _, _) = sweep::victim_circuit(&kit, study, &victim(label), &corner, 0)?;
+    let state = sweep::study_state(&kit, study, victim, &corner, &run_dir(&format!("{test}_state")), 2)?;
+    let (circuit, _, _) = sweep::victim_circuit(&kit, study, victim, &corner, state)?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let engine = Engine::new(label, &run_dir(test), 2, &circuit, &osdi, &study.retry_options);
     let calibration = sweep::calibrate(&engine, &circuit, study)?;
@@ -259,7 +268,7 @@ fn extreme_rails_converge_for_every_study_arc() -> Result<()> {
 #[test]
 fn unfinished_searches_and_failed_rail_checks_are_faults() {
     let point = Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 4, vdd: [0, 0, 2, 1], ground: [2, 2, 0, 0] };
-    let finished = SearchRun { objective: Objective::Slowdown, start: point, end: point, change_ps: 20.0, passes: 3, finished: true, limit_reached: false, failed: Vec::new() };
+    let finished = SearchRun { objective: Objective::Slowdown, start: point, end: point, value: 20.0, passes: 3, finished: true, limit_reached: false, failed: Vec::new() };
     let mut summary = ArcSummary { searches: vec![finished.clone()], ..ArcSummary::new("test", "BUFx4_ASAP7_75t_R:A", "tt_cold", -40.0, "(no side inputs)", false) };
     assert!(summary.faults().is_empty());
 

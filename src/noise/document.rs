@@ -472,7 +472,7 @@ mod tests {
 
     fn search(objective: Objective, change_ps: f64, finished: bool) -> SearchRun {
         let end = point(Edge::Rise, Pattern::Opposite, 4);
-        SearchRun { objective, start: end, end, change_ps, passes: 2, finished, limit_reached: !finished, failed: Vec::new() }
+        SearchRun { objective, start: end, end, value: change_ps, passes: 2, finished, limit_reached: !finished, failed: Vec::new() }
     }
 
     fn arc(rows_at_middle: [(Edge, Pattern, f64); 4]) -> (ArcSummary, Vec<Row>) {
@@ -492,7 +492,7 @@ mod tests {
             for runs in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
                 let (worst, finished) = worst_in(&runs, objective).unwrap();
                 let expected = if objective == Objective::Slowdown { 7.0 } else { -3.0 };
-                assert_eq!(worst.change_ps, expected, "{} from {:?}", objective.name(), runs.iter().map(|run| run.change_ps).collect::<Vec<_>>());
+                assert_eq!(worst.value, expected, "{} from {:?}", objective.name(), runs.iter().map(|run| run.value).collect::<Vec<_>>());
                 assert!(!finished);
             }
         }

@@ -271,7 +271,8 @@ mod tests {
         GlitchRow {
             part: "glitch_sample".into(),
             point: GlitchPoint { level, aggressor: Edge::Rise, vdd: [0, vdd2, 2, 1], ground: [2, 2, 0, 1] },
-            outcome: GlitchOutcome::Measured { input_mv, input_pct: share_pct(input_mv, receiver), output_mv, output_pct: share_pct(output_mv, receiver), rung: 0 },
+            // shares at the file's four decimals, so that a row reads back equal
+            outcome: GlitchOutcome::Measured { input_mv, input_pct: (share_pct(input_mv, receiver) * 1e4).round() / 1e4, output_mv, output_pct: (share_pct(output_mv, receiver) * 1e4).round() / 1e4, rung: 0 },
         }
     }
 

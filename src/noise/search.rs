@@ -554,8 +554,14 @@ pub fn judge_rail_check(objective: Objective, search_worst: (Point, f64), result
 mod tests {
     use super::*;
 
+    /// The span's skews alone, with no steps past it.
     fn space() -> Space {
-        Space { skews: 9, vdd_levels: 3, ground_levels: 3, nominal_vdd: 1, nominal_ground: 1 }
+        Space { skews: 9, reach: 0, vdd_levels: 3, ground_levels: 3, nominal_vdd: 1, nominal_ground: 1 }
+    }
+
+    /// Nine skews across the span and four steps past each end, up to twice the span.
+    fn reaching() -> Space {
+        Space { reach: 4, ..space() }
     }
 
     fn point(edge: Edge, pattern: Pattern, skew: usize, vdd: [usize; 4], ground: [usize; 4]) -> Point {
@@ -594,10 +600,10 @@ mod tests {
     fn neighbour_counts() {
         let space = space();
         for (start, expected) in [
-            (point(Edge::Rise, Pattern::Same, 2, [1; 4], [1; 4]), 28),
-            (point(Edge::Fall, Pattern::Opposite, 8, [0, 1, 2, 0], [2, 2, 1, 0]), 28),
-            (space.nominal(Edge::Rise, Pattern::QuietLow, 4), 20),
-            (space.nominal(Edge::Fall, Pattern::QuietHigh, 4), 20),
+            (point(Edge::Rise, Pattern::Same, 2, [1; 4], [1; 4]), 27),
+            (point(Edge::Fall, Pattern::Opposite, 8, [0, 1, 2, 0], [2, 2, 1, 0]), 27),
+            (space.nominal(Edge::Rise, Pattern::QuietLow, 4), 19),
+            (space.nominal(Edge::Fall, Pattern::QuietHigh, 4), 19),
         ] {
             println!("neighbours of {}", label(&start));
             let next = neighbours(&space, &start);
@@ -605,7 +611,7 @@ mod tests {
             assert_eq!(next.iter().collect::<HashSet<_>>().len(), expected);
             assert!(!next.contains(&start));
             assert!(next.iter().all(|point| space.contains(point) && space.canonical(*point) == *point));
-            assert_eq!(next[0], Point { edge: start.edge.flipped(), ..start });
+            assert!(next.iter().all(|point| point.edge == start.edge), "a neighbour leaves the {} edge", start.edge.name());
         }
 
         // keep the middle skew on a move from quiet to switching
@@ -624,10 +630,16 @@ mod tests {
         assert!(first.iter().all(|point| space.contains(point)));
 
         // cover a small space exactly once
-        let small = Space { skews: 3, vdd_levels: 2, ground_levels: 2, nominal_vdd: 1, nominal_ground: 1 };
+        let small = Space { skews: 3, reach: 1, vdd_levels: 2, ground_levels: 2, nominal_vdd: 1, nominal_ground: 1 };
         let all = sample(&small, small.size() as usize, 1).unwrap();
         assert_eq!(all.iter().collect::<HashSet<_>>().len(), 4096);
-        assert!(all.iter().all(|point| small.contains(point)));
+        assert!(all.iter().all(|point| small.contains(point) && small.in_span(point.skew)));
+
+        // the glitch sample covers both levels and both aggressor edges
+        let glitches = glitch_sample(&small, small.glitch_size() as usize, 1).unwrap();
+        assert_eq!(glitches.iter().collect::<HashSet<_>>().len(), 1024);
+        assert_eq!(glitch_sample(&space, 40, 7).unwrap(), glitch_sample(&space, 40, 7).unwrap());
+        assert!(glitch_sample(&small, 1025, 1).unwrap_err().to_string().contains("1025"));
 
         // refuse a count just past the space and a count of 0
         let error = sample(&small, 4097, 1).unwrap_err().to_string();
@@ -645,18 +657,18 @@ mod tests {
             let skew = if point.pattern.is_quiet() { 4 } else { point.skew.abs_diff(peak.skew) };
             (rails + skew + 3 * usize::from(point.edge != peak.edge) + 3 * usize::from(point.pattern != peak.pattern)) as f64
         };
-        let start = space().nominal(Edge::Rise, Pattern::QuietLow, 4);
+        let start = space().nominal(Edge::Fall, Pattern::QuietLow, 4);
 
         println!("slowdown search towards a maximum");
         let (runs, _, _) = run(Objective::Slowdown, &[start], 30, |point| Ok(10.0 - distance(point)));
         let slowdown = &runs.unwrap()[0];
-        assert_eq!((slowdown.end, slowdown.change_ps), (peak, 10.0));
+        assert_eq!((slowdown.end, slowdown.value), (peak, 10.0));
         assert!(slowdown.finished && !slowdown.limit_reached && slowdown.failed.is_empty());
 
         println!("speedup search towards a minimum");
         let (runs, _, _) = run(Objective::Speedup, &[start], 30, |point| Ok(distance(point) - 10.0));
         let speedup = &runs.unwrap()[0];
-        assert_eq!((speedup.end, speedup.change_ps), (peak, -10.0));
+        assert_eq!((speedup.end, speedup.value), (peak, -10.0));
         assert!(speedup.finished);
     }
 
@@ -671,9 +683,9 @@ mod tests {
             assert_eq!(run.finished, finished);
             assert_eq!(run.limit_reached, !finished);
             assert_eq!(run.passes, limit.min(9));
-            assert_eq!(run.change_ps, if finished { 16.0 } else { 2.0 * limit as f64 });
+            assert_eq!(run.value, if finished { 16.0 } else { 2.0 * limit as f64 });
             assert_eq!(calls, limit.min(9));
-            assert!(count <= 28 * limit);
+            assert!(count <= 27 * limit);
         }
     }
 
@@ -688,7 +700,7 @@ mod tests {
         let run = &runs.unwrap()[0];
         assert_eq!(run.failed, vec![(broken, "no convergence".to_string())]);
         assert!(!run.finished && !run.limit_reached);
-        assert_eq!((run.end, run.change_ps), (point(Edge::Rise, Pattern::Same, 3, [2; 4], [2; 4]), 16.0));
+        assert_eq!((run.end, run.value), (point(Edge::Rise, Pattern::Same, 3, [2; 4], [2; 4]), 16.0));
     }
 
     #[test]
@@ -700,7 +712,7 @@ mod tests {
         let (runs, calls, count) = run(Objective::Slowdown, &[first, second], 20, |point| Ok(rails_sum(point)));
         let runs = runs.unwrap();
         assert_eq!(calls, runs.iter().map(|run| run.passes).max().unwrap());
-        assert!(count < 28 * (runs[0].passes + runs[1].passes));
+        assert!(count < 27 * (runs[0].passes + runs[1].passes));
         assert!(runs.iter().all(|run| run.finished));
 
         // measure nothing again when every neighbour is known
@@ -762,12 +774,12 @@ mod tests {
         assert!(format!("{error:#}").contains("simulator missing"), "{error:#}");
         let mut short = |points: &[Point]| -> Result<Vec<Outcome>> { Ok(vec![Ok(0.0); points.len() - 1]) };
         let error = search(&space, Objective::Slowdown, &[start], 3, &mut known, &mut short).unwrap_err();
-        assert!(error.to_string().contains("27 outcomes returned for 28 points"), "{error}");
+        assert!(error.to_string().contains("26 outcomes returned for 27 points"), "{error}");
     }
 
     fn finished_run(objective: Objective, value: f64) -> SearchRun {
         let start = space().nominal(Edge::Rise, Pattern::Same, 3);
-        SearchRun { objective, start, end: start, change_ps: value, passes: 1, finished: true, failed: Vec::new(), limit_reached: false }
+        SearchRun { objective, start, end: start, value, passes: 1, finished: true, failed: Vec::new(), limit_reached: false }
     }
 
     #[test]
@@ -780,9 +792,9 @@ mod tests {
         ] {
             println!("worst {} of {values:?}", objective.name());
             let runs = values.map(|value| finished_run(objective, value));
-            assert_eq!(worst_of(&runs).unwrap().change_ps, expected);
+            assert_eq!(worst_of(&runs).unwrap().value, expected);
         }
-        assert!(worst_of(&[]).is_none());
+        assert!(worst_of::<Point, Objective>(&[]).is_none());
     }
 
     #[test]
@@ -852,6 +864,111 @@ mod tests {
             let check = judge_rail_check(objective, (found, 0.0), &results);
             assert_eq!(check.sweep_worst, Some((vectors[expected], values[expected])));
             assert_eq!(check.worse.len(), 2);
+        }
+    }
+
+    #[test]
+    fn a_search_for_one_edge_stays_on_it() {
+        // every falling point is far worse, and a search from a rising start ends rising
+        let space = reaching();
+        let start = point(Edge::Rise, Pattern::Opposite, 8, [1; 4], [1; 4]);
+        for objective in [Objective::Slowdown, Objective::Speedup] {
+            let sign = if objective == Objective::Slowdown { 1.0 } else { -1.0 };
+            let measure = |point: &Point| -> Outcome { Ok(sign * if point.edge == Edge::Fall { 100.0 } else { rails_sum(point) }) };
+            let mut known: HashMap<Point, Outcome> = HashMap::from([(start, measure(&start))]);
+            let mut seen = Vec::new();
+            let mut evaluate = |points: &[Point]| -> Result<Vec<Outcome>> {
+                seen.extend_from_slice(points);
+                Ok(points.iter().map(measure).collect())
+            };
+            let runs = search(&space, objective, &[start], 20, &mut known, &mut evaluate).unwrap();
+            println!("{} from {}: ends at {} after {} passes, {} points measured", objective.name(), label(&start), label(&runs[0].end), runs[0].passes, seen.len());
+            assert_eq!(runs[0].end.edge, Edge::Rise);
+            assert!(runs[0].finished);
+            assert!(seen.iter().all(|point| point.edge == Edge::Rise));
+            assert_eq!(runs[0].value, sign * 16.0);
+        }
+    }
+
+    #[test]
+    fn a_glitch_search_for_one_level_stays_on_it() {
+        let space = reaching();
+        let start = GlitchPoint { level: super::super::Level::High, aggressor: Edge::Rise, vdd: [1; 4], ground: [1; 4] };
+        let measure = |point: &GlitchPoint| -> Outcome {
+            let rails = (point.vdd.iter().sum::<usize>() + point.ground.iter().sum::<usize>()) as f64;
+            Ok(if point.level == super::super::Level::Low { 1000.0 } else { rails + if point.aggressor == Edge::Fall { 50.0 } else { 0.0 } })
+        };
+        for objective in GlitchObjective::ALL {
+            let mut known: HashMap<GlitchPoint, Outcome> = HashMap::from([(start, measure(&start))]);
+            let mut seen = Vec::new();
+            let mut evaluate = |points: &[GlitchPoint]| -> Result<Vec<Outcome>> {
+                seen.extend_from_slice(points);
+                Ok(points.iter().map(measure).collect())
+            };
+            let runs = glitch_search(&space, objective, &[start], 20, &mut known, &mut evaluate).unwrap();
+            let run = &runs[0];
+            println!("{} peak from {}: ends at {} with {} after {} passes", objective.name(), glitch_label(&start), glitch_label(&run.end), run.value, run.passes);
+            assert_eq!(run.end.level, super::super::Level::High);
+            assert_eq!((run.end.aggressor, run.value), (Edge::Fall, 66.0));
+            assert!(run.finished && seen.iter().all(|point| point.level == super::super::Level::High));
+        }
+        assert_eq!(glitch_neighbours(&space, &start).len(), 17);
+    }
+
+    #[test]
+    fn skew_moves_go_past_the_span_only_from_its_ends() {
+        let space = reaching();
+        let (first, last) = space.span_ends();
+        assert_eq!((first, last, space.total_skews()), (4, 12, 17));
+        let skews_of = |skew: usize| -> Vec<usize> {
+            let start = point(Edge::Rise, Pattern::Same, skew, [1; 4], [1; 4]);
+            let mut skews: Vec<usize> = neighbours(&space, &start).into_iter().filter(|next| next.pattern == Pattern::Same && next.skew != skew).map(|next| next.skew).collect();
+            skews.sort();
+            skews
+        };
+
+        // inside the span: the span's other skews only
+        println!("skews from 11: {:?}", skews_of(11));
+        assert_eq!(skews_of(11), vec![4, 5, 6, 7, 8, 9, 10, 12]);
+        assert_eq!(neighbours(&space, &point(Edge::Rise, Pattern::Same, 11, [1; 4], [1; 4])).len(), 27);
+
+        // at an end: one step past it as well, and from past it one more and one back
+        println!("skews from 12: {:?}, from 13: {:?}, from 4: {:?}", skews_of(12), skews_of(13), skews_of(4));
+        assert_eq!(skews_of(12), vec![4, 5, 6, 7, 8, 9, 10, 11, 13]);
+        assert_eq!(skews_of(13), vec![4, 5, 6, 7, 8, 9, 10, 11, 12, 14]);
+        assert_eq!(skews_of(4), vec![3, 5, 6, 7, 8, 9, 10, 11, 12]);
+
+        // at twice the span the steps stop
+        assert_eq!(skews_of(16), vec![4, 5, 6, 7, 8, 9, 10, 11, 12, 15]);
+        assert_eq!(skews_of(0), vec![1, 4, 5, 6, 7, 8, 9, 10, 11, 12]);
+    }
+
+    #[test]
+    fn a_worst_at_the_end_of_the_span_is_bracketed() {
+        let space = reaching();
+        let start = point(Edge::Fall, Pattern::Opposite, 10, [1; 4], [1; 4]);
+        for (peak, expected, at_limit) in [(14, 14, false), (11, 11, false), (30, 16, true)] {
+            // a worst past the span, one inside, and one beyond the reach that stops at twice the span
+            let measure = |point: &Point| -> Outcome { Ok(-(point.skew as f64 - peak as f64).abs()) };
+            let mut known: HashMap<Point, Outcome> = HashMap::from([(start, measure(&start))]);
+            let mut seen = Vec::new();
+            let mut evaluate = |points: &[Point]| -> Result<Vec<Outcome>> {
+                seen.extend(points.iter().map(|point| point.skew));
+                Ok(points.iter().map(measure).collect())
+            };
+            let runs = search(&space, Objective::Slowdown, &[start], 10, &mut known, &mut evaluate).unwrap();
+            let run = &runs[0];
+            let farthest = seen.iter().max().copied().unwrap_or(0);
+            println!("worst at skew {peak}: ends at skew {} after {} passes, farthest skew measured {farthest}", run.end.skew, run.passes);
+            assert_eq!(run.end.skew, expected);
+            assert!(run.finished);
+            assert!(farthest < space.total_skews());
+            if peak == 11 {
+                assert_eq!(farthest, 12, "a worst inside the span moved past it");
+            }
+            if at_limit {
+                assert_eq!(farthest, 16);
+            }
         }
     }
 }

@@ -509,6 +509,14 @@ pub fn summary_path(root: &Path, study: &Study, victim: &VictimName, corner: &st
     study_dir(root, study).join(format!("{}_{corner}.json", victim.stem()))
 }
 
+/// The side state a victim is studied in: the one its study file names, or else the slowest.
+pub fn study_state(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, base: &Path, jobs: usize) -> Result<usize> {
+    match &victim.when {
+        Some(when) => state_named(kit, victim, when),
+        None => slowest_state(kit, study, victim, corner, base, jobs),
+    }
+}
+
 /// Pick the side state with the slowest nominal path over both edges, where the pin has several.
 fn slowest_state(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, base: &Path, jobs: usize) -> Result<usize> {
     let (_, _, states) = victim_circuit(kit, study, victim, corner, 0)?;
@@ -596,10 +604,7 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     }
 
     // side state and circuit
-    let state = match &victim.when {
-        Some(when) => state_named(kit, victim, when)?,
-        None => slowest_state(kit, study, victim, corner, &base, jobs)?,
-    };
+    let state = study_state(kit, study, victim, corner, &base, jobs)?;
     let (circuit, when, _) = victim_circuit(kit, study, victim, corner, state)?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner.process)?;
     let engine = Engine::new(&label, &base, jobs, &circuit, &osdi, &study.retry_options);
