@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, and a review of the timed paths five more, three of which belong to parts built so far. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
+The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, and a review of the timed paths five more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
 
 Tests are named as ``FILE::TEST`` under ``tests/`` or ``src/``. You run all of them with ``cargo test --release --locked``.
 
@@ -65,8 +65,8 @@ First review
    * - DR10
      - Refinement had no bound on its size.
      - medium
-     - Not built yet. The tables use the shipped 7 by 7 index vectors.
-     - Not built: ``prong:grids:refine``.
+     - Refinement adds a midpoint to an axis only where interpolation misses ngspice by more than half of sign-off's bound there. No axis grows past ten points, and a refinement that still grows after 30 passes is stopped.
+     - ``src/refine.rs::an_interval_just_past_half_the_bound_gains_its_midpoint`` and ``an_axis_stops_at_ten_points_and_keeps_the_worst_intervals``.
 
 Review of later changes
 -----------------------
@@ -123,8 +123,8 @@ These cases were found by reading the plan. Each holds for the plan as written.
    * - SR2
      - Glitch is reported for a quiet victim, but every planned study run switches the victim.
      - high
-     - Not built yet. The study must add runs with the victim held low and high against both aggressor edges, and search for the largest glitch.
-     - Not built: ``prong:study:glitch``.
+     - The glitch runs hold the victim input low and high against both aggressor edges: the four cases at nominal rails, a fixed-seed sample of rail vectors (40 in ``studies/arcs_r.toml``), and a search for the largest peak at the receiver input and at its output at each quiet level. The peaks are given in mV and as a share of the receiver's own VDD, with the case that causes each, and an unfinished glitch search fails the study like a delay search.
+     - ``src/noise/glitch.rs`` tests (a garbled or missing glitch points file fails with its line, the largest of unequal peaks in both orders at both levels), ``noise::unfinished_searches_and_failed_rail_checks_are_faults``, CI's study cut, and the study of every R arc in ``reports/noise/arcs_r.md``.
    * - SR3
      - Timing and study runs accepted a start reached through the transient operating point, which only leakage runs refused.
      - high
@@ -171,8 +171,8 @@ Review of the study plan
    * - RS4
      - A floating victim wire has no DC solution at -40 C, and a 1 TOhm tie sits at 0.307 V through the receiver's gate tunnelling.
      - medium
-     - Not built yet, with the glitch runs (SR2). The wire must be tied to its quiet rail through 1 GOhm, with the receiver's 0.54 fF counted in Cground.
-     - Not built: ``prong:study:glitch``.
+     - The second opinion of the glitch replaces the victim driver of the study's own glitch deck by 1 GOhm to its ground and runs it at ``tt_cold``, against Cc·ΔV/(Cc + Cground) with the wire's capacitance and the receiver's input capacitance, as PRONG measures it for the Liberty, in Cground.
+     - ``noise::floating_victim_wire_matches_charge_sharing``: 229.8 mV against 2 fF · 0.7 V / (2 + 3.691 + 0.535) fF = 224.9 mV, within the test's 10 %. The driven victim at the same point has 57.5 mV.
    * - RS5
      - Patterns named from the source edges swap "same" and "opposite" on inverting arcs.
      - medium
@@ -182,7 +182,7 @@ Review of the study plan
 Review of the timed paths
 -------------------------
 
-These findings were made on the timed paths, the per-edge search, the skew past the span, the accuracy guard and the second planted fault. The three below belong to the timed paths and the guard. TR2 and TR3 belong to the study's per-edge search, which is not built yet (``prong:study:glitch`` and ``prong:study:other_arcs``).
+These findings were made on the timed paths, the per-edge search, the skew past the span, the accuracy guard and the second planted fault.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,16 @@ These findings were made on the timed paths, the per-edge search, the skew past 
      - high
      - ``prong paths`` adds one capacitor on the output port, of the value that the path file's ``set_load`` gives OpenSTA, with the corner's temperature, the timing options and PRONG's step rule. A deck of OpenSTA's that already loads the output port is refused, so the load is never doubled.
      - ``paths::pair_passes_the_gate_with_one_load_on_its_output`` (exactly one capacitor on ``y`` outside every subcircuit, ``cload y 0 10f``, and none in OpenSTA's own deck). ``src/paths.rs::path_deck_adds_one_load_the_corner_and_the_measure`` and ``path_decks_that_differ_from_the_path_file_are_refused``.
+   * - TR2
+     - The per-edge search kept the edge move. On NAND3xp33_R pin A at 125 C the falling victim is worse in all 46 pairs that differ only in edge, so the rising search moves to the falling edge in its first pass and the rising edge has no worst. The glitch search has the same flaw through its level move.
+     - high
+     - A delay search never moves the victim edge, and a glitch search never moves the quiet level. Each objective starts once on each edge (or level) from the sample's worst point there, and both run in lockstep, so a point has 27 neighbours (19 at a quiet pattern, 17 for a glitch point) and the four delay searches take at most 1,080 transients.
+     - ``src/noise/search.rs::a_search_for_one_edge_stays_on_it`` (a rising start whose falling neighbours are all worse ends rising, and no falling point is measured) and ``a_glitch_search_for_one_level_stays_on_it``, ``neighbour_counts``. The study of every R arc in ``reports/noise/arcs_r.md``.
+   * - TR3
+     - Skew moves past the span broke the settle rule. On NAND3xp33_R at 125 C the first step past -139 ps starts the aggressor at 15 to 34 ps, before the 50 ps settle, so every such neighbour is refused and the arc ends unfinished.
+     - medium
+     - The skews run to twice the span in steps of the span's own size. The nominal runs and the sample keep to the span, and a search steps one skew further out only from a point at an end of the span or past it. The victim edge is placed from twice the span, so the earliest aggressor edge still starts after the settle.
+     - ``src/noise/search.rs::skew_moves_go_past_the_span_only_from_its_ends`` and ``a_worst_at_the_end_of_the_span_is_bracketed`` (a worst past the span, one inside that never moves on, and the limit at twice the span). ``noise::a_worst_past_the_span_of_nand3_is_bracketed_after_the_settle`` places every point that a search walking to twice the span asks for on NAND3xp33_R pin A at ``tt_hot`` (victim edge at 314.8 ps) and checks that each starts after the settle. ``noise::skew_ends_of_an_xp33_victim_start_after_the_settle`` does the same for all 17 skews of an xp33 victim.
    * - TR4
      - The accuracy guard meets ``asap7:arcs:MAJx2_ASAP7_75t_R/tt_cold/run``, a true 'tool:' row that the project cannot clear, so every landing would fail, and a ``prong:`` key that no row uses would never act.
      - high
@@ -206,8 +216,8 @@ These findings were made on the timed paths, the per-edge search, the skew past 
    * - TR5
      - The counts were off. XOR2xp5 in both states makes 21 study arcs a flavour, 126 batches and at most 262,584 transients, and the timed paths at OpenSTA's fixed 0.1 ps step would add about 20 minutes to CI.
      - low
-     - The path decks run on PRONG's step rule, a tenth of the smallest slew that OpenSTA reports on the path and at most 2 ps, with one path checked at half the step. The study counts are corrected in the plan, and the study of every arc is not built yet (``prong:study:other_arcs``).
-     - ``paths::half_the_step_moves_the_path_delay_by_less_than_half_a_percent`` (the pair path at ``tt``: 0.0016 % rising and 0.0052 % falling). CI's timed paths step time in ``reports/budget.md``.
+     - The path decks run on PRONG's step rule, a tenth of the smallest slew that OpenSTA reports on the path and at most 2 ps, with one path checked at half the step. The study counts are corrected in the plan. ``studies/arcs_r.toml`` holds the 21 study arcs of the R flavour (XOR2xp5 in both states of each pin), 42 batches at two temperatures.
+     - ``paths::half_the_step_moves_the_path_delay_by_less_than_half_a_percent`` (the pair path at ``tt``: 0.0016 % rising and 0.0052 % falling). CI's timed paths step time in ``reports/budget.md``. The study of the R flavour and its times and counts in ``reports/noise/arcs_r.md``: RUN_FIGURES.
 
 Found while testing
 -------------------

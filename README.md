@@ -138,39 +138,48 @@ Corners are defined once, in the specification's limits file `signoff/asap7.limi
 ./target/release/prong noise --study studies/ci.toml --jobs 2
 ```
 
-A study file holds the circuit's values, the victim arcs (`CELL:PIN`) and corners, the factors, the sample's seed and size, the search's starts and pass limit, and the arcs whose rails are swept in full.
+A study file holds the circuit's values, the victim arcs and corners, the factors, the sample's seed and size, the glitch sample's size, the search's starts and pass limit, and the arcs whose rails are swept in full. A victim is written `CELL:PIN`, which studies the pin in its slowest side state, or `CELL:PIN:WHEN` with the `when` of one of its states as the Liberty writes it (`XOR2xp5_ASAP7_75t_R:A:!B`).
 
 | Factor | Levels |
 |---|---|
 | victim edge | rise, fall, at the victim wire |
 | aggressor pattern | quiet low, quiet high, same direction, opposite direction, at the wires |
-| skew | nine steps from minus to plus the victim wire's 10 % to 90 % transition at nominal rails |
+| skew | nine steps from minus to plus the victim wire's 10 % to 90 % transition at nominal rails (the span), and for the search up to twice the span in steps of the same size |
 | VDD of each stage | 0.9, 1.0 and 1.1 of nominal |
 | ground of each stage | 0, 0.05 and 0.1 of nominal VDD |
 
 Each arc at each corner runs these parts in turn, every worker in its own run folder under `build/noise/NAME/runs/` with one ngspice thread:
 
-1. Calibration: each victim edge and each aggressor edge alone at nominal rails. It gives the nominal delay of each edge, the wire transition that sets the skews, and the wire crossings that place the aggressor so that both wires cross together at the middle skew.
-2. Every pattern and skew at nominal rails (40 points).
-3. A sample of the whole space drawn with the study's seed (200 points), for the histograms.
-4. A search for the worst slowdown and for the worst speedup from the sample's worst points. It moves one factor at a time (28 neighbours a point, 20 at a quiet pattern), never runs a measured point again, and repeats passes until no neighbour is worse, up to the pass limit.
-5. With `supply_only`, the same search with every ground at 0, from the worst points at nominal rails. This is the reference's case of supply noise alone (its Table 2.2).
-6. For the arcs listed under `[rail_check]`, every one of the 6,561 rail vectors at the edge, pattern and skew that the search found worst, for each objective listed.
+1. Calibration: each victim edge and each aggressor edge alone at nominal rails. It gives the nominal delay of each edge, the wire transition that sets the skews, and the wire crossings that place the aggressor so that both wires cross together at the middle skew. The victim edge is placed late enough that an aggressor at twice the span still starts after the settle.
+2. Every pattern and skew of the span at nominal rails (40 points).
+3. A sample of the span's space drawn with the study's seed (200 points), for the histograms.
+4. A search for the worst slowdown and for the worst speedup on each victim edge, from the sample's worst point of that edge (`starts` of them). A search never changes the edge. It moves the pattern, the skew or one rail (27 neighbours a point, 19 at a quiet pattern), never runs a measured point again, and repeats passes until no neighbour is worse, up to the pass limit. From a point at an end of the span, or past it, the search may also step one skew further out, up to twice the span, so a worst at the end is bracketed.
+5. With `supply_only`, the same searches with every ground at 0, from the worst points at nominal rails. This is the reference's case of supply noise alone (its Table 2.2). `supply_only_victims` limits it to the arcs listed.
+6. With a `[glitch]` section, the glitch runs. The victim input is held low and held high while the aggressor wire rises and falls: the four cases at nominal rails, a sample of `points` rail vectors, and a search for the largest peak at the receiver input and for the largest at its output at each quiet level, from the sample's largest. The glitch search moves the aggressor edge or one rail (17 neighbours), never the level, with the same pass limit.
+7. For the arcs listed under `[rail_check]`, every one of the 6,561 rail vectors at the edge, pattern and skew that the search found worst, for each objective listed.
 
-The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. Every source edge starts after the settle, and the deck builder refuses an earlier one. A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
+The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. A glitch peak is the largest excursion of the receiver input (the victim wire's far end) or of the receiver output towards the other rail after the aggressor edge starts, from its level at that start. It is given in mV and as a share of the receiver's own VDD (stage 2). Every source edge starts after the settle, and the deck builder refuses an earlier one. A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
 
-`prong noise` fails, with status 1, when an arc stops before the end of its parts (the points run until then are kept), when a search reaches its pass limit or meets a failed neighbour (the arc is then unfinished and its worst is never reported as final), or when a rail check finds a worse vector or a failed one. Progress (transients run and failed, and the time) goes to standard error.
+`prong noise` fails, with status 1, when an arc stops before the end of its parts (the points run until then are kept), when a delay or glitch search reaches its pass limit or meets a failed neighbour (the arc is then unfinished and its worst is never reported as final), or when a rail check finds a worse vector or a failed one. Progress (transients run and failed, and the time) goes to standard error.
 
 | File | Holds |
 |---|---|
-| `build/noise/NAME/VICTIM_CORNER.csv` | every point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
+| `build/noise/NAME/VICTIM_CORNER.csv` | every delay point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
+| `build/noise/NAME/VICTIM_CORNER_glitch.csv` | every glitch point: part, quiet level, aggressor edge, rails, the peaks at the receiver input and output in mV and %, solver rung, or the reason it failed |
 | `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
-| `REPORT/NAME.md` | the study's report: worst cases with their cause, the table of crosstalk alone, the findings of the reference judged on each arc, failed points |
-| `REPORT/NAME_VICTIM_CORNER_pct.svg`, `_ps.svg`, `.txt` | histograms of the sample's delay change, in percent and in ps |
+| `REPORT/NAME.md` | the study's report: worst cases per edge with their cause, the largest glitches, the table of crosstalk alone, the findings of the reference judged on each arc, failed points |
+| `REPORT/NAME_VICTIM_CORNER.svg`, `.txt` | histograms of the sample's delay change for each victim edge and of the glitch sample's peaks for each quiet level |
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
-`studies/coupled_paths.toml` studies BUFx4 of the three flavours at `tt_cold` and `tt_hot`, and its report is `reports/noise/bufx4.md`. `studies/skew_probe.toml` runs one of those arcs with skews that reach twice as far (`skew_span = 2.0`), and its report is `reports/noise/skew_probe.md`. The glitch runs with a quiet victim, the other cells' arcs and `--states` are not built yet and stand in `signoff/pending`.
+| Study file | Arcs | Report |
+|---|---|---|
+| `studies/arcs_r.toml` | the 19 pin arcs of the R flavour, XOR2xp5 in both states of each pin (21 study arcs), with the glitch runs, and the supply-only search for BUFx4 alone | `reports/noise/arcs_r.md` |
+| `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search and the skew past the span were built |
+| `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search was built |
+| `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
+
+Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours and `--states` are not built yet and stand in `signoff/pending`.
 
 ## Wire parasitics
 
