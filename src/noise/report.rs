@@ -93,29 +93,33 @@ fn xml_escape(text: &str) -> String {
     text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;").replace('"', "&quot;").replace('\'', "&apos;")
 }
 
-/// A bar chart of the histogram as plain SVG text.
-pub fn histogram_svg(histogram: &Histogram, title: &str, axis: &str, provenance: &str) -> String {
-    let (width, height) = (640.0, 360.0);
-    let (left, right, top, bottom) = (64.0, 616.0, 48.0, 286.0);
+/// Plot area of one histogram, in SVG user units.
+struct Frame {
+    left: f64,
+    right: f64,
+    top: f64,
+    bottom: f64,
+}
+
+/// Axes, counts, bars, edge labels and the zero line of one histogram inside a frame.
+fn plot(svg: &mut String, histogram: &Histogram, frame: &Frame, axis: &str) {
+    let Frame { left, right, top, bottom } = *frame;
     let bins = histogram.counts.len().min(histogram.edges.len().saturating_sub(1));
     let tallest = histogram.counts[..bins].iter().copied().max().unwrap_or(0).max(1);
     let bar_width = (right - left) / bins.max(1) as f64;
-    let mut svg = String::new();
 
-    // Frame, title and axes
-    writeln!(svg, r#"<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" viewBox="0 0 {width} {height}" font-family="sans-serif">"#).unwrap();
-    writeln!(svg, r#"<text x="{}" y="28" font-size="16" text-anchor="middle">{}</text>"#, width / 2.0, xml_escape(title)).unwrap();
+    // axes and their names
     writeln!(svg, r#"<line x1="{left}" y1="{bottom}" x2="{right}" y2="{bottom}" stroke="black"/>"#).unwrap();
     writeln!(svg, r#"<line x1="{left}" y1="{top}" x2="{left}" y2="{bottom}" stroke="black"/>"#).unwrap();
-    writeln!(svg, r#"<text x="20" y="{0}" font-size="12" text-anchor="middle" transform="rotate(-90 20 {0})">points</text>"#, (top + bottom) / 2.0).unwrap();
+    writeln!(svg, r#"<text x="{1}" y="{0}" font-size="12" text-anchor="middle" transform="rotate(-90 {1} {0})">points</text>"#, (top + bottom) / 2.0, left - 44.0).unwrap();
     writeln!(svg, r#"<text x="{}" y="{}" font-size="12" text-anchor="middle">{}</text>"#, (left + right) / 2.0, bottom + 40.0, xml_escape(axis)).unwrap();
 
-    // Count scale
+    // count scale
     for (count, y) in [(0, bottom), (tallest, top)] {
         writeln!(svg, r#"<text x="{}" y="{}" font-size="10" text-anchor="end">{count}</text>"#, left - 6.0, y + 4.0).unwrap();
     }
 
-    // Bars with their counts
+    // bars with their counts
     for (index, &count) in histogram.counts[..bins].iter().enumerate().filter(|(_, count)| **count > 0) {
         let bar_height = count as f64 / tallest as f64 * (bottom - top);
         let x = left + index as f64 * bar_width;
@@ -123,21 +127,82 @@ pub fn histogram_svg(histogram: &Histogram, title: &str, axis: &str, provenance:
         writeln!(svg, r#"<text x="{:.1}" y="{:.1}" font-size="10" text-anchor="middle">{count}</text>"#, x + bar_width / 2.0, bottom - bar_height - 4.0).unwrap();
     }
 
-    // Edge labels, thinned to about a dozen
-    let stride = (bins + 1).div_ceil(12).max(1);
+    // edge labels, thinned to one per 46 units or so
+    let labels = ((right - left) / 46.0).floor().max(2.0) as usize;
+    let stride = (bins + 1).div_ceil(labels).max(1);
     for (index, edge) in histogram.edges[..(bins + 1).min(histogram.edges.len())].iter().enumerate().step_by(stride) {
         let x = left + index as f64 * bar_width;
         writeln!(svg, r#"<line x1="{x:.1}" y1="{bottom}" x2="{x:.1}" y2="{}" stroke="black"/>"#, bottom + 4.0).unwrap();
         writeln!(svg, r#"<text x="{x:.1}" y="{}" font-size="10" text-anchor="middle">{edge}</text>"#, bottom + 16.0).unwrap();
     }
 
-    // Zero line
+    // zero line
     if bins > 0 && histogram.edges[0] < 0.0 && histogram.edges[bins] > 0.0 {
         let x = left + (0.0 - histogram.edges[0]) / (histogram.edges[bins] - histogram.edges[0]) * (right - left);
         writeln!(svg, r#"<line x1="{x:.1}" y1="{top}" x2="{x:.1}" y2="{bottom}" stroke="firebrick" stroke-dasharray="4 3"/>"#).unwrap();
     }
+}
 
-    writeln!(svg, r#"<text x="8" y="{}" font-size="9" fill="gray">{}</text>"#, height - 8.0, xml_escape(provenance)).unwrap();
+/// Words of a line broken into lines of at most `width` characters, a longer word alone.
+fn wrapped(text: &str, width: usize) -> Vec<String> {
+    let mut lines: Vec<String> = Vec::new();
+    for word in text.split_whitespace() {
+        match lines.last_mut() {
+            Some(line) if line.len() + 1 + word.len() <= width => {
+                line.push(' ');
+                line.push_str(word);
+            }
+            _ => lines.push(word.to_string()),
+        }
+    }
+    lines
+}
+
+/// One small chart of a figure. A panel without a histogram says that it has no values.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Panel {
+    pub title: String,
+    pub axis: String,
+    pub histogram: Option<Histogram>,
+}
+
+/// Panels side by side, two to a row, under one title, as plain SVG text.
+pub fn panels_svg(title: &str, panels: &[Panel], provenance: &str) -> String {
+    let (panel_width, panel_height) = (440.0, 280.0);
+    let columns = panels.len().clamp(1, 2);
+    let rows = panels.len().div_ceil(2).max(1);
+    let width = panel_width * columns as f64;
+
+    // the provenance line wraps at about 5 units a character of its 9-unit font
+    let footer_lines = wrapped(provenance, (width / 5.0) as usize);
+    let header = 44.0;
+    let footer = 12.0 + 12.0 * footer_lines.len().max(1) as f64;
+    let height = header + panel_height * rows as f64 + footer;
+    let mut svg = String::new();
+    writeln!(svg, r#"<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" viewBox="0 0 {width} {height}" font-family="sans-serif">"#).unwrap();
+    writeln!(svg, r#"<text x="{}" y="28" font-size="16" text-anchor="middle">{}</text>"#, width / 2.0, xml_escape(title)).unwrap();
+
+    // each panel in its own group, placed by its row and column
+    for (index, panel) in panels.iter().enumerate() {
+        let x = panel_width * (index % 2) as f64;
+        let y = header + panel_height * (index / 2) as f64;
+        writeln!(svg, r#"<g class="panel">"#).unwrap();
+        writeln!(svg, r#"<text x="{}" y="{}" font-size="13" text-anchor="middle">{}</text>"#, x + panel_width / 2.0, y + 18.0, xml_escape(&panel.title)).unwrap();
+        let frame = Frame { left: x + 64.0, right: x + panel_width - 20.0, top: y + 36.0, bottom: y + panel_height - 56.0 };
+        match &panel.histogram {
+            Some(histogram) => plot(&mut svg, histogram, &frame, &panel.axis),
+            None => {
+                writeln!(svg, r#"<rect x="{}" y="{}" width="{}" height="{}" fill="none" stroke="lightgray"/>"#, frame.left, frame.top, frame.right - frame.left, frame.bottom - frame.top).unwrap();
+                writeln!(svg, r#"<text x="{}" y="{}" font-size="12" text-anchor="middle" fill="gray">no values</text>"#, (frame.left + frame.right) / 2.0, (frame.top + frame.bottom) / 2.0).unwrap();
+            }
+        }
+        svg.push_str("</g>\n");
+    }
+
+    for (index, line) in footer_lines.iter().enumerate() {
+        let y = height - footer + 16.0 + 12.0 * index as f64;
+        writeln!(svg, r#"<text x="8" y="{y}" font-size="9" fill="gray">{}</text>"#, xml_escape(line)).unwrap();
+    }
     svg.push_str("</svg>\n");
     svg
 }
@@ -275,9 +340,9 @@ mod tests {
 
     #[test]
     fn svg_is_well_formed() {
-        println!("report: SVG of the hand-worked list");
-        let binned = histogram(&HAND_LIST, 12).unwrap();
-        let svg = histogram_svg(&binned, "Rise & fall <victim>", "delay change (%)", "prong noise @ 1a2b3c");
+        println!("report: one panel of the hand-worked list");
+        let panel = Panel { title: "Rise & fall <victim>".into(), axis: "delay change (%)".into(), histogram: Some(histogram(&HAND_LIST, 12).unwrap()) };
+        let svg = panels_svg("Figure", std::slice::from_ref(&panel), "prong noise @ 1a2b3c");
         assert!(svg.starts_with("<svg") && svg.trim_end().ends_with("</svg>"));
         assert!(balanced(&svg));
         assert_eq!(svg.matches("<rect").count(), 6);
@@ -286,9 +351,43 @@ mod tests {
         assert!(svg.contains("prong noise @ 1a2b3c") && svg.contains("delay change (%)") && svg.contains(">points<"));
         assert!(svg.contains("stroke-dasharray"));
 
-        // No zero line when every edge is positive
-        let positive = histogram_svg(&histogram(&[1.0, 2.5], 5).unwrap(), "t", "a", "p");
-        assert!(balanced(&positive) && !positive.contains("stroke-dasharray"));
+        // no zero line when every edge is positive
+        let positive = Panel { histogram: Some(histogram(&[1.0, 2.5], 5).unwrap()), ..panel };
+        let svg = panels_svg("t", &[positive], "p");
+        assert!(balanced(&svg) && !svg.contains("stroke-dasharray"));
+    }
+
+    #[test]
+    fn long_provenance_wraps() {
+        let provenance = format!("Written by `prong noise {}`", "--victims CELL:PIN ".repeat(20));
+        let svg = panels_svg("t", &[], &provenance);
+        let lines = svg.matches(r#"font-size="9""#).count();
+        println!("report: a provenance of {} characters takes {lines} lines", provenance.len());
+        assert!(lines > 1);
+        assert_eq!(wrapped(&provenance, 88).join(" "), provenance.split_whitespace().collect::<Vec<_>>().join(" "));
+        assert!(wrapped(&provenance, 88).iter().all(|line| line.len() <= 88));
+    }
+
+    #[test]
+    fn panels_one_for_each_series() {
+        let panels = vec![
+            Panel { title: "Rising victim".into(), axis: "delay change (%)".into(), histogram: Some(histogram(&HAND_LIST, 12).unwrap()) },
+            Panel { title: "Falling victim".into(), axis: "delay change (%)".into(), histogram: Some(histogram(&[1.0, 2.5], 5).unwrap()) },
+            Panel { title: "Input held <low>".into(), axis: "peak (% of VDD)".into(), histogram: None },
+        ];
+        let svg = panels_svg("AOI22xp33 & friends", &panels, "made by a test");
+        let groups: Vec<&str> = svg.split(r#"<g class="panel">"#).skip(1).collect();
+        let plotted = groups.iter().filter(|group| group.contains("steelblue")).count();
+        println!("report: {} panels, {plotted} with bars, {} saying no values", groups.len(), svg.matches(">no values<").count());
+        assert!(balanced(&svg));
+        assert_eq!((groups.len(), plotted), (3, 2));
+        assert_eq!(svg.matches(">no values<").count(), 1);
+        assert!(svg.contains("AOI22xp33 &amp; friends") && svg.contains("Input held &lt;low&gt;") && svg.contains("made by a test"));
+
+        // two panels share one row, a lone one fills it alone
+        assert!(panels_svg("t", &panels[..2], "p").contains(r#"width="880" height="348""#));
+        assert!(panels_svg("t", &panels[2..], "p").contains(r#"width="440" height="348""#));
+        assert!(balanced(&panels_svg("t", &[], "p")));
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 use super::document;
 use super::study::{Study, VictimName};
-use super::sweep::{self, ArcSummary};
+use super::sweep::{self, ArcResult, ArcSummary};
 use crate::characterise::{self, Kit};
 use crate::config::{self, Corner, Project};
 use anyhow::{Context, Result, anyhow, bail};
@@ -86,11 +86,10 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
 
     // report from the files on disk
     let report_dir = report.map(|dir| if dir.is_absolute() { dir } else { project.root.join(dir) }).unwrap_or_else(|| sweep::study_dir(&project.root, &study).join("report"));
-    let mut arcs = Vec::new();
+    let mut arcs: Vec<ArcResult> = Vec::new();
     for victim in &victims {
         for corner in &corners {
-            let result = sweep::load_arc(&project.root, &study, victim, &corner.name)?;
-            arcs.push((result.summary, result.rows));
+            arcs.push(sweep::load_arc(&project.root, &study, victim, &corner.name)?);
         }
     }
     let wall = if report_only { None } else { Some(started.elapsed().as_secs_f64()) };
@@ -101,13 +100,13 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
 
     // verdict
     let mut faults = Vec::new();
-    for (summary, _) in &arcs {
-        for fault in summary.faults() {
-            faults.push(format!("{} at {}: {fault}", summary.victim, summary.corner));
+    for arc in &arcs {
+        for fault in arc.summary.faults() {
+            faults.push(format!("{} at {}: {fault}", arc.summary.victim, arc.summary.corner));
         }
     }
-    let transients: usize = arcs.iter().map(|(summary, _)| summary.transients).sum();
-    let failed: usize = arcs.iter().map(|(summary, _)| summary.failed_points).sum();
+    let transients: usize = arcs.iter().map(|arc| arc.summary.transients).sum();
+    let failed: usize = arcs.iter().map(|arc| arc.summary.failed_points).sum();
     eprintln!("study {}: {} arc(s), {transients} transients, {failed} point(s) without a value, {:.0} s", study.name, arcs.len(), started.elapsed().as_secs_f64());
     if !faults.is_empty() {
         for fault in &faults {

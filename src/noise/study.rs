@@ -98,6 +98,11 @@ impl VictimName {
         VictimName { cell: cell.to_string(), pin: pin.to_string(), when: None }
     }
 
+    /// The victim of a label, as `label` writes it.
+    pub fn parse(label: &str) -> Option<VictimName> {
+        parse_victim(label)
+    }
+
     pub fn label(&self) -> String {
         match &self.when {
             None => format!("{}:{}", self.cell, self.pin),

@@ -165,8 +165,9 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 |---|---|
 | `build/noise/NAME/VICTIM_CORNER.csv` | every point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
 | `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
-| `REPORT/NAME.md` | the study's report: worst cases with their cause, the table of crosstalk alone, the findings of the reference judged on each arc, failed points |
-| `REPORT/NAME_VICTIM_CORNER_pct.svg`, `_ps.svg`, `.txt` | histograms of the sample's delay change, in percent and in ps |
+| `build/noise/NAME/VICTIM_CORNER_glitch.csv` | every glitch point of the arc: part, level, aggressor edge, rails, both peaks in mV and in % of the receiver's VDD, solver rung, or the reason it failed |
+| `REPORT/NAME.md` | the study's report: the worst delay changes and largest glitches of each arc with their causes, crosstalk alone at zero skew, the findings of the reference judged on each arc, failed points and faults |
+| `REPORT/NAME_VICTIM_CORNER.svg`, `.txt` | histograms of the sample's delay change for each victim edge and of the glitch sample's peak at the receiver input for each level, as a figure and as text tables |
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
