@@ -958,7 +958,7 @@ mod tests {
             };
             let runs = search(&space, Objective::Slowdown, &[start], 10, &mut known, &mut evaluate).unwrap();
             let run = &runs[0];
-            let farthest = seen.iter().max().copied().unwrap_or(0);
+            let farthest = seen.iter().max().copied().expect("the search measured no point");
             println!("worst at skew {peak}: ends at skew {} after {} passes, farthest skew measured {farthest}", run.end.skew, run.passes);
             assert_eq!(run.end.skew, expected);
             assert!(run.finished);

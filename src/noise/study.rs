@@ -271,7 +271,10 @@ impl Study {
         if file.search.max_passes == 0 {
             bail!("{}: max_passes must be at least 1", at("max_passes"));
         }
-        let glitch_points = file.glitch.as_ref().map(|glitch| glitch.points).unwrap_or(0);
+        let glitch_points = match &file.glitch {
+            Some(glitch) => glitch.points,
+            None => 0,
+        };
         if file.glitch.is_some() && glitch_points == 0 {
             bail!("{}: the glitch part needs at least one sampled point", at("[glitch]"));
         }

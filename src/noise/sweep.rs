@@ -157,7 +157,8 @@ pub fn glitch_row_of(study: &Study, circuit: &Circuit, part: &str, point: &Glitc
                     input_pct: glitch::share_pct(input_mv, receiver_vdd),
                     output_mv,
                     output_pct: glitch::share_pct(output_mv, receiver_vdd),
-                    rung: values.get("rung").copied().unwrap_or(0.0) as u32,
+                    // a point that the study's own options served has no rung key
+                    rung: values.get("rung").map_or(0, |rung| *rung as u32),
                 }
             }
             (input, output) => GlitchOutcome::Failed { reason: format!("glitch peaks {input:?} V and {output:?} V are not both numbers") },
