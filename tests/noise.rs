@@ -248,33 +248,12 @@ fn extreme_rails_converge_for_every_study_arc() -> Result<()> {
 
 #[test]
 fn extreme_rails_converge_for_every_r_arc_at_minus_40() -> Result<()> {
-    let study = Study::read(&project().join("studies/arcs_r.toml"))?;
-    let victims: Vec<VictimName> = study.victims.iter().filter(|victim| !R_EXTREME_MISSES.contains(&victim.label().as_str())).cloned().collect();
-    extreme_rails_converge_on(&study, &victims)
-}
-
-/// R study arcs with an extreme rail vector that no solver rung solves at tt_cold, listed in
-/// signoff/pending as `prong:miss:extreme_rails_r_cold`. Each fails on the victim driver's
-/// VDD at 0.9 and its ground at 0.1 of nominal, where ngspice reaches only the transient
-/// operating point on every rung.
-const R_EXTREME_MISSES: [&str; 3] = ["XOR2xp5_ASAP7_75t_R:A:B", "XOR2xp5_ASAP7_75t_R:B:A", "MAJx2_ASAP7_75t_R:C"];
-
-#[test]
-#[ignore = "listed miss prong:miss:extreme_rails_r_cold"]
-fn extreme_rails_converge_for_the_listed_r_arcs_at_minus_40() -> Result<()> {
-    let study = Study::read(&project().join("studies/arcs_r.toml"))?;
-    let victims: Vec<VictimName> = study.victims.iter().filter(|victim| R_EXTREME_MISSES.contains(&victim.label().as_str())).cloned().collect();
-    assert_eq!(victims.len(), R_EXTREME_MISSES.len());
-    extreme_rails_converge_on(&study, &victims)
+    extreme_rails_converge(&Study::read(&project().join("studies/arcs_r.toml"))?)
 }
 
 /// Every victim of a study at tt_cold, both edges, opposite wires aligned, at the four rail
 /// vectors furthest apart, in the side state that the study takes.
 fn extreme_rails_converge(study: &Study) -> Result<()> {
-    extreme_rails_converge_on(study, &study.victims)
-}
-
-fn extreme_rails_converge_on(study: &Study, victims: &[VictimName]) -> Result<()> {
     let space = study.space();
     let (low, high) = (0, study.vdd.len() - 1);
     let (flat, raised) = (0, study.ground.len() - 1);
@@ -285,7 +264,7 @@ fn extreme_rails_converge_on(study: &Study, victims: &[VictimName]) -> Result<()
         ([high, high, low, high], [flat, flat, raised, raised]),
     ];
     let mut failed = Vec::new();
-    for victim in victims {
+    for victim in &study.victims {
         let (circuit, engine, calibration) = calibrated_victim(&format!("extreme_{}_{}", study.name, victim.stem()), study, victim, "tt_cold")?;
         let mut points = Vec::new();
         for edge in Edge::ALL {
@@ -413,7 +392,7 @@ fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
 
 #[test]
 fn retry_rungs_agree_where_the_study_options_fail() -> Result<()> {
-    let study = Study::read(&project().join("studies/coupled_paths.toml"))?;
+    let study = Study::read(&project().join("studies/arcs_r.toml"))?;
     let (circuit, _, calibration) = calibrated("retry_rungs", &study, "BUFx4_ASAP7_75t_R:A", "tt_cold")?;
     let kit = Kit::from_env()?;
     let (_, osdi) = config::model_files(&kit.pdk_root, corner("tt_cold")?.process)?;
@@ -442,8 +421,10 @@ fn retry_rungs_agree_where_the_study_options_fail() -> Result<()> {
         println!("rung {rung} `{options}`: {values:?} ps");
         delays.push(values);
     }
-    for (first, second) in delays[0].iter().zip(&delays[1]) {
-        assert!((first - second).abs() < 0.01, "rungs 1 and 2 give {first} and {second} ps");
+    for later in &delays[1..] {
+        for (first, other) in delays[0].iter().zip(later) {
+            assert!((first - other).abs() < 0.01, "rung 1 gives {first} ps and a later rung {other} ps");
+        }
     }
     Ok(())
 }
