@@ -301,3 +301,8 @@ Found while testing
      - medium
      - Path decks climb a ladder of three rungs: KLU, the sparse solver, and KLU with ``pivtol=1e-20 pivrel=1e-5``. Each rung refuses a transient start, and the rung that served is in the report.
      - ``paths::every_rung_of_the_path_ladder_gives_the_same_delay`` (the pair path at ``tt``, both edges, the three rungs within 0.01 ps). ``lib_mixed`` at ``tt_cold`` in ``reports/timed_paths.md``.
+   * - T15
+     - At ``tt_cold`` the study of every R arc met starts that each of its three rungs reached only through the transient operating point, with singular matrices reported inside the aggressor receiver (``xstage4.n_y_16``) and the victim driver. The extreme-rail test failed on 2 of 8 points for XOR2xp5_R pin A with B high, pin B with A high and MAJx2_R pin C, and the first run of MAJx2_R pin B left 50 points without a value and its searches unfinished.
+     - high
+     - The study's ladder gains a fourth rung, ``.option klu abstol=1e-9 rshunt=1e11``, which ties every node to ground through 100 GOhm. With 1 TOhm the falling start of MAJx2_R pin C still failed. The arcs whose points had failed were run again with the four rungs, and an arc without a failed point is the same on either ladder, because a later rung runs only for a point that every earlier rung failed.
+     - ``noise::retry_rungs_agree_where_the_study_options_fail`` (the fourth rung within 0.0001 ps of the second and third on three BUFx4_R points at ``tt_cold`` that the study's own options fail) and ``noise::extreme_rails_converge_for_every_r_arc_at_minus_40`` (all 21 arcs, 8 points each). The retried points of ``reports/noise/arcs_r.md``.
