@@ -202,7 +202,7 @@ These findings were made on the timed paths, the per-edge search, the skew past 
      - The per-edge search kept the edge move. On NAND3xp33_R pin A at 125 C the falling victim is worse in all 46 pairs that differ only in edge, so the rising search moves to the falling edge in its first pass and the rising edge has no worst. The glitch search has the same flaw through its level move.
      - high
      - A delay search never moves the victim edge, and a glitch search never moves the quiet level. Each objective starts once on each edge (or level) from the sample's worst point there, and both run in lockstep, so a point has 27 neighbours (19 at a quiet pattern, 17 for a glitch point) and the four delay searches take at most 1,080 transients.
-     - ``src/noise/search.rs::a_search_for_one_edge_stays_on_it`` (a rising start whose falling neighbours are all worse ends rising, and no falling point is measured) and ``a_glitch_search_for_one_level_stays_on_it``, ``neighbour_counts``. The study of every R arc in ``reports/noise/arcs_r.md``.
+     - ``src/noise/search.rs::a_search_for_one_edge_stays_on_it`` (a rising start whose falling neighbours are all worse ends rising, and no falling point is measured) and ``a_glitch_search_for_one_level_stays_on_it``, ``neighbour_counts``. The study of every R arc in ``reports/noise/arcs_r.md``, where the rising slowdown search of BUFx4_R at 125 C ends at +37.28 ps (opposite, skew +27.6 ps at the end of the span, VDD 0.9 0.9 1.1 0.9, ground 0.1 0.1 0 0.1), the point that a review draw with seed 4242 had found above the +37.20 ps of the falling edge in ``reports/noise/bufx4.md``.
    * - TR3
      - Skew moves past the span broke the settle rule. On NAND3xp33_R at 125 C the first step past -139 ps starts the aggressor at 15 to 34 ps, before the 50 ps settle, so every such neighbour is refused and the arc ends unfinished.
      - medium
@@ -217,7 +217,7 @@ These findings were made on the timed paths, the per-edge search, the skew past 
      - The counts were off. XOR2xp5 in both states makes 21 study arcs a flavour, 126 batches and at most 262,584 transients, and the timed paths at OpenSTA's fixed 0.1 ps step would add about 20 minutes to CI.
      - low
      - The path decks run on PRONG's step rule, a tenth of the smallest slew that OpenSTA reports on the path and at most 2 ps, with one path checked at half the step. The study counts are corrected in the plan. ``studies/arcs_r.toml`` holds the 21 study arcs of the R flavour (XOR2xp5 in both states of each pin), 42 batches at two temperatures.
-     - ``paths::half_the_step_moves_the_path_delay_by_less_than_half_a_percent`` (the pair path at ``tt``: 0.0016 % rising and 0.0052 % falling). CI's timed paths step time in ``reports/budget.md``. The study of the R flavour and its times and counts in ``reports/noise/arcs_r.md``: RUN_FIGURES.
+     - ``paths::half_the_step_moves_the_path_delay_by_less_than_half_a_percent`` (the pair path at ``tt``: 0.0016 % rising and 0.0052 % falling). CI's timed paths step time in ``reports/budget.md``. The study of the R flavour in ``reports/noise/arcs_r.md`` and ``reports/budget.md``: 42 batches, 44,672 transients in 7,992 s of arc time on 6 and 7 workers, 887 to 1,960 transients an arc.
 
 Found while testing
 -------------------

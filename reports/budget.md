@@ -73,9 +73,23 @@ Command: `prong noise --study studies/coupled_paths.toml --report reports/noise 
 
 Before the rail checks an arc runs the calibration (4), the nominal rails (40), the sample (200), the two searches (about 550) and the two supply-only searches (about 230), with retries counted. The search rounds hold fewer transients than the workers can take at once, so that part uses the cores less well than the rail checks, which run 13,122 transients an arc. The whole study took 3,052 s for 85,859 transients, which is 0.28 s a transient on one worker. The same command at commit c459a3e, whose report is the one in `reports/noise/bufx4.md`, wrote the same points to every points file and took 3,498 s, with 520 s to 639 s an arc. That report says "with uncommitted changes" because the earlier report files had been removed from the tree and not yet committed. No source file differed from the commit.
 
-CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and one start for each objective) ran 591 transients in 70 s on 2 workers in the CI run at commit 14f7ff2 (0.24 s a transient on one worker), and in 115 s at commit 4dc4f17 (0.39 s).
+CI's study cut (`studies/ci.toml`, one arc at `tt_cold`, 20 sample points and one start for each objective) ran 591 transients in 70 s on 2 workers in the CI run at commit 14f7ff2 (0.24 s a transient on one worker), and in 115 s at commit 4dc4f17 (0.39 s). With the glitch runs (10 sample points) and a start for each objective on each victim edge it runs 1,417 transients: 144 s on 8 workers with the sources of commit 2e468cd, and 495 s on 2 workers in a CI run at commit 030a8b2 while a study held the other six cores.
 
 The probe of the skew range (`studies/skew_probe.toml`, 8 workers) ran 7,637 transients in 412 s at commit 807e2d3, and in 447 s at commit c459a3e with the same result.
+
+## Study of every R arc
+
+`studies/arcs_r.toml` runs the 21 study arcs of the R flavour at `tt_cold` and `tt_hot`, 42 batches, each with the glitch runs and the per-edge searches, and BUFx4 with the supply-only search as well. Its report is `reports/noise/arcs_r.md`, written by `prong noise --study studies/arcs_r.toml --report reports/noise --report-only` from the points files of three runs:
+
+| Run | Commit | Workers | Arcs kept | Transients | Sum of arc times (s) | Wall time | Peak resident memory |
+|---|---|---|---|---|---|---|---|
+| `prong noise --study studies/arcs_r.toml --report reports/noise --jobs 6`, stopped during its 17th arc | 2e468cd | 6 | 16 | 15,724 | 2,843 | not measured, because the run was stopped | not measured |
+| the same with `--victims OAI21xp5_ASAP7_75t_R:A1,MAJx2_ASAP7_75t_R:B --corners tt_cold` | 0dd8d34 | 7 | 2 | 1,880 | 627 | 10 min 28 s | 212 MB |
+| the same with `--victims` the other 12 victims | 0dd8d34 | 7 | 24 | 27,068 | 4,522 | 1 h 15 min 24 s | 213 MB |
+
+The first run left 1 point of OAI21xp5_R pin A1 and 50 points of MAJx2_R pin B at -40 C without a value, and MAJx2_R pin C at -40 C was failing many more when it was stopped. The fourth solver rung (design review T15) was added, and those arcs and every arc not yet run were run again with it. The 16 arcs kept from the first run had no failed point, so the fourth rung would never have run for them and their points are what a run of the four rungs gives.
+
+The 42 batches ran 44,672 transients in 7,992 s of arc time, 0 points without a value and 1,621 measured on a retry. An arc took 887 to 1,960 transients and 103 to 469 s. The arcs at -40 C took 23,815 transients and 4,515 s, against 20,857 transients and 3,477 s at 125 C, because their retries and searches run longer (MAJx2_R pin C at -40 C ran 1,960 transients, 294 on a retry, in 467 s). A transient took 1.09 s of one worker in the first run and 1.25 s in the others, about four times the 0.28 s of the BUFx4 study: an xp33 victim's path is slower, and the victim edge placed from twice the span lengthens every transient. At 8 workers the study would take about 1.9 hours, against the plan's 50 minutes as expected and 1.8 hours at the count limits, although no search reached its pass limit.
 
 ## Timed paths
 
