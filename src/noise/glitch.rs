@@ -1,6 +1,6 @@
 // Glitch points files
 
-use super::points::Levels;
+use super::points::{Levels, check_rails, clean_reason, data_lines, head_text, is_part_name, level_index, number, write_text};
 use super::search::GlitchObjective;
 use super::{Edge, GlitchPoint, Level, STAGES};
 use anyhow::{Context, Result, anyhow, bail};
@@ -70,35 +70,11 @@ pub fn share_pct(peak_mv: f64, receiver_vdd: f64) -> f64 {
     100.0 * peak_mv / (1e3 * receiver_vdd)
 }
 
-fn is_part_name(part: &str) -> bool {
-    !part.is_empty() && part.bytes().all(|byte| byte.is_ascii_lowercase() || byte == b'_')
-}
-
-fn clean_reason(reason: &str) -> String {
-    reason
-        .trim()
-        .chars()
-        .map(|character| match character {
-            ',' => ';',
-            '"' => '\'',
-            '\n' | '\r' | '\t' => ' ',
-            other => other,
-        })
-        .collect()
-}
-
 fn check_row(levels: &Levels, row: &GlitchRow) -> Result<()> {
     if !is_part_name(&row.part) {
         bail!("part '{}' is not a word of a-z and _", row.part);
     }
-    for stage in 0..STAGES {
-        if row.point.vdd[stage] >= levels.vdd.len() {
-            bail!("vdd{} index {} is past the {} VDD levels", stage + 1, row.point.vdd[stage], levels.vdd.len());
-        }
-        if row.point.ground[stage] >= levels.ground.len() {
-            bail!("gnd{} index {} is past the {} ground levels", stage + 1, row.point.ground[stage], levels.ground.len());
-        }
-    }
+    check_rails(levels, &row.point.vdd, &row.point.ground)?;
     match &row.outcome {
         GlitchOutcome::Measured { input_mv, input_pct, output_mv, output_pct, .. } => {
             if ![input_mv, input_pct, output_mv, output_pct].iter().all(|value| value.is_finite()) {
@@ -119,19 +95,12 @@ pub fn write_glitch_points(path: &Path, comments: &[String], levels: &Levels, ro
     for (number, row) in rows.iter().enumerate() {
         check_row(levels, row).with_context(|| format!("cannot write row {} of {}", number + 1, path.display()))?;
     }
-    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).with_context(|| format!("cannot create folder {}", parent.display()))?;
-    }
-    std::fs::write(path, format_glitch_points(comments, levels, rows)).with_context(|| format!("cannot write {}", path.display()))
+    write_text(path, &format_glitch_points(comments, levels, rows))
 }
 
 /// The text of a glitch points file. `write_glitch_points` checks the rows first.
 pub fn format_glitch_points(comments: &[String], levels: &Levels, rows: &[GlitchRow]) -> String {
-    let mut text = String::new();
-    for line in comments.iter().flat_map(|comment| comment.lines()) {
-        writeln!(text, "# {line}").unwrap();
-    }
-    writeln!(text, "{HEADER}").unwrap();
+    let mut text = head_text(comments, HEADER);
     for row in rows {
         let point = &row.point;
         write!(text, "{},{},{}", row.part, point.level.name(), point.aggressor.name()).unwrap();
@@ -159,20 +128,7 @@ pub fn read_glitch_points(path: &Path, levels: &Levels, nominal_vdd: f64) -> Res
 }
 
 pub fn parse_glitch_points(text: &str, source: &str, levels: &Levels, nominal_vdd: f64) -> Result<Vec<GlitchRow>> {
-    let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line));
-
-    // skip comments up to the header
-    let (header_line, header) = loop {
-        match lines.next() {
-            Some((_, line)) if line.starts_with('#') => continue,
-            Some(found) => break found,
-            None => bail!("{source}: no header line (expected '{HEADER}')"),
-        }
-    };
-    if header.trim_end() != HEADER {
-        bail!("{source}:{header_line}: header '{header}' differs from the expected '{HEADER}'");
-    }
-    lines.map(|(number, line)| parse_row(line, levels, nominal_vdd).with_context(|| format!("{source}:{number}"))).collect()
+    data_lines(text, source, HEADER)?.map(|(number, line)| parse_row(line, levels, nominal_vdd).with_context(|| format!("{source}:{number}"))).collect()
 }
 
 fn parse_row(line: &str, levels: &Levels, nominal_vdd: f64) -> Result<GlitchRow> {
@@ -238,22 +194,6 @@ fn parse_row(line: &str, levels: &Levels, nominal_vdd: f64) -> Result<GlitchRow>
 
 fn column_name(index: usize) -> &'static str {
     HEADER.split(',').nth(index).unwrap_or("?")
-}
-
-fn number(column: &str, text: &str) -> Result<f64> {
-    let value: f64 = text.parse().map_err(|_| anyhow!("{column} '{text}' is not a number"))?;
-    if !value.is_finite() {
-        bail!("{column} '{text}' is not finite");
-    }
-    Ok(value)
-}
-
-fn level_index(column: &str, text: &str, list: &[f64]) -> Result<usize> {
-    let value = number(column, text)?;
-    list.iter().position(|level| (level - value).abs() <= 1e-9).ok_or_else(|| {
-        let listed: Vec<String> = list.iter().map(|level| level.to_string()).collect();
-        anyhow!("{column} {value} is not one of the study's levels ({})", listed.join(", "))
-    })
 }
 
 #[cfg(test)]

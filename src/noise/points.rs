@@ -34,12 +34,12 @@ const COLUMNS: usize = 20;
 /// Level values must match a list entry this closely when read back.
 const LEVEL_TOLERANCE: f64 = 1e-9;
 
-fn is_part_name(part: &str) -> bool {
+pub(super) fn is_part_name(part: &str) -> bool {
     !part.is_empty() && part.bytes().all(|byte| byte.is_ascii_lowercase() || byte == b'_')
 }
 
 /// Keep a reason on one line of plain CSV.
-fn clean_reason(reason: &str) -> String {
+pub(super) fn clean_reason(reason: &str) -> String {
     reason
         .trim()
         .chars()
@@ -60,14 +60,7 @@ fn check_row(levels: &Levels, row: &Row) -> Result<()> {
     if point.skew >= levels.skews_ps.len() {
         bail!("skew index {} is past the {} skews", point.skew, levels.skews_ps.len());
     }
-    for stage in 0..STAGES {
-        if point.vdd[stage] >= levels.vdd.len() {
-            bail!("vdd{} index {} is past the {} VDD levels", stage + 1, point.vdd[stage], levels.vdd.len());
-        }
-        if point.ground[stage] >= levels.ground.len() {
-            bail!("gnd{} index {} is past the {} ground levels", stage + 1, point.ground[stage], levels.ground.len());
-        }
-    }
+    check_rails(levels, &point.vdd, &point.ground)?;
     match &row.outcome {
         Outcome::Measured { delay_ps, change_ps, change_pct, .. } => {
             if ![delay_ps, change_ps, change_pct].iter().all(|value| value.is_finite()) {
@@ -83,26 +76,66 @@ fn check_row(levels: &Levels, row: &Row) -> Result<()> {
     Ok(())
 }
 
+/// Check a row's rail indexes against the study's levels.
+pub(super) fn check_rails(levels: &Levels, vdd: &[usize; STAGES], ground: &[usize; STAGES]) -> Result<()> {
+    for stage in 0..STAGES {
+        if vdd[stage] >= levels.vdd.len() {
+            bail!("vdd{} index {} is past the {} VDD levels", stage + 1, vdd[stage], levels.vdd.len());
+        }
+        if ground[stage] >= levels.ground.len() {
+            bail!("gnd{} index {} is past the {} ground levels", stage + 1, ground[stage], levels.ground.len());
+        }
+    }
+    Ok(())
+}
+
+/// Write the text of a points file, creating its folder.
+pub(super) fn write_text(path: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).with_context(|| format!("cannot create folder {}", parent.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// The comment lines and the header that open a points file.
+pub(super) fn head_text(comments: &[String], header: &str) -> String {
+    let mut text = String::new();
+    for line in comments.iter().flat_map(|comment| comment.lines()) {
+        writeln!(text, "# {line}").unwrap();
+    }
+    writeln!(text, "{header}").unwrap();
+    text
+}
+
+/// The numbered data lines of a points file, after its comments and its header.
+pub(super) fn data_lines<'a>(text: &'a str, source: &str, header: &str) -> Result<impl Iterator<Item = (usize, &'a str)>> {
+    let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line));
+
+    // Skip comments up to the header
+    let (header_line, found) = loop {
+        match lines.next() {
+            Some((_, line)) if line.starts_with('#') => continue,
+            Some(found) => break found,
+            None => bail!("{source}: no header line (expected '{header}')"),
+        }
+    };
+    if found.trim_end() != header {
+        bail!("{source}:{header_line}: header '{found}' differs from the expected '{header}'");
+    }
+    Ok(lines)
+}
+
 /// Write a points file after checking every row, creating its folder.
 pub fn write_points(path: &Path, comments: &[String], levels: &Levels, rows: &[Row]) -> Result<()> {
     for (number, row) in rows.iter().enumerate() {
         check_row(levels, row).with_context(|| format!("cannot write row {} of {}", number + 1, path.display()))?;
     }
-    if let Some(parent) = path.parent().filter(|parent| !parent.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).with_context(|| format!("cannot create folder {}", parent.display()))?;
-    }
-    std::fs::write(path, format_points(comments, levels, rows)).with_context(|| format!("cannot write {}", path.display()))
+    write_text(path, &format_points(comments, levels, rows))
 }
 
 /// The text of a points file. A point index outside `levels` panics; `write_points` checks first.
 pub fn format_points(comments: &[String], levels: &Levels, rows: &[Row]) -> String {
-    let mut text = String::new();
-
-    // Provenance comments
-    for line in comments.iter().flat_map(|comment| comment.lines()) {
-        writeln!(text, "# {line}").unwrap();
-    }
-    writeln!(text, "{HEADER}").unwrap();
+    let mut text = head_text(comments, HEADER);
 
     // One line per row
     for row in rows {
@@ -131,21 +164,7 @@ pub fn read_points(path: &Path, levels: &Levels) -> Result<Vec<Row>> {
 }
 
 pub fn parse_points(text: &str, source: &str, levels: &Levels) -> Result<Vec<Row>> {
-    let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line));
-
-    // Skip comments up to the header
-    let (header_line, header) = loop {
-        match lines.next() {
-            Some((_, line)) if line.starts_with('#') => continue,
-            Some(found) => break found,
-            None => bail!("{source}: no header line (expected '{HEADER}')"),
-        }
-    };
-    if header.trim_end() != HEADER {
-        bail!("{source}:{header_line}: header '{header}' differs from the expected '{HEADER}'");
-    }
-
-    lines.map(|(number, line)| parse_row(line, levels).with_context(|| format!("{source}:{number}"))).collect()
+    data_lines(text, source, HEADER)?.map(|(number, line)| parse_row(line, levels).with_context(|| format!("{source}:{number}"))).collect()
 }
 
 fn parse_row(line: &str, levels: &Levels) -> Result<Row> {
@@ -218,7 +237,7 @@ fn column_name(index: usize) -> &'static str {
     HEADER.split(',').nth(index).unwrap_or("?")
 }
 
-fn number(column: &str, text: &str) -> Result<f64> {
+pub(super) fn number(column: &str, text: &str) -> Result<f64> {
     let value: f64 = text.parse().map_err(|_| anyhow!("{column} '{text}' is not a number"))?;
     if !value.is_finite() {
         bail!("{column} '{text}' is not finite");
@@ -226,7 +245,7 @@ fn number(column: &str, text: &str) -> Result<f64> {
     Ok(value)
 }
 
-fn level_index(column: &str, text: &str, list: &[f64]) -> Result<usize> {
+pub(super) fn level_index(column: &str, text: &str, list: &[f64]) -> Result<usize> {
     let value = number(column, text)?;
     list.iter().position(|level| (level - value).abs() <= LEVEL_TOLERANCE).ok_or_else(|| {
         let listed: Vec<String> = list.iter().map(|level| level.to_string()).collect();
