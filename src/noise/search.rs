@@ -186,19 +186,8 @@ pub fn neighbours(space: &Space, point: &Point) -> Vec<Point> {
     }
 
     // move each vdd rail, then each ground rail
-    for stage in 0..STAGES {
-        for level in (0..space.vdd_levels).filter(|&level| level != point.vdd[stage]) {
-            let mut vdd = point.vdd;
-            vdd[stage] = level;
-            moves.push(Point { vdd, ..point });
-        }
-    }
-    for stage in 0..STAGES {
-        for level in (0..space.ground_levels).filter(|&level| level != point.ground[stage]) {
-            let mut ground = point.ground;
-            ground[stage] = level;
-            moves.push(Point { ground, ..point });
-        }
+    for (vdd, ground) in rail_moves(space, &point.vdd, &point.ground) {
+        moves.push(Point { vdd, ground, ..point });
     }
 
     // keep each canonical point once
@@ -209,18 +198,27 @@ pub fn neighbours(space: &Space, point: &Point) -> Vec<Point> {
 /// Glitch points one move away at the same quiet level: the aggressor edge, then each rail.
 pub fn glitch_neighbours(space: &Space, point: &GlitchPoint) -> Vec<GlitchPoint> {
     let mut moves = vec![GlitchPoint { aggressor: point.aggressor.flipped(), ..*point }];
+    for (vdd, ground) in rail_moves(space, &point.vdd, &point.ground) {
+        moves.push(GlitchPoint { vdd, ground, ..*point });
+    }
+    moves
+}
+
+/// The rail vectors one move away: each vdd rail at each other level, then each ground rail.
+fn rail_moves(space: &Space, vdd: &[usize; STAGES], ground: &[usize; STAGES]) -> Vec<([usize; STAGES], [usize; STAGES])> {
+    let mut moves = Vec::new();
     for stage in 0..STAGES {
-        for level in (0..space.vdd_levels).filter(|&level| level != point.vdd[stage]) {
-            let mut vdd = point.vdd;
-            vdd[stage] = level;
-            moves.push(GlitchPoint { vdd, ..*point });
+        for level in (0..space.vdd_levels).filter(|&level| level != vdd[stage]) {
+            let mut moved = *vdd;
+            moved[stage] = level;
+            moves.push((moved, *ground));
         }
     }
     for stage in 0..STAGES {
-        for level in (0..space.ground_levels).filter(|&level| level != point.ground[stage]) {
-            let mut ground = point.ground;
-            ground[stage] = level;
-            moves.push(GlitchPoint { ground, ..*point });
+        for level in (0..space.ground_levels).filter(|&level| level != ground[stage]) {
+            let mut moved = *ground;
+            moved[stage] = level;
+            moves.push((*vdd, moved));
         }
     }
     moves
@@ -252,19 +250,7 @@ impl Random {
 
 /// The point numbered `index` in the order edge, pattern and skew, vdd rails, ground rails.
 fn point_at(space: &Space, index: u64) -> Point {
-    let mut rest = index;
-
-    // take the rail digits, last stage first
-    let mut ground = [0; STAGES];
-    for stage in (0..STAGES).rev() {
-        ground[stage] = (rest % space.ground_levels as u64) as usize;
-        rest /= space.ground_levels as u64;
-    }
-    let mut vdd = [0; STAGES];
-    for stage in (0..STAGES).rev() {
-        vdd[stage] = (rest % space.vdd_levels as u64) as usize;
-        rest /= space.vdd_levels as u64;
-    }
+    let (vdd, ground, rest) = rails_at(space, index);
 
     // take the pattern and skew pair, then the edge
     let skews = space.skews as u64;
@@ -279,8 +265,8 @@ fn point_at(space: &Space, index: u64) -> Point {
     Point { edge, pattern, skew, vdd, ground }
 }
 
-/// The glitch point numbered `index` in the order level, aggressor edge, vdd rails, ground rails.
-fn glitch_point_at(space: &Space, index: u64) -> GlitchPoint {
+/// The rail digits of a point's number, last stage first, and the number that is left.
+fn rails_at(space: &Space, index: u64) -> ([usize; STAGES], [usize; STAGES], u64) {
     let mut rest = index;
     let mut ground = [0; STAGES];
     for stage in (0..STAGES).rev() {
@@ -292,6 +278,12 @@ fn glitch_point_at(space: &Space, index: u64) -> GlitchPoint {
         vdd[stage] = (rest % space.vdd_levels as u64) as usize;
         rest /= space.vdd_levels as u64;
     }
+    (vdd, ground, rest)
+}
+
+/// The glitch point numbered `index` in the order level, aggressor edge, vdd rails, ground rails.
+fn glitch_point_at(space: &Space, index: u64) -> GlitchPoint {
+    let (vdd, ground, rest) = rails_at(space, index);
     let aggressor = Edge::ALL[(rest % 2) as usize];
     let level = super::Level::ALL[(rest / 2) as usize];
     GlitchPoint { level, aggressor, vdd, ground }
