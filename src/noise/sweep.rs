@@ -94,18 +94,18 @@ impl Calibration {
     }
 }
 
+/// Each stage's VDD and ground as shares of nominal VDD, from their level indexes.
+fn rail_shares(study: &Study, vdd: &[usize; STAGES], ground: &[usize; STAGES]) -> ([f64; STAGES], [f64; STAGES]) {
+    (vdd.map(|level| study.vdd[level]), ground.map(|level| study.ground[level]))
+}
+
 /// The transient of one study point.
 pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point: &Point, id: &str) -> Run {
     let wire_rises = point.edge == Edge::Rise;
     let input_rises = wire_rises != circuit.inverting;
     let aggressor_levels = point.pattern.aggressor_levels(point.edge);
     let aggressor_start = calibration.aggressor_start_ps(point);
-    let mut vdd = [0.0; STAGES];
-    let mut ground = [0.0; STAGES];
-    for stage in 0..STAGES {
-        vdd[stage] = study.vdd[point.vdd[stage]];
-        ground[stage] = study.ground[point.ground[stage]];
-    }
+    let (vdd, ground) = rail_shares(study, &point.vdd, &point.ground);
     Run {
         id: id.to_string(),
         description: search::label(point),
@@ -125,12 +125,7 @@ pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point
 pub fn glitch_run_of(study: &Study, calibration: &Calibration, point: &GlitchPoint, id: &str) -> Run {
     let high = point.level.is_high();
     let rises = point.aggressor == Edge::Rise;
-    let mut vdd = [0.0; STAGES];
-    let mut ground = [0.0; STAGES];
-    for stage in 0..STAGES {
-        vdd[stage] = study.vdd[point.vdd[stage]];
-        ground[stage] = study.ground[point.ground[stage]];
-    }
+    let (vdd, ground) = rail_shares(study, &point.vdd, &point.ground);
     Run {
         id: id.to_string(),
         description: search::glitch_label(point),
