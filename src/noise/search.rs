@@ -111,6 +111,19 @@ pub struct SearchRun<P = Point, O = Objective> {
     pub limit_reached: bool,
 }
 
+impl<P: SearchPoint, O> SearchRun<P, O> {
+    /// Why the search is unfinished, naming each failed neighbour, or None when it finished.
+    pub fn unfinished(&self) -> Option<String> {
+        if self.finished {
+            return None;
+        }
+        let why = if self.limit_reached { "reached its pass limit".to_string() } else { String::new() };
+        let failed: Vec<String> = self.failed.iter().map(|(point, reason)| format!("{} ({reason})", point.label())).collect();
+        let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
+        Some([why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and "))
+    }
+}
+
 /// A glitch search at one quiet level.
 pub type GlitchSearch = SearchRun<GlitchPoint, GlitchObjective>;
 

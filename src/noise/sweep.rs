@@ -452,21 +452,13 @@ impl ArcSummary {
             faults.push(format!("stopped: {reason}"));
         }
         for (scope, run) in self.searches.iter().map(|run| ("", run)).chain(self.supply_searches.iter().map(|run| ("supply-only ", run))) {
-            if !run.finished {
-                let why = if run.limit_reached { "reached its pass limit".to_string() } else { String::new() };
-                let failed: Vec<String> = run.failed.iter().map(|(point, reason)| format!("{} ({reason})", search::label(point))).collect();
-                let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
-                let joined = [why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and ");
-                faults.push(format!("{scope}{} search from {} is unfinished: {joined}", run.objective.name(), search::label(&run.start)));
+            if let Some(why) = run.unfinished() {
+                faults.push(format!("{scope}{} search from {} is unfinished: {why}", run.objective.name(), search::label(&run.start)));
             }
         }
         for run in &self.glitch_searches {
-            if !run.finished {
-                let why = if run.limit_reached { "reached its pass limit".to_string() } else { String::new() };
-                let failed: Vec<String> = run.failed.iter().map(|(point, reason)| format!("{} ({reason})", search::glitch_label(point))).collect();
-                let failed = if failed.is_empty() { String::new() } else { format!("met failed neighbours {}", failed.join("; ")) };
-                let joined = [why, failed].into_iter().filter(|text| !text.is_empty()).collect::<Vec<_>>().join(" and ");
-                faults.push(format!("glitch search for the largest {} peak from {} is unfinished: {joined}", run.objective.name(), search::glitch_label(&run.start)));
+            if let Some(why) = run.unfinished() {
+                faults.push(format!("glitch search for the largest {} peak from {} is unfinished: {why}", run.objective.name(), search::glitch_label(&run.start)));
             }
         }
         for check in &self.rail_checks {
