@@ -22,15 +22,20 @@ pub struct GlitchRow {
 }
 
 impl GlitchRow {
+    /// The peak a search objective reads, in mV, or why the run failed.
+    pub fn outcome(&self, objective: GlitchObjective) -> std::result::Result<f64, String> {
+        match &self.outcome {
+            GlitchOutcome::Measured { input_mv, output_mv, .. } => Ok(match objective {
+                GlitchObjective::Input => *input_mv,
+                GlitchObjective::Output => *output_mv,
+            }),
+            GlitchOutcome::Failed { reason } => Err(reason.clone()),
+        }
+    }
+
     /// The peak a search objective reads, in mV.
     pub fn peak_mv(&self, objective: GlitchObjective) -> Option<f64> {
-        match self.outcome {
-            GlitchOutcome::Measured { input_mv, output_mv, .. } => Some(match objective {
-                GlitchObjective::Input => input_mv,
-                GlitchObjective::Output => output_mv,
-            }),
-            GlitchOutcome::Failed { .. } => None,
-        }
+        self.outcome(objective).ok()
     }
 
     /// The peak as a share of the receiver's own VDD, in %.

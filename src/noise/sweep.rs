@@ -714,18 +714,13 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
 /// the largest peak at the receiver input and at its output from each quiet level's largest.
 fn glitch_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engine: &Engine, summary: &mut ArcSummary, rows: &mut Vec<GlitchRow>) -> Result<()> {
     let space = study.space();
-    let mut known: HashMap<GlitchPoint, GlitchRow> = HashMap::new();
+    let mut known: std::collections::HashSet<GlitchPoint> = std::collections::HashSet::new();
     let mut measure = |part: &str, wanted: &[GlitchPoint], rows: &mut Vec<GlitchRow>| -> Result<()> {
-        let fresh: Vec<GlitchPoint> = {
-            let mut seen = std::collections::HashSet::new();
-            wanted.iter().filter(|point| !known.contains_key(*point) && seen.insert(**point)).copied().collect()
-        };
+        let fresh: Vec<GlitchPoint> = wanted.iter().filter(|point| known.insert(**point)).copied().collect();
         let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| glitch_run_of(study, calibration, point, &format!("g{index}"))).collect();
         let printed = engine.run(circuit, part, &runs)?;
         for (point, result) in fresh.iter().zip(&printed) {
-            let row = glitch_row_of(study, circuit, part, point, result);
-            known.insert(*point, row.clone());
-            rows.push(row);
+            rows.push(glitch_row_of(study, circuit, part, point, result));
         }
         Ok(())
     };
@@ -734,14 +729,8 @@ fn glitch_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, eng
     measure("glitch_sample", &drawn, rows)?;
 
     // one search for each peak, both quiet levels in lockstep
-    let outcome = |row: &GlitchRow, objective: GlitchObjective| -> search::Outcome {
-        match &row.outcome {
-            GlitchOutcome::Measured { .. } => Ok(row.peak_mv(objective).unwrap_or(f64::NAN)),
-            GlitchOutcome::Failed { reason } => Err(reason.clone()),
-        }
-    };
     for objective in GlitchObjective::ALL {
-        let sampled: Vec<(GlitchPoint, search::Outcome)> = rows.iter().filter(|row| row.part == "glitch_sample").map(|row| (row.point, outcome(row, objective))).collect();
+        let sampled: Vec<(GlitchPoint, search::Outcome)> = rows.iter().filter(|row| row.part == "glitch_sample").map(|row| (row.point, row.outcome(objective))).collect();
         let mut starts = Vec::new();
         for level in super::Level::ALL {
             let of_level: Vec<(GlitchPoint, search::Outcome)> = sampled.iter().filter(|(point, _)| point.level == level).cloned().collect();
@@ -751,12 +740,12 @@ fn glitch_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, eng
             }
             starts.extend(chosen);
         }
-        let mut values: HashMap<GlitchPoint, search::Outcome> = rows.iter().map(|row| (row.point, outcome(row, objective))).collect();
+        let mut values: HashMap<GlitchPoint, search::Outcome> = rows.iter().map(|row| (row.point, row.outcome(objective))).collect();
         let part = format!("glitch_search_{}", if objective == GlitchObjective::Input { "input" } else { "output" });
         let mut evaluate = |points: &[GlitchPoint]| -> Result<Vec<search::Outcome>> {
             let before = rows.len();
             measure(&part, points, &mut *rows)?;
-            let fresh: HashMap<GlitchPoint, search::Outcome> = rows[before..].iter().map(|row| (row.point, outcome(row, objective))).collect();
+            let fresh: HashMap<GlitchPoint, search::Outcome> = rows[before..].iter().map(|row| (row.point, row.outcome(objective))).collect();
             Ok(points.iter().map(|point| fresh[point].clone()).collect())
         };
         summary.glitch_searches.extend(search::glitch_search(&space, objective, &starts, study.max_passes, &mut values, &mut evaluate)?);
