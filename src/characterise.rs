@@ -15,7 +15,8 @@ use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
-use std::sync::Mutex;
+use std::sync::{Arc, Mutex, OnceLock};
+use std::collections::HashMap;
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::time::{Duration, Instant};
 
@@ -43,11 +44,28 @@ impl Kit {
     }
 }
 
-/// The cell as the kit's netlist gives it, and its recognised logic.
+/// The cell as the kit's netlist gives it, and its recognised logic, read once a process.
+///
+/// Reading a cell tokenises its whole flavour netlist, about 100 MB while it lasts, and every
+/// session of a cell at five corners would read it again. Only the cell is kept, a few kB.
+/// Failures are not kept.
 pub fn load_cell(kit: &Kit, cell: &str) -> Result<(FlatCell, Logic)> {
+    type Slot = Arc<Mutex<Option<(FlatCell, Logic)>>>;
+    static CELLS: OnceLock<Mutex<HashMap<(PathBuf, String), Slot>>> = OnceLock::new();
     let path = kit.netlist(cell)?;
+    let slot: Slot = {
+        let mut cells = CELLS.get_or_init(|| Mutex::new(HashMap::new())).lock().map_err(|_| anyhow!("cell cache lock poisoned"))?;
+        cells.entry((path.clone(), cell.to_string())).or_default().clone()
+    };
+
+    // read it on the first call only, while later callers of the same cell wait
+    let mut loaded = slot.lock().map_err(|_| anyhow!("cell cache lock poisoned for {cell}"))?;
+    if let Some(found) = loaded.as_ref() {
+        return Ok(found.clone());
+    }
     let flat = netlist::read_cell(&path, cell)?;
     let logic = logic::recognise(&flat)?;
+    *loaded = Some((flat.clone(), logic.clone()));
     Ok((flat, logic))
 }
 
@@ -89,10 +107,14 @@ pub fn model_path(root: &Path, corner: &str, cell: &str) -> PathBuf {
     root.join("build/runs").join(corner).join(cell).join(MODEL_FILE)
 }
 
+/// Write a session's record beside its final name and rename it, so that a run stopped while
+/// writing leaves no half record under that name.
 pub fn save_model(root: &Path, corner: &str, model: &CellModel, made_by: &str) -> Result<()> {
     let path = model_path(root, corner, &model.name);
     let record = SessionRecord { made_by: made_by.to_string(), corner: corner.to_string(), model: model.clone() };
-    std::fs::write(&path, serde_json::to_string(&record)?).with_context(|| format!("cannot write {}", path.display()))
+    let draft = path.with_extension("json.partial");
+    std::fs::write(&draft, serde_json::to_string(&record)?).with_context(|| format!("cannot write {}", draft.display()))?;
+    std::fs::rename(&draft, &path).with_context(|| format!("cannot write {}", path.display()))
 }
 
 /// The model a finished session left, checked against the cell and corner asked for.
@@ -434,12 +456,13 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], grid_
     let work: Vec<(String, Corner)> =
         corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
     let planned = planned_points(kit, &work, grid_file, jobs);
+    release_freed_memory();
     let note = provenance(command);
     let next = AtomicUsize::new(0);
     let live: Vec<Progress> = work.iter().map(|_| Progress::default()).collect();
     let sessions_done = AtomicUsize::new(0);
     let failed_so_far = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<(Outcome, Option<CellModel>)>>> = Mutex::new((0..work.len()).map(|_| None).collect());
+    let results: Mutex<Vec<Option<Outcome>>> = Mutex::new((0..work.len()).map(|_| None).collect());
     let done = AtomicBool::new(false);
     let terminal = std::io::stderr().is_terminal();
 
@@ -484,8 +507,12 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], grid_
                         }
                         let (cell, corner) = &work[k];
                         let session_start = Instant::now();
-                        let result = clear_failure(root, &corner.name, cell).and_then(|()| characterise_cell(kit, root, cell, corner, grid_file, &live[k]));
+                        // save the record as the session ends, and keep none of the model here
+                        let result = clear_failure(root, &corner.name, cell)
+                            .and_then(|()| characterise_cell(kit, root, cell, corner, grid_file, &live[k]))
+                            .and_then(|model| save_model(root, &corner.name, &model, &note).context("the session ended, but its record could not be saved"));
                         live[k].points_done.fetch_max(planned[k], Ordering::Relaxed);
+                        release_freed_memory();
 
                         let mut outcome = Outcome { cell: cell.clone(), corner: corner.name.clone(), points: planned[k], failed_points: 0, failure: None };
                         let message = match &result {
@@ -508,7 +535,7 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], grid_
                             eprintln!("{message}");
                         }
                         sessions_done.fetch_add(1, Ordering::Relaxed);
-                        results.lock().unwrap()[k] = Some((outcome, result.ok()));
+                        results.lock().unwrap()[k] = Some(outcome);
                     }
                 })
             })
@@ -520,38 +547,64 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], grid_
         let _ = reporter.join();
     });
 
-    // save the finished sessions' records and keep every outcome
+    // keep every outcome, and name the sessions that never began
     let results = results.into_inner().unwrap();
-    let mut outcomes = Vec::new();
-    let mut found = Vec::new();
-    for (((cell, corner), result), &points) in work.iter().zip(results).zip(&planned) {
-        match result {
-            Some((outcome, Some(model))) => {
-                save_model(root, &corner.name, &model, &note)?;
-                found.push((corner.name.clone(), model));
-                outcomes.push(outcome);
-            }
-            Some((outcome, None)) => outcomes.push(outcome),
-            None => outcomes.push(Outcome {
+    let outcomes: Vec<Outcome> = work
+        .iter()
+        .zip(results)
+        .zip(&planned)
+        .map(|(((cell, corner), result), &points)| {
+            result.unwrap_or_else(|| Outcome {
                 cell: cell.clone(),
                 corner: corner.name.clone(),
                 points,
                 failed_points: 0,
                 failure: Some("the worker stopped before it".to_string()),
-            }),
+            })
+        })
+        .collect();
+
+    // write the libraries from this run's records, a corner at a time
+    let mut written = Vec::new();
+    if write {
+        let mut writer = Writer::new(kit, root, cells, &note);
+        for corner in corners {
+            let mut models = Vec::new();
+            for outcome in outcomes.iter().filter(|outcome| outcome.corner == corner.name && outcome.failure.is_none()) {
+                models.push(load_model(root, &corner.name, &outcome.cell)?);
+            }
+            writer.corner(corner, &models)?;
+        }
+        written = writer.written;
+    }
+    Ok(Summary { written, outcomes, seconds: started.elapsed().as_secs_f64() })
+}
+
+/// Hand freed memory back to the system. glibc keeps the freed heap of each thread's arena for
+/// reuse, so without this every worker would go on holding the most that any of its sessions,
+/// netlist reads or Liberty parses needed at once.
+pub fn release_freed_memory() {
+    #[cfg(all(target_os = "linux", target_env = "gnu"))]
+    {
+        unsafe extern "C" {
+            fn malloc_trim(pad: usize) -> i32;
+        }
+        // SAFETY: malloc_trim takes no pointer and only returns free pages of glibc's arenas
+        unsafe {
+            malloc_trim(0);
         }
     }
-    let written = if write { write_outputs(kit, root, cells, corners, &found, &note)? } else { Vec::new() };
-    Ok(Summary { written, outcomes, seconds: started.elapsed().as_secs_f64() })
 }
 
 /// Libraries and Verilog from the records that finished sessions left in build/runs.
 /// A cell whose last session failed is left out with that session's reason.
 pub fn collect(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], command: &str) -> Result<Summary> {
     let started = Instant::now();
+    let note = provenance(command);
+    let mut writer = Writer::new(kit, root, cells, &note);
     let mut outcomes = Vec::new();
-    let mut found = Vec::new();
     for corner in corners {
+        let mut models = Vec::new();
         for cell in cells {
             let left_out = |error: anyhow::Error| Outcome {
                 cell: cell.clone(),
@@ -567,15 +620,15 @@ pub fn collect(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], com
                     Ok(model) => {
                         let points = model_points(&model);
                         outcomes.push(Outcome { cell: cell.clone(), corner: corner.name.clone(), points, failed_points: 0, failure: None });
-                        found.push((corner.name.clone(), model));
+                        models.push(model);
                     }
                     Err(error) => outcomes.push(left_out(error)),
                 },
             }
         }
+        writer.corner(corner, &models)?;
     }
-    let written = write_outputs(kit, root, cells, corners, &found, &provenance(command))?;
-    Ok(Summary { written, outcomes, seconds: started.elapsed().as_secs_f64() })
+    Ok(Summary { written: writer.written, outcomes, seconds: started.elapsed().as_secs_f64() })
 }
 
 /// Arc points of a finished session: each state's two input edges over its pin's grid.
@@ -877,36 +930,49 @@ pub fn job_line(root: &Path, program: &Path, cell: &str, corner: &str) -> Result
     ))
 }
 
-/// One library per corner of the models found, and one Verilog model a cell.
-fn write_outputs(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], found: &[(String, CellModel)], note: &str) -> Result<Vec<PathBuf>> {
-    let model_at = |corner: &str, cell: &str| found.iter().find(|(c, model)| c == corner && model.name == cell).map(|(_, model)| model);
-    let mut written = Vec::new();
-    for corner in corners {
-        // library order follows the cell list
-        let models: Vec<CellModel> = cells.iter().filter_map(|cell| model_at(&corner.name, cell).cloned()).collect();
-        if models.is_empty() {
-            continue;
-        }
-        let header = header_for(kit, &models, corner)?;
-        let text = liberty::write_library(corner, &header, &models, note);
-        let path = library_path(root, &corner.name);
-        std::fs::create_dir_all(path.parent().unwrap())?;
-        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-        written.push(path);
+/// Writes one library a corner and one Verilog model a cell, from one corner's models at a time.
+struct Writer<'a> {
+    kit: &'a Kit,
+    root: &'a Path,
+    cells: &'a [String],
+    note: &'a str,
+    verilog: Vec<String>,
+    written: Vec<PathBuf>,
+}
+
+impl<'a> Writer<'a> {
+    fn new(kit: &'a Kit, root: &'a Path, cells: &'a [String], note: &'a str) -> Writer<'a> {
+        Writer { kit, root, cells, note, verilog: Vec::new(), written: Vec::new() }
     }
 
-    // Verilog once a cell, its delays from the first corner that built it
-    for cell in cells {
-        let first = corners.iter().find_map(|corner| model_at(&corner.name, cell).map(|model| (model, corner.name.as_str())));
-        let Some((model, corner)) = first else {
-            continue;
-        };
-        let verilog = root.join("build/verilog").join(format!("{cell}.v"));
-        std::fs::create_dir_all(verilog.parent().unwrap())?;
-        std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner)), note)?)
-            .with_context(|| format!("cannot write {}", verilog.display()))?;
+    /// The corner's library, and the Verilog of each cell that no earlier corner built.
+    fn corner(&mut self, corner: &Corner, models: &[CellModel]) -> Result<()> {
+        if models.is_empty() {
+            return Ok(());
+        }
+
+        // library order follows the cell list
+        let ordered: Vec<CellModel> = self.cells.iter().filter_map(|cell| models.iter().find(|model| model.name == *cell).cloned()).collect();
+        let header = header_for(self.kit, &ordered, corner)?;
+        let text = liberty::write_library(corner, &header, &ordered, self.note);
+        let path = library_path(self.root, &corner.name);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        self.written.push(path);
+
+        // Verilog once a cell, its delays from the first corner that built it
+        for model in &ordered {
+            if self.verilog.contains(&model.name) {
+                continue;
+            }
+            let verilog = self.root.join("build/verilog").join(format!("{}.v", model.name));
+            std::fs::create_dir_all(verilog.parent().unwrap())?;
+            std::fs::write(&verilog, verilog::write_module(&model.logic, Some((model, corner.name.as_str())), self.note)?)
+                .with_context(|| format!("cannot write {}", verilog.display()))?;
+            self.verilog.push(model.name.clone());
+        }
+        Ok(())
     }
-    Ok(written)
 }
 
 /// The shipped header of every flavour in the library, which must agree.
@@ -954,6 +1020,7 @@ mod tests {
         let back = load_model(&root, "tt", "TINV").unwrap();
         assert_eq!(back.name, "TINV");
         assert_eq!(back.loads, vec![0.36, 0.72]);
+        assert!(!model_path(&root, "tt", "TINV").with_extension("json.partial").exists(), "the draft of the record is left");
 
         // missing, at another corner
         let missing = format!("{:#}", load_model(&root, "ss", "TINV").unwrap_err());

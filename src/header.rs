@@ -2,8 +2,10 @@
 
 use crate::libfile::{self, Group};
 use anyhow::{Context, Result, anyhow, bail};
+use std::collections::{BTreeMap, HashMap};
 use std::fmt;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, OnceLock};
 use std::str::FromStr;
 
 /// The environment variable naming the flow root.
@@ -223,6 +225,19 @@ pub fn dedupe_by_content(files: &[PathBuf]) -> Result<Vec<PathBuf>> {
 /// they must hold the same content; the one with the greatest name (the
 /// newest date stamp) is returned.
 pub fn family_file(flow_home: &Path, family: Family, flavour: Flavour, process: Process) -> Result<PathBuf> {
+    // keep each answer for the process, because the content check reads every match
+    static FOUND: OnceLock<Mutex<HashMap<(PathBuf, Family, Flavour, Process), PathBuf>>> = OnceLock::new();
+    let key = (flow_home.to_path_buf(), family, flavour, process);
+    let found = FOUND.get_or_init(|| Mutex::new(HashMap::new()));
+    if let Some(path) = found.lock().map_err(|_| anyhow!("family file lock poisoned"))?.get(&key) {
+        return Ok(path.clone());
+    }
+    let path = search_family_file(flow_home, family, flavour, process)?;
+    found.lock().map_err(|_| anyhow!("family file lock poisoned"))?.insert(key, path.clone());
+    Ok(path)
+}
+
+fn search_family_file(flow_home: &Path, family: Family, flavour: Flavour, process: Process) -> Result<PathBuf> {
     let dir = liberty_dir(flow_home);
     let prefix = format!(
         "asap7sc7p5t_{}_{}_{}_nldm_",
@@ -373,12 +388,49 @@ pub struct Header {
     pub driver_waveform: DriverWaveform,
 }
 
-fn read_library(file: &Path) -> Result<std::sync::Arc<Group>> {
-    let lib = libfile::read_file_cached(file)?;
+/// What PRONG takes from one shipped Liberty file: its header and each cell's grid, or the
+/// reason each could not be read.
+struct Digest {
+    header: std::result::Result<Header, String>,
+    cells: BTreeMap<String, std::result::Result<CellGrid, String>>,
+}
+
+/// The digest of a shipped Liberty file, read once for the life of the process. Failures are
+/// not kept.
+///
+/// A family file parses to several hundred MB, so only the digest is kept and the tree is
+/// dropped at once. One file is parsed at a time, to avoid holding a tree a worker.
+fn digest(file: &Path) -> Result<Arc<Digest>> {
+    static DIGESTS: OnceLock<Mutex<HashMap<PathBuf, Arc<Digest>>>> = OnceLock::new();
+    let mut digests = DIGESTS
+        .get_or_init(|| Mutex::new(HashMap::new()))
+        .lock()
+        .map_err(|_| anyhow!("shipped Liberty digests lock poisoned"))?;
+    if let Some(found) = digests.get(file) {
+        return Ok(found.clone());
+    }
+    let lib = libfile::read_file(file)?;
     if lib.kind != "library" {
         bail!("{}: top-level group is {}, not a library", lib.at(), lib);
     }
-    Ok(lib)
+
+    // keep each cell's grid, or why it has none
+    let mut cells: BTreeMap<String, std::result::Result<CellGrid, String>> = BTreeMap::new();
+    for cell in lib.groups_of("cell") {
+        let Some(name) = cell.name() else {
+            continue;
+        };
+        let grid = match lib.find_group("cell", name) {
+            Ok(_) => grid_of(cell, name, file),
+            Err(twice) => Err(twice),
+        };
+        cells.entry(name.to_string()).or_insert_with(|| grid.map_err(|error| format!("{error:#}")));
+    }
+    let found = Arc::new(Digest { header: header_of(&lib, file).map_err(|error| format!("{error:#}")), cells });
+    drop(lib);
+    crate::characterise::release_freed_memory();
+    digests.insert(file.to_path_buf(), found.clone());
+    Ok(found)
 }
 
 fn header_of(lib: &Group, file: &Path) -> Result<Header> {
@@ -546,11 +598,11 @@ pub fn read_header(files: &[PathBuf]) -> Result<Header> {
     let Some(first_file) = files.first() else {
         bail!("read_header: no Liberty files given");
     };
-    let mut head = header_of(&*read_library(first_file)?, first_file)?;
+    let mut head = digest(first_file)?.header.clone().map_err(|reason| anyhow!(reason))?;
     head.library_names.push(head.library_name.clone());
     head.default_max_transitions.push(head.default_max_transition);
     for f in &files[1..] {
-        let h = header_of(&*read_library(f)?, f)?;
+        let h = digest(f)?.header.clone().map_err(|reason| anyhow!(reason))?;
         same_fields!(head, h, first_file, f;
             time_unit, voltage_unit, current_unit, leakage_power_unit, pulling_resistance_unit,
             capacitive_load_unit,
@@ -701,17 +753,17 @@ fn grid_of(cell: &Group, cell_name: &str, file: &Path) -> Result<CellGrid> {
 /// carry (not the header template's), which must be the same in all of them,
 /// plus its pin limits. The cell must be in exactly one of `files`.
 pub fn cell_grid(files: &[PathBuf], cell: &str) -> Result<CellGrid> {
-    let mut hit: Option<(&PathBuf, std::sync::Arc<Group>)> = None;
+    let mut hit: Option<(&PathBuf, Arc<Digest>)> = None;
     for f in files {
-        let lib = read_library(f)?;
-        if lib.find_group("cell", cell)?.is_some() {
+        let found = digest(f)?;
+        if found.cells.contains_key(cell) {
             if let Some((first, _)) = &hit {
                 bail!("cell {cell} is in both {} and {}", first.display(), f.display());
             }
-            hit = Some((f, lib));
+            hit = Some((f, found));
         }
     }
-    let Some((file, lib)) = hit else {
+    let Some((_, found)) = hit else {
         bail!(
             "cell {cell} is in none of the Liberty files searched: {}",
             if files.is_empty() {
@@ -721,8 +773,7 @@ pub fn cell_grid(files: &[PathBuf], cell: &str) -> Result<CellGrid> {
             }
         );
     };
-    let g = lib.group("cell", cell)?;
-    grid_of(g, cell, file)
+    found.cells[cell].clone().map_err(|reason| anyhow!(reason))
 }
 
 // ---------------------------------------------------------------------------

@@ -44,15 +44,16 @@ impl FlatCell {
     }
 }
 
-struct Line {
+// Tokens borrow from the netlist text, because a kit netlist holds about 900,000 of them
+struct Line<'a> {
     number: usize,
-    tokens: Vec<String>,
+    tokens: Vec<&'a str>,
 }
 
-struct Subckt {
-    name: String,
-    ports: Vec<String>,
-    body: Vec<Line>,
+struct Subckt<'a> {
+    name: &'a str,
+    ports: Vec<&'a str>,
+    body: Vec<Line<'a>>,
 }
 
 /// Read one cell from a kit netlist file.
@@ -119,7 +120,7 @@ pub fn parse_cell(text: &str, cell: &str, source: &str) -> Result<FlatCell> {
         top.ports
             .iter()
             .find(|port| port.eq_ignore_ascii_case(rail))
-            .cloned()
+            .map(|port| port.to_string())
             .ok_or_else(|| anyhow!("{source}: {cell} has no {rail} port"))
     };
     let vdd = find_rail("VDD")?;
@@ -134,8 +135,8 @@ pub fn parse_cell(text: &str, cell: &str, source: &str) -> Result<FlatCell> {
         let gates = devices.iter().filter(|d| d.gate == net).count();
         let channels = devices.iter().filter(|d| d.drain == net || d.source == net).count();
         match (gates, channels) {
-            (_, c) if c > 0 => outputs.push(port.clone()),
-            (g, 0) if g > 0 => inputs.push(port.clone()),
+            (_, c) if c > 0 => outputs.push(port.to_string()),
+            (g, 0) if g > 0 => inputs.push(port.to_string()),
             _ => bail!("{source}: {cell}: port {port} reaches no transistor"),
         }
     }
@@ -145,9 +146,9 @@ pub fn parse_cell(text: &str, cell: &str, source: &str) -> Result<FlatCell> {
 
     let spice = clean_text(top, &used, &subckts);
     Ok(FlatCell {
-        name: top.name.clone(),
+        name: top.name.to_string(),
         source: source.to_string(),
-        ports: top.ports.clone(),
+        ports: top.ports.iter().map(|port| port.to_string()).collect(),
         vdd,
         vss,
         inputs,
@@ -159,7 +160,7 @@ pub fn parse_cell(text: &str, cell: &str, source: &str) -> Result<FlatCell> {
 }
 
 /// Join continuation lines, drop comments and `$` annotations, split into subcircuits.
-fn split_subckts(text: &str, source: &str) -> Result<HashMap<String, Subckt>> {
+fn split_subckts<'a>(text: &'a str, source: &str) -> Result<HashMap<String, Subckt<'a>>> {
     let mut lines: Vec<Line> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let number = index + 1;
@@ -171,12 +172,7 @@ fn split_subckts(text: &str, source: &str) -> Result<HashMap<String, Subckt>> {
             Some(rest) => (true, rest),
             None => (false, trimmed),
         };
-        let tokens: Vec<String> = body
-            .split_whitespace()
-            .take_while(|token| !token.starts_with(';'))
-            .filter(|token| !token.starts_with('$'))
-            .map(str::to_string)
-            .collect();
+        let tokens: Vec<&str> = body.split_whitespace().take_while(|token| !token.starts_with(';')).filter(|token| !token.starts_with('$')).collect();
         if continued {
             let last = lines
                 .last_mut()
@@ -203,7 +199,7 @@ fn split_subckts(text: &str, source: &str) -> Result<HashMap<String, Subckt>> {
                     bail!("{source}:{}: .subckt without a name", line.number);
                 }
                 current = Some(Subckt {
-                    name: line.tokens[1].clone(),
+                    name: line.tokens[1],
                     ports: line.tokens[2..].to_vec(),
                     body: Vec::new(),
                 });
@@ -410,12 +406,15 @@ pub fn parse_value(text: &str) -> Option<f64> {
 pub const SHORT_OHMS: f64 = 1e-3;
 
 /// One element line as ngspice reads it with BSIM-CMG through OSDI, under a new name.
-fn clean_line(name: &str, nodes: &[String], rest: &[String]) -> String {
+fn clean_line<N: AsRef<str>, R: AsRef<str>>(name: &str, nodes: &[N], rest: &[R]) -> String {
+    let nodes: Vec<&str> = nodes.iter().map(AsRef::as_ref).collect();
+    let rest: Vec<&str> = rest.iter().map(AsRef::as_ref).collect();
     if name.starts_with(['m', 'M']) {
         // OSDI devices take the N prefix and refuse W
-        let mut kept = vec![format!("N{name}")];
-        kept.extend(nodes.iter().cloned());
-        kept.extend(rest.iter().filter(|token| !token.to_ascii_lowercase().starts_with("w=")).cloned());
+        let name = format!("N{name}");
+        let mut kept = vec![name.as_str()];
+        kept.extend(&nodes);
+        kept.extend(rest.iter().filter(|token| !token.to_ascii_lowercase().starts_with("w=")));
         kept.join(" ")
     } else if name.starts_with(['r', 'R']) && rest.first().and_then(|value| parse_value(value)).is_some_and(|ohms| ohms < SHORT_OHMS) {
         // A 10 uOhm resistor stamps 1e5 S into the matrix, and round-off then moves the
@@ -423,16 +422,16 @@ fn clean_line(name: &str, nodes: &[String], rest: &[String]) -> String {
         // short it marks.
         format!("V{name} {} 0", nodes.join(" "))
     } else {
-        let mut kept = vec![name.to_string()];
-        kept.extend(nodes.iter().cloned());
-        kept.extend(rest.iter().cloned());
+        let mut kept = vec![name];
+        kept.extend(&nodes);
+        kept.extend(&rest);
         kept.join(" ")
     }
 }
 
 /// Nodes an element line connects: drain, gate, source and bulk of a transistor, two of a
 /// resistor or capacitor.
-fn node_count(tokens: &[String]) -> usize {
+fn node_count(tokens: &[&str]) -> usize {
     if tokens[0].starts_with(['m', 'M']) { 4 } else { 2 }
 }
 
@@ -550,7 +549,7 @@ fn expand(
         }
         let name = match &suffix {
             Some(suffix) => format!("{}{suffix}", tokens[0]),
-            None => tokens[0].clone(),
+            None => tokens[0].to_string(),
         };
         let connected: Vec<String> = tokens[1..=nodes].iter().map(|node| resolve(node, flat)).collect();
         flat.lines.push((name.clone(), clean_line(&name, &connected, &tokens[nodes + 1..])));

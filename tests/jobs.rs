@@ -131,3 +131,67 @@ fn a_jobs_file_is_refused_before_it_is_written() -> Result<()> {
     assert!(!blocked.exists());
     Ok(())
 }
+
+#[test]
+fn a_build_stopped_midway_keeps_the_records_of_finished_sessions() -> Result<()> {
+    use std::os::unix::process::CommandExt;
+    let root = test_project("stopped")?;
+    let tt = corner("tt")?.name;
+    let record = |cell: &str| root.join("build/runs").join(&tt).join(cell).join("model.json");
+    let library = root.join("build/lib/tt/prong_tt.lib");
+
+    // run INVx1 and then NAND2xp33 on one worker, in a process group of their own
+    eprintln!("running prong characterise --cells {} --corners {tt} --jobs 1, to be stopped", CELLS.join(","));
+    let mut build = Command::new(env!("CARGO_BIN_EXE_prong"))
+        .arg("characterise")
+        .arg("--project")
+        .arg(&root)
+        .args(["--cells", &CELLS.join(","), "--corners", &tt, "--jobs", "1"])
+        .stdout(std::process::Stdio::null())
+        .stderr(std::process::Stdio::null())
+        .process_group(0)
+        .spawn()
+        .context("cannot start prong")?;
+
+    // stop the run and its ngspice as soon as the first session has left its record
+    const POLLS: usize = 6000;
+    let mut polls = 0;
+    while !record(CELLS[0]).is_file() {
+        if build.try_wait()?.is_some() {
+            bail!("the build ended before it could be stopped");
+        }
+        polls += 1;
+        if polls == POLLS {
+            let _ = Command::new("kill").args(["-KILL", "--", &format!("-{}", build.id())]).status();
+            bail!("no record of {} after {POLLS} polls", CELLS[0]);
+        }
+        std::thread::sleep(std::time::Duration::from_millis(50));
+    }
+    let killed = Command::new("kill").args(["-KILL", "--", &format!("-{}", build.id())]).status()?;
+    assert!(killed.success(), "kill of the build's process group failed");
+    build.wait()?;
+    eprintln!("stopped after {polls} polls");
+    assert!(record(CELLS[0]).is_file());
+    assert!(!record(CELLS[1]).exists(), "{} has a record, so the run was not stopped midway", CELLS[1]);
+    assert!(!library.exists(), "the stopped build wrote {}", library.display());
+
+    // collect writes the finished cell and names the other as left out
+    let collected = prong(&root, &["--cells", &CELLS.join(","), "--corners", &tt, "--collect"])?;
+    assert!(!collected.status.success(), "collect must fail while a cell is left out");
+    let message = stderr(&collected);
+    assert!(message.contains(&format!("no finished session of {} at {tt}", CELLS[1])), "{message}");
+    let liberty = std::fs::read_to_string(&library).with_context(|| format!("collect wrote no {}", library.display()))?;
+    assert!(liberty.contains(&format!("cell ({})", CELLS[0])), "{}", library.display());
+    assert!(!liberty.contains(&format!("cell ({})", CELLS[1])), "{}", library.display());
+
+    // a record cut in half is refused with its path
+    let text = std::fs::read(record(CELLS[0]))?;
+    std::fs::write(record(CELLS[0]), &text[..text.len() / 2])?;
+    std::fs::remove_file(&library)?;
+    let refused = prong(&root, &["--cells", CELLS[0], "--corners", &tt, "--collect"])?;
+    assert!(!refused.status.success(), "collect accepted a half record");
+    let message = stderr(&refused);
+    assert!(message.contains(&format!("{} is not a session record", record(CELLS[0]).display())), "{message}");
+    assert!(!library.exists(), "collect wrote {} from a half record", library.display());
+    Ok(())
+}

@@ -83,7 +83,7 @@ The command writes these files.
 
 A cell whose session fails at any point is left out of its corner's library, and the command exits with status 1. No failed point is ever given a value. Every failure of the run is written in full to `build/characterise.log`, which the next run replaces. Each failed point is listed there with its cell, corner, arc, state, edge, slew and load. A session that fails for another reason, such as a leakage vector that fails every solver rung, is listed too, with 0 failed points. A failed session also leaves `failure.json` in its run folder, and `--collect` leaves that cell out with the same reason until a session of it succeeds.
 
-A finished session leaves `model.json`, its cell's tables, in its run folder, and a session that starts removes the one before. `--session-only` runs the sessions and writes no library, and `--collect` runs no session and writes the libraries and Verilog from those records. A cell or corner without a record is named, left out and makes the command exit with status 1. This is how the planted fault rebuilds one cell:
+Each session writes `model.json`, its cell's tables, in its run folder as it ends, and a session that starts removes the one before. The record is written beside its name and renamed, so a run stopped while writing leaves no half record. The libraries are written from these records, one corner at a time, so a build that is stopped or crashes keeps every session that had ended, and `--collect` then writes those cells. `--session-only` runs the sessions and writes no library, and `--collect` runs no session and writes the libraries and Verilog from the records. A cell or corner without a record, or whose record cannot be read, is named with the record's path, left out and makes the command exit with status 1. This is how the planted fault rebuilds one cell:
 
 ```
 prong characterise --sample --cells XOR2xp5_ASAP7_75t_L --session-only
