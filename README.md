@@ -70,7 +70,8 @@ The command writes these files.
 | Sample cell | Why it is in CI's sample |
 |---|---|
 | AOI22xp33_ASAP7_75t_R | several side states a pin |
-| XOR2xp5_ASAP7_75t_L | non-unate, and the cell of the planted fault |
+| XOR2xp5_ASAP7_75t_L | non-unate, and the cell of the planted fault drop_side_state |
+| MAJx2_ASAP7_75t_R | the cell of the planted fault drop_slowest_state |
 | BUFx4_ASAP7_75t_SL | two stages, and the buffer that Yosys's ABC needs |
 | INVx1_ASAP7_75t_R, NAND2xp33_ASAP7_75t_R | the cells that ABC needs to map the adder |
 
@@ -297,7 +298,7 @@ It takes about four minutes and prints the commit, the command line and a table 
 ./target/release/prong characterise && signoff run signoff/asap7.toml
 ```
 
-Both list the planted fault `tests/faults/drop_side_state.patch`, which sign-off applies to a copy of the project. It leaves the state B out of XOR2xp5 pin A, rebuilds the binary and the XOR2xp5 sessions, and must make the `arcs` check fail. `reports/faults.md` gives its margin, and `reports/library.md` the verdict on the whole library.
+Both list the planted faults `tests/faults/drop_side_state.patch` and `tests/faults/drop_slowest_state.patch`, which sign-off applies to a copy of the project. The first leaves the state B out of XOR2xp5 pin A and rebuilds the binary and the XOR2xp5 sessions. The second leaves the state (!A * C) out of MAJx2_ASAP7_75t_R pin B and rebuilds the binary and that cell's sessions. Each must make the `arcs` check fail. `reports/faults.md` gives their margins, and `reports/library.md` the verdict on the whole library.
 
 At `tt_cold`, sign-off's own netlist of NAND3xp33_ASAP7_75t_R finds no operating point for some of its transients, while PRONG's converted netlist runs them all, so `signoff/asap7.toml` judges that cell on the converted netlist (`build/runs/CORNER/CELL/cell.sp`, the netlist PRONG simulated at that corner). `tests/signoff_netlist.rs` runs `signoff/netlist_tt_kit.toml` and `signoff/netlist_tt_converted.toml`, which judge MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at `tt` on the kit's and on the converted netlist, and fails when any of sign-off's ngspice values differ between the two by more than both 0.05 ps and 0.5 %. MAJx2_ASAP7_75t_R at `tt_cold` fails in sign-off on both netlists and stands in `signoff/pending` with its reason. `signoff/majx2_cold_kit.toml` and `signoff/majx2_cold_converted.toml` show it, and a deck written by hand in `tests/cases/signoff_netlist/` checks one point of that cell's `tt_cold` tables.
 
