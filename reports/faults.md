@@ -57,7 +57,7 @@ PRONG's own recognition test stands in. The second fault entry, `drop_side_state
 
 The sample library used for the margins below (`prong characterise --sample --jobs 2` at commit 90c80bd) gives the same two values at that point. At `ss`, at 80 ps and 5.76 fF, it gives 73.45 ps for (A * !C) and 79.44 ps for (!A * C), so the fault moves the group by -7.5 % there. In that library (!A * C) has the greater cell_rise at all 49 grid points at both corners, and (A * !C) the greater cell_fall at all 49, so the fault lowers the group's cell_rise everywhere and leaves its cell_fall as it was. The transitions are mixed, and the fault lowers some of them.
 
-The patch's own test, `faults::drop_slowest_state_patch_lowers_cell_rise_of_pin_b`, characterises MAJx2_ASAP7_75t_R at `tt` (the project in `tests/cases/faults`) with the product's binary and with the patched one. It checks that the patched pin B has no group with `when`, that its cell_rise equals the product's (A * !C) table, that cell_rise at 160 ps and 2.88 fF drops by more than the limit, and that cell_fall and pins A and C are unchanged. The shipped 7 by 7 grid is the smallest grid file that `prong characterise` accepts, so the test runs 588 and 490 points. It took 176 s on two cores (`taskset -c 2,3 cargo test --release --locked --test faults -- --nocapture --test-threads=2`, with `drop_side_state`'s test beside it).
+The patch's own test, `faults::drop_slowest_state_patch_lowers_cell_rise_of_pin_b`, characterises MAJx2_ASAP7_75t_R at `tt` (the project in `tests/cases/faults`) with the product's binary and with the patched one. It checks that the patched pin B has no group with `when`, that its cell_rise equals the product's (A * !C) table, that cell_rise at 160 ps and 2.88 fF drops by more than the limit, and that cell_fall and pins A and C are unchanged. The shipped 7 by 7 grid is the smallest grid file that `prong characterise` accepts, so the test runs 588 and 490 points. It took 176 s and 170 s in two runs on two cores (`taskset -c 2,3 cargo test --release --locked --test faults -- --nocapture --test-threads=2`, with `drop_side_state`'s test beside it).
 
 ### Margin at the sampled points
 
