@@ -156,8 +156,10 @@ fn wait_for(runs: &mut [(&str, Child, PathBuf)]) -> Result<()> {
         if shown.elapsed() >= Duration::from_secs(30) {
             shown = Instant::now();
             for ((name, _, folder), _) in runs.iter().zip(&done).filter(|(_, status)| status.is_none()) {
-                let log = std::fs::read_to_string(folder.join("characterise.log")).unwrap_or_default();
-                eprintln!("  {name}: {}", log.lines().last().unwrap_or("(nothing yet)"));
+                match std::fs::read_to_string(folder.join("characterise.log")) {
+                    Ok(log) => eprintln!("  {name}: {}", log.lines().last().unwrap_or("(nothing yet)")),
+                    Err(error) => eprintln!("  {name}: cannot read its log yet ({error})"),
+                }
             }
         }
     }
@@ -166,7 +168,7 @@ fn wait_for(runs: &mut [(&str, Child, PathBuf)]) -> Result<()> {
     let mut failures = Vec::new();
     for ((name, _, folder), status) in runs.iter().zip(&done) {
         let status = status.expect("every run has ended");
-        let log = std::fs::read_to_string(folder.join("characterise.log")).unwrap_or_default();
+        let log = std::fs::read_to_string(folder.join("characterise.log")).with_context(|| format!("cannot read the log of the {name} run"))?;
         let lines: Vec<&str> = log.lines().collect();
         if status.success() {
             eprintln!("  {name}: {}", lines.iter().rev().find(|line| line.starts_with("total:")).unwrap_or(&"no total line"));
