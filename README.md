@@ -289,6 +289,13 @@ python3 bench/session_vs_process.py
 
 It takes about four minutes and prints the commit, the command line and a table of wall time, CPU time, transient analysis time and their shares for both runs, with the ratio of wall times. It exits 1 if any point fails, if any delay or slew differs by more than 0.01 ps, or if any step or stop time differs, because then the two runs are not on the same decks. Use `--prong PATH` for another binary, `--points N` for a quick try (the ratio is then per point), `--nice -20` on a busy machine (as root) so other processes leave the core alone, and `--self-test` for a check of a few seconds on INVx1_ASAP7_75t_R. Outputs go to `build/bench/`. This ngspice build reports `rusage trantime` as elapsed time, so the shares hold only while the "off core" column is near zero.
 
+`bench/peak_memory.py` measures the resident memory of a `prong characterise` run. It runs the command with the arguments you give it (none for the main job), samples the process and its ngspice runs five times a second, and prints the peak of the main process (the kernel's `VmHWM`) up to each quarter of the sessions, so you can see whether memory grows as the run goes on. It exits with the command's status, and with 2 when it saw no progress line or a session line is missing. `--self-test` measures a stand-in job that holds 200 MB, which must read 200 to 240 MB, and checks that a run with a missing session line or a missing binary is refused. `cargo test --test bench` runs it.
+
+```
+python3 bench/peak_memory.py
+python3 bench/peak_memory.py -- --sample --jobs 2
+```
+
 ## Sign-off and open items
 
 `signoff/sample.toml` judges the cells that CI builds at `tt` and `ss`, and `signoff/asap7.toml` judges the whole library. Each includes its locked specification (`signoff/sample.limits.toml`, `signoff/asap7.limits.toml`), which is a copy of the project's lock and must not be edited. Run them from the project's root after the matching build:
