@@ -21,7 +21,7 @@ First review
      - The planted fault was caught only by chance. Dropping the slowest of three AOI22xp33 states moves the group without ``when`` by 2.6 %, inside the bound, and the entry had no ``build``.
      - high
      - Every pin with side inputs gets a group without ``when`` that holds the greatest delay and transition of its states at every point (``tables::slowest_group``), XOR2xp5 included. The planted fault ``tests/faults/drop_side_state.patch`` leaves the state B out of XOR2xp5 pin A, the state whose loss PRONG's own tables show to move that group furthest at the points that sign-off samples. It is a ``[[fault]]`` entry in ``signoff/sample.toml`` and ``signoff/asap7.toml`` that rebuilds the binary, reruns the XOR2xp5 sessions and names ``arcs``.
-     - ``src/tables.rs::greatest_takes_the_larger_in_either_order`` and ``faults::drop_side_state_patch_removes_state_b_of_pin_a``. The faults check of ``signoff run``, with the margin in ``reports/faults.md``.
+     - ``src/tables.rs::greatest_takes_the_larger_in_either_order`` and ``faults::drop_side_state_patch_removes_state_b_of_pin_a``. The faults check of ``signoff run``, with the margin in ``reports/faults.md``. Sign-off does not catch that fault (``sample:faults:drop_side_state``), so a second fault, ``tests/faults/drop_slowest_state.patch``, leaves the state ``(!A * C)`` out of MAJx2_ASAP7_75t_R pin B, which is in CI's sample. Its test is ``faults::drop_slowest_state_patch_lowers_cell_rise_of_pin_b``, and sign-off's faults check catches it on the B to Y rise delays.
    * - DR2
      - Leakage from a ``uic`` transient misses the stack effect (NAND3xp33 with every input low leaks like one off device).
      - high
