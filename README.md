@@ -14,7 +14,8 @@ You need a machine with the ASAP7 kit under `$PDK_ROOT` (netlists, ngspice model
 | ngspice 45 with OSDI | every measurement |
 | OpenSTA (`sta`) 3.1.0 | timing the paths, reading every written Liberty and SPEF, and reading the Liberty within sign-off |
 | Yosys | mapping a small adder with each library, and reading the Liberty within sign-off |
-| jq, patch | reading Yosys's netlist, and planting the test fault |
+| jq, patch | reading Yosys's netlist, and planting the test faults |
+| python3 | the benchmarks in `bench/` and the self-test of one of them |
 | `signoff` | the project's sign-off, which simulates the library again |
 
 Build PRONG and characterise the library of `prong.toml` (24 cells at the five corners of the specification):
@@ -23,6 +24,8 @@ Build PRONG and characterise the library of `prong.toml` (24 cells at the five c
 cargo build --release --locked
 ./target/release/prong characterise
 ```
+
+At commit 3ca2aa3 this took 9 min 9 s on 8 workers, and `prong` held at most 343 MB of resident memory (`reports/budget.md`).
 
 Run the tests:
 

@@ -54,6 +54,22 @@ Neither run of PRONG had the machine to itself. Other tests used two cores durin
 
 Refinement runs each pin's grid and the midpoints of both axes (133 edges a state and edge on a 7 by 7 grid, against 49 in a build), then the new intervals. Most cells settled in one pass, and the XOR2xp5 sessions took two or three. Its slowest sessions were AOI22xp33 (3,192 edges, 218 s at `tt`) and XOR2xp5_ASAP7_75t_R at `tt_cold` (227 s, with its KLU failures run again on the sparse solver).
 
+## Peak memory of the main job
+
+`python3 bench/peak_memory.py` runs the main job (`prong characterise`, 24 cells at five corners, 120 sessions on 8 workers) and samples the resident memory of `prong` and of its ngspice runs five times a second. The table gives the peak of `prong` up to each quarter of the sessions. The first row is the main job before the change, at commit c5078c8, and the last row is the source of commit 3ca2aa3. The rows between are steps of that change, each measured on the working tree before it was committed. The first two rows come from an earlier form of the script that sampled the resident memory alone and not the kernel's peak (`VmHWM`), so they can miss a short peak.
+
+| Sources | Up to 30 sessions (MB) | Up to 60 | Up to 90 | Up to 120 | With its ngspice runs (MB) |
+|---|---|---|---|---|---|
+| commit c5078c8 (sampled) | 1,263 | 1,730 | 1,756 | 1,756 | 1,981 |
+| shipped Liberty kept as a digest, records saved as each session ends (sampled) | 809 | 843 | 843 | 843 | 1,062 |
+| and each cell read from the kit netlist once a run | 801 | 846 | 846 | 846 | 1,467 |
+| and freed memory handed back after each session | 735 | 735 | 735 | 735 | 861 |
+| commit 3ca2aa3: and netlist tokens borrowed, freed memory handed back after each read | 343 | 343 | 343 | 343 | 425 |
+
+Two things held the memory. Each shipped Liberty file was kept parsed for the life of the process, so the run grew each time it reached a new flavour or process: 885 MB three sessions in, once the four family files of each flavour at TT had been read, 1.26 GB once `ss` began and 1.73 GB by the 60th session, among those of `ff`. Only each file's header and cell grids are kept now. The rest was glibc's heap arenas, one a thread, which keep freed memory for reuse. At 821 MB in the run of the third row, `/proc/PID/smaps` showed 16 arenas of 18 to 65 MB. Each worker's arena held the most that one of its sessions had needed at once, because a cell was read by tokenising its whole flavour netlist (`prong arcs` on MAJx2_ASAP7_75t_R peaked at 43 MB, and at 26 MB once the tokens were borrowed) and the Liberty files were parsed whole (the four FF files of the R flavour, parsed one after the other, peaked at 158 MB in a test process). The finished models were not the cause. The 120 records of a whole build take 3.2 MB as JSON, and the largest log that a session reads while it runs is 0.85 MB.
+
+The peak that remains is reached while the first family files are parsed, before any session ends, and it does not grow with the number of sessions. The run at commit 3ca2aa3 took 9 min 9 s with little else on the machine. Its libraries have the same tables as the build at commit a24e511, apart from five leakage values that differ in the sixth decimal, and its 120 `cell.sp` netlists are the same bytes as those of the run of the fourth row.
+
 ## Session loop against one process per point
 
 `python3 bench/session_vs_process.py --nice -20` at commit c3d593f ran the arc session of AOI22xp33_ASAP7_75t_R at `tt` (1,176 points) on one core. The session loop took 63.8 s and one ngspice process per point took 85.1 s, 1.33 times as long, on the same decks (the same delay, slew, step and stop time at every point). The transient analysis took 81.9 % of the session's CPU time and 68.4 % of the per-point processes' CPU time. `reports/library.md` gives the whole table.
