@@ -14,9 +14,9 @@ use crate::verilog;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::io::IsTerminal;
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex, OnceLock};
-use std::collections::HashMap;
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::time::{Duration, Instant};
 
@@ -46,7 +46,7 @@ impl Kit {
 
 /// The cell as the kit's netlist gives it, and its recognised logic, read once a process.
 ///
-/// Reading a cell tokenises its whole flavour netlist, about 100 MB while it lasts, and every
+/// Reading a cell tokenises its whole flavour netlist, tens of MB while it lasts, and every
 /// session of a cell at five corners would read it again. Only the cell is kept, a few kB.
 /// Failures are not kept.
 pub fn load_cell(kit: &Kit, cell: &str) -> Result<(FlatCell, Logic)> {

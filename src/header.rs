@@ -398,7 +398,7 @@ struct Digest {
 /// The digest of a shipped Liberty file, read once for the life of the process. Failures are
 /// not kept.
 ///
-/// A family file parses to several hundred MB, so only the digest is kept and the tree is
+/// A family file parses to over a hundred MB, so only the digest is kept and the tree is
 /// dropped at once. One file is parsed at a time, to avoid holding a tree a worker.
 fn digest(file: &Path) -> Result<Arc<Digest>> {
     static DIGESTS: OnceLock<Mutex<HashMap<PathBuf, Arc<Digest>>>> = OnceLock::new();
