@@ -5,7 +5,7 @@ The project plants two faults of its own. Each is a patch on `src/logic.rs` that
 | Fault | Cell and pin | State left out | Caught by sign-off's arcs check |
 |---|---|---|---|
 | `drop_side_state` | every XOR2xp5 cell, pin A | B | no, PRONG's recognition test stands in |
-| `drop_slowest_state` | MAJx2_ASAP7_75t_R, pin B | (!A * C) | yes, in the sample run at commit 90c80bd |
+| `drop_slowest_state` | MAJx2_ASAP7_75t_R, pin B | (!A * C) | yes, in CI's sample and in the whole library |
 
 ## drop_side_state
 
@@ -90,4 +90,27 @@ The faults check caught the fault in the run above: "caught by arcs:MAJx2_ASAP7_
 
 ### The whole library
 
-The whole-library run of `signoff run signoff/asap7.toml` with this fault has not been read yet.
+`signoff run signoff/asap7.toml` (sign-off 1.6c, on cores 2 to 7 with `taskset -c 2-7`) judged the whole library built by `prong characterise` from the sources of commit 3ca2aa3, the run of `bench/peak_memory.py` in `reports/budget.md`. The faults check caught the fault with the same item as in CI's sample: "caught by arcs:MAJx2_ASAP7_75t_R/tt/delay/B-Y/rise: the table gives 54.09 ps at slew 160 ps (the library's driver waveform), load 2.88 fF; ngspice 63.31 ps (-14.6%, allowed 3.17 ps) from A=0 B=0 C=1, the slowest side state". On the faulted copy 5962 of 5970 arcs items passed. The eight that failed are the seven rise delays marked as failing in the table above (`tt` and `ss`) and the one below (`ff` and `tt_hot`), and MAJx2_ASAP7_75t_R's `run` item at `tt_cold`, which fails on the clean library as well and stands in `signoff/pending` with its 'tool:' reason, so no item of pin B was judged at `tt_cold`. The clean run passed 6033 of 6034 arcs items, the other being that `run` item. The verdict was `SIGNOFF OPEN asap7`, open on that item and on the faults item of `drop_side_state`.
+
+At `tt` and `ss` sign-off sampled the same points as in CI's sample, and the clean and faulted tables and ngspice's values there agree with the table above to the hundredth of a picosecond. The items of the other two corners follow.
+
+| Item (MAJx2_ASAP7_75t_R) | Point | Faulted table (ps) | Slowest state in ngspice (ps) | Margin | Sign-off |
+|---|---|---|---|---|---|
+| ff delay B-Y rise | 160 ps, 11.52 fF | 50.55 | 59.46 | -8.91 ps (-15.0 %) | fail |
+| ff slew B-Y rise | 160 ps, 11.52 fF | 40.64 | 40.71 | -0.07 ps (-0.2 %) | pass |
+| ff delay B-Y rise, between | 120 ps, 69.12 fF | 125.66 | 133.47 | -7.81 ps (-5.9 %) | fail |
+| ff slew B-Y rise, between | 120 ps, 69.12 fF | 212.72 | 213.55 | -0.83 ps (-0.4 %) | pass |
+| ff delay B-Y fall | 20 ps, 23.04 fF | 54.33 | 54.42 | -0.09 ps (-0.2 %) | pass |
+| ff slew B-Y fall | 20 ps, 23.04 fF | 61.81 | 62.25 | -0.45 ps (-0.7 %) | pass |
+| ff delay B-Y fall, between | 120 ps, 4.32 fF | 49.96 | 50.56 | -0.59 ps (-1.2 %) | pass |
+| ff slew B-Y fall, between | 120 ps, 4.32 fF | 18.24 | 18.46 | -0.22 ps (-1.2 %) | pass |
+| tt_hot delay B-Y rise | 40 ps, 2.88 fF | 37.49 | 41.73 | -4.23 ps (-10.1 %) | fail |
+| tt_hot slew B-Y rise | 40 ps, 2.88 fF | 22.64 | 22.77 | -0.13 ps (-0.6 %) | pass |
+| tt_hot delay B-Y rise, between | 30 ps, 4.32 fF | 39.33 | 42.74 | -3.40 ps (-8.0 %) | fail |
+| tt_hot slew B-Y rise, between | 30 ps, 4.32 fF | 29.17 | 29.09 | +0.08 ps (+0.3 %) | pass |
+| tt_hot delay B-Y fall | 20 ps, 2.88 fF | 40.16 | 40.17 | -0.02 ps (-0.0 %) | pass |
+| tt_hot slew B-Y fall | 20 ps, 2.88 fF | 19.73 | 20.14 | -0.41 ps (-2.1 %) | pass |
+| tt_hot delay B-Y fall, between | 7.5 ps, 34.56 fF | 98.07 | 98.26 | -0.20 ps (-0.2 %) | pass |
+| tt_hot slew B-Y fall, between | 7.5 ps, 34.56 fF | 137.56 | 137.76 | -0.20 ps (-0.1 %) | pass |
+
+Seven of the eight sampled rise delays of pin B fail on the faulted copy, at least one at each corner judged, and every slew and fall delay stays within the limit, as the tables of the two states predict.
