@@ -11,12 +11,14 @@ The library holds the eight kinds (AOI22xp33, OAI21xp5, MAJx2, XOR2xp5, NAND3xp3
 | sign-off | `taskset -c 2-7 signoff run signoff/asap7.toml` on that build | 8df07b2 (the sources of 4497828, with the pending rows of this report) | about 7.5 min |
 | Yosys | `synth/map.sh` with the five libraries | c3d593f | 1.4 s |
 | samples | `samples/make.sh`, which collects INVx1_ASAP7_75t_R from that build's session records | 2f7b0a7 | |
+| build, under the memory benchmark | `python3 bench/peak_memory.py`, which runs `prong characterise` on 8 workers | the sources of 3ca2aa3 | 549 s |
+| sign-off, with both planted faults | `taskset -c 2-7 signoff run signoff/asap7.toml` on that build | 7a61c3c | about 8.5 min |
 
-All runs were on this project's machine, which has 8 cores. The refinement ran 120 sessions and 139,020 edges on 6 workers while two helpers' tests used the other cores. The build ran 120 sessions and 51,156 points with no failed point on 8 workers, while a CI run held cores 0 and 1. Neither time was taken on an idle machine.
+All runs were on this project's machine, which has 8 cores. The figures below come from the sign-off run at 8df07b2, and the run at 7a61c3c gave the same checks, kit medians and worst errors, read by `reports/signoff_figures.py`, apart from its faults check (below). The refinement ran 120 sessions and 139,020 edges on 6 workers while two helpers' tests used the other cores. The build ran 120 sessions and 51,156 points with no failed point on 8 workers, while a CI run held cores 0 and 1. Neither time was taken on an idle machine.
 
 ## Verdict
 
-`SIGNOFF OPEN asap7`. The checks gave lock 2 of 2, liberty 404 of 404, logic 240 of 240, reference 3 of 3, arcs 6033 of 6034 and faults 1 of 2. Two checks are open, each on a 'tool:' row of `signoff/pending`:
+`SIGNOFF OPEN asap7`. The checks gave lock 2 of 2, liberty 404 of 404, logic 240 of 240, reference 3 of 3, arcs 6033 of 6034 and faults 1 of 2 at 8df07b2, and faults 2 of 3 at 7a61c3c, where the second planted fault `drop_slowest_state` was caught (`reports/faults.md`). Two checks are open, each on a 'tool:' row of `signoff/pending`:
 
 | Check | Open item | Reason |
 |---|---|---|
