@@ -86,7 +86,7 @@ The three rise delays fail, and every other item stays within the limit. The del
 
 ### What sign-off judged
 
-The faults check caught the fault in the run above: "caught by arcs:MAJx2_ASAP7_75t_R/tt/delay/B-Y/rise: the table gives 54.09 ps at slew 160 ps (the library's driver waveform), load 2.88 fF; ngspice 63.31 ps (-14.6%, allowed 3.17 ps) from A=0 B=0 C=1, the slowest side state". On the faulted copy 604 of 607 arcs items passed, the three failures being the rise delays in the table. On the clean sample all 639 arcs items passed, among them the 159 of MAJx2_ASAP7_75t_R (79 at `tt`, 80 at `ss`). The verdict was `SIGNOFF OPEN sample`, open only on the faults item of `drop_side_state`, whose `tool:` row stands in `signoff/pending`. CI's run at commit 7a61c3c (`.ci/run` on two cores in a fresh clone) caught it with the same item, the same figures and the same verdict.
+The faults check caught the fault in the run above: "caught by arcs:MAJx2_ASAP7_75t_R/tt/delay/B-Y/rise: the table gives 54.09 ps at slew 160 ps (the library's driver waveform), load 2.88 fF; ngspice 63.31 ps (-14.6%, allowed 3.17 ps) from A=0 B=0 C=1, the slowest side state". On the faulted copy 604 of 607 arcs items passed, the three failures being the rise delays in the table. On the clean sample all 639 arcs items passed, among them the 159 of MAJx2_ASAP7_75t_R (79 at `tt`, 80 at `ss`). The verdict was `SIGNOFF OPEN sample`, open only on the faults item of `drop_side_state`, whose `tool:` row stands in `signoff/pending`. CI's run at commit 7a61c3c (`.ci/run` on two cores in a fresh clone) caught it with the same item and the same verdict, with 604 of 607 arcs items passing on the faulted copy and 639 of 639 on the clean sample.
 
 ### The whole library
 
