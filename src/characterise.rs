@@ -13,10 +13,10 @@ use crate::tables::{self, LeakageState, OperatingPoint};
 use crate::verilog;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
+use crate::memory::{OncePerKey, release_freed_memory};
 use std::io::IsTerminal;
-use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::sync::{Arc, Mutex, OnceLock};
+use std::sync::Mutex;
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::time::{Duration, Instant};
 
@@ -50,23 +50,13 @@ impl Kit {
 /// session of a cell at five corners would read it again. Only the cell is kept, a few kB.
 /// Failures are not kept.
 pub fn load_cell(kit: &Kit, cell: &str) -> Result<(FlatCell, Logic)> {
-    type Slot = Arc<Mutex<Option<(FlatCell, Logic)>>>;
-    static CELLS: OnceLock<Mutex<HashMap<(PathBuf, String), Slot>>> = OnceLock::new();
+    static CELLS: OncePerKey<(PathBuf, String), (FlatCell, Logic)> = OncePerKey::new();
     let path = kit.netlist(cell)?;
-    let slot: Slot = {
-        let mut cells = CELLS.get_or_init(|| Mutex::new(HashMap::new())).lock().map_err(|_| anyhow!("cell cache lock poisoned"))?;
-        cells.entry((path.clone(), cell.to_string())).or_default().clone()
-    };
-
-    // read it on the first call only, while later callers of the same cell wait
-    let mut loaded = slot.lock().map_err(|_| anyhow!("cell cache lock poisoned for {cell}"))?;
-    if let Some(found) = loaded.as_ref() {
-        return Ok(found.clone());
-    }
-    let flat = netlist::read_cell(&path, cell)?;
-    let logic = logic::recognise(&flat)?;
-    *loaded = Some((flat.clone(), logic.clone()));
-    Ok((flat, logic))
+    CELLS.get_or_make((path.clone(), cell.to_string()), || {
+        let flat = netlist::read_cell(&path, cell)?;
+        let logic = logic::recognise(&flat)?;
+        Ok((flat, logic))
+    })
 }
 
 /// Header and this cell's grid at a corner's process.
@@ -573,27 +563,11 @@ pub fn build(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], grid_
             for outcome in outcomes.iter().filter(|outcome| outcome.corner == corner.name && outcome.failure.is_none()) {
                 models.push(load_model(root, &corner.name, &outcome.cell)?);
             }
-            writer.corner(corner, &models)?;
+            writer.corner(corner, models)?;
         }
         written = writer.written;
     }
     Ok(Summary { written, outcomes, seconds: started.elapsed().as_secs_f64() })
-}
-
-/// Hand freed memory back to the system. glibc keeps the freed heap of each thread's arena for
-/// reuse, so without this every worker would go on holding the most that any of its sessions,
-/// netlist reads or Liberty parses needed at once.
-pub fn release_freed_memory() {
-    #[cfg(all(target_os = "linux", target_env = "gnu"))]
-    {
-        unsafe extern "C" {
-            fn malloc_trim(pad: usize) -> i32;
-        }
-        // SAFETY: malloc_trim takes no pointer and only returns free pages of glibc's arenas
-        unsafe {
-            malloc_trim(0);
-        }
-    }
 }
 
 /// Libraries and Verilog from the records that finished sessions left in build/runs.
@@ -626,7 +600,7 @@ pub fn collect(kit: &Kit, root: &Path, cells: &[String], corners: &[Corner], com
                 },
             }
         }
-        writer.corner(corner, &models)?;
+        writer.corner(corner, models)?;
     }
     Ok(Summary { written: writer.written, outcomes, seconds: started.elapsed().as_secs_f64() })
 }
@@ -946,22 +920,22 @@ impl<'a> Writer<'a> {
     }
 
     /// The corner's library, and the Verilog of each cell that no earlier corner built.
-    fn corner(&mut self, corner: &Corner, models: &[CellModel]) -> Result<()> {
+    fn corner(&mut self, corner: &Corner, mut models: Vec<CellModel>) -> Result<()> {
         if models.is_empty() {
             return Ok(());
         }
 
         // library order follows the cell list
-        let ordered: Vec<CellModel> = self.cells.iter().filter_map(|cell| models.iter().find(|model| model.name == *cell).cloned()).collect();
-        let header = header_for(self.kit, &ordered, corner)?;
-        let text = liberty::write_library(corner, &header, &ordered, self.note);
+        models.sort_by_key(|model| self.cells.iter().position(|cell| *cell == model.name));
+        let header = header_for(self.kit, &models, corner)?;
+        let text = liberty::write_library(corner, &header, &models, self.note);
         let path = library_path(self.root, &corner.name);
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         self.written.push(path);
 
         // Verilog once a cell, its delays from the first corner that built it
-        for model in &ordered {
+        for model in &models {
             if self.verilog.contains(&model.name) {
                 continue;
             }

@@ -1,6 +1,7 @@
 // Shipped Liberty header, cell grids and LEF area
 
 use crate::libfile::{self, Group};
+use crate::memory::{OncePerKey, release_freed_memory};
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::{BTreeMap, HashMap};
 use std::fmt;
@@ -226,15 +227,8 @@ pub fn dedupe_by_content(files: &[PathBuf]) -> Result<Vec<PathBuf>> {
 /// newest date stamp) is returned.
 pub fn family_file(flow_home: &Path, family: Family, flavour: Flavour, process: Process) -> Result<PathBuf> {
     // keep each answer for the process, because the content check reads every match
-    static FOUND: OnceLock<Mutex<HashMap<(PathBuf, Family, Flavour, Process), PathBuf>>> = OnceLock::new();
-    let key = (flow_home.to_path_buf(), family, flavour, process);
-    let found = FOUND.get_or_init(|| Mutex::new(HashMap::new()));
-    if let Some(path) = found.lock().map_err(|_| anyhow!("family file lock poisoned"))?.get(&key) {
-        return Ok(path.clone());
-    }
-    let path = search_family_file(flow_home, family, flavour, process)?;
-    found.lock().map_err(|_| anyhow!("family file lock poisoned"))?.insert(key, path.clone());
-    Ok(path)
+    static FOUND: OncePerKey<(PathBuf, Family, Flavour, Process), PathBuf> = OncePerKey::new();
+    FOUND.get_or_make((flow_home.to_path_buf(), family, flavour, process), || search_family_file(flow_home, family, flavour, process))
 }
 
 fn search_family_file(flow_home: &Path, family: Family, flavour: Flavour, process: Process) -> Result<PathBuf> {
@@ -428,7 +422,7 @@ fn digest(file: &Path) -> Result<Arc<Digest>> {
     }
     let found = Arc::new(Digest { header: header_of(&lib, file).map_err(|error| format!("{error:#}")), cells });
     drop(lib);
-    crate::characterise::release_freed_memory();
+    release_freed_memory();
     digests.insert(file.to_path_buf(), found.clone());
     Ok(found)
 }

@@ -7,6 +7,7 @@ pub mod header;
 pub mod liberty;
 pub mod libfile;
 pub mod logic;
+pub mod memory;
 pub mod netlist;
 pub mod noise;
 pub mod ngspice;

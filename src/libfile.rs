@@ -1,12 +1,12 @@
 // Liberty reader
 
 use anyhow::{Context, Result, anyhow, bail};
+use crate::memory::OncePerKey;
 use std::borrow::Cow;
-use std::collections::HashMap;
 use std::fmt;
 use std::io::Read;
 use std::path::{Path, PathBuf};
-use std::sync::{Arc, Mutex, OnceLock};
+use std::sync::Arc;
 
 /// `name : value ;`
 #[derive(Debug, Clone, PartialEq)]
@@ -268,28 +268,11 @@ pub fn read_file(path: &Path) -> Result<Group> {
     parse_str(&text, path)
 }
 
-type Slot = Arc<Mutex<Option<Arc<Group>>>>;
-
 /// Like [`read_file`], but each path is parsed once for the life of the
 /// process; later calls share the tree. Failures are not cached.
 pub fn read_file_cached(path: &Path) -> Result<Arc<Group>> {
-    static CACHE: OnceLock<Mutex<HashMap<PathBuf, Slot>>> = OnceLock::new();
-    let slot: Slot = {
-        let mut map = CACHE
-            .get_or_init(|| Mutex::new(HashMap::new()))
-            .lock()
-            .map_err(|_| anyhow!("Liberty cache lock poisoned"))?;
-        map.entry(path.to_path_buf()).or_default().clone()
-    };
-    let mut guard = slot
-        .lock()
-        .map_err(|_| anyhow!("Liberty cache lock poisoned for {}", path.display()))?;
-    if let Some(g) = guard.as_ref() {
-        return Ok(g.clone());
-    }
-    let g = Arc::new(read_file(path)?);
-    *guard = Some(g.clone());
-    Ok(g)
+    static TREES: OncePerKey<PathBuf, Arc<Group>> = OncePerKey::new();
+    TREES.get_or_make(path.to_path_buf(), || Ok(Arc::new(read_file(path)?)))
 }
 
 // ---------------------------------------------------------------------------
