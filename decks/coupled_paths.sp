@@ -94,35 +94,37 @@ destroy all
 *@delay
 * path delay: victim input to the last crossing of the receiver output in its final
 * direction, at the middle of stage 2's own rails; an aggressor can pull the wire back
-* after a first crossing
-meas tran tin when v(inv)=@VIN_MID@ @IN_DIR@=1
-meas tran tout when v(outv)=@VOUT_MID@ @OUT_DIR@=last
-let delay = tout - tin
+* after a first crossing. The output's gap from its final rail at the stop time, as a share
+* of the swing, comes first: a point that has not settled measures nothing and runs again
+* in a longer window.
 let last = length(time) - 1
-let vend = v(outv)[last]
-let above = v(outv) gt @VOUT_MID@
-let crossings = mean(abs(above[1,last] - above[0,last-1])) * last
-let settled = 0
-if vend @SETTLED@
-  let settled = 1
-end
-if settled = 1
+let final_gap = abs(v(outv)[last] - @VOUT_FINAL@) / @VOUT_SWING@
+echo "@ID@_final_gap = $&final_gap"
+if final_gap le @SETTLE_SHARE@
+  meas tran tin when v(inv)=@VIN_MID@ @IN_DIR@=1
+  meas tran tout when v(outv)=@VOUT_MID@ @OUT_DIR@=last
+  let delay = tout - tin
+  let above = v(outv) gt @VOUT_MID@
+  let crossings = mean(abs(above[1,last] - above[0,last-1])) * last
   echo "@ID@_delay = $&delay"
   echo "@ID@_crossings = $&crossings"
-else
-  echo "Error: @ID@ receiver output at $&vend V, not settled by the stop time"
 end
 *@end
 
 *@victim_wire
-* victim wire at the receiver input: crossing and 10 % to 90 % transition
+* victim wire at the receiver input: crossing and 10 % to 90 % transition; receiver output
+* tail from its last middle crossing to within the settle share of its rail
 meas tran wire_mid when v(wv3)=@VWIRE_MID@ @OUT_DIR@=1
 meas tran wire_from when v(wv3)=@VWIRE_FROM@ @OUT_DIR@=1
 meas tran wire_to when v(wv3)=@VWIRE_TO@ @OUT_DIR@=1
+meas tran out_mid when v(outv)=@VOUT_MID@ @OUT_DIR@=last
+meas tran out_near when v(outv)=@VOUT_NEAR@ @OUT_DIR@=last
 let wire_cross = wire_mid - @TV@
 let wire_transition = wire_to - wire_from
+let out_tail = out_near - out_mid
 echo "@ID@_wire_cross = $&wire_cross"
 echo "@ID@_wire_transition = $&wire_transition"
+echo "@ID@_out_tail = $&out_tail"
 *@end
 
 *@aggressor_wire
@@ -134,13 +136,20 @@ echo "@ID@_agg_cross = $&agg_cross"
 
 *@glitch
 * glitch on a quiet victim: the largest excursion of the receiver input and output towards
-* the other rail after the aggressor edge starts, from their levels at that start
+* the other rail after the aggressor edge starts, from their levels at that start. The
+* receiver input's gap from that level at the stop time, as a share of stage 1's swing,
+* comes first, as for a delay.
 meas tran in_base find v(wv3) at=@TA@
-meas tran in_far @FAR@ v(wv3) from=@TA@
-meas tran out_base find v(outv) at=@TA@
-meas tran out_far @FAR@ v(outv) from=@TA@
-let glitch_in = (in_far - in_base) * @SIGN@
-let glitch_out = (out_far - out_base) * @SIGN@
-echo "@ID@_glitch_in = $&glitch_in"
-echo "@ID@_glitch_out = $&glitch_out"
+let last = length(time) - 1
+let final_gap = abs(v(wv3)[last] - in_base) / @VWIRE_SWING@
+echo "@ID@_final_gap = $&final_gap"
+if final_gap le @SETTLE_SHARE@
+  meas tran in_far @FAR@ v(wv3) from=@TA@
+  meas tran out_base find v(outv) at=@TA@
+  meas tran out_far @FAR@ v(outv) from=@TA@
+  let glitch_in = (in_far - in_base) * @SIGN@
+  let glitch_out = (out_far - out_base) * @SIGN@
+  echo "@ID@_glitch_in = $&glitch_in"
+  echo "@ID@_glitch_out = $&glitch_out"
+end
 *@end

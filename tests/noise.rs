@@ -8,7 +8,7 @@ use prong::noise::circuit::{Circuit, Measure, Run};
 use prong::noise::points::{self, Outcome};
 use prong::noise::search::{self, GlitchObjective, Objective, RailCheck, SearchRun};
 use prong::noise::study::{Study, VictimName};
-use prong::noise::sweep::{self, ArcSummary, Calibration, Engine};
+use prong::noise::sweep::{self, ArcSummary, Calibration, Engine, Placement};
 use prong::noise::{Edge, GlitchPoint, Level, Pattern, Point, STAGES};
 use prong::{plan, tables};
 
@@ -47,7 +47,7 @@ fn calibrated_victim(test: &str, study: &Study, victim: &VictimName, corner_name
 
 /// Delay changes of study points, run through the study's own engine.
 fn changes(study: &Study, circuit: &Circuit, engine: &Engine, calibration: &Calibration, points: &[Point]) -> Result<Vec<f64>> {
-    let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(study, circuit, calibration, point, &format!("p{index}"))).collect();
+    let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(study, circuit, calibration, point, &format!("p{index}"), 0.0)).collect();
     let printed = engine.run(circuit, "test", &runs)?;
     let mut values = Vec::new();
     for (point, result) in points.iter().zip(&printed) {
@@ -69,7 +69,7 @@ fn skew_ends_of_an_xp33_victim_start_after_the_settle() -> Result<()> {
 
     // an xp33 victim wire takes about 166 ps, so the span runs from -166 ps to +166 ps and a
     // search may step on to twice that
-    let calibration = Calibration::new(&study, &circuit, [60.0, 55.0], [40.0, 35.0], [166.0, 150.0], [20.0, 22.0])?;
+    let calibration = Calibration::new(&study, &circuit, [60.0, 55.0], [40.0, 35.0], [166.0, 150.0], [20.0, 22.0], [15.0, 16.0])?;
     let space = study.space();
     let (first, last) = space.span_ends();
     assert_eq!((calibration.skews_ps[first], calibration.skews_ps[last]), (-166.0, 166.0));
@@ -81,7 +81,7 @@ fn skew_ends_of_an_xp33_victim_start_after_the_settle() -> Result<()> {
         for pattern in [Pattern::Same, Pattern::Opposite] {
             for skew in [0, first, last, space.total_skews() - 1] {
                 let point = space.nominal(edge, pattern, skew);
-                let run = sweep::run_of(&study, &circuit, &calibration, &point, &format!("p{}", runs.len()));
+                let run = sweep::run_of(&study, &circuit, &calibration, &point, &format!("p{}", runs.len()), 0.0);
                 circuit.check_run(&run)?;
                 let (_, aggressor_rises) = pattern.aggressor_levels(edge);
                 let aggressor_cross = calibration.aggressor_cross_ps[if aggressor_rises { 0 } else { 1 }];
@@ -114,11 +114,11 @@ fn skew_ends_of_an_xp33_victim_start_after_the_settle() -> Result<()> {
 
     // awkward decimals never round the earliest edge to before the settle
     for (wire, aggressor, transition) in [(40.1, 20.3, 166.7), (31.37, 28.91, 27.63), (0.3, 0.1, 0.2), (25.98, 75.02, 24.98)] {
-        let calibration = Calibration::new(&study, &circuit, [60.0, 55.0], [wire, wire + 0.7], [transition, transition - 0.1], [aggressor, aggressor + 0.3])?;
+        let calibration = Calibration::new(&study, &circuit, [60.0, 55.0], [wire, wire + 0.7], [transition, transition - 0.1], [aggressor, aggressor + 0.3], [12.0, 13.0])?;
         for edge in Edge::ALL {
             for pattern in [Pattern::Same, Pattern::Opposite] {
                 for skew in 0..space.total_skews() {
-                    let run = sweep::run_of(&study, &circuit, &calibration, &space.nominal(edge, pattern, skew), "p0");
+                    let run = sweep::run_of(&study, &circuit, &calibration, &space.nominal(edge, pattern, skew), "p0", 0.0);
                     circuit.check_run(&run).with_context(|| format!("wire {wire} ps, aggressor {aggressor} ps, transition {transition} ps"))?;
                 }
             }
@@ -162,7 +162,7 @@ fn receiver_output_crossing_three_times_runs_to_the_last() -> Result<()> {
 
     // the point's row is flagged
     let printed: sweep::Printed = Ok([("delay".to_string(), values[0]), ("crossings".to_string(), values[1])].into_iter().collect());
-    let calibration = Calibration::new(&study, &circuit, [80.0, 80.0], [30.0, 30.0], [20.0, 20.0], [30.0, 30.0])?;
+    let calibration = Calibration::new(&study, &circuit, [80.0, 80.0], [30.0, 30.0], [20.0, 20.0], [30.0, 30.0], [15.0, 15.0])?;
     let row = sweep::row_of("sample", &study.space().nominal(Edge::Rise, Pattern::QuietLow, 8), &printed, &calibration);
     let text = points::format_points(&[], &sweep::levels_of(&study, &calibration), &[row]);
     println!("{text}");
@@ -179,7 +179,7 @@ fn study_point_matches_a_plain_deck() -> Result<()> {
     // victim wire falling against a rising aggressor, wires aligned, noisy rails
     let point = Point { edge: Edge::Fall, pattern: Pattern::Opposite, skew: space.middle_skew(), vdd: [0, 1, 2, 1], ground: [2, 0, 0, 1] };
     let study_change = changes(&study, &circuit, &engine, &calibration, &[point])?[0];
-    let run = sweep::run_of(&study, &circuit, &calibration, &point, "p0");
+    let run = sweep::run_of(&study, &circuit, &calibration, &point, "p0", 0.0);
 
     // the same point and the quiet nominal point in the plain deck
     let kit = Kit::from_env()?;
@@ -272,7 +272,7 @@ fn extreme_rails_converge(study: &Study) -> Result<()> {
                 points.push(Point { edge, pattern: Pattern::Opposite, skew: space.middle_skew(), vdd, ground });
             }
         }
-        let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(study, &circuit, &calibration, point, &format!("p{index}"))).collect();
+        let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(study, &circuit, &calibration, point, &format!("p{index}"), 0.0)).collect();
         let printed = engine.run(&circuit, "extreme", &runs)?;
         let mut values = Vec::new();
         for (point, result) in points.iter().zip(&printed) {
@@ -363,7 +363,7 @@ fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
     assert!(error.contains(&format!("{}:3", summary_path.display())), "{error}");
 
     // a good summary without its points file, then with a garbled one
-    let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], skews_ps: study.skews_ps(21.0), victim_start_ps: 50.0, window_ps: 400.0 };
+    let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], output_tail_ps: [15.0, 16.0], skews_ps: study.skews_ps(21.0), settle_ps: 50.0, margin_ps: 72.0, fixed_victim_start_ps: 50.0, fixed_window_ps: 400.0 };
     let summary = ArcSummary { calibration: Some(calibration), ..ArcSummary::new("test", &victim.label(), "tt_cold", -40.0, "(no side inputs)", false) };
     std::fs::write(&summary_path, serde_json::to_string_pretty(&summary)?)?;
     let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
@@ -404,7 +404,7 @@ fn retry_rungs_agree_where_the_study_options_fail() -> Result<()> {
         Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 9, vdd: [0, 2, 1, 0], ground: [2, 1, 1, 0] },
         Point { edge: Edge::Fall, pattern: Pattern::Opposite, skew: 12, vdd: [0, 0, 0, 1], ground: [2, 0, 0, 2] },
     ];
-    let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(&study, &circuit, &calibration, point, &format!("p{index}"))).collect();
+    let runs: Vec<Run> = points.iter().enumerate().map(|(index, point)| sweep::run_of(&study, &circuit, &calibration, point, &format!("p{index}"), 0.0)).collect();
     let mut delays: Vec<Vec<f64>> = Vec::new();
     for (rung, options) in std::iter::once(&study.options).chain(&study.retry_options).enumerate() {
         let alone = Circuit { options: options.clone(), ..circuit.clone() };
@@ -482,7 +482,7 @@ fn a_worst_past_the_span_of_nand3_is_bracketed_after_the_settle() -> Result<()> 
     let (circuit, _, calibration) = calibrated("past_span_nand3", &study, "NAND3xp33_ASAP7_75t_R:A", "tt_hot")?;
     let space = study.space();
     let (first, last) = space.span_ends();
-    println!("NAND3xp33_ASAP7_75t_R:A at tt_hot: span {:+.1} to {:+.1} ps, reach {:+.1} to {:+.1} ps, victim edge at {:.1} ps", calibration.skews_ps[first], calibration.skews_ps[last], calibration.skews_ps[0], calibration.skews_ps[space.total_skews() - 1], calibration.victim_start_ps);
+    println!("NAND3xp33_ASAP7_75t_R:A at tt_hot: span {:+.1} to {:+.1} ps, reach {:+.1} to {:+.1} ps, victim edge at {:.1} ps", calibration.skews_ps[first], calibration.skews_ps[last], calibration.skews_ps[0], calibration.skews_ps[space.total_skews() - 1], calibration.fixed_victim_start_ps);
 
     // a made-up change that grows towards the earliest skew, so the search walks past the span
     // to twice the span; every point it asks for must be a run that starts after the settle
@@ -493,7 +493,7 @@ fn a_worst_past_the_span_of_nand3_is_bracketed_after_the_settle() -> Result<()> 
         let mut placed = 0;
         let mut evaluate = |points: &[Point]| -> Result<Vec<search::Outcome>> {
             for point in points {
-                let run = sweep::run_of(&study, &circuit, &calibration, point, "p0");
+                let run = sweep::run_of(&study, &circuit, &calibration, point, "p0", 0.0);
                 circuit.check_run(&run).with_context(|| search::label(point))?;
                 placed += 1;
             }
@@ -504,5 +504,69 @@ fn a_worst_past_the_span_of_nand3_is_bracketed_after_the_settle() -> Result<()> 
         assert_eq!(runs[0].end.skew, 0);
         assert!(runs[0].finished);
     }
+    Ok(())
+}
+
+/// Delay of a run through the engine, with the windows it took past its own.
+fn delay_of(circuit: &Circuit, engine: &Engine, run: &Run) -> Result<(f64, f64)> {
+    let printed = engine.run(circuit, "window", std::slice::from_ref(run))?;
+    let values = printed[0].as_ref().map_err(|reason| anyhow::anyhow!("{}: {reason}", run.description))?;
+    Ok((values["delay"] * 1e12, values["reruns"]))
+}
+
+#[test]
+fn a_point_gives_the_same_delay_in_its_own_window_and_at_the_fixed_placement() -> Result<()> {
+    let study = ci_study()?;
+    let (circuit, engine, calibration) = calibrated("window_placement", &study, "NAND2xp33_ASAP7_75t_R:A", "tt_hot")?;
+    let space = study.space();
+    let (first, last) = space.span_ends();
+
+    // a rising victim with the aggressor late, and a falling one with the aggressor early, on noisy rails
+    for point in [
+        Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: last, vdd: [0, 1, 2, 1], ground: [1, 0, 2, 0] },
+        Point { edge: Edge::Fall, pattern: Pattern::Same, skew: first, vdd: [2, 1, 0, 1], ground: [0, 2, 0, 1] },
+    ] {
+        let own = sweep::run_of(&study, &circuit, &calibration, &point, "p0", 0.0);
+        let fixed = sweep::placed_run(&study, &circuit, &calibration, &point, "p0", Placement::Fixed, 0.0);
+        let (own_delay, own_reruns) = delay_of(&circuit, &engine, &own)?;
+        let (fixed_delay, _) = delay_of(&circuit, &engine, &fixed)?;
+        println!(
+            "{}: own window {:.1} to {:.1} ps gives {own_delay:.3} ps ({own_reruns} longer windows); fixed placement {:.1} to {:.1} ps gives {fixed_delay:.3} ps",
+            search::label(&point),
+            own.victim_start_ps.min(own.aggressor_start_ps),
+            own.stop_ps,
+            fixed.victim_start_ps.min(fixed.aggressor_start_ps),
+            fixed.stop_ps
+        );
+        assert!(own.stop_ps < fixed.stop_ps, "the own window must be the shorter");
+        assert!((own_delay - fixed_delay).abs() < 0.05, "{own_delay} ps against {fixed_delay} ps");
+    }
+    Ok(())
+}
+
+#[test]
+fn a_short_window_runs_again_and_one_unsettled_at_four_times_fails() -> Result<()> {
+    let study = ci_study()?;
+    let (circuit, engine, calibration) = calibrated("window_rerun", &study, "NAND2xp33_ASAP7_75t_R:A", "tt_hot")?;
+    let point = study.space().nominal(Edge::Rise, Pattern::Opposite, study.space().middle_skew());
+    let own = sweep::run_of(&study, &circuit, &calibration, &point, "p0", 0.0);
+    let (own_delay, own_reruns) = delay_of(&circuit, &engine, &own)?;
+    assert_eq!(own_reruns, 0.0);
+
+    // 0.6 of the own window stops before the output crosses, and twice that settles
+    let short = own.widened(0.6);
+    let (short_delay, short_reruns) = delay_of(&circuit, &engine, &short)?;
+    println!("own window {:.1} ps: {own_delay:.3} ps; window {:.1} ps: {short_delay:.3} ps after {short_reruns} longer window(s)", own.window_ps(), short.window_ps());
+    assert_eq!(short_reruns, 1.0);
+    assert!((short_delay - own_delay).abs() < 0.05);
+
+    // 0.1 of it is still short at four times, so the point has no value
+    let hopeless = own.widened(0.1);
+    let printed = engine.run(&circuit, "window", std::slice::from_ref(&hopeless))?;
+    let reason = printed[0].clone().unwrap_err();
+    println!("refused: {reason}");
+    assert!(reason.contains("not settled"), "{reason}");
+    let row = sweep::row_of("sample", &point, &printed[0], &calibration);
+    assert!(matches!(row.outcome, Outcome::Failed { .. }));
     Ok(())
 }

@@ -49,6 +49,9 @@ pub fn parse_layer_rc(text: &str, source: &str, layer: &str) -> Result<LayerRc> 
     found.ok_or_else(|| anyhow!("{source}: no set_layer_rc line for layer {layer}"))
 }
 
+/// Share of its swing that a node may still lie from its final level when a transient stops.
+pub const SETTLE_SHARE: f64 = 0.02;
+
 /// Wire segments of the template's pi network.
 pub const SEGMENTS: usize = 3;
 
@@ -109,6 +112,26 @@ pub struct Run {
 impl Run {
     fn switches(levels: (bool, bool)) -> bool {
         levels.0 != levels.1
+    }
+
+    /// Start of the later input edge, where a point's window begins.
+    pub fn later_start_ps(&self) -> f64 {
+        self.victim_start_ps.max(self.aggressor_start_ps)
+    }
+
+    /// Length of the window after the later input edge starts.
+    pub fn window_ps(&self) -> f64 {
+        self.stop_ps - self.later_start_ps()
+    }
+
+    /// The same run with its window a whole number of times as long.
+    pub fn widened(&self, factor: f64) -> Run {
+        Run { stop_ps: self.later_start_ps() + factor * self.window_ps(), ..self.clone() }
+    }
+
+    /// Whether the run prints the gap of a node from its final level at the stop time.
+    pub fn checks_settling(&self) -> bool {
+        self.measures.iter().any(|measure| matches!(measure, Measure::Delay | Measure::Glitch))
     }
 }
 
@@ -313,7 +336,9 @@ impl Circuit {
         let output_rises = self.wire_rises(victim_input_rises);
         let (low, high) = (run.ground[1] * self.vdd, run.vdd[1] * self.vdd);
         let output_mid = (low + high) / 2.0;
-        let settled = if output_rises { format!("> {}", sci(low + 0.9 * (high - low))) } else { format!("< {}", sci(low + 0.1 * (high - low))) };
+        let output_final = if output_rises { high } else { low };
+        let output_near = if output_rises { low + (1.0 - SETTLE_SHARE) * (high - low) } else { low + SETTLE_SHARE * (high - low) };
+        let wire_swing = (run.vdd[0] - run.ground[0]) * self.vdd;
         let aggressor_rises = run.aggressor_levels.1 && !run.aggressor_levels.0;
         let nominal_mid = self.vdd / 2.0;
         // a quiet wire held low is harmed by a rise, one held high by a fall
@@ -333,7 +358,11 @@ impl Circuit {
                 ("IN_DIR", dir(victim_input_rises).into()),
                 ("VOUT_MID", sci(output_mid)),
                 ("OUT_DIR", dir(output_rises).into()),
-                ("SETTLED", settled),
+                ("VOUT_FINAL", sci(output_final)),
+                ("VOUT_SWING", sci(high - low)),
+                ("VOUT_NEAR", sci(output_near)),
+                ("VWIRE_SWING", sci(wire_swing)),
+                ("SETTLE_SHARE", format!("{SETTLE_SHARE}")),
                 ("VWIRE_MID", sci(nominal_mid)),
                 ("VWIRE_FROM", sci(if output_rises { 0.1 * self.vdd } else { 0.9 * self.vdd })),
                 ("VWIRE_TO", sci(if output_rises { 0.9 * self.vdd } else { 0.1 * self.vdd })),

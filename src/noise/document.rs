@@ -457,7 +457,14 @@ fn design(text: &mut String, study: &Study) -> Result<()> {
     )?;
     writeln!(
         text,
-        "From an end of the span the skew may also step past it, one step at a time, up to twice the span. The victim edge starts at the same time in every run, late enough that an aggressor edge at minus twice the span still starts after the settle time. A worst past the span is marked as such. A worst still at twice the span is marked as at the search's limit, because a worse point may lie beyond it.\n"
+        "From an end of the span the skew may also step past it, one step at a time, up to twice the span. A worst past the span is marked as such. A worst still at twice the span is marked as at the search's limit, because a worse point may lie beyond it.\n"
+    )?;
+    writeln!(
+        text,
+        "Each point runs in its own window. The earlier of its two input edges starts at the settle time ({} ps) and the other follows at the point's skew. The transient stops after the later edge by the slower nominal path delay, the largest slowdown measured in the stages before the point's own (none for the nominal runs, the nominal runs for the sample, and every stage so far for each search pass), and a margin of the whole input edge and twice the slower tail of the receiver output from its middle crossing to within {} % of its rail. A glitch point stops after its aggressor edge by the slower nominal path delay and the margin. A delay point whose receiver output, or a glitch point whose victim wire, lies more than {} % of its swing from its final level at the stop time runs again with its window doubled, and then four times as long, and one still unsettled then has no value.\n",
+        study.settle_ps,
+        100.0 * super::circuit::SETTLE_SHARE,
+        100.0 * super::circuit::SETTLE_SHARE
     )?;
     if study.supply_only {
         let victims = if study.supply_only_victims.is_empty() {
@@ -503,6 +510,7 @@ fn run_figures(text: &mut String, arcs: &[ArcResult], made_by: &str, wall_second
     let transients: usize = arcs.iter().map(|arc| arc.summary.transients).sum();
     let failed: usize = arcs.iter().map(|arc| arc.summary.failed_points).sum();
     let retried: usize = arcs.iter().map(|arc| arc.summary.retried_points).sum();
+    let rerun: usize = arcs.iter().map(|arc| arc.summary.rerun_points).sum();
     let seconds: f64 = arcs.iter().map(|arc| arc.summary.seconds).sum();
     writeln!(text, "## Run\n")?;
     match wall_seconds {
@@ -531,7 +539,7 @@ fn run_figures(text: &mut String, arcs: &[ArcResult], made_by: &str, wall_second
             writeln!(text, "The arcs' own times add up to {seconds:.0} s.\n")?;
         }
     }
-    writeln!(text, "They ran {transients} transients, retries included. {failed} point(s) have no value, and {retried} were measured on a retry.\n")?;
+    writeln!(text, "They ran {transients} transients, retries and longer windows included. {failed} point(s) have no value, {retried} were measured on a retry, and {rerun} ran again with a longer window.\n")?;
     Ok(())
 }
 
@@ -544,9 +552,9 @@ fn results_table(text: &mut String, study: &Study, arcs: &[ArcResult]) -> Result
     )?;
     writeln!(
         text,
-        "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Slowdown, rise | Slowdown, fall | Speedup, rise | Speedup, fall | Receiver input, input low | Receiver input, input high | Receiver output, input low | Receiver output, input high | Searches | Transients | No value | Retried | Time (s) | Figure |"
+        "| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Slowdown, rise | Slowdown, fall | Speedup, rise | Speedup, fall | Receiver input, input low | Receiver input, input high | Receiver output, input low | Receiver output, input high | Searches | Transients | No value | Retried | Longer window | Time (s) | Figure |"
     )?;
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     for arc in arcs {
         let summary = &arc.summary;
         let nominal = match &summary.calibration {
@@ -568,7 +576,7 @@ fn results_table(text: &mut String, study: &Study, arcs: &[ArcResult]) -> Result
         let finished = summary.searches.iter().chain(&summary.supply_searches).filter(|run| run.finished).count() + summary.glitch_searches.iter().filter(|run| run.finished).count();
         let searches = if total == 0 { "not run".to_string() } else { format!("{finished} of {total} finished") };
         let stem = figure_stem(study, summary);
-        writeln!(text, " {searches} | {} | {} | {} | {:.0} | [figure]({stem}.svg) |", summary.transients, summary.failed_points, summary.retried_points, summary.seconds)?;
+        writeln!(text, " {searches} | {} | {} | {} | {} | {:.0} | [figure]({stem}.svg) |", summary.transients, summary.failed_points, summary.retried_points, summary.rerun_points, summary.seconds)?;
     }
     writeln!(text)?;
     Ok(())
@@ -904,16 +912,16 @@ mod tests {
 
     fn glitch_row(part: &str, level: Level, aggressor: Edge, input_mv: f64, output_mv: f64) -> GlitchRow {
         let share = |mv: f64| glitch::share_pct(mv, 0.7);
-        GlitchRow { part: part.into(), point: glitch_point(level, aggressor), outcome: GlitchOutcome::Measured { input_mv, input_pct: share(input_mv), output_mv, output_pct: share(output_mv), rung: 0 } }
+        GlitchRow { part: part.into(), point: glitch_point(level, aggressor), outcome: GlitchOutcome::Measured { input_mv, input_pct: share(input_mv), output_mv, output_pct: share(output_mv), rung: 0, reruns: 0 } }
     }
 
     fn arc(rows_at_middle: [(Edge, Pattern, f64); 4]) -> ArcResult {
         let study = study();
-        let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], skews_ps: study.skews_ps(20.0), victim_start_ps: 50.0, window_ps: 400.0 };
+        let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], output_tail_ps: [15.0, 16.0], skews_ps: study.skews_ps(20.0), settle_ps: 50.0, margin_ps: 72.0, fixed_victim_start_ps: 50.0, fixed_window_ps: 400.0 };
         let middle = study.space().middle_skew();
         let rows = rows_at_middle
             .iter()
-            .map(|&(edge, pattern, change_ps)| Row { part: "nominal".into(), point: point(edge, pattern, middle), outcome: Outcome::Measured { delay_ps: 70.0 + change_ps, change_ps, change_pct: change_ps / 0.7, crossings: 1, rung: 0 } })
+            .map(|&(edge, pattern, change_ps)| Row { part: "nominal".into(), point: point(edge, pattern, middle), outcome: Outcome::Measured { delay_ps: 70.0 + change_ps, change_ps, change_pct: change_ps / 0.7, crossings: 1, rung: 0, reruns: 0 } })
             .collect();
         let summary = ArcSummary { calibration: Some(calibration), vdd: 0.7, ..ArcSummary::new("made by a test", "BUFx4_ASAP7_75t_R:A", "tt_hot", 125.0, "(no side inputs)", false) };
         ArcResult { summary, rows, glitch: Vec::new() }
@@ -1009,14 +1017,14 @@ mod tests {
         let mut arc = arc([(Edge::Rise, Pattern::Opposite, 4.0), (Edge::Fall, Pattern::Opposite, 3.0), (Edge::Rise, Pattern::Same, -4.0), (Edge::Fall, Pattern::Same, -3.5)]);
         let mut past = search(Objective::Slowdown, Edge::Rise, 4.0, true);
         past.end.skew = 13;
-        arc.rows.push(Row { part: "search_slowdown".into(), point: past.end, outcome: Outcome::Measured { delay_ps: 74.0, change_ps: 4.0, change_pct: 5.71, crossings: 1, rung: 0 } });
+        arc.rows.push(Row { part: "search_slowdown".into(), point: past.end, outcome: Outcome::Measured { delay_ps: 74.0, change_ps: 4.0, change_pct: 5.71, crossings: 1, rung: 0, reruns: 0 } });
         let mut unfinished = search(Objective::Speedup, Edge::Fall, -4.0, false);
         unfinished.start.skew = 7;
         unfinished.end.skew = 7;
         arc.summary.searches = vec![past, unfinished];
         arc.summary.made_by = "Written by `prong noise --study studies/ci.toml --report /tmp/somewhere` (PRONG 0.1.0, commit 1a2b3c)".into();
         arc.rows.push(Row { part: "sample".into(), point: point(Edge::Fall, Pattern::QuietLow, 8), outcome: Outcome::Failed { reason: "Transient op failed".into() } });
-        arc.rows.push(Row { part: "sample".into(), point: point(Edge::Rise, Pattern::Same, 4), outcome: Outcome::Measured { delay_ps: 68.0, change_ps: -2.0, change_pct: -2.86, crossings: 2, rung: 1 } });
+        arc.rows.push(Row { part: "sample".into(), point: point(Edge::Rise, Pattern::Same, 4), outcome: Outcome::Measured { delay_ps: 68.0, change_ps: -2.0, change_pct: -2.86, crossings: 2, rung: 1, reruns: 0 } });
 
         // glitch rows of one level only, so the other level's panel has no values
         arc.summary.glitch = true;
@@ -1070,7 +1078,7 @@ mod tests {
         let first = std::fs::read_to_string(dir.join(format!("{stem}.txt"))).unwrap();
         let probe = Study { name: "probe".into(), glitch_points: 0, ..study.clone() };
         let mut other = arc.clone();
-        other.rows.push(Row { part: "sample".into(), point: point(Edge::Fall, Pattern::Same, 12), outcome: Outcome::Measured { delay_ps: 60.0, change_ps: -12.0, change_pct: -16.7, crossings: 1, rung: 0 } });
+        other.rows.push(Row { part: "sample".into(), point: point(Edge::Fall, Pattern::Same, 12), outcome: Outcome::Measured { delay_ps: 60.0, change_ps: -12.0, change_pct: -16.7, crossings: 1, rung: 0, reruns: 0 } });
         write_report(&dir, &probe, &[other], "made by a test", Some(12.0)).unwrap();
         assert_eq!(std::fs::read_to_string(dir.join(format!("{stem}.txt"))).unwrap(), first);
         let probe_svg = std::fs::read_to_string(dir.join("probe_BUFx4_ASAP7_75t_R_A_tt_hot.svg")).unwrap();

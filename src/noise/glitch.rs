@@ -10,7 +10,7 @@ use std::path::Path;
 #[derive(Debug, Clone, PartialEq)]
 pub enum GlitchOutcome {
     /// Peaks towards the other rail in mV, and as a share of the receiver's own VDD in %
-    Measured { input_mv: f64, input_pct: f64, output_mv: f64, output_pct: f64, rung: u32 },
+    Measured { input_mv: f64, input_pct: f64, output_mv: f64, output_pct: f64, rung: u32, reruns: u32 },
     Failed { reason: String },
 }
 
@@ -50,9 +50,9 @@ impl GlitchRow {
     }
 }
 
-pub const HEADER: &str = "part,level,aggressor,vdd1,vdd2,vdd3,vdd4,gnd1,gnd2,gnd3,gnd4,status,input_mv,input_pct,output_mv,output_pct,rung,reason";
+pub const HEADER: &str = "part,level,aggressor,vdd1,vdd2,vdd3,vdd4,gnd1,gnd2,gnd3,gnd4,status,input_mv,input_pct,output_mv,output_pct,rung,reruns,reason";
 
-const COLUMNS: usize = 18;
+const COLUMNS: usize = 19;
 
 /// Shares of VDD must agree with the mV figures and the receiver's VDD this closely, in %.
 const SHARE_TOLERANCE: f64 = 0.01;
@@ -116,10 +116,10 @@ pub fn format_glitch_points(comments: &[String], levels: &Levels, rows: &[Glitch
             write!(text, ",{}", levels.ground[level]).unwrap();
         }
         match &row.outcome {
-            GlitchOutcome::Measured { input_mv, input_pct, output_mv, output_pct, rung } => {
-                writeln!(text, ",ok,{input_mv:.3},{input_pct:.4},{output_mv:.3},{output_pct:.4},{rung},").unwrap();
+            GlitchOutcome::Measured { input_mv, input_pct, output_mv, output_pct, rung, reruns } => {
+                writeln!(text, ",ok,{input_mv:.3},{input_pct:.4},{output_mv:.3},{output_pct:.4},{rung},{reruns},").unwrap();
             }
-            GlitchOutcome::Failed { reason } => writeln!(text, ",failed,,,,,,{}", clean_reason(reason)).unwrap(),
+            GlitchOutcome::Failed { reason } => writeln!(text, ",failed,,,,,,,{}", clean_reason(reason)).unwrap(),
         }
     }
     text
@@ -160,8 +160,8 @@ fn parse_row(line: &str, levels: &Levels, nominal_vdd: f64) -> Result<GlitchRow>
     let point = GlitchPoint { level, aggressor, vdd, ground };
 
     // outcome
-    let figures = &fields[12..17];
-    let reason = fields[17];
+    let figures = &fields[12..18];
+    let reason = fields[18];
     let outcome = match fields[11] {
         "ok" => {
             if let Some(position) = figures.iter().position(|figure| figure.is_empty()) {
@@ -181,7 +181,9 @@ fn parse_row(line: &str, levels: &Levels, nominal_vdd: f64) -> Result<GlitchRow>
                     bail!("{name}_pct {pct} disagrees with {mv} mV of the receiver's {receiver_vdd:.4} V (expected {expected:.4})");
                 }
             }
-            GlitchOutcome::Measured { input_mv, input_pct, output_mv, output_pct, rung: figures[4].parse().map_err(|_| anyhow!("rung '{}' is not a whole number", figures[4]))? }
+            let rung = figures[4].parse().map_err(|_| anyhow!("rung '{}' is not a whole number", figures[4]))?;
+            let reruns = figures[5].parse().map_err(|_| anyhow!("reruns '{}' is not a whole number", figures[5]))?;
+            GlitchOutcome::Measured { input_mv, input_pct, output_mv, output_pct, rung, reruns }
         }
         "failed" => {
             if let Some(position) = figures.iter().position(|figure| !figure.is_empty()) {
@@ -217,7 +219,7 @@ mod tests {
             part: "glitch_sample".into(),
             point: GlitchPoint { level, aggressor: Edge::Rise, vdd: [0, vdd2, 2, 1], ground: [2, 2, 0, 1] },
             // shares at the file's four decimals, so that a row reads back equal
-            outcome: GlitchOutcome::Measured { input_mv, input_pct: (share_pct(input_mv, receiver) * 1e4).round() / 1e4, output_mv, output_pct: (share_pct(output_mv, receiver) * 1e4).round() / 1e4, rung: 0 },
+            outcome: GlitchOutcome::Measured { input_mv, input_pct: (share_pct(input_mv, receiver) * 1e4).round() / 1e4, output_mv, output_pct: (share_pct(output_mv, receiver) * 1e4).round() / 1e4, rung: 0, reruns: 0 },
         }
     }
 
@@ -256,7 +258,7 @@ mod tests {
         println!("glitch points: writing and reading back {} rows", rows().len());
         let text = text();
         println!("{text}");
-        assert!(text.contains("\nglitch_sample,low,rise,0.9,1,1.1,1,0.1,0.1,0,0.05,ok,224.500,32.0714,3.250,0.4643,0,\n"), "{text}");
+        assert!(text.contains("\nglitch_sample,low,rise,0.9,1,1.1,1,0.1,0.1,0,0.05,ok,224.500,32.0714,3.250,0.4643,0,0,\n"), "{text}");
         assert_eq!(parse_glitch_points(&text, "glitch.csv", &levels(), VDD).unwrap(), rows());
     }
 
@@ -283,11 +285,12 @@ mod tests {
             (0, 15, "0.9", "output_pct 0.9 disagrees with 3.25 mV"),
             (1, 13, "16.0", "input_pct 16 disagrees with 180 mV"),
             (0, 16, "one", "rung 'one'"),
-            (0, 17, "why", "ok row with reason"),
+            (0, 17, "twice", "reruns 'twice'"),
+            (0, 18, "why", "ok row with reason"),
             (2, 12, "1.0", "failed row with input_mv"),
-            (2, 17, "", "failed row without a reason"),
+            (2, 18, "", "failed row without a reason"),
             (0, 0, "Glitch", "part 'Glitch'"),
-            (0, 17, "a,b", "19 columns"),
+            (0, 18, "a,b", "20 columns where 19"),
         ] {
             let (text, line) = garble(row, column, value);
             let error = format!("{:#}", parse_glitch_points(&text, "glitch.csv", &levels(), VDD).unwrap_err());

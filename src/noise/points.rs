@@ -16,7 +16,7 @@ pub struct Levels {
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Outcome {
-    Measured { delay_ps: f64, change_ps: f64, change_pct: f64, crossings: u32, rung: u32 },
+    Measured { delay_ps: f64, change_ps: f64, change_pct: f64, crossings: u32, rung: u32, reruns: u32 },
     Failed { reason: String },
 }
 
@@ -27,9 +27,9 @@ pub struct Row {
     pub outcome: Outcome,
 }
 
-pub const HEADER: &str = "part,edge,pattern,skew_ps,vdd1,vdd2,vdd3,vdd4,gnd1,gnd2,gnd3,gnd4,status,delay_ps,change_ps,change_pct,crossings,flagged,rung,reason";
+pub const HEADER: &str = "part,edge,pattern,skew_ps,vdd1,vdd2,vdd3,vdd4,gnd1,gnd2,gnd3,gnd4,status,delay_ps,change_ps,change_pct,crossings,flagged,rung,reruns,reason";
 
-const COLUMNS: usize = 20;
+const COLUMNS: usize = 21;
 
 /// Level values must match a list entry this closely when read back.
 const LEVEL_TOLERANCE: f64 = 1e-9;
@@ -148,11 +148,11 @@ pub fn format_points(comments: &[String], levels: &Levels, rows: &[Row]) -> Stri
             write!(text, ",{}", levels.ground[level]).unwrap();
         }
         match &row.outcome {
-            Outcome::Measured { delay_ps, change_ps, change_pct, crossings, rung } => {
+            Outcome::Measured { delay_ps, change_ps, change_pct, crossings, rung, reruns } => {
                 let flagged = if *crossings > 1 { "yes" } else { "no" };
-                writeln!(text, ",ok,{delay_ps:.4},{change_ps:.4},{change_pct:.3},{crossings},{flagged},{rung},").unwrap();
+                writeln!(text, ",ok,{delay_ps:.4},{change_ps:.4},{change_pct:.3},{crossings},{flagged},{rung},{reruns},").unwrap();
             }
-            Outcome::Failed { reason } => writeln!(text, ",failed,,,,,,,{}", clean_reason(reason)).unwrap(),
+            Outcome::Failed { reason } => writeln!(text, ",failed,,,,,,,,{}", clean_reason(reason)).unwrap(),
         }
     }
     text
@@ -195,8 +195,8 @@ fn parse_row(line: &str, levels: &Levels) -> Result<Row> {
     let point = Point { edge, pattern, skew, vdd, ground };
 
     // Outcome
-    let figures = &fields[13..19];
-    let reason = fields[19];
+    let figures = &fields[13..20];
+    let reason = fields[20];
     let outcome = match fields[12] {
         "ok" => {
             if let Some(position) = figures.iter().position(|figure| figure.is_empty()) {
@@ -217,6 +217,7 @@ fn parse_row(line: &str, levels: &Levels) -> Result<Row> {
                 change_pct: number("change_pct", figures[2])?,
                 crossings,
                 rung: figures[5].parse().map_err(|_| anyhow!("rung '{}' is not a whole number", figures[5]))?,
+                reruns: figures[6].parse().map_err(|_| anyhow!("reruns '{}' is not a whole number", figures[6]))?,
             }
         }
         "failed" => {
@@ -267,12 +268,12 @@ mod tests {
             Row {
                 part: "nominal".into(),
                 point,
-                outcome: Outcome::Measured { delay_ps: 31.25, change_ps: 0.0, change_pct: 0.0, crossings: 1, rung: 0 },
+                outcome: Outcome::Measured { delay_ps: 31.25, change_ps: 0.0, change_pct: 0.0, crossings: 1, rung: 0, reruns: 0 },
             },
             Row {
                 part: "search_speedup".into(),
                 point: Point { edge: Edge::Fall, pattern: Pattern::Same, skew: 4, ..point },
-                outcome: Outcome::Measured { delay_ps: 27.1234, change_ps: -4.1266, change_pct: -13.205, crossings: 3, rung: 1 },
+                outcome: Outcome::Measured { delay_ps: 27.1234, change_ps: -4.1266, change_pct: -13.205, crossings: 3, rung: 1, reruns: 2 },
             },
             Row {
                 part: "sample".into(),
@@ -319,8 +320,9 @@ mod tests {
         println!("points: writing and reading back {} rows", rows().len());
         let text = good_text();
         assert!(text.starts_with("# made by prong noise\n# arc BUFx2 A rise\n# commit abc123\n"));
-        assert!(text.contains("\nnominal,rise,opposite,-7.5,0.9,1,1.1,1,0.1,0,0.05,0,ok,31.2500,0.0000,0.000,1,no,0,\n"));
-        assert!(text.contains(",failed,,,,,,,timestep too small; tran stopped\n"));
+        assert!(text.contains("\nnominal,rise,opposite,-7.5,0.9,1,1.1,1,0.1,0,0.05,0,ok,31.2500,0.0000,0.000,1,no,0,0,\n"));
+        assert!(text.contains(",ok,27.1234,-4.1266,-13.205,3,yes,1,2,\n"));
+        assert!(text.contains(",failed,,,,,,,,timestep too small; tran stopped\n"));
         assert_eq!(parse_points(&text, "study.csv", &levels()).unwrap(), rows());
     }
 
@@ -375,8 +377,8 @@ mod tests {
     #[test]
     fn garbled_rows_fail_with_line() {
         println!("points: garbled rows");
-        let (text, line) = garble(0, 19, "extra,column");
-        expect_failure(&text, line, "21 columns");
+        let (text, line) = garble(0, 20, "extra,column");
+        expect_failure(&text, line, "22 columns where 21");
         let (text, line) = garble(1, 0, "Search");
         expect_failure(&text, line, "part 'Search'");
         let (text, line) = garble(1, 0, "");
@@ -407,11 +409,15 @@ mod tests {
         expect_failure(&text, line, "ok row without delay_ps");
         let (text, line) = garble(0, 16, "");
         expect_failure(&text, line, "ok row without crossings");
-        let (text, line) = garble(0, 19, "why");
+        let (text, line) = garble(0, 20, "why");
         expect_failure(&text, line, "ok row with reason");
+        let (text, line) = garble(1, 19, "two");
+        expect_failure(&text, line, "reruns 'two' is not a whole number");
+        let (text, line) = garble(1, 19, "");
+        expect_failure(&text, line, "ok row without reruns");
         let (text, line) = garble(2, 15, "1.0");
         expect_failure(&text, line, "failed row with change_pct");
-        let (text, line) = garble(2, 19, "");
+        let (text, line) = garble(2, 20, "");
         expect_failure(&text, line, "failed row without a reason");
         let (text, line) = garble(0, 17, "yes");
         expect_failure(&text, line, "flagged 'yes' disagrees with 1 crossings");

@@ -415,7 +415,7 @@ from (%) | to (%) | points
     }
 
     fn measured(part: &str, change_ps: f64, crossings: u32) -> Row {
-        row(part, Outcome::Measured { delay_ps: 30.0 + change_ps, change_ps, change_pct: change_ps / 0.3, crossings, rung: 0 })
+        row(part, Outcome::Measured { delay_ps: 30.0 + change_ps, change_ps, change_pct: change_ps / 0.3, crossings, rung: 0, reruns: 0 })
     }
 
     #[test]

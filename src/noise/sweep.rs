@@ -49,18 +49,31 @@ pub struct Calibration {
     pub wire_transition_ps: [f64; 2],
     /// Aggressor wire crossing after its input edge starts, by aggressor wire edge
     pub aggressor_cross_ps: [f64; 2],
+    /// Receiver output from its last middle crossing to within the settle share of its rail
+    pub output_tail_ps: [f64; 2],
     pub skews_ps: Vec<f64>,
-    pub victim_start_ps: f64,
-    /// Stop time after the latest input edge starts
-    pub window_ps: f64,
+    /// The earlier input edge of every point starts here
+    pub settle_ps: f64,
+    /// Part of every window after the slowest path: the whole input edge and twice the slower tail
+    pub margin_ps: f64,
+    /// Victim edge of the fixed placement, late enough for an aggressor at the earliest skew
+    pub fixed_victim_start_ps: f64,
+    /// Window of the fixed placement after the later edge
+    pub fixed_window_ps: f64,
+}
+
+/// Where a point's edges are placed: in its own window, or at the fixed placement that every
+/// point of a batch once shared, which stays as the check of the first.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Placement {
+    Own,
+    Fixed,
 }
 
 impl Calibration {
-    /// Place the study's edges: the victim's at a fixed time late enough that the earliest
-    /// aggressor edge still starts after the settle, and the aggressor's so that the two wires
-    /// cross together at the middle skew.
-    pub fn new(study: &Study, circuit: &Circuit, nominal_delay_ps: [f64; 2], wire_cross_ps: [f64; 2], wire_transition_ps: [f64; 2], aggressor_cross_ps: [f64; 2]) -> Result<Calibration> {
-        for value in nominal_delay_ps.iter().chain(&wire_cross_ps).chain(&wire_transition_ps).chain(&aggressor_cross_ps) {
+    /// Check the nominal figures and work out both placements.
+    pub fn new(study: &Study, circuit: &Circuit, nominal_delay_ps: [f64; 2], wire_cross_ps: [f64; 2], wire_transition_ps: [f64; 2], aggressor_cross_ps: [f64; 2], output_tail_ps: [f64; 2]) -> Result<Calibration> {
+        for value in nominal_delay_ps.iter().chain(&wire_cross_ps).chain(&wire_transition_ps).chain(&aggressor_cross_ps).chain(&output_tail_ps) {
             if !(value.is_finite() && *value > 0.0) {
                 bail!("a calibration figure is {value} ps; every one must be positive");
             }
@@ -77,20 +90,37 @@ impl Calibration {
         }
         // a whole femtosecond past the least start, so that rounding never puts the earliest
         // aggressor edge before the settle
-        let victim_start_ps = (victim_start_ps * 1e3).ceil() / 1e3 + 1e-3;
+        let fixed_victim_start_ps = (victim_start_ps * 1e3).ceil() / 1e3 + 1e-3;
         let slowest = nominal_delay_ps[0].max(nominal_delay_ps[1]);
-        let window_ps = circuit.edge_ps() + 4.0 * slowest + transition;
-        Ok(Calibration { nominal_delay_ps, wire_cross_ps, wire_transition_ps, aggressor_cross_ps, skews_ps, victim_start_ps, window_ps })
+        let fixed_window_ps = circuit.edge_ps() + 4.0 * slowest + transition;
+        let margin_ps = circuit.edge_ps() + 2.0 * output_tail_ps[0].max(output_tail_ps[1]);
+        Ok(Calibration { nominal_delay_ps, wire_cross_ps, wire_transition_ps, aggressor_cross_ps, output_tail_ps, skews_ps, settle_ps: study.settle_ps, margin_ps, fixed_victim_start_ps, fixed_window_ps })
     }
 
-    /// Start of the aggressor input edge at a point.
-    pub fn aggressor_start_ps(&self, point: &Point) -> f64 {
+    /// Start of the aggressor input edge after the victim's, so that the wires cross the point's
+    /// skew apart; 0 for a quiet aggressor.
+    pub fn aggressor_offset_ps(&self, point: &Point) -> f64 {
         if point.pattern.is_quiet() {
-            return self.victim_start_ps;
+            return 0.0;
         }
         let (_, aggressor_end) = point.pattern.aggressor_levels(point.edge);
         let aggressor_edge = if aggressor_end { Edge::Rise } else { Edge::Fall };
-        self.victim_start_ps + self.wire_cross_ps[edge_index(point.edge)] - self.aggressor_cross_ps[edge_index(aggressor_edge)] + self.skews_ps[point.skew]
+        self.wire_cross_ps[edge_index(point.edge)] - self.aggressor_cross_ps[edge_index(aggressor_edge)] + self.skews_ps[point.skew]
+    }
+
+    /// Starts of the victim and aggressor input edges at a point.
+    pub fn starts_ps(&self, point: &Point, placement: Placement) -> (f64, f64) {
+        let offset = self.aggressor_offset_ps(point);
+        match placement {
+            Placement::Own => (self.settle_ps + (-offset).max(0.0), self.settle_ps + offset.max(0.0)),
+            Placement::Fixed => (self.fixed_victim_start_ps, self.fixed_victim_start_ps + offset),
+        }
+    }
+
+    /// A point's own window after its later edge starts: the slowest nominal path, the largest
+    /// slowdown measured before its stage, and the margin.
+    pub fn window_ps(&self, slowdown_bound_ps: f64) -> f64 {
+        self.nominal_delay_ps[0].max(self.nominal_delay_ps[1]) + slowdown_bound_ps.max(0.0) + self.margin_ps
     }
 }
 
@@ -99,12 +129,21 @@ fn rail_shares(study: &Study, vdd: &[usize; STAGES], ground: &[usize; STAGES]) -
     (vdd.map(|level| study.vdd[level]), ground.map(|level| study.ground[level]))
 }
 
-/// The transient of one study point.
-pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point: &Point, id: &str) -> Run {
+/// The transient of one study point in its own window, after stages whose largest slowdown
+/// was `slowdown_bound_ps`.
+pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point: &Point, id: &str, slowdown_bound_ps: f64) -> Run {
+    placed_run(study, circuit, calibration, point, id, Placement::Own, slowdown_bound_ps)
+}
+
+/// The transient of one study point at a placement.
+pub fn placed_run(study: &Study, circuit: &Circuit, calibration: &Calibration, point: &Point, id: &str, placement: Placement, slowdown_bound_ps: f64) -> Run {
     let wire_rises = point.edge == Edge::Rise;
     let input_rises = wire_rises != circuit.inverting;
-    let aggressor_levels = point.pattern.aggressor_levels(point.edge);
-    let aggressor_start = calibration.aggressor_start_ps(point);
+    let (victim_start, aggressor_start) = calibration.starts_ps(point, placement);
+    let window = match placement {
+        Placement::Own => calibration.window_ps(slowdown_bound_ps),
+        Placement::Fixed => calibration.fixed_window_ps,
+    };
     let (vdd, ground) = rail_shares(study, &point.vdd, &point.ground);
     Run {
         id: id.to_string(),
@@ -112,16 +151,16 @@ pub fn run_of(study: &Study, circuit: &Circuit, calibration: &Calibration, point
         vdd,
         ground,
         victim_levels: (!input_rises, input_rises),
-        victim_start_ps: calibration.victim_start_ps,
-        aggressor_levels,
+        victim_start_ps: victim_start,
+        aggressor_levels: point.pattern.aggressor_levels(point.edge),
         aggressor_start_ps: aggressor_start,
-        stop_ps: calibration.victim_start_ps.max(aggressor_start) + calibration.window_ps,
+        stop_ps: victim_start.max(aggressor_start) + window,
         measures: vec![Measure::Delay],
     }
 }
 
-/// The transient of one glitch point: the victim input held, the aggressor edge placed where
-/// a victim edge would start.
+/// The transient of one glitch point: the victim input held, the aggressor edge at the settle.
+/// Its window is the slowest nominal path and the margin, because no victim edge slows.
 pub fn glitch_run_of(study: &Study, calibration: &Calibration, point: &GlitchPoint, id: &str) -> Run {
     let high = point.level.is_high();
     let rises = point.aggressor == Edge::Rise;
@@ -132,10 +171,10 @@ pub fn glitch_run_of(study: &Study, calibration: &Calibration, point: &GlitchPoi
         vdd,
         ground,
         victim_levels: (high, high),
-        victim_start_ps: calibration.victim_start_ps,
+        victim_start_ps: calibration.settle_ps,
         aggressor_levels: (!rises, rises),
-        aggressor_start_ps: calibration.victim_start_ps,
-        stop_ps: calibration.victim_start_ps + calibration.window_ps,
+        aggressor_start_ps: calibration.settle_ps,
+        stop_ps: calibration.settle_ps + calibration.window_ps(0.0),
         measures: vec![Measure::Glitch],
     }
 }
@@ -154,6 +193,7 @@ pub fn glitch_row_of(study: &Study, circuit: &Circuit, part: &str, point: &Glitc
                     output_pct: glitch::share_pct(output_mv, receiver_vdd),
                     // a point that the study's own options served has no rung key
                     rung: values.get("rung").map_or(0, |rung| *rung as u32),
+                    reruns: values.get("reruns").map_or(0, |reruns| *reruns as u32),
                 }
             }
             (input, output) => GlitchOutcome::Failed { reason: format!("glitch peaks {input:?} V and {output:?} V are not both numbers") },
@@ -226,10 +266,10 @@ fn names_of(run: &Run) -> Vec<String> {
     let mut names = Vec::new();
     for measure in &run.measures {
         let keys: &[&str] = match measure {
-            Measure::Delay => &["delay", "crossings"],
-            Measure::VictimWire => &["wire_cross", "wire_transition"],
+            Measure::Delay => &["delay", "crossings", "final_gap"],
+            Measure::VictimWire => &["wire_cross", "wire_transition", "out_tail"],
             Measure::AggressorWire => &["agg_cross"],
-            Measure::Glitch => &["glitch_in", "glitch_out"],
+            Measure::Glitch => &["glitch_in", "glitch_out", "final_gap"],
         };
         names.extend(keys.iter().map(|key| format!("{}_{key}", run.id)));
     }
@@ -270,9 +310,18 @@ impl Engine {
         }
     }
 
+    /// Run a list of transients on the workers, each in its own window and then in longer ones
+    /// until it settles (see `settle_windows`).
+    pub fn run(&self, circuit: &Circuit, part: &str, runs: &[Run]) -> Result<Vec<Printed>> {
+        settle_windows(runs, &mut |factor, again| {
+            let name = if factor == 1.0 { part.to_string() } else { format!("{part} window x{factor}") };
+            self.run_rungs(circuit, &name, again)
+        })
+    }
+
     /// Run a list of transients on the workers. A run that fails is run again with each of the
     /// study's retry options in turn; the rung that served is kept as the value `rung`.
-    pub fn run(&self, circuit: &Circuit, part: &str, runs: &[Run]) -> Result<Vec<Printed>> {
+    fn run_rungs(&self, circuit: &Circuit, part: &str, runs: &[Run]) -> Result<Vec<Printed>> {
         let mut printed = self.run_once(circuit, part, runs)?;
         for (rung, options) in self.retry_options.iter().enumerate() {
             let failed: Vec<usize> = (0..runs.len()).filter(|&index| printed[index].is_err()).collect();
@@ -354,10 +403,76 @@ impl Engine {
             .iter()
             .map(|run| {
                 let names = names_of(run);
-                log.values(&run.id, &names).map(|values| names.iter().map(|name| name[run.id.len() + 1..].to_string()).zip(values).collect())
+                log.values(&run.id, &names).map(|values| names.iter().map(|name| name[run.id.len() + 1..].to_string()).zip(values).collect()).or_else(|reason| {
+                    // a run that has not settled measures nothing but its gap, and runs again
+                    match log.values(&run.id, &[format!("{}_final_gap", run.id)]).as_deref() {
+                        Ok([gap]) if run.checks_settling() && *gap > circuit::SETTLE_SHARE => Ok([("final_gap".to_string(), *gap)].into_iter().collect()),
+                        _ => Err(reason),
+                    }
+                })
             })
             .collect())
     }
+}
+
+/// Windows a run may take, as multiples of its own: a run that has not settled is run again
+/// with its window doubled, and one still unsettled at the last fails.
+pub const WINDOW_FACTORS: [f64; 3] = [1.0, 2.0, 4.0];
+
+/// Run transients through `run`, which takes the window factor and the runs, and run again with
+/// the next window every run whose settling node lies more than the settle share of its swing
+/// from its final level at the stop time. The windows taken past the first are kept as the
+/// value `reruns`; a run still unsettled at the last window fails.
+pub fn settle_windows(runs: &[Run], run: &mut dyn FnMut(f64, &[Run]) -> Result<Vec<Printed>>) -> Result<Vec<Printed>> {
+    let mut printed = run(WINDOW_FACTORS[0], runs)?;
+    if printed.len() != runs.len() {
+        bail!("{} results for {} runs", printed.len(), runs.len());
+    }
+    let mut reruns = vec![0usize; runs.len()];
+    for (attempt, &factor) in WINDOW_FACTORS.iter().enumerate().skip(1) {
+        let unsettled: Vec<usize> = (0..runs.len()).filter(|&index| runs[index].checks_settling() && matches!(settling(&printed[index]), Some(gap) if gap > circuit::SETTLE_SHARE)).collect();
+        if unsettled.is_empty() {
+            break;
+        }
+        let again: Vec<Run> = unsettled.iter().map(|&index| runs[index].widened(factor)).collect();
+        let results = run(factor, &again)?;
+        if results.len() != again.len() {
+            bail!("{} results for {} runs again with the window x{factor}", results.len(), again.len());
+        }
+        for (&index, result) in unsettled.iter().zip(results) {
+            printed[index] = result;
+            reruns[index] = attempt;
+        }
+    }
+    let last = *WINDOW_FACTORS.last().unwrap();
+    for (index, result) in printed.iter_mut().enumerate() {
+        let run = &runs[index];
+        let Ok(values) = result else { continue };
+        if run.checks_settling() {
+            match settling(&Ok(values.clone())) {
+                None => {
+                    *result = Err(format!("{} printed no final gap", run.id));
+                    continue;
+                }
+                Some(gap) if gap > circuit::SETTLE_SHARE => {
+                    *result = Err(format!(
+                        "not settled: {:.2} % of the swing from its final level at the stop time, with the window x{last} ({:.1} ps after the later edge)",
+                        100.0 * gap,
+                        last * run.window_ps()
+                    ));
+                    continue;
+                }
+                Some(_) => {}
+            }
+        }
+        values.insert("reruns".to_string(), reruns[index] as f64);
+    }
+    Ok(printed)
+}
+
+/// The gap of a run's settling node from its final level, as a share of its swing.
+fn settling(printed: &Printed) -> Option<f64> {
+    printed.as_ref().ok().and_then(|values| values.get("final_gap")).copied().filter(|gap| gap.is_finite() && *gap >= 0.0)
 }
 
 /// A study point's row from what its run printed.
@@ -368,8 +483,9 @@ pub fn row_of(part: &str, point: &Point, printed: &Printed, calibration: &Calibr
                 let delay_ps = delay * 1e12;
                 let nominal = calibration.nominal_delay_ps[edge_index(point.edge)];
                 let rung = values.get("rung").copied().unwrap_or(0.0) as u32;
+                let reruns = values.get("reruns").copied().unwrap_or(0.0) as u32;
                 let change_ps = delay_ps - nominal;
-                points::Outcome::Measured { delay_ps, change_ps, change_pct: 100.0 * change_ps / nominal, crossings: crossings.round() as u32, rung }
+                points::Outcome::Measured { delay_ps, change_ps, change_pct: 100.0 * change_ps / nominal, crossings: crossings.round() as u32, rung, reruns }
             }
             (delay, crossings) => points::Outcome::Failed { reason: format!("delay {delay:?} s with {crossings:?} crossings is no path delay") },
         },
@@ -415,6 +531,9 @@ pub struct ArcSummary {
     pub failed_points: usize,
     /// Points that a retry rung measured after the study's own options failed
     pub retried_points: usize,
+    /// Points run again with a longer window because they had not settled in their own
+    #[serde(default)]
+    pub rerun_points: usize,
     pub seconds: f64,
     /// Why the arc stopped before its search, where it did
     pub stopped: Option<String>,
@@ -440,6 +559,7 @@ impl ArcSummary {
             transients: 0,
             failed_points: 0,
             retried_points: 0,
+            rerun_points: 0,
             seconds: 0.0,
             stopped: None,
         }
@@ -577,6 +697,7 @@ pub fn calibrate(engine: &Engine, circuit: &Circuit, study: &Study) -> Result<Ca
         [figures["v0_wire_cross"], figures["v1_wire_cross"]],
         [figures["v0_wire_transition"], figures["v1_wire_transition"]],
         [figures["a0_agg_cross"], figures["a1_agg_cross"]],
+        [figures["v0_out_tail"], figures["v1_out_tail"]],
     )
 }
 
@@ -627,6 +748,12 @@ pub fn study_arc(kit: &Kit, root: &Path, study: &Study, victim: &VictimName, cor
     finish(root, study, victim, corner, &engine, summary, &rows, &glitch_rows, Some(&calibration), started)
 }
 
+/// The largest slowdown of the rows measured so far, which bounds the windows of the next
+/// stage. The stages run in a fixed order, so the windows do not depend on the worker count.
+pub fn largest_slowdown(rows: &[Row]) -> f64 {
+    rows.iter().filter_map(|row| if let points::Outcome::Measured { change_ps, .. } = row.outcome { Some(change_ps) } else { None }).fold(0.0, f64::max)
+}
+
 /// Nominal rails, sample, searches and rail checks of one arc, in that order.
 fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engine: &Engine, victim: &VictimName, summary: &mut ArcSummary, rows: &mut Vec<Row>) -> Result<()> {
     let space = study.space();
@@ -637,7 +764,8 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
             let mut seen = std::collections::HashSet::new();
             wanted.iter().filter(|point| !known.contains_key(*point) && seen.insert(**point)).copied().collect()
         };
-        let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| run_of(study, circuit, calibration, point, &format!("p{index}"))).collect();
+        let bound = largest_slowdown(rows);
+        let runs: Vec<Run> = fresh.iter().enumerate().map(|(index, point)| run_of(study, circuit, calibration, point, &format!("p{index}"), bound)).collect();
         let printed = engine.run(circuit, part, &runs)?;
         for (point, result) in fresh.iter().zip(&printed) {
             let row = row_of(part, point, result, calibration);
@@ -696,7 +824,8 @@ fn study_parts(study: &Study, circuit: &Circuit, calibration: &Calibration, engi
             let Some(&(point, value)) = worst.get(&objective) else { continue };
             let vectors = search::rail_vectors(&space, point.edge, point.pattern, point.skew);
             let part = format!("rail_check_{}", objective.name());
-            let runs: Vec<Run> = vectors.iter().enumerate().map(|(index, vector)| run_of(study, circuit, calibration, vector, &format!("r{index}"))).collect();
+            let bound = largest_slowdown(rows);
+            let runs: Vec<Run> = vectors.iter().enumerate().map(|(index, vector)| run_of(study, circuit, calibration, vector, &format!("r{index}"), bound)).collect();
             let printed = engine.run(circuit, &part, &runs)?;
             let mut results = Vec::new();
             for (vector, result) in vectors.iter().zip(&printed) {
@@ -759,6 +888,7 @@ fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engi
     summary.transients = engine.transients.load(Ordering::Relaxed);
     summary.failed_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Failed { .. })).count() + glitch_rows.iter().filter(|row| matches!(row.outcome, GlitchOutcome::Failed { .. })).count();
     summary.retried_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Measured { rung, .. } if rung > 0)).count() + glitch_rows.iter().filter(|row| matches!(row.outcome, GlitchOutcome::Measured { rung, .. } if rung > 0)).count();
+    summary.rerun_points = rows.iter().filter(|row| matches!(row.outcome, points::Outcome::Measured { reruns, .. } if reruns > 0)).count() + glitch_rows.iter().filter(|row| matches!(row.outcome, GlitchOutcome::Measured { reruns, .. } if reruns > 0)).count();
     summary.seconds = started.elapsed().as_secs_f64();
     if let Some(calibration) = calibration {
         let comments = vec![
@@ -829,7 +959,7 @@ mod tests {
     use crate::noise::Pattern;
 
     fn calibration() -> Calibration {
-        Calibration { nominal_delay_ps: [70.0, 80.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [25.0, 27.0], skews_ps: (0..9).map(|index| (index as f64 - 4.0) * 5.25).collect(), victim_start_ps: 50.0, window_ps: 400.0 }
+        Calibration { nominal_delay_ps: [70.0, 80.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [25.0, 27.0], output_tail_ps: [15.0, 16.0], skews_ps: (0..9).map(|index| (index as f64 - 4.0) * 5.25).collect(), settle_ps: 50.0, margin_ps: 72.0, fixed_victim_start_ps: 50.0, fixed_window_ps: 400.0 }
     }
 
     fn printed(pairs: &[(&str, f64)]) -> Printed {
@@ -864,11 +994,116 @@ mod tests {
     fn aggressor_is_placed_from_the_wire_crossings() {
         let calibration = calibration();
         let opposite = Point { edge: Edge::Rise, pattern: Pattern::Opposite, skew: 0, vdd: [1; 4], ground: [0; 4] };
-        // the aggressor wire falls, so its own falling crossing places it
-        assert!((calibration.aggressor_start_ps(&opposite) - (50.0 + 30.0 - 27.0 - 21.0)).abs() < 1e-9);
+
+        // the aggressor wire falls, so its own falling crossing places it 18 ps before the victim
+        assert!((calibration.aggressor_offset_ps(&opposite) - (30.0 - 27.0 - 21.0)).abs() < 1e-9);
+        let (victim, aggressor) = calibration.starts_ps(&opposite, Placement::Own);
+        assert!((aggressor - 50.0).abs() < 1e-9 && (victim - 68.0).abs() < 1e-9, "{victim} {aggressor}");
+        let (victim, aggressor) = calibration.starts_ps(&opposite, Placement::Fixed);
+        assert!((victim - 50.0).abs() < 1e-9 && (aggressor - 32.0).abs() < 1e-9, "{victim} {aggressor}");
+
+        // a later aggressor follows the victim edge, which starts at the settle
         let same = Point { pattern: Pattern::Same, skew: 8, ..opposite };
-        assert!((calibration.aggressor_start_ps(&same) - (50.0 + 30.0 - 25.0 + 21.0)).abs() < 1e-9);
+        let (victim, aggressor) = calibration.starts_ps(&same, Placement::Own);
+        assert!((victim - 50.0).abs() < 1e-9 && (aggressor - (50.0 + 30.0 - 25.0 + 21.0)).abs() < 1e-9, "{victim} {aggressor}");
         let quiet = Point { pattern: Pattern::QuietHigh, skew: 4, ..opposite };
-        assert_eq!(calibration.aggressor_start_ps(&quiet), 50.0);
+        assert_eq!(calibration.starts_ps(&quiet, Placement::Own), (50.0, 50.0));
+    }
+
+    #[test]
+    fn window_follows_the_later_edge_and_the_slowdown_so_far() {
+        let calibration = calibration();
+        let study = crate::noise::study::Study::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("studies/ci.toml")).unwrap();
+        let circuit_free = |point: &Point, bound: f64| {
+            let (victim, aggressor) = calibration.starts_ps(point, Placement::Own);
+            victim.max(aggressor) + calibration.window_ps(bound)
+        };
+        let same = Point { edge: Edge::Rise, pattern: Pattern::Same, skew: 8, vdd: [1; 4], ground: [0; 4] };
+
+        // slowest nominal 80 ps, margin 72 ps, and no slowdown below zero
+        assert!((calibration.window_ps(0.0) - 152.0).abs() < 1e-9);
+        assert!((calibration.window_ps(-30.0) - 152.0).abs() < 1e-9);
+        assert!((calibration.window_ps(25.5) - 177.5).abs() < 1e-9);
+        assert!((circuit_free(&same, 10.0) - (76.0 + 162.0)).abs() < 1e-9);
+
+        // the bound is the largest slowdown of the rows so far, whatever their order
+        let row = |change_ps: f64| Row { part: "sample".into(), point: same, outcome: points::Outcome::Measured { delay_ps: 80.0 + change_ps, change_ps, change_pct: change_ps / 0.8, crossings: 1, rung: 0, reruns: 0 } };
+        let failed = Row { part: "sample".into(), point: same, outcome: points::Outcome::Failed { reason: "no operating point".into() } };
+        assert_eq!(largest_slowdown(&[row(3.0), row(12.5), failed.clone(), row(-40.0)]), 12.5);
+        assert_eq!(largest_slowdown(&[row(-40.0), failed.clone(), row(12.5), row(3.0)]), 12.5);
+        assert_eq!(largest_slowdown(&[row(-4.0), failed]), 0.0);
+        assert_eq!(largest_slowdown(&[]), 0.0);
+        assert!(study.settle_ps > 0.0);
+    }
+
+    fn settle_run(id: &str) -> Run {
+        Run {
+            id: id.into(),
+            description: id.into(),
+            vdd: [1.0; STAGES],
+            ground: [0.0; STAGES],
+            victim_levels: (false, true),
+            victim_start_ps: 50.0,
+            aggressor_levels: (true, false),
+            aggressor_start_ps: 70.0,
+            stop_ps: 270.0,
+            measures: vec![Measure::Delay],
+        }
+    }
+
+    #[test]
+    fn an_unsettled_point_runs_again_with_its_window_doubled() {
+        // each run's gap from its final level at windows x1, x2 and x4
+        let gaps: HashMap<&str, [f64; 3]> = [("late", [0.021, 0.019, 0.0]), ("settled", [0.019, 0.5, 0.5]), ("exact", [0.02, 0.5, 0.5]), ("never", [0.5, 0.3, 0.021]), ("slow", [0.4, 0.03, 0.001])].into_iter().collect();
+        let runs: Vec<Run> = ["late", "settled", "exact", "never", "slow"].iter().map(|id| settle_run(id)).collect();
+        let mut asked: Vec<(f64, Vec<String>, Vec<f64>)> = Vec::new();
+        let printed = settle_windows(&runs, &mut |factor, again| {
+            asked.push((factor, again.iter().map(|run| run.id.clone()).collect(), again.iter().map(|run| run.stop_ps).collect()));
+            let attempt = WINDOW_FACTORS.iter().position(|known| *known == factor).unwrap();
+            Ok(again.iter().map(|run| Ok([("delay".to_string(), 1e-10), ("crossings".to_string(), 1.0), ("final_gap".to_string(), gaps[run.id.as_str()][attempt])].into_iter().collect())).collect())
+        })
+        .unwrap();
+
+        // 2.1 % runs again, 1.9 % and exactly 2 % do not, and the window doubles after the later edge
+        assert_eq!(asked[0].1.len(), 5);
+        assert_eq!((asked[1].0, asked[1].1.clone(), asked[1].2.clone()), (2.0, vec!["late".to_string(), "never".into(), "slow".into()], vec![470.0, 470.0, 470.0]));
+        assert_eq!((asked[2].0, asked[2].1.clone(), asked[2].2.clone()), (4.0, vec!["never".to_string(), "slow".into()], vec![870.0, 870.0]));
+        assert_eq!(asked.len(), 3);
+        let reruns = |index: usize| printed[index].as_ref().map(|values| values["reruns"]);
+        assert_eq!(reruns(0), Ok(1.0));
+        assert_eq!(reruns(1), Ok(0.0));
+        assert_eq!(reruns(2), Ok(0.0));
+        assert_eq!(reruns(4), Ok(2.0));
+
+        // still unsettled at four times its window: no value, and the row fails
+        let reason = printed[3].clone().unwrap_err();
+        assert!(reason.contains("not settled") && reason.contains("2.10 %") && reason.contains("x4 (800.0 ps"), "{reason}");
+        let row = row_of("sample", &Point { edge: Edge::Rise, pattern: Pattern::Same, skew: 4, vdd: [1; 4], ground: [0; 4] }, &printed[3], &calibration());
+        assert!(matches!(row.outcome, points::Outcome::Failed { .. }));
+    }
+
+    #[test]
+    fn a_missing_or_garbled_gap_fails_and_a_failed_run_is_not_widened() {
+        let runs = vec![settle_run("missing"), settle_run("garbled"), settle_run("failed")];
+        let mut calls = 0;
+        let printed = settle_windows(&runs, &mut |_, again| {
+            calls += 1;
+            Ok(again
+                .iter()
+                .map(|run| match run.id.as_str() {
+                    "missing" => Ok([("delay".to_string(), 1e-10)].into_iter().collect()),
+                    "garbled" => Ok([("delay".to_string(), 1e-10), ("final_gap".to_string(), f64::NAN)].into_iter().collect()),
+                    _ => Err("Transient op failed".to_string()),
+                })
+                .collect())
+        })
+        .unwrap();
+        assert_eq!(calls, 1);
+        assert!(printed[0].as_ref().unwrap_err().contains("printed no final gap"));
+        assert!(printed[1].as_ref().unwrap_err().contains("printed no final gap"));
+        assert_eq!(printed[2], Err("Transient op failed".to_string()));
+
+        // a runner that hands back fewer results than runs is an error
+        assert!(settle_windows(&runs, &mut |_, _| Ok(Vec::new())).is_err());
     }
 }
