@@ -166,7 +166,7 @@ fn receiver_output_crossing_three_times_runs_to_the_last() -> Result<()> {
     let row = sweep::row_of("sample", &study.space().nominal(Edge::Rise, Pattern::QuietLow, 8), &printed, &calibration);
     let text = points::format_points(&[], &sweep::levels_of(&study, &calibration), &[row]);
     println!("{text}");
-    assert!(text.contains(",3,yes,0,\n"));
+    assert!(text.contains(",3,yes,0,0,\n"));
     Ok(())
 }
 
@@ -454,6 +454,11 @@ fn floating_victim_wire_matches_charge_sharing() -> Result<()> {
     let driver = deck.lines().find(|line| line.starts_with("xstage1 ")).context("the deck has no stage 1 instance")?.to_string();
     let floating = deck.replace(&driver, "rtie wv0 vss1 1e9");
     assert_ne!(floating, deck);
+
+    // the tied wire takes microseconds to return, so its peak is read whatever its final gap
+    let settle_test = format!("if final_gap le {}", prong::noise::circuit::SETTLE_SHARE);
+    assert_eq!(floating.matches(&settle_test).count(), 1, "the glitch measures have no settle test");
+    let floating = floating.replace(&settle_test, "if final_gap ge 0");
     let folder = RunFolder::prepare(&run_dir("floating_wire"), &engine.cells_spice, &plan::spiceinit(&osdi))?;
     std::fs::rename(folder.dir.join("cell.sp"), folder.dir.join("cells.sp"))?;
     let log = folder.run("floating.sp", &floating)?;
