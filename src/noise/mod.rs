@@ -9,6 +9,7 @@ pub mod run;
 pub mod search;
 pub mod study;
 pub mod sweep;
+pub mod worst;
 
 use serde::{Deserialize, Serialize};
 

@@ -3,6 +3,7 @@
 use super::document;
 use super::study::{Study, VictimName};
 use super::sweep::{self, ArcResult, ArcSummary};
+use super::worst;
 use crate::characterise::{self, Kit};
 use crate::config::{self, Corner, Project};
 use anyhow::{Context, Result, anyhow, bail};
@@ -93,7 +94,8 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
         }
     }
     let wall = if report_only { None } else { Some(started.elapsed().as_secs_f64()) };
-    let written = document::write_report(&report_dir, &study, &arcs, &made_by, wall)?;
+    let mut written = document::write_report(&report_dir, &study, &arcs, &made_by, wall)?;
+    written.push(worst::write_study_worst(&report_dir, &study, &arcs, &made_by)?);
     for path in &written {
         println!("{}", path.display());
     }

@@ -173,6 +173,25 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 | `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
 | `REPORT/NAME.md` | the study's report: the worst delay changes and largest glitches of each arc with their causes, crosstalk alone at zero skew, the findings of the reference judged on each arc, failed points and faults |
 | `REPORT/NAME_VICTIM_CORNER.svg`, `.txt` | histograms of the sample's delay change for each victim edge and of the glitch sample's peak at the receiver input for each level, as a figure and as text tables |
+| `REPORT/NAME_worst.csv` | the worst point of every search, one row a case |
+
+The worst-points file holds one row for each arc, temperature, victim edge and objective of the delay searches, and for each quiet level and receiver node of the glitch searches. Where a case has several search runs (more than one start), its row takes the worst end, as the report does. The first line names the command and commit that wrote the file. It is written with the report, also by `--report-only`, and is committed with the report in `reports/noise/`, because the summary across flavours and CI's SDF step read it. The committed `arcs_r.md` was written before this file existed, so `arcs_r_worst.csv` will appear when that report is next rebuilt.
+
+| Column | Holds |
+|---|---|
+| `victim`, `corner`, `temp_c` | the arc (`CELL:PIN` or `CELL:PIN:WHEN`) and its temperature in C |
+| `kind` | `delay` (the main search), `supply_only` (every ground at 0) or `glitch` |
+| `edge` | the victim wire's edge (`rise`, `fall`), or for a glitch row the victim input's quiet level (`low`, `high`) |
+| `objective` | `slowdown` or `speedup`, or for a glitch row the node of the peak (`receiver_input`, `receiver_output`) |
+| `value`, `unit`, `value_pct` | the change in ps and in % of the nominal delay of its edge, or the peak in mV and in % of the receiver's own VDD |
+| `delay_ps`, `nominal_ps` | the delay at the point and the nominal delay of its edge (delay rows) |
+| `pattern`, `skew_ps`, `skew_step` | the aggressor pattern and the skew, also counted in skew steps from the middle skew (delay rows) |
+| `skew_position` | `in_span`, `past_span`, or `at_limit` where the worst lies at twice the span and a worse point may lie beyond (delay rows) |
+| `aggressor` | the aggressor wire's edge (glitch rows) |
+| `vdd1` to `vdd4`, `gnd1` to `gnd4` | each stage's VDD and ground as shares of nominal VDD, as in the points files |
+| `search`, `reason` | `finished`, or `unfinished` with `limit_reached`, `failed_neighbour` or both |
+
+A column that a row's kind does not use is empty, and a quiet pattern carries the middle skew, as in the points files. When an arc stopped before a search, its row has `search` set to `stopped` and gives the arc's reason. An arc that ran to its end without a search gets `not_searched`. Every figure of such a row reads `none`, so you must check `search` before you take a value. The reader (`worst::read_worst`) refuses, with the file and line, a missing comment or header line, a wrong column count, an unknown name, a figure that is not a number, a delay that is not the nominal delay plus the change (within 0.002 ps), and a second row of one case.
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
