@@ -660,7 +660,7 @@ mod tests {
         let nominal = NOMINAL_PS[edge_index(point.edge)];
         // the share at the points file's three decimals, as the report reads it back
         let change_pct = (1e5 * change_ps / nominal).round() / 1e3;
-        Row { part: part.into(), point, outcome: Outcome::Measured { delay_ps: nominal + change_ps, change_ps, change_pct, crossings: 1, rung: 0 } }
+        Row { part: part.into(), point, outcome: Outcome::Measured { delay_ps: nominal + change_ps, change_ps, change_pct, crossings: 1, rung: 0, reruns: 0 } }
     }
 
     fn glitch_point(level: Level, aggressor: Edge, vdd2: usize) -> GlitchPoint {
@@ -674,7 +674,7 @@ mod tests {
     fn glitch_row(point: GlitchPoint, input_mv: f64, output_mv: f64) -> GlitchRow {
         let receiver = study().vdd[point.vdd[1]] * VDD;
         let share = |peak_mv: f64| (glitch::share_pct(peak_mv, receiver) * 1e4).round() / 1e4;
-        let outcome = GlitchOutcome::Measured { input_mv, input_pct: share(input_mv), output_mv, output_pct: share(output_mv), rung: 0 };
+        let outcome = GlitchOutcome::Measured { input_mv, input_pct: share(input_mv), output_mv, output_pct: share(output_mv), rung: 0, reruns: 0 };
         GlitchRow { part: "glitch_search_input".into(), point, outcome }
     }
 
@@ -686,9 +686,12 @@ mod tests {
             wire_cross_ps: [30.0, 31.0],
             wire_transition_ps: [20.0, 21.0],
             aggressor_cross_ps: [30.0, 31.0],
+            output_tail_ps: [15.0, 16.0],
             skews_ps: study.skews_ps(20.0),
-            victim_start_ps: 50.0,
-            window_ps: 400.0,
+            settle_ps: 50.0,
+            margin_ps: 72.0,
+            fixed_victim_start_ps: 50.0,
+            fixed_window_ps: 400.0,
         };
         let mut summary =
             ArcSummary { calibration: Some(calibration), vdd: VDD, glitch: true, ..ArcSummary::new("made by a test", "BUFx4_ASAP7_75t_R:A", "tt_cold", -40.0, "(no side inputs)", false) };
