@@ -154,7 +154,7 @@ A study file holds the circuit's values, the victim arcs and corners, the factor
 
 Each arc at each corner runs these parts in turn, every worker in its own run folder under `build/noise/NAME/runs/` with one ngspice thread:
 
-1. Calibration: each victim edge and each aggressor edge alone at nominal rails. It gives the nominal delay of each edge, the wire transition that sets the skews, and the wire crossings that place the aggressor so that both wires cross together at the middle skew. The victim edge is placed late enough that an aggressor at twice the span still starts after the settle.
+1. Calibration: each victim edge and each aggressor edge alone at nominal rails. It gives the nominal delay of each edge, the wire transition that sets the skews, the wire crossings that place the aggressor so that both wires cross together at the middle skew, and the tail of the receiver output from its middle crossing to within 2 % of its rail.
 2. Every pattern and skew of the span at nominal rails (40 points).
 3. A sample of the span's space drawn with the study's seed (200 points), for the histograms.
 4. A search for the worst slowdown and for the worst speedup on each victim edge, from the sample's worst point of that edge (`starts` of them). A search never changes the edge. It moves the pattern, the skew or one rail (27 neighbours a point, 19 at a quiet pattern), never runs a measured point again, and repeats passes until no neighbour is worse, up to the pass limit. From a point at an end of the span, or past it, the search may also step one skew further out, up to twice the span, so a worst at the end is bracketed.
@@ -162,14 +162,24 @@ Each arc at each corner runs these parts in turn, every worker in its own run fo
 6. With a `[glitch]` section, the glitch runs. The victim input is held low and held high while the aggressor wire rises and falls: the four cases at nominal rails, a sample of `points` rail vectors, and a search for the largest peak at the receiver input and for the largest at its output at each quiet level, from the sample's largest. The glitch search moves the aggressor edge or one rail (17 neighbours), never the level, with the same pass limit.
 7. For the arcs listed under `[rail_check]`, every one of the 6,561 rail vectors at the edge, pattern and skew that the search found worst, for each objective listed.
 
-The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. A glitch peak is the largest excursion of the receiver input (the victim wire's far end) or of the receiver output towards the other rail after the aggressor edge starts, from its level at that start. It is given in mV and as a share of the receiver's own VDD (stage 2). Every source edge starts after the settle, and the deck builder refuses an earlier one. A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
+The study delay runs from the victim input's 50 % crossing to the last crossing of the receiver output in its final direction, at the middle of the receiver's own rails, and a point whose output crosses more than once is flagged. A change is the delay less the nominal delay of the same edge, so a slowdown is positive. A glitch peak is the largest excursion of the receiver input (the victim wire's far end) or of the receiver output towards the other rail after the aggressor edge starts, from its level at that start. It is given in mV and as a share of the receiver's own VDD (stage 2). A point whose transient fails is run again with each of the study's `retry_options` in turn, and a point that fails every rung has no value and is listed.
+
+Each point runs in its own window, which sets how long its transient is. The earlier of its two input edges starts at the settle time (`settle_ps`, 50 ps) and the other follows at the point's skew, so no source edge starts before the settle, and the deck builder refuses one that would. The transient stops after the later edge by the window:
+
+| Part of the window | Value |
+|---|---|
+| slowest nominal path | the larger of the two nominal delays |
+| slowdown bound | the largest slowdown of every point measured before the point's stage began: none for the nominal runs, the nominal runs' for the sample, and all earlier stages' for each search pass, supply-only search and rail check |
+| margin | the whole input edge and twice the slower receiver output tail of the calibration |
+
+A glitch point stops after its aggressor edge by the slowest nominal path and the margin. Because each stage's bound comes only from the stages before it, a batch runs the same windows, and writes the same points file, whatever `--jobs` is. At the stop time the deck takes the gap of the settling node from its final level as a share of its swing: the receiver output against its own rail for a delay point, and the victim wire against its level at the aggressor edge for a glitch point. A point whose gap is over 2 % measures nothing and runs again with its window doubled, and then four times as long. A point still unsettled then has no value and is listed with its gap. The points files and the report count the points that took a longer window (`reruns` is 1 or 2).
 
 `prong noise` fails, with status 1, when an arc stops before the end of its parts (the points run until then are kept), when a delay or glitch search reaches its pass limit or meets a failed neighbour (the arc is then unfinished and its worst is never reported as final), or when a rail check finds a worse vector or a failed one. Progress (transients run and failed, and the time) goes to standard error.
 
 | File | Holds |
 |---|---|
-| `build/noise/NAME/VICTIM_CORNER.csv` | every delay point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
-| `build/noise/NAME/VICTIM_CORNER_glitch.csv` | every glitch point: part, quiet level, aggressor edge, rails, the peaks at the receiver input and output in mV and %, solver rung, or the reason it failed |
+| `build/noise/NAME/VICTIM_CORNER.csv` | every delay point of the arc: part, factors, delay, change, crossings, solver rung, longer windows taken, or the reason it failed |
+| `build/noise/NAME/VICTIM_CORNER_glitch.csv` | every glitch point: part, quiet level, aggressor edge, rails, the peaks at the receiver input and output in mV and %, solver rung, longer windows taken, or the reason it failed |
 | `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
 | `REPORT/NAME.md` | the study's report: the worst delay changes and largest glitches of each arc with their causes, crosstalk alone at zero skew, the findings of the reference judged on each arc, failed points and faults |
 | `REPORT/NAME_VICTIM_CORNER.svg`, `.txt` | histograms of the sample's delay change for each victim edge and of the glitch sample's peak at the receiver input for each level, as a figure and as text tables |
