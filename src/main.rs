@@ -61,7 +61,7 @@ enum Command {
         project: PathBuf,
     },
     /// Run the coupled-path study: crosstalk, supply noise and ground bounce on victim arcs
-    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only")]
+    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them. A batch is one victim arc at one corner.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/arcs_r.toml --jobs-file build/noise_jobs.txt\n  prong noise --study studies/arcs_r.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only")]
     Noise {
         /// Study file
         #[arg(long, default_value = "studies/coupled_paths.toml")]
@@ -81,6 +81,12 @@ enum Command {
         /// Run nothing; write the report from the points and summaries in build/noise
         #[arg(long)]
         report_only: bool,
+        /// Run the chosen batches and write their points and summaries, but no report
+        #[arg(long, conflicts_with_all = ["report_only", "report"])]
+        batch_only: bool,
+        /// Run nothing; write one shell line a batch to FILE, for GNU parallel or a job array
+        #[arg(long, value_name = "FILE", conflicts_with_all = ["report_only", "batch_only"])]
+        jobs_file: Option<PathBuf>,
         /// Project folder that holds prong.toml
         #[arg(long, default_value = ".")]
         project: PathBuf,
@@ -156,8 +162,18 @@ fn main() {
             };
             characterise(cells, corners, sample, mode, jobs, &project)
         }
-        Command::Noise { study, victims, corners, jobs, report, report_only, project } => {
-            prong::noise::run::noise(&project, &study, victims, corners, jobs, report, report_only)
+        Command::Noise { study, victims, corners, jobs, report, report_only, batch_only, jobs_file, project } => {
+            use prong::noise::run::Mode;
+            let mode = if let Some(path) = jobs_file {
+                Mode::JobsFile(path)
+            } else if report_only {
+                Mode::ReportOnly
+            } else if batch_only {
+                Mode::BatchOnly
+            } else {
+                Mode::Whole
+            };
+            prong::noise::run::noise(&project, &study, victims, corners, jobs, report, mode)
         }
         Command::Spef { verilog, wires, output, rc } => spef(&verilog, &wires, &output, rc),
         Command::Pending { file, gates, test_log } => pending(&file, &gates, test_log.as_deref()),

@@ -8,7 +8,7 @@ use prong::noise::circuit::{Circuit, Measure, Run};
 use prong::noise::points::{self, Outcome};
 use prong::noise::search::{self, GlitchObjective, Objective, RailCheck, SearchRun};
 use prong::noise::study::{Study, VictimName};
-use prong::noise::sweep::{self, ArcSummary, Calibration, Engine};
+use prong::noise::sweep::{self, ArcSummary, Calibration, Engine, RowCounts};
 use prong::noise::{Edge, GlitchPoint, Level, Pattern, Point, STAGES};
 use prong::{plan, tables};
 
@@ -364,7 +364,16 @@ fn missing_or_garbled_arc_files_fail_with_the_file() -> Result<()> {
 
     // a good summary without its points file, then with a garbled one
     let calibration = Calibration { nominal_delay_ps: [70.0, 72.0], wire_cross_ps: [30.0, 31.0], wire_transition_ps: [20.0, 21.0], aggressor_cross_ps: [30.0, 31.0], skews_ps: study.skews_ps(21.0), victim_start_ps: 50.0, window_ps: 400.0 };
-    let summary = ArcSummary { calibration: Some(calibration), ..ArcSummary::new("test", &victim.label(), "tt_cold", -40.0, "(no side inputs)", false) };
+    let summary = ArcSummary { calibration: Some(calibration), rows_written: Some(RowCounts { points: 1, glitch: 0 }), ..ArcSummary::new("test", &victim.label(), "tt_cold", -40.0, "(no side inputs)", false) };
+
+    // a summary from before the row counts is refused
+    let mut old = serde_json::to_value(&summary)?;
+    old.as_object_mut().unwrap().remove("rows_written");
+    std::fs::write(&summary_path, serde_json::to_string_pretty(&old)?)?;
+    let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
+    println!("{error}");
+    assert!(error.contains("batch BUFx4_ASAP7_75t_R:A at tt_cold") && error.contains("records no row counts") && error.contains("run the batch again"), "{error}");
+
     std::fs::write(&summary_path, serde_json::to_string_pretty(&summary)?)?;
     let error = format!("{:#}", sweep::load_arc(&root, &study, &victim, "tt_cold").unwrap_err());
     println!("{error}");

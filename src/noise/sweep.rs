@@ -418,6 +418,17 @@ pub struct ArcSummary {
     pub seconds: f64,
     /// Why the arc stopped before its search, where it did
     pub stopped: Option<String>,
+    /// Rows written to the points file and the glitch points file; a summary without them is
+    /// from an older prong and is refused
+    #[serde(default)]
+    pub rows_written: Option<RowCounts>,
+}
+
+/// Rows a batch wrote, which the report step checks its files against.
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq, Eq)]
+pub struct RowCounts {
+    pub points: usize,
+    pub glitch: usize,
 }
 
 impl ArcSummary {
@@ -442,6 +453,7 @@ impl ArcSummary {
             retried_points: 0,
             seconds: 0.0,
             stopped: None,
+            rows_written: None,
         }
     }
 
@@ -776,6 +788,9 @@ fn finish(root: &Path, study: &Study, victim: &VictimName, corner: &Corner, engi
             glitch::write_glitch_points(&glitch_path(root, study, victim, &corner.name), &comments, &levels_of(study, calibration), glitch_rows)?;
         }
     }
+
+    // record the rows so that the report step can tell a cut file
+    summary.rows_written = Some(RowCounts { points: rows.len(), glitch: glitch_rows.len() });
     let path = summary_path(root, study, victim, &corner.name);
     let text = serde_json::to_string_pretty(&summary)?;
     std::fs::create_dir_all(path.parent().unwrap()).with_context(|| format!("cannot make {}", path.parent().unwrap().display()))?;
@@ -791,14 +806,21 @@ pub struct ArcResult {
     pub glitch: Vec<GlitchRow>,
 }
 
-/// Read an arc's summary, points file and glitch points file back.
+/// Read a batch's summary, points file and glitch points file back, naming the batch on failure.
 pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> Result<ArcResult> {
+    read_arc(root, study, victim, corner).with_context(|| format!("batch {} at {corner}", victim.label()))
+}
+
+fn read_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -> Result<ArcResult> {
     let path = summary_path(root, study, victim, corner);
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}; run the study of {} at {corner} first", path.display(), victim.label()))?;
     let summary: ArcSummary = serde_json::from_str(&text).map_err(|error| anyhow!("{}:{}: {error}", path.display(), error.line()))?;
     if summary.victim != victim.label() || summary.corner != corner {
         bail!("{} holds {} at {}, not {} at {corner}", path.display(), summary.victim, summary.corner, victim.label());
     }
+    let Some(counts) = summary.rows_written else {
+        bail!("{} records no row counts, so its files cannot be checked for a cut; run the batch again", path.display());
+    };
     let rows = match &summary.calibration {
         Some(calibration) => {
             // a summary left by an earlier study file of another skew count is stale
@@ -806,7 +828,8 @@ pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -
             if calibration.skews_ps.len() != skews {
                 bail!("{} holds {} skews where {} has {skews} with the steps past the span; run the study again", path.display(), calibration.skews_ps.len(), study.path.display());
             }
-            points::read_points(&points_path(root, study, victim, corner), &levels_of(study, calibration))?
+            let levels = levels_of(study, calibration);
+            read_counted(&points_path(root, study, victim, corner), &path, counts.points, |text, source| points::parse_points(text, source, &levels))?
         }
         None if summary.stopped.is_none() => bail!("{} has neither a calibration nor a reason why the arc stopped", path.display()),
         None => Vec::new(),
@@ -816,11 +839,38 @@ pub fn load_arc(root: &Path, study: &Study, victim: &VictimName, corner: &str) -
             if !(summary.vdd.is_finite() && summary.vdd > 0.0) {
                 bail!("{} ran the glitch part but records VDD {}", path.display(), summary.vdd);
             }
-            glitch::read_glitch_points(&glitch_path(root, study, victim, corner), &levels_of(study, calibration), summary.vdd)?
+            let levels = levels_of(study, calibration);
+            read_counted(&glitch_path(root, study, victim, corner), &path, counts.glitch, |text, source| glitch::parse_glitch_points(text, source, &levels, summary.vdd))?
         }
         _ => Vec::new(),
     };
+
+    // a file that was never written must have no rows on record
+    if summary.calibration.is_none() && counts.points > 0 {
+        bail!("{} records {} point row(s) but no calibration, so no points file was written", path.display(), counts.points);
+    }
+    if !(summary.calibration.is_some() && summary.glitch) && counts.glitch > 0 {
+        bail!("{} records {} glitch row(s) but the glitch part did not run", path.display(), counts.glitch);
+    }
     Ok(ArcResult { summary, rows, glitch })
+}
+
+/// Read a points file whole and check its rows against the count in the summary.
+fn read_counted<T>(path: &Path, summary: &Path, recorded: usize, parse: impl Fn(&str, &str) -> Result<Vec<T>>) -> Result<Vec<T>> {
+    if !path.exists() {
+        bail!("{} is missing; run the batch again", path.display());
+    }
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+
+    // check the line end first, because a file cut inside the last field of a row can still parse
+    if !text.ends_with('\n') {
+        bail!("{} ends inside a line, so it was cut short; run the batch again", path.display());
+    }
+    let rows = parse(&text, &path.display().to_string())?;
+    if rows.len() != recorded {
+        bail!("{} holds {} row(s) where {} records {recorded}, so it was cut short or left by another run; run the batch again", path.display(), rows.len(), summary.display());
+    }
+    Ok(rows)
 }
 
 #[cfg(test)]

@@ -35,6 +35,8 @@ cargo test --release --locked
 
 The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), times the paths of `tests/cases/paths/ci.toml` (`prong paths`), reads every library and SPEF with `sta/read_all.tcl`, maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
+Every step of CI that takes a worker count (the test threads, `prong characterise`, `prong noise` and `prong paths`) gets the smaller of `nproc` and the CPU quota of the run's cgroup, which `.ci/run` prints as it starts. The quota is read from `cpu.max` under cgroup v2 and from `cpu.cfs_quota_us` over `cpu.cfs_period_us` under v1, in the run's own cgroup and each parent, and is rounded up to whole CPUs. A file that cannot be parsed stops CI. The step "cpu limit self-test" (`.ci/cores_test`) checks the reading against made-up files in `tests/cases/cores/`.
+
 ## Commands
 
 `prong arcs CELL` prints what PRONG recognises in a cell, and `--format json` prints the same as JSON.
@@ -184,6 +186,28 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 | `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
 
 Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours and `--states` are not built yet and stand in `signoff/pending`.
+
+### Running the batches elsewhere
+
+A batch is one victim arc at one corner, and it needs nothing from any other batch. `--jobs-file FILE` runs nothing. It writes one shell line for each batch of the chosen study, victims and corners, in the order a whole run takes them. Every name is checked first, so an unknown victim or corner fails and no file is written, and a path that cannot be written fails with its name. Each line changes to the project folder by its absolute path and runs the same `prong` binary, also by its absolute path, with `--victims` and `--corners` naming its batch, `--jobs 1` and `--batch-only`. A victim label that holds `!`, `*`, spaces or parentheses is quoted for `sh`. The command prints the number of lines and the two commands to run next.
+
+`--batch-only` runs the chosen batches and writes their points files and summaries but no report, so batches that run at once never write the same report files. It still exits with status 1 when a batch has a study fault, after writing its files. When every line has run, `--report-only` with the same study writes the report. With GNU parallel (`apt-get install parallel`):
+
+```
+./target/release/prong noise --study studies/arcs_r.toml --jobs-file build/noise_jobs.txt
+parallel -j 8 < build/noise_jobs.txt
+./target/release/prong noise --study studies/arcs_r.toml --report reports/noise --report-only
+```
+
+In a Slurm job array with one task a line (`--array=1-42` for the 42 lines of `studies/arcs_r.toml`), each task runs its own line:
+
+```
+sed -n "${SLURM_ARRAY_TASK_ID}p" build/noise_jobs.txt | sh
+```
+
+The report step refuses a batch whose files are missing or cut short. Each summary records the rows that its batch wrote to the points file and to the glitch points file. `--report-only` names the batch (victim and corner) and the file when a file is missing, ends inside a line or holds another number of rows, and it lists every such batch before it fails without writing the report. A summary written before the counts were recorded is refused as well, and its batch must be run again.
+
+The binary and the project folder must be at the same paths on every machine that runs a line, and `PDK_ROOT` and `FLOW_HOME` must be set there as for a whole run. `--jobs-file` cannot be given with `--report-only` or `--batch-only`, and `--batch-only` cannot be given with `--report-only` or `--report`.
 
 ## Wire parasitics
 
