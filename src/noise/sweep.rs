@@ -418,8 +418,8 @@ pub struct ArcSummary {
     pub seconds: f64,
     /// Why the arc stopped before its search, where it did
     pub stopped: Option<String>,
-    /// Rows written to the points file and the glitch points file; a summary without them is
-    /// from an older prong and is refused
+    /// Rows written to the points file and the glitch points file. A summary without them is
+    /// refused, because a cut file could not be told from a short one.
     #[serde(default)]
     pub rows_written: Option<RowCounts>,
 }

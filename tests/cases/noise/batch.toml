@@ -1,7 +1,9 @@
 # One batch cut from studies/ci.toml for the jobs-file tests: BUFx4_ASAP7_75t_R pin A at tt_hot.
 # The space is cut to 5 skews, VDD at 0.9 and 1.0 and ground at 0, with 6 sample points, 4 glitch
-# points and no supply-only search, so that the batch runs in a few minutes on one worker. With
-# CI's factors and a 6-point sample it ran 1,215 transients in 814 s. The pass limit is CI's.
+# points and no supply-only search, so that the batch runs in a few minutes on one worker (seen:
+# 207 transients in 145 s). With CI's factors and 6 glitch points the same batch ran 1,215
+# transients in 814 s (seen), because its searches took up to 10 passes from the small sample.
+# The pass limit is CI's.
 name = "batch"
 
 [circuit]

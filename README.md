@@ -209,6 +209,8 @@ The report step refuses a batch whose files are missing or cut short. Each summa
 
 The binary and the project folder must be at the same paths on every machine that runs a line, and `PDK_ROOT` and `FLOW_HOME` must be set there as for a whole run. `--jobs-file` cannot be given with `--report-only` or `--batch-only`, and `--batch-only` cannot be given with `--report-only` or `--report`.
 
+At commit 177879a, `parallel -j 2` ran the two lines of a copy of `tests/cases/noise/batch.toml` at `tt_hot` and `tt_cold` in 2 min 40 s on this machine, and `--report-only` then wrote the report. No Slurm is installed here, so the job array has not been run. Its line was run by hand with `SLURM_ARRAY_TASK_ID=2` set, and it wrote the same rows to the points file as the run under parallel.
+
 ## Wire parasitics
 
 `prong spef` writes SPEF (IEEE 1481) for a chain of cells, for OpenSTA's `read_spef`. You give it one module of gate-level Verilog and a wire file, and it writes each wired net as three pi segments, the same network as the coupled-path study.
