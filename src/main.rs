@@ -61,17 +61,20 @@ enum Command {
         project: PathBuf,
     },
     /// Run the coupled-path study: crosstalk, supply noise and ground bounce on victim arcs
-    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only")]
+    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/states.toml --states --report reports/noise\n  prong noise --study studies/states.toml --states --victims 'MAJx2_ASAP7_75t_R:B:(!A * C)' --corners tt_cold\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only")]
     Noise {
         /// Study file
         #[arg(long, default_value = "studies/coupled_paths.toml")]
         study: PathBuf,
-        /// Victim arcs as CELL:PIN, comma separated (default: the study file's)
+        /// Victim arcs as CELL:PIN or CELL:PIN:WHEN, comma separated (default: the study file's)
         #[arg(long, value_delimiter = ',')]
         victims: Option<Vec<String>>,
         /// Corners, comma separated (default: the study file's)
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
+        /// Study every sensitising state of each victim pin as an arc of its own, CELL:PIN:WHEN
+        #[arg(long)]
+        states: bool,
         /// Parallel ngspice runs (default: one per core)
         #[arg(long)]
         jobs: Option<usize>,
@@ -156,8 +159,8 @@ fn main() {
             };
             characterise(cells, corners, sample, mode, jobs, &project)
         }
-        Command::Noise { study, victims, corners, jobs, report, report_only, project } => {
-            prong::noise::run::noise(&project, &study, victims, corners, jobs, report, report_only)
+        Command::Noise { study, victims, corners, states, jobs, report, report_only, project } => {
+            prong::noise::run::noise(&project, &study, victims, corners, states, jobs, report, report_only)
         }
         Command::Spef { verilog, wires, output, rc } => spef(&verilog, &wires, &output, rc),
         Command::Pending { file, gates, test_log } => pending(&file, &gates, test_log.as_deref()),

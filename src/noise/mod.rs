@@ -7,6 +7,7 @@ pub mod points;
 pub mod report;
 pub mod run;
 pub mod search;
+pub mod states;
 pub mod study;
 pub mod sweep;
 

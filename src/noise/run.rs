@@ -1,6 +1,8 @@
 // The noise command
 
+use super::circuit;
 use super::document;
+use super::states;
 use super::study::{Study, VictimName};
 use super::sweep::{self, ArcResult, ArcSummary};
 use crate::characterise::{self, Kit};
@@ -9,19 +11,39 @@ use anyhow::{Context, Result, anyhow, bail};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-/// Check the victims and corners before any run: the cell, its pin and its buffer exist.
-pub fn resolve(kit: &Kit, study: &Study, project: &Project, victims: Option<Vec<String>>, corners: Option<Vec<String>>) -> Result<(Vec<VictimName>, Vec<Corner>)> {
+/// Check the victims and corners before any run: the cell, its pin, its state and its buffer
+/// exist. With `states`, each victim `CELL:PIN` stands for every sensitising state of its pin, and
+/// `victims` may name any of those states as `CELL:PIN:WHEN`.
+pub fn resolve(kit: &Kit, study: &Study, project: &Project, victims: Option<Vec<String>>, corners: Option<Vec<String>>, states: bool) -> Result<(Vec<VictimName>, Vec<Corner>)> {
+    let labels = |list: &[VictimName]| list.iter().map(VictimName::label).collect::<Vec<_>>().join(", ");
+
+    // the study file's own states, then each name asked for
+    for victim in &study.victims {
+        states::check_state(kit, victim).with_context(|| study.path.display().to_string())?;
+    }
+    let expanded = if states { states::expand(kit, &study.victims)? } else { study.victims.clone() };
     let victims = match victims {
-        None => study.victims.clone(),
+        None => expanded,
         Some(names) => {
-            let mut chosen = Vec::new();
+            let mut chosen: Vec<VictimName> = Vec::new();
             for name in names {
-                let victim = study
-                    .victims
-                    .iter()
-                    .find(|victim| victim.label() == name)
-                    .ok_or_else(|| anyhow!("victim {name} is not in {} (it has {})", study.path.display(), study.victims.iter().map(VictimName::label).collect::<Vec<_>>().join(", ")))?;
-                chosen.push(victim.clone());
+                let parsed = VictimName::parse(&name).ok_or_else(|| anyhow!("victim '{name}' is not CELL:PIN or CELL:PIN:WHEN"))?;
+                states::check_state(kit, &parsed)?;
+                let picked = if states {
+                    let wanted = states::states_of(kit, &parsed)?;
+                    if let Some(missing) = wanted.iter().find(|victim| !expanded.contains(victim)) {
+                        bail!("victim {} is not among the arcs that {} runs with --states ({})", missing.label(), study.path.display(), labels(&expanded));
+                    }
+                    wanted
+                } else {
+                    let victim = study.victims.iter().find(|victim| victim.label() == name).ok_or_else(|| anyhow!("victim {name} is not in {} (it has {})", study.path.display(), labels(&study.victims)))?;
+                    vec![victim.clone()]
+                };
+                for victim in picked {
+                    if !chosen.contains(&victim) {
+                        chosen.push(victim);
+                    }
+                }
             }
             chosen
         }
@@ -48,12 +70,19 @@ pub fn resolve(kit: &Kit, study: &Study, project: &Project, victims: Option<Vec<
     Ok((victims, chosen_corners))
 }
 
-pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corners: Option<Vec<String>>, jobs: Option<usize>, report: Option<PathBuf>, report_only: bool) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corners: Option<Vec<String>>, states: bool, jobs: Option<usize>, report: Option<PathBuf>, report_only: bool) -> Result<()> {
     let project = Project::read(root)?;
     let kit = Kit::from_env()?;
     let study_path = if study_path.is_absolute() { study_path.to_path_buf() } else { root.join(study_path) };
     let study = Study::read(&study_path)?;
-    let (victims, corners) = resolve(&kit, &study, &project, victims, corners)?;
+    let study = if states { states::expand_study(&kit, &study)? } else { study };
+    let (victims, corners) = resolve(&kit, &study, &project, victims, corners, states)?;
+
+    // the library tables that the states section will read
+    let wire = circuit::read_layer_rc(&kit.flow_home.join("platforms/asap7/setRC.tcl"), &study.wire_layer)?;
+    states::check_records(&project.root, &study, &wire, &victims, &corners)?;
+
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     if jobs == 0 {
         bail!("--jobs must be at least 1");
@@ -93,7 +122,8 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
         }
     }
     let wall = if report_only { None } else { Some(started.elapsed().as_secs_f64()) };
-    let written = document::write_report(&report_dir, &study, &arcs, &made_by, wall)?;
+    let pins = states::compare(&study, &arcs, &wire, &mut |corner, cell| states::read_record(&project.root, corner, cell))?;
+    let written = document::write_report(&report_dir, &study, &arcs, &made_by, wall, &pins)?;
     for path in &written {
         println!("{}", path.display());
     }
