@@ -171,10 +171,33 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 | `build/noise/NAME/VICTIM_CORNER.csv` | every delay point of the arc: part, factors, delay, change, crossings, solver rung, or the reason it failed |
 | `build/noise/NAME/VICTIM_CORNER_glitch.csv` | every glitch point: part, quiet level, aggressor edge, rails, the peaks at the receiver input and output in mV and %, solver rung, or the reason it failed |
 | `build/noise/NAME/VICTIM_CORNER.json` | the arc's calibration, searches and rail checks |
-| `REPORT/NAME.md` | the study's report: the worst delay changes and largest glitches of each arc with their causes, crosstalk alone at zero skew, the findings of the reference judged on each arc, failed points and faults |
+| `REPORT/NAME.md` | the study's report: the worst delay changes and largest glitches of each arc with their causes, the side states of each pin studied in several, crosstalk alone at zero skew, the findings of the reference judged on each arc, failed points and faults |
 | `REPORT/NAME_VICTIM_CORNER.svg`, `.txt` | histograms of the sample's delay change for each victim edge and of the glitch sample's peak at the receiver input for each level, as a figure and as text tables |
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
+
+### Every side state
+
+With `--states`, each victim `CELL:PIN` whose pin has several sensitising states becomes one study arc per state, labelled `CELL:PIN:WHEN` with the `when` as the Liberty writes it, in the order that `prong arcs` lists the states. AOI22xp33 has three states a pin, and MAJx2 and XOR2xp5 have two. A victim already written `CELL:PIN:WHEN` keeps its one state, and a pin with one state (NAND3xp33, BUFx4) is studied in that state. With `--states`, `--victims` may also name a single state of a study pin, so that one line of a job list can run one batch.
+
+```
+./target/release/prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8
+./target/release/prong noise --study studies/states.toml --states --report reports/noise
+./target/release/prong noise --study studies/states.toml --states --victims 'MAJx2_ASAP7_75t_R:B:(!A * C)' --corners tt_cold
+```
+
+Every name is checked before any run. A `when` that is not a sensitising state of its pin is refused with the cell, the pin and the pin's states, whether it comes from the study file or from `--victims`, and with or without `--states`. The message gives the cause: a condition that holds where the output does not follow the pin (`MAJx2_ASAP7_75t_R:B:(A * C)`), one that holds in several states or in none, a state written another way than the Liberty writes it, or text that is no condition over the side inputs.
+
+When the report holds two or more states of one pin, it has a section "Side states". For each pin, temperature and victim edge it gives each state's worst slowdown and worst speedup, and says whether the state that the group without `when` carries is also the state with the worst slowdown, and whether it is the state with the worst speedup. The state carried is read from PRONG's own library at the study's corner, at the table point nearest the study's load and input slew. The victim wire's edge is the driver's output edge, so a rising victim is judged on `cell_rise` and a falling one on `cell_fall`. Each edge is judged on its own, because the slowest state can differ between the edges (XOR2xp5_R pin A at -40 C: !B is slower rising, B slower falling).
+
+| Figure | Source |
+|---|---|
+| library tables | `build/runs/CORNER/CELL/model.json`, written by `prong characterise --cells CELL --corners CORNER --session-only` |
+| load on the victim driver | wire length times the per-micron C of `setRC.tcl`, plus the four coupling capacitors counted to ground, plus the receiver's input pin capacitance (BUFx4 of the flavour, the larger of rise and fall, from its own record at the corner) |
+| slew | `input_slew_ps` of the study file |
+| table point | the nearest index on each axis of the pin's own grid, the lower one at an exact midpoint |
+
+The records are read before any run, so a missing one stops `prong noise` at once with its path and the command that makes it. A state that was not studied, or whose search is unfinished, gets no verdict, and the section says why.
 
 | Study file | Arcs | Report |
 |---|---|---|
@@ -182,8 +205,9 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 | `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search and the skew past the span were built |
 | `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search was built |
 | `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
+| `studies/states.toml` | AOI22xp33_ASAP7_75t_R pin A1 and MAJx2_ASAP7_75t_R pin B in every state with `--states` (5 study arcs, 10 batches), with the glitch runs | `reports/noise/states.md`, not run yet |
 
-Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours and `--states` are not built yet and stand in `signoff/pending`.
+Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours are not built yet, and `studies/states.toml` has not run. Both stand in `signoff/pending`.
 
 ## Wire parasitics
 
