@@ -176,6 +176,16 @@ The study delay runs from the victim input's 50 % crossing to the last crossing 
 
 `--report-only` writes the report again from the files in `build/noise/NAME/` without running ngspice. You can rerun a deck by hand in a worker's run folder with `ngspice -b coupled_paths.sp`.
 
+| Study file | Arcs | Report |
+|---|---|---|
+| `studies/arcs_r.toml` | the 19 pin arcs of the R flavour, XOR2xp5 in both states of each pin (21 study arcs), with the glitch runs, and the supply-only search for BUFx4 alone | `reports/noise/arcs_r.md` |
+| `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search and the skew past the span were built |
+| `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search was built |
+| `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
+| `studies/states.toml` | AOI22xp33_ASAP7_75t_R pin A1 and MAJx2_ASAP7_75t_R pin B in every state with `--states` (5 study arcs, 10 batches), with the glitch runs | `reports/noise/states.md`, not run yet |
+
+Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours are not built yet, and `studies/states.toml` has not run. Both stand in `signoff/pending`.
+
 ### Every side state
 
 With `--states`, each victim `CELL:PIN` whose pin has several sensitising states becomes one study arc per state, labelled `CELL:PIN:WHEN` with the `when` as the Liberty writes it, in the order that `prong arcs` lists the states. AOI22xp33 has three states a pin, and MAJx2 and XOR2xp5 have two. A victim already written `CELL:PIN:WHEN` keeps its one state, and a pin with one state (NAND3xp33, BUFx4) is studied in that state. With `--states`, `--victims` may also name a single state of a study pin, so that one line of a job list can run one batch.
@@ -188,7 +198,7 @@ With `--states`, each victim `CELL:PIN` whose pin has several sensitising states
 
 Every name is checked before any run. A `when` that is not a sensitising state of its pin is refused with the cell, the pin and the pin's states, whether it comes from the study file or from `--victims`, and with or without `--states`. The message gives the cause: a condition that holds where the output does not follow the pin (`MAJx2_ASAP7_75t_R:B:(A * C)`), one that holds in several states or in none, a state written another way than the Liberty writes it, or text that is no condition over the side inputs.
 
-When the report holds two or more states of one pin, it has a section "Side states". For each pin, temperature and victim edge it gives each state's worst slowdown and worst speedup, and says whether the state that the group without `when` carries is also the state with the worst slowdown, and whether it is the state with the worst speedup. The state carried is read from PRONG's own library at the study's corner, at the table point nearest the study's load and input slew. The victim wire's edge is the driver's output edge, so a rising victim is judged on `cell_rise` and a falling one on `cell_fall`. Each edge is judged on its own, because the slowest state can differ between the edges (XOR2xp5_R pin A at -40 C: !B is slower rising, B slower falling).
+When the report holds two or more states of one pin, it has a section "Side states". For each pin, temperature and victim edge it gives each state's worst slowdown and worst speedup, and says whether the state that the group without `when` carries is also the state with the worst slowdown, and whether it is the state with the worst speedup. The state carried is read from PRONG's own library at the study's corner, at the table point nearest the study's load and input slew. The victim wire's edge is the driver's output edge, so a rising victim is judged on `cell_rise` and a falling one on `cell_fall`. Each edge is judged on its own, because the slowest state can differ between the edges. In PRONG's own tables at 20 ps and 5.76 fF, MAJx2_ASAP7_75t_R pin B at 125 C is slowest in (!A * C) rising (43.31 ps against 41.14 ps) and in (A * !C) falling (46.87 ps against 45.72 ps), from `prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 2` at commit 4d532f7.
 
 | Figure | Source |
 |---|---|
@@ -197,17 +207,7 @@ When the report holds two or more states of one pin, it has a section "Side stat
 | slew | `input_slew_ps` of the study file |
 | table point | the nearest index on each axis of the pin's own grid, the lower one at an exact midpoint |
 
-The records are read before any run, so a missing one stops `prong noise` at once with its path and the command that makes it. A state that was not studied, or whose search is unfinished, gets no verdict, and the section says why.
-
-| Study file | Arcs | Report |
-|---|---|---|
-| `studies/arcs_r.toml` | the 19 pin arcs of the R flavour, XOR2xp5 in both states of each pin (21 study arcs), with the glitch runs, and the supply-only search for BUFx4 alone | `reports/noise/arcs_r.md` |
-| `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search and the skew past the span were built |
-| `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search was built |
-| `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
-| `studies/states.toml` | AOI22xp33_ASAP7_75t_R pin A1 and MAJx2_ASAP7_75t_R pin B in every state with `--states` (5 study arcs, 10 batches), with the glitch runs | `reports/noise/states.md`, not run yet |
-
-Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours are not built yet, and `studies/states.toml` has not run. Both stand in `signoff/pending`.
+The records are read before any run whenever two or more victims share a pin, as they do without `--states` for XOR2xp5 in `studies/arcs_r.toml`, so a missing one stops `prong noise` at once with its path and the command that makes it. A state that was not studied, or whose search is unfinished, gets no verdict, and the section says why.
 
 ## Wire parasitics
 
