@@ -212,7 +212,7 @@ fn slowest_in_record(record: &Record, pin: &str, edge: Edge, slew_ps: f64, load_
 }
 
 #[test]
-#[ignore = "end to end, 15 minutes on 2 cores: the records of MAJx2_ASAP7_75t_R and BUFx4_ASAP7_75t_R at tt_hot, then both states of pin B"]
+#[ignore = "end to end, about 16 minutes on 2 cores (934 s seen): the records of MAJx2_ASAP7_75t_R and BUFx4_ASAP7_75t_R at tt_hot, then both states of pin B"]
 fn majx2_b_in_both_states_end_to_end() -> Result<()> {
     let started = Instant::now();
     let folder = project_folder("states_end_to_end")?;
