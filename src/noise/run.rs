@@ -1,6 +1,8 @@
 // The noise command
 
+use super::circuit;
 use super::document;
+use super::states;
 use super::study::{Study, VictimName};
 use super::sweep::{self, ArcResult, ArcSummary};
 use super::worst;
@@ -10,19 +12,39 @@ use anyhow::{Context, Result, anyhow, bail};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-/// Check the victims and corners before any run: the cell, its pin and its buffer exist.
-pub fn resolve(kit: &Kit, study: &Study, project: &Project, victims: Option<Vec<String>>, corners: Option<Vec<String>>) -> Result<(Vec<VictimName>, Vec<Corner>)> {
+/// Check the victims and corners before any run: the cell, its pin, its state and its buffer
+/// exist. With `states`, each victim `CELL:PIN` stands for every sensitising state of its pin, and
+/// `victims` may name any of those states as `CELL:PIN:WHEN`.
+pub fn resolve(kit: &Kit, study: &Study, project: &Project, victims: Option<Vec<String>>, corners: Option<Vec<String>>, states: bool) -> Result<(Vec<VictimName>, Vec<Corner>)> {
+    let labels = |list: &[VictimName]| list.iter().map(VictimName::label).collect::<Vec<_>>().join(", ");
+
+    // the study file's own states, then each name asked for
+    for victim in &study.victims {
+        states::check_state(kit, victim).with_context(|| study.path.display().to_string())?;
+    }
+    let expanded = if states { states::expand(kit, &study.victims)? } else { study.victims.clone() };
     let victims = match victims {
-        None => study.victims.clone(),
+        None => expanded,
         Some(names) => {
-            let mut chosen = Vec::new();
+            let mut chosen: Vec<VictimName> = Vec::new();
             for name in names {
-                let victim = study
-                    .victims
-                    .iter()
-                    .find(|victim| victim.label() == name)
-                    .ok_or_else(|| anyhow!("victim {name} is not in {} (it has {})", study.path.display(), study.victims.iter().map(VictimName::label).collect::<Vec<_>>().join(", ")))?;
-                chosen.push(victim.clone());
+                let parsed = VictimName::parse(&name).ok_or_else(|| anyhow!("victim '{name}' is not CELL:PIN or CELL:PIN:WHEN"))?;
+                states::check_state(kit, &parsed)?;
+                let picked = if states {
+                    let wanted = states::states_of(kit, &parsed)?;
+                    if let Some(missing) = wanted.iter().find(|victim| !expanded.contains(victim)) {
+                        bail!("victim {} is not among the arcs that {} runs with --states ({})", missing.label(), study.path.display(), labels(&expanded));
+                    }
+                    wanted
+                } else {
+                    let victim = study.victims.iter().find(|victim| victim.label() == name).ok_or_else(|| anyhow!("victim {name} is not in {} (it has {})", study.path.display(), labels(&study.victims)))?;
+                    vec![victim.clone()]
+                };
+                for victim in picked {
+                    if !chosen.contains(&victim) {
+                        chosen.push(victim);
+                    }
+                }
             }
             chosen
         }
@@ -67,15 +89,25 @@ struct Selection {
     victims: Option<Vec<String>>,
     corners: Option<Vec<String>>,
     report: Option<PathBuf>,
+    states: bool,
 }
 
-pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corners: Option<Vec<String>>, jobs: Option<usize>, report: Option<PathBuf>, mode: Mode) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corners: Option<Vec<String>>, states: bool, jobs: Option<usize>, report: Option<PathBuf>, mode: Mode) -> Result<()> {
     let project = Project::read(root)?;
     let kit = Kit::from_env()?;
     let study_path = if study_path.is_absolute() { study_path.to_path_buf() } else { root.join(study_path) };
     let study = Study::read(&study_path)?;
-    let selection = Selection { victims: victims.clone(), corners: corners.clone(), report: report.clone() };
-    let (victims, corners) = resolve(&kit, &study, &project, victims, corners)?;
+    let selection = Selection { victims: victims.clone(), corners: corners.clone(), report: report.clone(), states };
+    let study = if states { states::expand_study(&kit, &study)? } else { study };
+    let (victims, corners) = resolve(&kit, &study, &project, victims, corners, states)?;
+
+    // the library tables that the states section of the report will read, before any run
+    let wire = circuit::read_layer_rc(&kit.flow_home.join("platforms/asap7/setRC.tcl"), &study.wire_layer)?;
+    if mode != Mode::BatchOnly {
+        states::check_records(&project.root, &study, &wire, &victims, &corners)?;
+    }
+
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     if jobs == 0 {
         bail!("--jobs must be at least 1");
@@ -134,7 +166,8 @@ pub fn noise(root: &Path, study_path: &Path, victims: Option<Vec<String>>, corne
         bail!("{} of {} batch(es) of study {} cannot be read; no report is written", unreadable.len(), victims.len() * corners.len(), study.name);
     }
     let wall = if mode == Mode::ReportOnly { None } else { Some(started.elapsed().as_secs_f64()) };
-    let mut written = document::write_report(&report_dir, &study, &arcs, &made_by, wall)?;
+    let pins = states::compare(&study, &arcs, &wire, &mut |corner, cell| states::read_record(&project.root, corner, cell))?;
+    let mut written = document::write_report(&report_dir, &study, &arcs, &made_by, wall, &pins)?;
     written.push(worst::write_study_worst(&report_dir, &study, &arcs, &made_by)?);
     for path in &written {
         println!("{}", path.display());
@@ -164,17 +197,18 @@ fn verdict(study: &Study, summaries: &[ArcSummary], started: Instant) -> Result<
 }
 
 /// One line of a jobs file: the batch of a victim at a corner, runnable by `sh` from any folder.
-pub fn batch_line(root: &Path, program: &Path, study: &Path, victim: &str, corner: &str) -> Result<String> {
+pub fn batch_line(root: &Path, program: &Path, study: &Path, victim: &str, corner: &str, states: bool) -> Result<String> {
     let text = |path: &Path| path.to_str().map(characterise::shell_word).with_context(|| format!("{} is not UTF-8, so it cannot go in a jobs file", path.display()));
     // refuse a comma here, because --victims would split the label there
     if victim.contains(',') {
         bail!("victim {victim} holds a comma, which --victims would take as two victims");
     }
     Ok(format!(
-        "cd {} && {} noise --study {} --victims {} --corners {} --jobs 1 --batch-only",
+        "cd {} && {} noise --study {}{} --victims {} --corners {} --jobs 1 --batch-only",
         text(root)?,
         text(program)?,
         text(study)?,
+        if states { " --states" } else { "" },
         characterise::shell_word(victim),
         characterise::shell_word(corner)
     ))
@@ -192,7 +226,7 @@ fn jobs_file(path: &Path, root: &Path, study_path: &Path, victims: &[VictimName]
     let mut text = String::new();
     for victim in victims {
         for corner in corners {
-            text.push_str(&batch_line(&root, &program, &study, &victim.label(), &corner.name)?);
+            text.push_str(&batch_line(&root, &program, &study, &victim.label(), &corner.name, selection.states)?);
             text.push('\n');
         }
     }
@@ -204,6 +238,9 @@ fn jobs_file(path: &Path, root: &Path, study_path: &Path, victims: &[VictimName]
     // repeat the selection in the report line
     let word = |path: &Path| characterise::shell_word(&path.to_string_lossy());
     let mut report = vec![word(&program), "noise".to_string(), "--study".to_string(), word(&study)];
+    if selection.states {
+        report.push("--states".to_string());
+    }
     if let Some(victims) = &selection.victims {
         report.extend(["--victims".to_string(), characterise::shell_word(&victims.join(","))]);
     }
@@ -236,7 +273,7 @@ mod tests {
         std::process::Command::new("chmod").arg("+x").arg(&program).status().unwrap();
 
         for victim in ["BUFx4_ASAP7_75t_R:A", "XOR2xp5_ASAP7_75t_R:A:!B", "AOI22xp33_ASAP7_75t_R:A1:(A2 * !B1 * B2)", "X:A:it's $HOME `id`"] {
-            let line = batch_line(&root, &program, Path::new("studies/arcs r.toml"), victim, "tt_hot").unwrap();
+            let line = batch_line(&root, &program, Path::new("studies/arcs r.toml"), victim, "tt_hot", false).unwrap();
             eprintln!("{line}");
             let out = std::process::Command::new("sh").arg("-c").arg(format!("{line} && pwd")).current_dir("/").output().unwrap();
             assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
@@ -246,7 +283,11 @@ mod tests {
         }
 
         // refuse a label that --victims would split
-        let error = batch_line(&root, &program, Path::new("studies/ci.toml"), "X:A:B,C", "tt_hot").unwrap_err().to_string();
+        let error = batch_line(&root, &program, Path::new("studies/ci.toml"), "X:A:B,C", "tt_hot", false).unwrap_err().to_string();
+
+        // a states line asks for the states again, so that its label is accepted
+        let line = batch_line(&root, &program, Path::new("studies/states.toml"), "MAJx2_ASAP7_75t_R:B:(!A * C)", "tt_cold", true).unwrap();
+        assert!(line.contains(" noise --study studies/states.toml --states --victims 'MAJx2_ASAP7_75t_R:B:(!A * C)' --corners tt_cold --jobs 1 --batch-only"), "{line}");
         assert!(error.contains("victim X:A:B,C holds a comma"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
