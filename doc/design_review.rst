@@ -206,8 +206,8 @@ These findings were made on the timed paths, the per-edge search, the skew past 
    * - TR3
      - Skew moves past the span broke the settle rule. On NAND3xp33_R at 125 C the first step past -139 ps starts the aggressor at 15 to 34 ps, before the 50 ps settle, so every such neighbour is refused and the arc ends unfinished.
      - medium
-     - The skews run to twice the span in steps of the span's own size. The nominal runs and the sample keep to the span, and a search steps one skew further out only from a point at an end of the span or past it. The victim edge is placed from twice the span, so the earliest aggressor edge still starts after the settle.
-     - ``src/noise/search.rs::skew_moves_go_past_the_span_only_from_its_ends`` and ``a_worst_at_the_end_of_the_span_is_bracketed`` (a worst past the span, one inside that never moves on, and the limit at twice the span). ``noise::a_worst_past_the_span_of_nand3_is_bracketed_after_the_settle`` places every point that a search walking to twice the span asks for on NAND3xp33_R pin A at ``tt_hot`` (victim edge at 314.8 ps) and checks that each starts after the settle. ``noise::skew_ends_of_an_xp33_victim_start_after_the_settle`` does the same for all 17 skews of an xp33 victim.
+     - The skews run to twice the span in steps of the span's own size. The nominal runs and the sample keep to the span, and a search steps one skew further out only from a point at an end of the span or past it. Since each point has its own window (MR8), the earlier of its two edges starts at the settle and the other follows at the skew, so no edge starts before the settle at any skew. The placement from twice the span that every point once shared is kept as the check of the own window.
+     - ``src/noise/search.rs::skew_moves_go_past_the_span_only_from_its_ends`` and ``a_worst_at_the_end_of_the_span_is_bracketed`` (a worst past the span, one inside that never moves on, and the limit at twice the span). ``noise::a_worst_past_the_span_of_nand3_is_bracketed_after_the_settle`` places every point that a search walking to twice the span asks for on NAND3xp33_R pin A at ``tt_hot`` and checks that each starts after the settle. ``noise::skew_ends_of_an_xp33_victim_start_after_the_settle`` does the same for all 17 skews of an xp33 victim.
    * - TR4
      - The accuracy guard meets ``asap7:arcs:MAJx2_ASAP7_75t_R/tt_cold/run``, a true 'tool:' row that the project cannot clear, so every landing would fail, and a ``prong:`` key that no row uses would never act.
      - high

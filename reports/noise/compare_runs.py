@@ -156,6 +156,7 @@ def main():
         fail(f"{arguments.worst} has no row for {missing[0]} and {len(missing) - 1} more")
 
     agree, differ = 0, []
+    largest = {"ps": 0.0, "mV": 0.0}
     for key in sorted(old):
         before, after = old[key], new[key]
         if after["value"] is None:
@@ -165,6 +166,7 @@ def main():
         shown = round(after["value"], 2 if before["unit"] == "ps" else 1)
         if abs(shown - before["value"]) <= limit + 1e-9:
             agree += 1
+            largest[before["unit"]] = max(largest[before["unit"]], abs(shown - before["value"]))
             continue
         again = measured_at(arguments.points, key, before)
         objective = key[4]
@@ -179,6 +181,8 @@ def main():
 
     lines = [f"# {arguments.title}", "", f"Written by `python3 {' '.join(sys.argv)}`. Do not edit; run the command again.", ""]
     lines.append(f"Of {len(old)} worst cases in the earlier report, {agree} agree within {DELAY_LIMIT_PS} ps or {GLITCH_LIMIT_MV} mV and {len(differ)} differ. The earlier figures are as that report prints them (0.01 ps, 0.1 mV).")
+    lines.append("")
+    lines.append(f"Among those that agree, the largest difference is {largest['ps']:.2f} ps and {largest['mV']:.1f} mV, each taken at the earlier report's decimals.")
     lines.append("")
     if differ:
         lines += ["| Victim | Corner | Case | Earlier | Earlier point | Later | Later point | Later run at the earlier point | Why |", "|---|---|---|---|---|---|---|---|---|"]
