@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, and a review of the timed paths five more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
+The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, a review of the timed paths five more, and a review of the study window, job list and states three more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
 
 Tests are named as ``FILE::TEST`` under ``tests/`` or ``src/``. You run all of them with ``cargo test --release --locked``.
 
@@ -218,6 +218,36 @@ These findings were made on the timed paths, the per-edge search, the skew past 
      - low
      - The path decks run on PRONG's step rule, a tenth of the smallest slew that OpenSTA reports on the path and at most 2 ps, with one path checked at half the step. The study counts are corrected in the plan. ``studies/arcs_r.toml`` holds the 21 study arcs of the R flavour (XOR2xp5 in both states of each pin), 42 batches at two temperatures.
      - ``paths::half_the_step_moves_the_path_delay_by_less_than_half_a_percent`` (the pair path at ``tt``: 0.0016 % rising and 0.0052 % falling). CI's timed paths step time in ``reports/budget.md``. The study of the R flavour in ``reports/noise/arcs_r.md`` and ``reports/budget.md``: 42 batches, 44,672 transients in 7,992 s of arc time on 6 and 7 workers, 887 to 1,960 transients an arc.
+
+Review of the study window, the job list and the states
+-------------------------------------------------------
+
+These findings were made on the window of each study point, the job list for a farm, the study of every state and CI's worker count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - MR8
+     - A window whose stop time took the largest slowdown met so far would follow the order in which workers finish, so a batch run with ``--jobs 8`` and with ``--jobs 1`` would run different windows, reruns and counts.
+     - medium
+     - Each point runs in its own window. The earlier of its two input edges starts at the settle and the other follows at the skew. The transient stops after the later edge by the slower nominal path delay, the largest slowdown of every point measured before the point's stage began, and a margin of the whole input edge and twice the slower receiver output tail of the calibration. The stages run in a fixed order, so the bound does not depend on the workers. A point whose receiver output (or, for a glitch point, whose victim wire) lies more than 2 % of its swing from its final level at the stop time measures nothing and runs again with its window doubled, then four times as long, and then has no value.
+     - ``src/noise/sweep.rs::window_follows_the_later_edge_and_the_slowdown_so_far``, ``an_unsettled_point_runs_again_with_its_window_doubled`` (2.1 % runs again, 1.9 % and 2 % do not, one unsettled at four times fails) and ``a_missing_or_garbled_gap_fails_and_a_failed_run_is_not_widened``. ``noise::a_point_gives_the_same_delay_in_its_own_window_and_at_the_fixed_placement`` (NAND2xp33_R pin A at ``tt_hot``, a rising and a falling victim on noisy rails, within 0.001 ps) and ``noise::a_short_window_runs_again_and_one_unsettled_at_four_times_fails``. CI's step "study cut, 8 and 1 workers" (``tests/ci/study_workers.sh``). Four batches of ``studies/arcs_r.toml`` run with ``--jobs 8`` wrote the same points files as with ``--jobs 1`` (``reports/budget.md``).
+   * - MR9
+     - ``nproc`` ignores a container's CPU quota, so a runner with 2 CPUs on a large host would start one ngspice per host thread.
+     - low
+     - ``.ci/run`` works out its worker count once, as the smaller of ``nproc`` and the CPU quota of its own cgroup and each parent (cgroup v2 ``cpu.max`` and v1 ``cpu.cfs_quota_us``, rounded up), prints it, and gives it to the tests, the sample's characterisation, the study cut and the timed paths.
+     - CI's step "cpu limit self-test" (``.ci/cores_test`` on the made-up cgroup files of ``tests/cases/cores/``). CI's step times on 2 cores in ``reports/budget.md``.
+   * - MR10
+     - The study of every state judged one slowest state for both edges, but the group without ``when`` takes the slowest state per edge and point. The nominal path of XOR2xp5_R pin A at -40 C is slower in state !B on the rising edge (127.24 ps against 119.08 ps) and in state B on the falling edge (104.83 ps against 91.99 ps).
+     - low
+     - ``prong noise --states`` studies each sensitising state of a pin as its own arc. Where a report holds two or more states of one pin, its section "Side states" names, for each temperature and victim edge, the state that the group without ``when`` of PRONG's own library carries at the table point nearest the study's load and input slew, and says whether that state is also the one with the worst slowdown and the one with the worst speedup. A state that does not sensitise its pin is refused before any run.
+     - ``src/noise/states.rs::carried_state_is_the_slowest_of_each_edge_in_either_order``, ``worst_state_in_either_order``, ``nearest_index_either_side_of_a_midpoint``, ``comparison_judges_each_edge_against_the_record`` and ``a_named_state_is_found_or_refused_by_cause``. ``states::one_state_pins_study_exactly_that_state`` and ``states_that_do_not_sensitise_are_refused_before_any_run``. The section in ``reports/noise/arcs_r.md`` (XOR2xp5_R pins A and B) and ``reports/noise/states.md``.
 
 Found while testing
 -------------------

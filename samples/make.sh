@@ -24,7 +24,8 @@ specification = "$root/signoff/asap7.limits.toml"
 grids = "$root/grids/asap7.toml"
 TOML
 echo "samples: collecting $cell at $corners"
-(cd "$scratch" && "$root/target/release/prong" characterise --project . --collect)
+# run prong from PATH, so that the header of each library names no folder of this machine
+(cd "$scratch" && PATH="$root/target/release:$PATH" prong characterise --project . --collect)
 
 # copy each corner's library beside this script
 for corner in $(echo "$corners" | tr -d '[]",'); do

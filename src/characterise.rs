@@ -1167,7 +1167,7 @@ mod tests {
             let out = std::process::Command::new("sh").arg("-c").arg(format!("printf %s {}", shell_word(word))).output().unwrap();
             assert_eq!(String::from_utf8(out.stdout).unwrap(), word, "{}", shell_word(word));
         }
-        assert_eq!(shell_word("/work/tgt/release/prong"), "/work/tgt/release/prong");
+        assert_eq!(shell_word("/srv/prong/target/release/prong"), "/srv/prong/target/release/prong");
         assert_eq!(shell_word("it's"), "'it'\\''s'");
 
         // the line moves to the root and runs the program with the session's arguments

@@ -485,7 +485,7 @@ fn arcs_of_unknown_cell_fails_naming_it() -> Result<()> {
 
 #[test]
 fn arcs_without_kit_fails_naming_pdk_root() -> Result<()> {
-    let root = "/tmp/nokit";
+    let root = "/srv/prong/nokit";
     eprintln!("recognition: prong arcs with PDK_ROOT={root}");
     assert!(!Path::new(root).join("asap7/netlist").exists(), "{root}/asap7/netlist exists, so it is no missing kit");
     let output = prong(&["arcs", "INVx1_ASAP7_75t_R"], Some(root))?;

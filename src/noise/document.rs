@@ -1099,7 +1099,7 @@ mod tests {
 
     #[test]
     fn machine_paths_are_cut() {
-        let text = without_machine_paths("Written by `/work/main/target/release/prong noise --study studies/ci.toml --report /tmp/ci_report --x=/opt/y/` (PRONG 0.1.0)");
+        let text = without_machine_paths("Written by `/srv/prong/target/release/prong noise --study studies/ci.toml --report /srv/ci_report --x=/srv/y/` (PRONG 0.1.0)");
         println!("document: {text}");
         assert_eq!(text, "Written by `.../prong noise --study studies/ci.toml --report .../ci_report --x=.../y` (PRONG 0.1.0)");
     }
@@ -1115,7 +1115,7 @@ mod tests {
         unfinished.start.skew = 7;
         unfinished.end.skew = 7;
         arc.summary.searches = vec![past, unfinished];
-        arc.summary.made_by = "Written by `prong noise --study studies/ci.toml --report /tmp/somewhere` (PRONG 0.1.0, commit 1a2b3c)".into();
+        arc.summary.made_by = "Written by `prong noise --study studies/ci.toml --report /srv/somewhere` (PRONG 0.1.0, commit 1a2b3c)".into();
         arc.rows.push(Row { part: "sample".into(), point: point(Edge::Fall, Pattern::QuietLow, 8), outcome: Outcome::Failed { reason: "Transient op failed".into() } });
         arc.rows.push(Row { part: "sample".into(), point: point(Edge::Rise, Pattern::Same, 4), outcome: Outcome::Measured { delay_ps: 68.0, change_ps: -2.0, change_pct: -2.86, crossings: 2, rung: 1, reruns: 0 } });
 
@@ -1134,7 +1134,7 @@ mod tests {
         println!("document: run figures, worsts and causes");
         assert!(text.contains("rebuilt from the points files by `prong noise --report-only` (a test)"), "{text}");
         assert!(text.contains("The arcs were run by `prong noise --study studies/ci.toml --report .../somewhere` (PRONG 0.1.0, commit 1a2b3c)"), "{text}");
-        assert!(!text.contains("/tmp/") && !text.contains("/work/"));
+        assert!(!text.contains("/srv/"));
         assert!(text.contains("| BUFx4_ASAP7_75t_R:A | 125 C | (no side inputs) | 70.00 / 72.00 | +4.00 ps (+5.7 %) | not searched | not searched | -4.00 ps (no row in the points file), UNFINISHED |"), "{text}");
         assert!(text.contains("| 60.0 mV (8.57 %) | no value | 3.0 mV (0.43 %), not searched | no value |"), "{text}");
         assert!(text.contains("| receiver output | low | 3.0 mV (0.43 %) | fall | VDD 1 1 1 1 / ground 0 0 0 0 | not searched, largest measured |"), "{text}");

@@ -187,7 +187,7 @@ A glitch point stops after its aggressor edge by the slowest nominal path and th
 | `REPORT/NAME_VICTIM_CORNER.svg`, `.txt` | histograms of the sample's delay change for each victim edge and of the glitch sample's peak at the receiver input for each level, as a figure and as text tables |
 | `REPORT/NAME_worst.csv` | the worst point of every search, one row a case |
 
-The worst-points file holds one row for each arc, temperature, victim edge and objective of the delay searches, and for each quiet level and receiver node of the glitch searches. Where a case has several search runs (more than one start), its row takes the worst end, as the report does. The first line names the command and commit that wrote the file. It is written with the report, also by `--report-only`, and is committed with the report in `reports/noise/`, because the summary across flavours and CI's SDF step read it. The committed `arcs_r.md` was written before this file existed, so `arcs_r_worst.csv` will appear when that report is next rebuilt.
+The worst-points file holds one row for each arc, temperature, victim edge and objective of the delay searches, and for each quiet level and receiver node of the glitch searches. Where a case has several search runs (more than one start), its row takes the worst end, as the report does. The first line names the command and commit that wrote the file. It is written with the report, also by `--report-only`, and is committed with the report in `reports/noise/`, because the summary across flavours and CI's SDF step read it.
 
 | Column | Holds |
 |---|---|
@@ -209,13 +209,13 @@ A column that a row's kind does not use is empty, and a quiet pattern carries th
 
 | Study file | Arcs | Report |
 |---|---|---|
-| `studies/arcs_r.toml` | the 19 pin arcs of the R flavour, XOR2xp5 in both states of each pin (21 study arcs), with the glitch runs, and the supply-only search for BUFx4 alone | `reports/noise/arcs_r.md` |
-| `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search and the skew past the span were built |
-| `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search was built |
+| `studies/arcs_r.toml` | the 19 pin arcs of the R flavour, XOR2xp5 in both states of each pin (21 study arcs), with the glitch runs, and the supply-only search for BUFx4 alone | `reports/noise/arcs_r.md` and `arcs_r_worst.csv`, with `arcs_r_rerun.md`, which sets its worst cases against the run before each point had its own window |
+| `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search, the skew past the span and the window of each point were built |
+| `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search and the window of each point were built |
 | `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
-| `studies/states.toml` | AOI22xp33_ASAP7_75t_R pin A1 and MAJx2_ASAP7_75t_R pin B in every state with `--states` (5 study arcs, 10 batches), with the glitch runs | `reports/noise/states.md`, not run yet |
+| `studies/states.toml` | AOI22xp33_ASAP7_75t_R pin A1 and MAJx2_ASAP7_75t_R pin B in every state with `--states` (5 study arcs, 10 batches), with the glitch runs | `reports/noise/states.md` and `states_worst.csv` |
 
-Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours are not built yet, and `studies/states.toml` has not run. Both stand in `signoff/pending`.
+Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours have no study file yet, and they stand in `signoff/pending`.
 
 ### Every side state
 
@@ -262,7 +262,7 @@ The report step refuses a batch whose files are missing or cut short. Each summa
 
 The binary and the project folder must be at the same paths on every machine that runs a line, and `PDK_ROOT` and `FLOW_HOME` must be set there as for a whole run. `--jobs-file` cannot be given with `--report-only` or `--batch-only`, and `--batch-only` cannot be given with `--report-only` or `--report`.
 
-At commit 177879a, `parallel -j 2` ran the two lines of a copy of `tests/cases/noise/batch.toml` at `tt_hot` and `tt_cold` in 2 min 40 s on this machine, and `--report-only` then wrote the report. No Slurm is installed here, so the job array has not been run. Its line was run by hand with `SLURM_ARRAY_TASK_ID=2` set, and it wrote the same rows to the points file as the run under parallel.
+The whole of `studies/arcs_r.toml` ran this way at commit 983797b, 42 lines under `parallel -j 8` in 55 min 56 s on this machine (`reports/budget.md`), and `studies/states.toml` ran with `--states` the same way. No Slurm is installed here, so the job array has not been run. Its line was run by hand with `SLURM_ARRAY_TASK_ID=2` set, and it wrote the same rows to the points file as the run under parallel.
 
 ## Wire parasitics
 

@@ -107,6 +107,34 @@ The first run left 1 point of OAI21xp5_R pin A1 and 50 points of MAJx2_R pin B a
 
 The 42 batches ran 44,672 transients in 7,992 s of arc time, 0 points without a value and 1,621 measured on a retry. An arc took 887 to 1,960 transients and 103 to 469 s. The arcs at -40 C took 23,815 transients and 4,515 s, against 20,857 transients and 3,477 s at 125 C, because their retries and searches run longer (MAJx2_R pin C at -40 C ran 1,960 transients, 294 on a retry, in 467 s). A transient took 1.09 s of one worker in the first run and 1.25 s in the others, about four times the 0.28 s of the BUFx4 study: an xp33 victim's path is slower, and the victim edge placed from twice the span lengthens every transient. At 8 workers the study would take about 1.9 hours, against the plan's 50 minutes as expected and 1.8 hours at the count limits, although no search reached its pass limit.
 
+### With a window for each point
+
+Each point now runs in its own window (design review MR8), and the study ran again at commit 983797b through its job list:
+
+```
+prong noise --study studies/arcs_r.toml --jobs-file build/arcs_r_jobs.txt
+parallel -j 8 --joblog build/arcs_r_joblog.txt < build/arcs_r_jobs.txt
+prong noise --study studies/arcs_r.toml --report reports/noise --report-only
+```
+
+| Run | Commit | Batches | Transients | Longer windows | On a retry | Without a value | Sum of batch times (s) | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| the three runs above, one long window a batch | 2e468cd, 0dd8d34 | 42 | 44,672 | | 1,621 | 0 | 7,992 on 6 to 7 workers a batch | about 1.9 h on 8 workers, worked out from the arc times |
+| the job list under `parallel -j 8`, `--jobs 1` a batch | 983797b | 42 | 45,192 | 529 | 1,600 | 0 | 25,350 on 1 worker a batch | 55 min 56 s |
+
+A transient took 0.56 s of one worker, against 1.09 s to 1.25 s with one long window, while eight batches ran at once. For the first six minutes a test of another branch also held two cores. Every search finished. The 529 points that ran again with their window doubled were mostly glitch points of the xp33 victims, whose victim wire takes longer than the margin to come back within 2 % of its level after a large glitch (21 to 56 a batch of AOI22xp33_R, 436 of the 529 in all, and up to 8 delay points of the sample a batch, 93 in all). No point needed four times its window. Every worst and glitch peak of the run agrees with the report before within 0.01 ps and 0.0 mV at that report's decimals, so the searches took the same paths (`reports/noise/arcs_r_rerun.md`).
+
+Four of its batches then ran again one after another with `--jobs 8`, with nothing else on the machine, at commit e320295 (the same study code). Each wrote the same points file and glitch points file, comment lines aside, as in the job list.
+
+| Batch | Transients | `--jobs 1`, eight batches at once (s) | `--jobs 8`, alone (s) |
+|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R:A1 at -40 C | 983 | 771 | 74 |
+| AOI22xp33_ASAP7_75t_R:A1 at 125 C | 974 | 747 | 85 |
+| NAND3xp33_ASAP7_75t_R:A at -40 C | 965 | 427 | 71 |
+| NAND3xp33_ASAP7_75t_R:A at 125 C | 904 | 423 | 55 |
+
+On one machine of 8 cores the two ways cost about the same: the four batches took 285 s one after another with `--jobs 8`, and 296 s of the machine's time (their batch times over the 8 batches that ran at once) in the job list. A batch with `--jobs 8` leaves workers idle while a search round holds fewer points than workers, and eight single batches at once slow each other down. The job list pays off on a farm, where each batch has a machine or a core of its own.
+
 ## Timed paths
 
 A path at a corner costs one OpenSTA run, which reports both edges and writes both decks, and one ngspice transient an edge on PRONG's step rule (at most 2 ps), so under two seconds on one worker. At OpenSTA's own fixed 0.1 ps step the same transients would take 20 times as many time steps, a figure counted and not run.
@@ -121,7 +149,7 @@ The library's paths ran over the whole library built at commit a24e511 (`prong c
 
 ## CI
 
-Command: `env -i HOME=/tmp/emptyhome PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone, with `HOME` an empty folder. The verdict of the sign-off step was `SIGNOFF OPEN sample` in every run below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the runs at 4dc4f17 and 2ddb0b5. During the run at 14f7ff2 a study run held cores 2 to 7.
+Command: `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone, with `HOME` an empty folder. The verdict of the sign-off step was `SIGNOFF OPEN sample` in every run below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the runs at 4dc4f17 and 2ddb0b5. During the run at 14f7ff2 a study run held cores 2 to 7.
 
 | Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 | Time (s), commit ca14387 | Time (s), commit d88980f | Time (s), commit 7a61c3c |
 |---|---|---|---|---|---|---|
