@@ -584,3 +584,20 @@ fn a_short_window_runs_again_and_one_unsettled_at_four_times_fails() -> Result<(
     assert!(matches!(row.outcome, Outcome::Failed { .. }));
     Ok(())
 }
+
+#[test]
+#[ignore = "listed miss prong:miss:aoi22_state_cold_aggressor_singular in signoff/pending"]
+fn sample_points_of_every_aoi22_a1_state_converge_at_minus_40() -> Result<()> {
+    // the two sample points of studies/states.toml that failed every rung in its run at commit e320295
+    let study = Study::read(&project().join("studies/states.toml"))?;
+    let victim = VictimName { cell: "AOI22xp33_ASAP7_75t_R".into(), pin: "A1".into(), when: Some("(A2 * !B1 * !B2)".into()) };
+    let (circuit, engine, calibration) = calibrated_victim("states_cold_points", &study, &victim, "tt_cold")?;
+    let skew = |ps: f64| calibration.skews_ps.iter().position(|skew| (skew - ps).abs() < 0.05).with_context(|| format!("no skew of {ps} ps in {:?}", calibration.skews_ps));
+    let points = [
+        Point { edge: Edge::Rise, pattern: Pattern::Same, skew: skew(-60.0)?, vdd: [0, 2, 1, 2], ground: [1, 1, 0, 2] },
+        Point { edge: Edge::Rise, pattern: Pattern::Same, skew: skew(30.0)?, vdd: [0, 2, 1, 0], ground: [1, 0, 2, 0] },
+    ];
+    let values = changes(&study, &circuit, &engine, &calibration, &points)?;
+    println!("changes {values:?}");
+    Ok(())
+}

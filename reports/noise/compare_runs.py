@@ -14,6 +14,7 @@ other did not.
 import argparse
 import csv
 import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -147,6 +148,7 @@ def main():
     parser.add_argument("--points", required=True)
     parser.add_argument("--output", required=True)
     parser.add_argument("--title", required=True)
+    parser.add_argument("--note", default="", help="a paragraph on where the two runs come from")
     arguments = parser.parse_args()
 
     old = read_old(arguments.old)
@@ -179,7 +181,9 @@ def main():
             why = f"the later run measured the earlier worst point at {again:+.2f}"
         differ.append((key, before, after, again, why))
 
-    lines = [f"# {arguments.title}", "", f"Written by `python3 {' '.join(sys.argv)}`. Do not edit; run the command again.", ""]
+    lines = [f"# {arguments.title}", "", f"Written by `python3 {shlex.join(sys.argv)}`. Do not edit; run the command again.", ""]
+    if arguments.note:
+        lines += [arguments.note, ""]
     lines.append(f"Of {len(old)} worst cases in the earlier report, {agree} agree within {DELAY_LIMIT_PS} ps or {GLITCH_LIMIT_MV} mV and {len(differ)} differ. The earlier figures are as that report prints them (0.01 ps, 0.1 mV).")
     lines.append("")
     lines.append(f"Among those that agree, the largest difference is {largest['ps']:.2f} ps and {largest['mV']:.1f} mV, each taken at the earlier report's decimals.")

@@ -135,6 +135,10 @@ Four of its batches then ran again one after another with `--jobs 8`, with nothi
 
 On one machine of 8 cores the two ways cost about the same: the four batches took 285 s one after another with `--jobs 8`, and 296 s of the machine's time (their batch times over the 8 batches that ran at once) in the job list. A batch with `--jobs 8` leaves workers idle while a search round holds fewer points than workers, and eight single batches at once slow each other down. The job list pays off on a farm, where each batch has a machine or a core of its own.
 
+### Every state of two pins
+
+`studies/states.toml` runs AOI22xp33_ASAP7_75t_R pin A1 in its three states and MAJx2_ASAP7_75t_R pin B in its two, at `tt_cold` and `tt_hot`, with `--states`: 10 batches through the job list, `parallel -j 6` on cores 2 to 7 at commit e320295 while a CI run held cores 0 and 1. It took 24 min 22 s of wall time and 5,609 s of batch time for 10,808 transients (0.52 s a transient on one worker), with 187 points run again with a longer window, 447 on a retry and 2 without a value. The library records that its report reads, and that the report of `studies/arcs_r.toml` reads for XOR2xp5_R, came from `prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8` (8 sessions, 4,676 points, 1 min 47 s). An AOI22xp33 batch took 337 s to 464 s with six batches at once, against 741 s to 806 s with eight at once in the study of every R arc.
+
 ## Timed paths
 
 A path at a corner costs one OpenSTA run, which reports both edges and writes both decks, and one ngspice transient an edge on PRONG's step rule (at most 2 ps), so under two seconds on one worker. At OpenSTA's own fixed 0.1 ps step the same transients would take 20 times as many time steps, a figure counted and not run.

@@ -1,10 +1,10 @@
 # Coupled-path study `arcs_r`
 
-Written by `./target/release/prong noise --study studies/arcs_r.toml --report reports/noise --report-only` (PRONG 0.1.0, commit 7112df150adf). Do not edit; run the command again.
+Written by `./target/release/prong noise --study studies/arcs_r.toml --report reports/noise --report-only` (PRONG 0.1.0, commit b9312b0fd192). Do not edit; run the command again.
 
 ## Design
 
-Each victim arc drives a 20 um M2 wire of three pi segments into a BUFx4 receiver loaded with 10 fF. An aggressor path of the same form, driven by BUFx4, runs beside it with a 0.5 fF capacitor at each of the four wire nodes. Every gate has its own VDD and ground source, and the rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver and aggressor receiver. Each stage's VDD is 0.9, 1 or 1.1 times nominal, and its ground is 0, 0.05 or 0.1 times nominal VDD. Inputs are the driver waveform at 20 ps, and every transient runs with `.option noopiter klu abstol=1e-9`. A victim pin with side inputs is studied in the side state that the study file names, or else in the state with the slowest nominal path.
+Each victim arc drives a 20 um M2 wire of three pi segments into a BUFx4 receiver loaded with 10 fF. An aggressor path of the same form, driven by BUFx4, runs beside it with a 0.5 fF capacitor at each of the four wire nodes. Every gate has its own VDD and ground source, and the rails are listed for stages 1 to 4: victim driver, victim receiver, aggressor driver and aggressor receiver. Each stage's VDD is 0.9, 1 or 1.1 times nominal, and its ground is 0, 0.05 or 0.1 times nominal VDD. Inputs are the driver waveform at 20 ps, and every transient runs with `.option noopiter klu abstol=1e-9`. A victim pin with side inputs is studied in the side state that its label names (`CELL:PIN:WHEN`), or else in the state with the slowest nominal path. `prong noise --states` gives every sensitising state of a pin a label of its own.
 
 The delay runs from the victim input's 50 % crossing to the last crossing of the receiver output, in its final direction, at the middle of the receiver's own rails. A change is that delay less the nominal delay of the same edge (quiet-low aggressor, nominal rails), so a slowdown is positive. The reference writes a slowdown as a negative variation, so compare magnitudes.
 
@@ -12,7 +12,9 @@ Edges and patterns are those of the wires, and an input pattern is written as th
 
 For each arc and temperature, every pattern and skew of the span is run at nominal rails, followed by a sample of 200 points drawn with seed 20261220. Both stay inside the span. Then, for each objective (the worst slowdown and the worst speedup) and each victim edge, a search starts from the sample's worst point of that edge. A search never moves to the other edge. Each pass measures the neighbours of the current point, which differ from it in one factor (another pattern, another skew of the span, or one rail at another level), and moves to the worst of them. A point inside the span has 27 neighbours. Passes repeat until no neighbour is worse, at most 10 from each start.
 
-From an end of the span the skew may also step past it, one step at a time, up to twice the span. The victim edge starts at the same time in every run, late enough that an aggressor edge at minus twice the span still starts after the settle time. A worst past the span is marked as such. A worst still at twice the span is marked as at the search's limit, because a worse point may lie beyond it.
+From an end of the span the skew may also step past it, one step at a time, up to twice the span. A worst past the span is marked as such. A worst still at twice the span is marked as at the search's limit, because a worse point may lie beyond it.
+
+Each point runs in its own window. The earlier of its two input edges starts at the settle time (50 ps) and the other follows at the point's skew. The transient stops after the later edge by the slower nominal path delay, the largest slowdown measured in the stages before the point's own (none for the nominal runs, the nominal runs for the sample, and every stage so far for each search pass), and a margin of the whole input edge and twice the slower tail of the receiver output from its middle crossing to within 2 % of its rail. A glitch point stops after its aggressor edge by the slower nominal path delay and the margin. A delay point whose receiver output, or a glitch point whose victim wire, lies more than 2 % of its swing from its final level at the stop time runs again with its window doubled, and then four times as long, and one still unsettled then has no value.
 
 For the reference's case of supply noise alone, the same searches run again on `BUFx4_ASAP7_75t_R:A` with every ground at 0, starting from the worst points at nominal rails.
 
@@ -24,65 +26,166 @@ A search that reaches its pass limit or meets a neighbour without a value is unf
 
 ## Run
 
-This report was rebuilt from the points files by `./target/release/prong noise --study studies/arcs_r.toml --report reports/noise --report-only` (PRONG 0.1.0, commit 7112df150adf), so it has no wall time of its own.
+This report was rebuilt from the points files by `./target/release/prong noise --study studies/arcs_r.toml --report reports/noise --report-only` (PRONG 0.1.0, commit b9312b0fd192), so it has no wall time of its own.
 The arcs were run by these commands:
 
-- `./target/release/prong noise --study studies/arcs_r.toml --report reports/noise --jobs 6` (PRONG 0.1.0, commit 2e468cde11b6), 16 arc(s)
-- `./target/release/prong noise --study studies/arcs_r.toml --report build/report_part1 --jobs 7 --victims OAI21xp5_ASAP7_75t_R:A1,MAJx2_ASAP7_75t_R:B --corners tt_cold` (PRONG 0.1.0, commit 0dd8d34ab892), 2 arc(s)
-- `./target/release/prong noise --study studies/arcs_r.toml --report build/report_part2 --jobs 7 --victims MAJx2_ASAP7_75t_R:C,XOR2xp5_ASAP7_75t_R:A:B,XOR2xp5_ASAP7_75t_R:A:!B,XOR2xp5_ASAP7_75t_R:B:A,XOR2xp5_ASAP7_75t_R:B:!A,NAND3xp33_ASAP7_75t_R:A,NAND3xp33_ASAP7_75t_R:B,NAND3xp33_ASAP7_75t_R:C,BUFx4_ASAP7_75t_R:A,INVx1_ASAP7_75t_R:A,NAND2xp33_ASAP7_75t_R:A,NAND2xp33_ASAP7_75t_R:B` (PRONG 0.1.0, commit 0dd8d34ab892), 24 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:A1 --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:A1 --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:A2 --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:A2 --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:B1 --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:B1 --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:B2 --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims AOI22xp33_ASAP7_75t_R:B2 --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims OAI21xp5_ASAP7_75t_R:A1 --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims OAI21xp5_ASAP7_75t_R:A1 --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims OAI21xp5_ASAP7_75t_R:A2 --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims OAI21xp5_ASAP7_75t_R:A2 --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims OAI21xp5_ASAP7_75t_R:B --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims OAI21xp5_ASAP7_75t_R:B --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims MAJx2_ASAP7_75t_R:A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims MAJx2_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims MAJx2_ASAP7_75t_R:B --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims MAJx2_ASAP7_75t_R:B --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims MAJx2_ASAP7_75t_R:C --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims MAJx2_ASAP7_75t_R:C --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:A:B --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:A:B --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:A:!B --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:A:!B --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:B:A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:B:A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:B:!A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims XOR2xp5_ASAP7_75t_R:B:!A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND3xp33_ASAP7_75t_R:A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND3xp33_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND3xp33_ASAP7_75t_R:B --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND3xp33_ASAP7_75t_R:B --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND3xp33_ASAP7_75t_R:C --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND3xp33_ASAP7_75t_R:C --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims INVx1_ASAP7_75t_R:A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims INVx1_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND2xp33_ASAP7_75t_R:A --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND2xp33_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND2xp33_ASAP7_75t_R:B --corners tt_cold --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
+- `.../prong noise --study studies/arcs_r.toml --victims NAND2xp33_ASAP7_75t_R:B --corners tt_hot --jobs 1 --batch-only` (PRONG 0.1.0, commit 983797bae293), 1 arc(s)
 
-The arcs' own times add up to 7992 s.
+The arcs' own times add up to 25350 s.
 
-They ran 44672 transients, retries included. 0 point(s) have no value, and 1621 were measured on a retry.
+They ran 45192 transients, retries and longer windows included. 0 point(s) have no value, 1600 were measured on a retry, and 529 ran again with a longer window.
 
 ## Results
 
 Rise and fall are the victim wire's edges, and each worst is the end of its search. Each glitch peak is the largest that its search found, with the victim input held low or high, in mV and in % of the receiver's own VDD. A figure holds the histograms of the sample's delay change and of the glitch sample's peak at the receiver input.
 
-| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Slowdown, rise | Slowdown, fall | Speedup, rise | Speedup, fall | Receiver input, input low | Receiver input, input high | Receiver output, input low | Receiver output, input high | Searches | Transients | No value | Retried | Time (s) | Figure |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| AOI22xp33_ASAP7_75t_R:A1 | -40 C | (A2 * !B1 * B2) | 151.21 / 131.32 | +201.36 ps (+133.2 %) | +144.46 ps (+110.0 %) | -68.95 ps (-45.6 %) | -56.12 ps (-42.7 %) | 196.7 mV (31.23 %) | 175.6 mV (27.87 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 952 | 0 | 23 | 224 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A1_tt_cold.svg) |
-| AOI22xp33_ASAP7_75t_R:A1 | 125 C | (A2 * !B1 * B2) | 169.10 / 141.79 | +198.32 ps (+117.3 %) | +134.76 ps (+95.0 %) | -78.82 ps (-46.6 %) | -63.00 ps (-44.4 %) | 195.5 mV (31.03 %) | 172.7 mV (27.42 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 919 | 0 | 5 | 179 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A1_tt_hot.svg) |
-| AOI22xp33_ASAP7_75t_R:A2 | -40 C | (A1 * !B1 * B2) | 150.75 / 132.82 | +201.59 ps (+133.7 %) | +119.96 ps (+90.3 %) | -68.91 ps (-45.7 %) | -58.58 ps (-44.1 %) | 196.7 mV (31.23 %) | 173.0 mV (27.47 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 1015 | 0 | 30 | 200 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A2_tt_cold.svg) |
-| AOI22xp33_ASAP7_75t_R:A2 | 125 C | (A1 * !B1 * B2) | 168.54 / 143.35 | +200.03 ps (+118.7 %) | +117.58 ps (+82.0 %) | -78.91 ps (-46.8 %) | -64.57 ps (-45.0 %) | 195.7 mV (31.06 %) | 171.0 mV (27.15 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 941 | 0 | 3 | 178 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A2_tt_hot.svg) |
-| AOI22xp33_ASAP7_75t_R:B1 | -40 C | (!A1 * A2 * B2) | 151.70 / 130.62 | +164.74 ps (+108.6 %) | +144.80 ps (+110.8 %) | -71.05 ps (-46.8 %) | -55.90 ps (-42.8 %) | 194.0 mV (30.79 %) | 175.5 mV (27.86 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 944 | 0 | 15 | 177 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B1_tt_cold.svg) |
-| AOI22xp33_ASAP7_75t_R:B1 | 125 C | (!A1 * A2 * B2) | 169.59 / 140.90 | +181.42 ps (+107.0 %) | +134.79 ps (+95.7 %) | -80.43 ps (-47.4 %) | -62.66 ps (-44.5 %) | 194.0 mV (30.80 %) | 173.0 mV (27.46 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 926 | 0 | 4 | 194 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B1_tt_hot.svg) |
-| AOI22xp33_ASAP7_75t_R:B2 | -40 C | (!A1 * A2 * B1) | 151.07 / 131.98 | +165.66 ps (+109.7 %) | +117.65 ps (+89.1 %) | -70.94 ps (-47.0 %) | -58.33 ps (-44.2 %) | 194.0 mV (30.79 %) | 173.0 mV (27.47 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 997 | 0 | 20 | 206 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B2_tt_cold.svg) |
-| AOI22xp33_ASAP7_75t_R:B2 | 125 C | (!A1 * A2 * B1) | 168.84 / 142.29 | +181.23 ps (+107.3 %) | +117.17 ps (+82.3 %) | -80.41 ps (-47.6 %) | -64.22 ps (-45.1 %) | 194.2 mV (30.83 %) | 171.3 mV (27.19 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 948 | 0 | 2 | 219 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B2_tt_hot.svg) |
-| OAI21xp5_ASAP7_75t_R:A1 | -40 C | (!A2 * B) | 117.01 / 105.42 | +140.17 ps (+119.8 %) | +88.79 ps (+84.2 %) | -47.95 ps (-41.0 %) | -40.71 ps (-38.6 %) | 180.6 mV (28.67 %) | 156.3 mV (24.81 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1023 | 0 | 42 | 213 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A1_tt_cold.svg) |
-| OAI21xp5_ASAP7_75t_R:A1 | 125 C | (!A2 * B) | 130.53 / 114.60 | +140.00 ps (+107.3 %) | +83.86 ps (+73.2 %) | -53.46 ps (-41.0 %) | -44.63 ps (-38.9 %) | 180.0 mV (28.57 %) | 154.0 mV (24.45 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 949 | 0 | 7 | 125 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A1_tt_hot.svg) |
-| OAI21xp5_ASAP7_75t_R:A2 | -40 C | (!A1 * B) | 117.88 / 104.93 | +116.51 ps (+98.8 %) | +88.70 ps (+84.5 %) | -49.35 ps (-41.9 %) | -40.52 ps (-38.6 %) | 177.9 mV (28.23 %) | 156.3 mV (24.82 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 997 | 0 | 18 | 125 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A2_tt_cold.svg) |
-| OAI21xp5_ASAP7_75t_R:A2 | 125 C | (!A1 * B) | 131.44 / 113.96 | +125.62 ps (+95.6 %) | +83.66 ps (+73.4 %) | -54.67 ps (-41.6 %) | -44.35 ps (-38.9 %) | 178.5 mV (28.33 %) | 154.2 mV (24.48 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 961 | 0 | 11 | 148 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A2_tt_hot.svg) |
-| OAI21xp5_ASAP7_75t_R:B | -40 C | (A1 * !A2) | 84.65 / 104.74 | +66.71 ps (+78.8 %) | +104.69 ps (+100.0 %) | -28.83 ps (-34.1 %) | -39.22 ps (-37.4 %) | 144.4 mV (22.91 %) | 158.8 mV (25.21 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 955 | 0 | 24 | 140 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_B_tt_cold.svg) |
-| OAI21xp5_ASAP7_75t_R:B | 125 C | (A1 * !A2) | 94.31 / 114.04 | +69.61 ps (+73.8 %) | +96.93 ps (+85.0 %) | -31.83 ps (-33.7 %) | -43.12 ps (-37.8 %) | 145.1 mV (23.03 %) | 155.8 mV (24.72 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 901 | 0 | 1 | 150 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_B_tt_hot.svg) |
-| MAJx2_ASAP7_75t_R:A | -40 C | (!B * C) | 80.94 / 84.03 | +61.99 ps (+76.6 %) | +59.02 ps (+70.2 %) | -14.40 ps (-17.8 %) | -18.40 ps (-21.9 %) | 98.9 mV (15.69 %) | 122.7 mV (19.47 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1164 | 0 | 24 | 195 | [figure](arcs_r_MAJx2_ASAP7_75t_R_A_tt_cold.svg) |
-| MAJx2_ASAP7_75t_R:A | 125 C | (!B * C) | 90.04 / 93.80 | +55.82 ps (+62.0 %) | +51.57 ps (+55.0 %) | -15.36 ps (-17.1 %) | -18.98 ps (-20.2 %) | 94.1 mV (14.93 %) | 121.5 mV (19.28 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1066 | 0 | 5 | 180 | [figure](arcs_r_MAJx2_ASAP7_75t_R_A_tt_hot.svg) |
-| MAJx2_ASAP7_75t_R:B | -40 C | (!A * C) | 82.90 / 85.82 | +62.75 ps (+75.7 %) | +65.44 ps (+76.3 %) | -14.42 ps (-17.4 %) | -19.32 ps (-22.5 %) | 98.9 mV (15.69 %) | 122.7 mV (19.48 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1457 | 0 | 160 | 414 | [figure](arcs_r_MAJx2_ASAP7_75t_R_B_tt_cold.svg) |
-| MAJx2_ASAP7_75t_R:B | 125 C | (!A * C) | 92.68 / 95.74 | +55.59 ps (+60.0 %) | +55.01 ps (+57.5 %) | -15.47 ps (-16.7 %) | -19.85 ps (-20.7 %) | 94.1 mV (14.93 %) | 121.5 mV (19.28 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1089 | 0 | 6 | 202 | [figure](arcs_r_MAJx2_ASAP7_75t_R_B_tt_hot.svg) |
-| MAJx2_ASAP7_75t_R:C | -40 C | (!A * B) | 80.46 / 85.03 | +64.60 ps (+80.3 %) | +61.69 ps (+72.6 %) | -15.18 ps (-18.9 %) | -18.90 ps (-22.2 %) | 98.8 mV (15.68 %) | 122.7 mV (17.53 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1960 | 0 | 294 | 467 | [figure](arcs_r_MAJx2_ASAP7_75t_R_C_tt_cold.svg) |
-| MAJx2_ASAP7_75t_R:C | 125 C | (!A * B) | 89.82 / 94.86 | +57.04 ps (+63.5 %) | +52.86 ps (+55.7 %) | -16.29 ps (-18.1 %) | -19.43 ps (-20.5 %) | 94.0 mV (14.92 %) | 121.5 mV (19.28 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1088 | 0 | 5 | 186 | [figure](arcs_r_MAJx2_ASAP7_75t_R_C_tt_hot.svg) |
-| XOR2xp5_ASAP7_75t_R:A:B | -40 C | B | 119.08 / 104.83 | +141.38 ps (+118.7 %) | +104.82 ps (+100.0 %) | -48.46 ps (-40.7 %) | -39.11 ps (-37.3 %) | 178.4 mV (28.32 %) | 158.0 mV (25.08 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1818 | 0 | 328 | 469 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_B_tt_cold.svg) |
-| XOR2xp5_ASAP7_75t_R:A:B | 125 C | B | 132.82 / 114.03 | +139.72 ps (+105.2 %) | +96.17 ps (+84.3 %) | -54.17 ps (-40.8 %) | -43.66 ps (-38.3 %) | 177.9 mV (28.24 %) | 155.0 mV (24.60 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 924 | 0 | 6 | 188 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_B_tt_hot.svg) |
-| XOR2xp5_ASAP7_75t_R:A:!B | -40 C | !B | 127.24 / 91.99 | +162.37 ps (+127.6 %) | +79.03 ps (+85.9 %) | -41.40 ps (-32.5 %) | -23.98 ps (-26.1 %) | 130.4 mV (20.70 %) | 182.0 mV (28.89 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1124 | 0 | 99 | 251 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_notB_tt_cold.svg) |
-| XOR2xp5_ASAP7_75t_R:A:!B | 125 C | !B | 142.47 / 100.96 | +162.84 ps (+114.3 %) | +70.23 ps (+69.6 %) | -45.73 ps (-32.1 %) | -24.34 ps (-24.1 %) | 126.0 mV (20.01 %) | 181.0 mV (28.73 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1063 | 0 | 9 | 217 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_notB_tt_hot.svg) |
-| XOR2xp5_ASAP7_75t_R:B:A | -40 C | A | 118.62 / 106.34 | +141.41 ps (+119.2 %) | +89.26 ps (+83.9 %) | -48.44 ps (-40.8 %) | -40.92 ps (-38.5 %) | 178.4 mV (28.32 %) | 155.6 mV (24.70 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1324 | 0 | 187 | 329 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_A_tt_cold.svg) |
-| XOR2xp5_ASAP7_75t_R:B:A | 125 C | A | 132.26 / 115.60 | +140.66 ps (+106.3 %) | +84.34 ps (+73.0 %) | -54.15 ps (-40.9 %) | -44.90 ps (-38.8 %) | 178.1 mV (28.27 %) | 153.3 mV (24.34 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 948 | 0 | 6 | 175 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_A_tt_hot.svg) |
-| XOR2xp5_ASAP7_75t_R:B:!A | -40 C | !A | 126.33 / 91.97 | +162.57 ps (+128.7 %) | +76.69 ps (+83.4 %) | -41.58 ps (-32.9 %) | -23.34 ps (-25.4 %) | 130.4 mV (20.70 %) | 182.0 mV (28.88 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1038 | 0 | 74 | 192 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_notA_tt_cold.svg) |
-| XOR2xp5_ASAP7_75t_R:B:!A | 125 C | !A | 141.37 / 100.91 | +162.96 ps (+115.3 %) | +68.84 ps (+68.2 %) | -45.88 ps (-32.5 %) | -23.70 ps (-23.5 %) | 126.0 mV (20.01 %) | 179.9 mV (28.56 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1063 | 0 | 9 | 189 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_notA_tt_hot.svg) |
-| NAND3xp33_ASAP7_75t_R:A | -40 C | (B * C) | 102.22 / 128.73 | +87.57 ps (+85.7 %) | +127.31 ps (+98.9 %) | -39.55 ps (-38.7 %) | -56.38 ps (-43.8 %) | 164.5 mV (26.11 %) | 172.1 mV (27.31 %) | 0.2 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 959 | 0 | 6 | 125 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_A_tt_cold.svg) |
-| NAND3xp33_ASAP7_75t_R:A | 125 C | (B * C) | 114.20 / 139.27 | +96.58 ps (+84.6 %) | +121.56 ps (+87.3 %) | -44.16 ps (-38.7 %) | -62.14 ps (-44.6 %) | 165.6 mV (26.28 %) | 170.4 mV (27.05 %) | 0.3 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 904 | 0 | 5 | 132 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_A_tt_hot.svg) |
-| NAND3xp33_ASAP7_75t_R:B | -40 C | (A * C) | 103.14 / 128.58 | +87.74 ps (+85.1 %) | +146.60 ps (+114.0 %) | -39.75 ps (-38.5 %) | -54.45 ps (-42.4 %) | 164.7 mV (26.14 %) | 174.0 mV (27.61 %) | 0.2 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 931 | 0 | 2 | 124 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_B_tt_cold.svg) |
-| NAND3xp33_ASAP7_75t_R:B | 125 C | (A * C) | 115.34 / 139.22 | +97.00 ps (+84.1 %) | +138.47 ps (+99.5 %) | -44.46 ps (-38.5 %) | -60.79 ps (-43.7 %) | 165.6 mV (26.29 %) | 171.7 mV (27.25 %) | 0.3 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 894 | 0 | 11 | 121 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_B_tt_hot.svg) |
-| NAND3xp33_ASAP7_75t_R:C | -40 C | (A * B) | 104.12 / 128.22 | +87.84 ps (+84.4 %) | +152.10 ps (+118.6 %) | -39.95 ps (-38.4 %) | -53.56 ps (-41.8 %) | 164.7 mV (26.14 %) | 174.7 mV (27.73 %) | 0.2 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 985 | 0 | 29 | 161 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_C_tt_cold.svg) |
-| NAND3xp33_ASAP7_75t_R:C | 125 C | (A * B) | 116.56 / 139.01 | +97.33 ps (+83.5 %) | +143.14 ps (+103.0 %) | -44.72 ps (-38.4 %) | -60.06 ps (-43.2 %) | 165.6 mV (26.29 %) | 172.2 mV (27.34 %) | 0.3 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 887 | 0 | 4 | 155 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_C_tt_hot.svg) |
-| BUFx4_ASAP7_75t_R:A | -40 C | (no side inputs) | 73.81 / 76.61 | +43.75 ps (+59.3 %) | +43.64 ps (+57.0 %) | -9.29 ps (-12.6 %) | -14.24 ps (-18.6 %) | 73.0 mV (11.58 %) | 90.9 mV (12.98 %) | 0.1 mV (0.02 %) | 0.1 mV (0.02 %) | 12 of 12 finished | 1368 | 0 | 2 | 150 | [figure](arcs_r_BUFx4_ASAP7_75t_R_A_tt_cold.svg) |
-| BUFx4_ASAP7_75t_R:A | 125 C | (no side inputs) | 80.96 / 85.81 | +37.28 ps (+46.1 %) | +37.20 ps (+43.3 %) | -9.41 ps (-11.6 %) | -14.47 ps (-16.9 %) | 67.6 mV (10.73 %) | 88.8 mV (14.10 %) | 0.1 mV (0.02 %) | 0.1 mV (0.02 %) | 12 of 12 finished | 1453 | 0 | 82 | 161 | [figure](arcs_r_BUFx4_ASAP7_75t_R_A_tt_hot.svg) |
-| INVx1_ASAP7_75t_R:A | -40 C | (no side inputs) | 82.84 / 78.87 | +66.05 ps (+79.7 %) | +62.16 ps (+78.8 %) | -28.60 ps (-34.5 %) | -25.70 ps (-32.6 %) | 147.6 mV (23.42 %) | 123.9 mV (19.66 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 978 | 0 | 20 | 103 | [figure](arcs_r_INVx1_ASAP7_75t_R_A_tt_cold.svg) |
-| INVx1_ASAP7_75t_R:A | 125 C | (no side inputs) | 92.12 / 85.93 | +68.23 ps (+74.1 %) | +56.75 ps (+66.0 %) | -31.18 ps (-33.8 %) | -27.47 ps (-32.0 %) | 148.5 mV (23.57 %) | 120.4 mV (19.11 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 983 | 0 | 11 | 115 | [figure](arcs_r_INVx1_ASAP7_75t_R_A_tt_hot.svg) |
-| NAND2xp33_ASAP7_75t_R:A | -40 C | B | 152.10 / 128.52 | +151.43 ps (+99.6 %) | +143.09 ps (+111.3 %) | -72.05 ps (-47.4 %) | -55.64 ps (-43.3 %) | 195.0 mV (30.95 %) | 179.5 mV (28.49 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 890 | 0 | 9 | 129 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_A_tt_cold.svg) |
-| NAND2xp33_ASAP7_75t_R:A | 125 C | B | 170.85 / 138.58 | +175.75 ps (+102.9 %) | +133.79 ps (+96.5 %) | -82.68 ps (-48.4 %) | -62.44 ps (-45.1 %) | 195.6 mV (31.04 %) | 176.7 mV (28.05 %) | 0.5 mV (0.06 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 963 | 0 | 8 | 131 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_A_tt_hot.svg) |
-| NAND2xp33_ASAP7_75t_R:B | -40 C | A | 151.30 / 129.77 | +151.24 ps (+100.0 %) | +116.87 ps (+90.1 %) | -71.88 ps (-47.5 %) | -57.86 ps (-44.6 %) | 195.0 mV (30.95 %) | 176.7 mV (28.05 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 936 | 0 | 7 | 120 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_B_tt_cold.svg) |
-| NAND2xp33_ASAP7_75t_R:B | 125 C | A | 169.87 / 139.84 | +175.19 ps (+103.1 %) | +115.95 ps (+82.9 %) | -82.57 ps (-48.6 %) | -63.78 ps (-45.6 %) | 195.8 mV (31.07 %) | 174.8 mV (27.75 %) | 0.5 mV (0.06 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 987 | 0 | 8 | 133 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_B_tt_hot.svg) |
+| Victim | Temperature | Side inputs | Nominal delay rise / fall (ps) | Slowdown, rise | Slowdown, fall | Speedup, rise | Speedup, fall | Receiver input, input low | Receiver input, input high | Receiver output, input low | Receiver output, input high | Searches | Transients | No value | Retried | Longer window | Time (s) | Figure |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R:A1 | -40 C | (A2 * !B1 * B2) | 151.21 / 131.32 | +201.36 ps (+133.2 %) | +144.46 ps (+110.0 %) | -68.95 ps (-45.6 %) | -56.12 ps (-42.7 %) | 196.7 mV (31.23 %) | 175.6 mV (27.87 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 983 | 0 | 23 | 31 | 771 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A1_tt_cold.svg) |
+| AOI22xp33_ASAP7_75t_R:A1 | 125 C | (A2 * !B1 * B2) | 169.10 / 141.79 | +198.32 ps (+117.3 %) | +134.76 ps (+95.0 %) | -78.82 ps (-46.6 %) | -63.00 ps (-44.4 %) | 195.5 mV (31.03 %) | 172.7 mV (27.42 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 974 | 0 | 5 | 55 | 747 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A1_tt_hot.svg) |
+| AOI22xp33_ASAP7_75t_R:A2 | -40 C | (A1 * !B1 * B2) | 150.75 / 132.82 | +201.59 ps (+133.7 %) | +119.96 ps (+90.3 %) | -68.91 ps (-45.7 %) | -58.58 ps (-44.1 %) | 196.7 mV (31.23 %) | 173.0 mV (27.47 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 1046 | 0 | 30 | 31 | 806 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A2_tt_cold.svg) |
+| AOI22xp33_ASAP7_75t_R:A2 | 125 C | (A1 * !B1 * B2) | 168.54 / 143.35 | +200.03 ps (+118.7 %) | +117.58 ps (+82.0 %) | -78.91 ps (-46.8 %) | -64.57 ps (-45.0 %) | 195.7 mV (31.06 %) | 171.0 mV (27.15 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1024 | 0 | 3 | 59 | 784 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_A2_tt_hot.svg) |
+| AOI22xp33_ASAP7_75t_R:B1 | -40 C | (!A1 * A2 * B2) | 151.70 / 130.62 | +164.74 ps (+108.6 %) | +144.80 ps (+110.8 %) | -71.05 ps (-46.8 %) | -55.90 ps (-42.8 %) | 194.0 mV (30.79 %) | 175.5 mV (27.86 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 970 | 0 | 15 | 26 | 741 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B1_tt_cold.svg) |
+| AOI22xp33_ASAP7_75t_R:B1 | 125 C | (!A1 * A2 * B2) | 169.59 / 140.90 | +181.42 ps (+107.0 %) | +134.79 ps (+95.7 %) | -80.43 ps (-47.4 %) | -62.66 ps (-44.5 %) | 194.0 mV (30.80 %) | 173.0 mV (27.46 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 982 | 0 | 4 | 56 | 753 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B1_tt_hot.svg) |
+| AOI22xp33_ASAP7_75t_R:B2 | -40 C | (!A1 * A2 * B1) | 151.07 / 131.98 | +165.66 ps (+109.7 %) | +117.65 ps (+89.1 %) | -70.94 ps (-47.0 %) | -58.33 ps (-44.2 %) | 194.0 mV (30.79 %) | 173.0 mV (27.47 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 1022 | 0 | 20 | 25 | 752 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B2_tt_cold.svg) |
+| AOI22xp33_ASAP7_75t_R:B2 | 125 C | (!A1 * A2 * B1) | 168.84 / 142.29 | +181.23 ps (+107.3 %) | +117.17 ps (+82.3 %) | -80.41 ps (-47.6 %) | -64.22 ps (-45.1 %) | 194.2 mV (30.83 %) | 171.3 mV (27.19 %) | 0.4 mV (0.06 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1028 | 0 | 2 | 56 | 773 | [figure](arcs_r_AOI22xp33_ASAP7_75t_R_B2_tt_hot.svg) |
+| OAI21xp5_ASAP7_75t_R:A1 | -40 C | (!A2 * B) | 117.01 / 105.42 | +140.17 ps (+119.8 %) | +88.79 ps (+84.2 %) | -47.95 ps (-41.0 %) | -40.71 ps (-38.6 %) | 180.6 mV (28.67 %) | 156.3 mV (24.81 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1004 | 0 | 41 | 6 | 564 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A1_tt_cold.svg) |
+| OAI21xp5_ASAP7_75t_R:A1 | 125 C | (!A2 * B) | 130.53 / 114.60 | +140.00 ps (+107.3 %) | +83.86 ps (+73.2 %) | -53.46 ps (-41.0 %) | -44.63 ps (-38.9 %) | 180.0 mV (28.57 %) | 154.0 mV (24.45 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 949 | 0 | 7 | 0 | 460 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A1_tt_hot.svg) |
+| OAI21xp5_ASAP7_75t_R:A2 | -40 C | (!A1 * B) | 117.88 / 104.93 | +116.50 ps (+98.8 %) | +88.70 ps (+84.5 %) | -49.35 ps (-41.9 %) | -40.52 ps (-38.6 %) | 177.9 mV (28.23 %) | 156.3 mV (24.82 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 976 | 0 | 18 | 3 | 403 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A2_tt_cold.svg) |
+| OAI21xp5_ASAP7_75t_R:A2 | 125 C | (!A1 * B) | 131.44 / 113.96 | +125.62 ps (+95.6 %) | +83.66 ps (+73.4 %) | -54.67 ps (-41.6 %) | -44.35 ps (-38.9 %) | 178.5 mV (28.33 %) | 154.2 mV (24.48 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 961 | 0 | 11 | 0 | 459 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_A2_tt_hot.svg) |
+| OAI21xp5_ASAP7_75t_R:B | -40 C | (A1 * !A2) | 84.65 / 104.74 | +66.71 ps (+78.8 %) | +104.69 ps (+100.0 %) | -28.83 ps (-34.1 %) | -39.22 ps (-37.4 %) | 144.4 mV (22.91 %) | 158.8 mV (25.21 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 959 | 0 | 24 | 4 | 490 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_B_tt_cold.svg) |
+| OAI21xp5_ASAP7_75t_R:B | 125 C | (A1 * !A2) | 94.31 / 114.04 | +69.61 ps (+73.8 %) | +96.93 ps (+85.0 %) | -31.83 ps (-33.7 %) | -43.12 ps (-37.8 %) | 145.1 mV (23.03 %) | 155.8 mV (24.72 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 901 | 0 | 1 | 0 | 438 | [figure](arcs_r_OAI21xp5_ASAP7_75t_R_B_tt_hot.svg) |
+| MAJx2_ASAP7_75t_R:A | -40 C | (!B * C) | 80.94 / 84.03 | +61.99 ps (+76.6 %) | +59.02 ps (+70.2 %) | -14.40 ps (-17.8 %) | -18.40 ps (-21.9 %) | 98.9 mV (15.69 %) | 122.7 mV (19.47 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1164 | 0 | 24 | 0 | 643 | [figure](arcs_r_MAJx2_ASAP7_75t_R_A_tt_cold.svg) |
+| MAJx2_ASAP7_75t_R:A | 125 C | (!B * C) | 90.04 / 93.80 | +55.82 ps (+62.0 %) | +51.57 ps (+55.0 %) | -15.36 ps (-17.1 %) | -18.98 ps (-20.2 %) | 94.1 mV (14.93 %) | 121.5 mV (19.28 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1066 | 0 | 5 | 0 | 591 | [figure](arcs_r_MAJx2_ASAP7_75t_R_A_tt_hot.svg) |
+| MAJx2_ASAP7_75t_R:B | -40 C | (!A * C) | 82.90 / 85.82 | +62.75 ps (+75.7 %) | +65.44 ps (+76.3 %) | -14.42 ps (-17.4 %) | -19.32 ps (-22.5 %) | 98.9 mV (15.69 %) | 122.7 mV (19.48 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1457 | 0 | 160 | 0 | 1164 | [figure](arcs_r_MAJx2_ASAP7_75t_R_B_tt_cold.svg) |
+| MAJx2_ASAP7_75t_R:B | 125 C | (!A * C) | 92.68 / 95.74 | +55.59 ps (+60.0 %) | +55.01 ps (+57.5 %) | -15.47 ps (-16.7 %) | -19.85 ps (-20.7 %) | 94.1 mV (14.93 %) | 121.5 mV (19.28 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1113 | 0 | 6 | 0 | 616 | [figure](arcs_r_MAJx2_ASAP7_75t_R_B_tt_hot.svg) |
+| MAJx2_ASAP7_75t_R:C | -40 C | (!A * B) | 80.46 / 85.03 | +64.60 ps (+80.3 %) | +61.70 ps (+72.6 %) | -15.18 ps (-18.9 %) | -18.90 ps (-22.2 %) | 98.8 mV (15.68 %) | 122.7 mV (17.53 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1960 | 0 | 294 | 0 | 1709 | [figure](arcs_r_MAJx2_ASAP7_75t_R_C_tt_cold.svg) |
+| MAJx2_ASAP7_75t_R:C | 125 C | (!A * B) | 89.82 / 94.86 | +57.04 ps (+63.5 %) | +52.86 ps (+55.7 %) | -16.29 ps (-18.1 %) | -19.43 ps (-20.5 %) | 94.0 mV (14.92 %) | 121.5 mV (19.28 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1112 | 0 | 5 | 0 | 575 | [figure](arcs_r_MAJx2_ASAP7_75t_R_C_tt_hot.svg) |
+| XOR2xp5_ASAP7_75t_R:A:B | -40 C | B | 119.08 / 104.83 | +141.38 ps (+118.7 %) | +104.82 ps (+100.0 %) | -48.46 ps (-40.7 %) | -39.11 ps (-37.3 %) | 178.4 mV (28.32 %) | 158.0 mV (25.08 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1749 | 0 | 306 | 6 | 1408 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_B_tt_cold.svg) |
+| XOR2xp5_ASAP7_75t_R:A:B | 125 C | B | 132.82 / 114.03 | +139.72 ps (+105.2 %) | +96.17 ps (+84.3 %) | -54.17 ps (-40.8 %) | -43.66 ps (-38.3 %) | 177.9 mV (28.24 %) | 155.0 mV (24.60 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 924 | 0 | 6 | 0 | 474 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_B_tt_hot.svg) |
+| XOR2xp5_ASAP7_75t_R:A:!B | -40 C | !B | 127.24 / 91.99 | +162.37 ps (+127.6 %) | +79.03 ps (+85.9 %) | -41.40 ps (-32.5 %) | -23.98 ps (-26.1 %) | 130.4 mV (20.70 %) | 182.0 mV (28.89 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1136 | 0 | 99 | 7 | 694 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_notB_tt_cold.svg) |
+| XOR2xp5_ASAP7_75t_R:A:!B | 125 C | !B | 142.47 / 100.96 | +162.84 ps (+114.3 %) | +70.23 ps (+69.6 %) | -45.73 ps (-32.1 %) | -24.34 ps (-24.1 %) | 126.0 mV (20.01 %) | 181.0 mV (28.73 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1065 | 0 | 9 | 2 | 573 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_A_notB_tt_hot.svg) |
+| XOR2xp5_ASAP7_75t_R:B:A | -40 C | A | 118.62 / 106.34 | +141.41 ps (+119.2 %) | +89.26 ps (+83.9 %) | -48.44 ps (-40.8 %) | -40.92 ps (-38.5 %) | 178.4 mV (28.32 %) | 155.6 mV (24.70 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 1339 | 0 | 187 | 6 | 885 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_A_tt_cold.svg) |
+| XOR2xp5_ASAP7_75t_R:B:A | 125 C | A | 132.26 / 115.60 | +140.66 ps (+106.3 %) | +84.34 ps (+73.0 %) | -54.15 ps (-40.9 %) | -44.90 ps (-38.8 %) | 178.1 mV (28.27 %) | 153.3 mV (24.34 %) | 0.3 mV (0.04 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 948 | 0 | 6 | 0 | 471 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_A_tt_hot.svg) |
+| XOR2xp5_ASAP7_75t_R:B:!A | -40 C | !A | 126.33 / 91.97 | +162.57 ps (+128.7 %) | +76.69 ps (+83.4 %) | -41.58 ps (-32.9 %) | -23.34 ps (-25.4 %) | 130.4 mV (20.70 %) | 182.0 mV (28.88 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1051 | 0 | 76 | 8 | 525 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_notA_tt_cold.svg) |
+| XOR2xp5_ASAP7_75t_R:B:!A | 125 C | !A | 141.37 / 100.91 | +162.96 ps (+115.3 %) | +68.84 ps (+68.2 %) | -45.88 ps (-32.5 %) | -23.70 ps (-23.5 %) | 126.0 mV (20.01 %) | 179.9 mV (28.56 %) | 0.2 mV (0.03 %) | 0.3 mV (0.04 %) | 8 of 8 finished | 1065 | 0 | 9 | 2 | 575 | [figure](arcs_r_XOR2xp5_ASAP7_75t_R_B_notA_tt_hot.svg) |
+| NAND3xp33_ASAP7_75t_R:A | -40 C | (B * C) | 102.22 / 128.73 | +87.57 ps (+85.7 %) | +127.31 ps (+98.9 %) | -39.55 ps (-38.7 %) | -56.38 ps (-43.8 %) | 164.5 mV (26.11 %) | 172.1 mV (27.31 %) | 0.2 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 965 | 0 | 6 | 6 | 427 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_A_tt_cold.svg) |
+| NAND3xp33_ASAP7_75t_R:A | 125 C | (B * C) | 114.20 / 139.27 | +96.58 ps (+84.6 %) | +121.56 ps (+87.3 %) | -44.16 ps (-38.7 %) | -62.14 ps (-44.6 %) | 165.6 mV (26.28 %) | 170.4 mV (27.05 %) | 0.3 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 904 | 0 | 5 | 0 | 423 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_A_tt_hot.svg) |
+| NAND3xp33_ASAP7_75t_R:B | -40 C | (A * C) | 103.14 / 128.58 | +87.74 ps (+85.1 %) | +146.60 ps (+114.0 %) | -39.75 ps (-38.5 %) | -54.45 ps (-42.4 %) | 164.7 mV (26.14 %) | 174.0 mV (27.61 %) | 0.2 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 937 | 0 | 2 | 6 | 403 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_B_tt_cold.svg) |
+| NAND3xp33_ASAP7_75t_R:B | 125 C | (A * C) | 115.34 / 139.22 | +97.00 ps (+84.1 %) | +138.47 ps (+99.5 %) | -44.46 ps (-38.5 %) | -60.79 ps (-43.7 %) | 165.6 mV (26.29 %) | 171.7 mV (27.25 %) | 0.3 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 895 | 0 | 11 | 1 | 378 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_B_tt_hot.svg) |
+| NAND3xp33_ASAP7_75t_R:C | -40 C | (A * B) | 104.12 / 128.22 | +87.84 ps (+84.4 %) | +152.10 ps (+118.6 %) | -39.95 ps (-38.4 %) | -53.56 ps (-41.8 %) | 164.7 mV (26.14 %) | 174.7 mV (27.73 %) | 0.2 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 991 | 0 | 29 | 6 | 435 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_C_tt_cold.svg) |
+| NAND3xp33_ASAP7_75t_R:C | 125 C | (A * B) | 116.56 / 139.01 | +97.33 ps (+83.5 %) | +143.14 ps (+103.0 %) | -44.72 ps (-38.4 %) | -60.06 ps (-43.2 %) | 165.6 mV (26.29 %) | 172.2 mV (27.34 %) | 0.3 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 890 | 0 | 4 | 3 | 358 | [figure](arcs_r_NAND3xp33_ASAP7_75t_R_C_tt_hot.svg) |
+| BUFx4_ASAP7_75t_R:A | -40 C | (no side inputs) | 73.81 / 76.61 | +43.75 ps (+59.3 %) | +43.64 ps (+57.0 %) | -9.29 ps (-12.6 %) | -14.24 ps (-18.6 %) | 73.0 mV (11.58 %) | 90.9 mV (12.98 %) | 0.1 mV (0.02 %) | 0.1 mV (0.02 %) | 12 of 12 finished | 1368 | 0 | 2 | 0 | 480 | [figure](arcs_r_BUFx4_ASAP7_75t_R_A_tt_cold.svg) |
+| BUFx4_ASAP7_75t_R:A | 125 C | (no side inputs) | 80.96 / 85.81 | +37.28 ps (+46.1 %) | +37.20 ps (+43.3 %) | -9.41 ps (-11.6 %) | -14.47 ps (-16.9 %) | 67.6 mV (10.73 %) | 88.8 mV (14.10 %) | 0.1 mV (0.02 %) | 0.1 mV (0.02 %) | 12 of 12 finished | 1453 | 0 | 82 | 0 | 522 | [figure](arcs_r_BUFx4_ASAP7_75t_R_A_tt_hot.svg) |
+| INVx1_ASAP7_75t_R:A | -40 C | (no side inputs) | 82.84 / 78.87 | +66.05 ps (+79.7 %) | +62.16 ps (+78.8 %) | -28.60 ps (-34.5 %) | -25.70 ps (-32.6 %) | 147.6 mV (23.42 %) | 123.9 mV (19.66 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 978 | 0 | 20 | 0 | 281 | [figure](arcs_r_INVx1_ASAP7_75t_R_A_tt_cold.svg) |
+| INVx1_ASAP7_75t_R:A | 125 C | (no side inputs) | 92.12 / 85.93 | +68.23 ps (+74.1 %) | +56.75 ps (+66.0 %) | -31.18 ps (-33.8 %) | -27.47 ps (-32.0 %) | 148.5 mV (23.57 %) | 120.4 mV (19.11 %) | 0.2 mV (0.03 %) | 0.2 mV (0.03 %) | 8 of 8 finished | 983 | 0 | 11 | 0 | 302 | [figure](arcs_r_INVx1_ASAP7_75t_R_A_tt_hot.svg) |
+| NAND2xp33_ASAP7_75t_R:A | -40 C | B | 152.10 / 128.52 | +151.43 ps (+99.6 %) | +143.09 ps (+111.3 %) | -72.05 ps (-47.4 %) | -55.64 ps (-43.3 %) | 195.0 mV (30.95 %) | 179.5 mV (28.49 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 890 | 0 | 9 | 0 | 374 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_A_tt_cold.svg) |
+| NAND2xp33_ASAP7_75t_R:A | 125 C | B | 170.85 / 138.58 | +175.75 ps (+102.9 %) | +133.79 ps (+96.5 %) | -82.68 ps (-48.4 %) | -62.44 ps (-45.1 %) | 195.6 mV (31.04 %) | 176.7 mV (28.05 %) | 0.5 mV (0.06 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 1025 | 0 | 8 | 62 | 377 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_A_tt_hot.svg) |
+| NAND2xp33_ASAP7_75t_R:B | -40 C | A | 151.30 / 129.77 | +151.24 ps (+100.0 %) | +116.87 ps (+90.1 %) | -71.88 ps (-47.5 %) | -57.86 ps (-44.6 %) | 195.0 mV (30.95 %) | 176.7 mV (28.05 %) | 0.3 mV (0.04 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 936 | 0 | 7 | 0 | 348 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_B_tt_cold.svg) |
+| NAND2xp33_ASAP7_75t_R:B | 125 C | A | 169.87 / 139.84 | +175.19 ps (+103.1 %) | +115.95 ps (+82.9 %) | -82.57 ps (-48.6 %) | -63.78 ps (-45.6 %) | 195.8 mV (31.07 %) | 174.8 mV (27.75 %) | 0.5 mV (0.06 %) | 0.2 mV (0.04 %) | 8 of 8 finished | 1049 | 0 | 8 | 62 | 401 | [figure](arcs_r_NAND2xp33_ASAP7_75t_R_B_tt_hot.svg) |
+
+## Side states
+
+Each pin below was studied in two or more of its sensitising states, each as an arc of its own. The group without `when` of PRONG's own library holds the slowest state at every table point. For each temperature and victim edge, the state that it carries at the table point nearest the study's load and input slew is set against the states with the worst slowdown and the worst speedup. The victim wire's edge is the output edge of the victim driver, so a rising victim is judged on `cell_rise` and a falling one on `cell_fall`. The slowest state can differ between the edges, so each edge is judged on its own.
+
+The load on the victim driver is the wire (20 um of M2), the 4 coupling capacitors of 0.5 fF counted to ground, and the input pin of the receiver, the larger of its rise and fall capacitance. The table point is the nearest index on each axis of the pin's own grid, for the study's input slew of 20 ps. A worst is the end of its search, and no verdict is given where a state was not studied or its search is unfinished.
+
+### XOR2xp5_ASAP7_75t_R pin A at -40 C
+
+The victim driver sees 6.226 fF at `tt_cold`: 3.691 fF of wire, 2.000 fF of coupling and 0.535 fF at the input of BUFx4_ASAP7_75t_R. The nearest table point is 20 ps (index_1 position 2) and 5.76 fF (index_2 position 5). The tables are read from `build/runs/tt_cold/XOR2xp5_ASAP7_75t_R/model.json`, made by `./target/release/prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8` (PRONG 0.1.0, commit e320295a2e24), and the receiver's capacitance from `build/runs/tt_cold/BUFx4_ASAP7_75t_R/model.json`.
+
+| State | Arc | Slowdown, rise | Speedup, rise | Slowdown, fall | Speedup, fall | cell_rise (ps) | cell_fall (ps) |
+|---|---|---|---|---|---|---|---|
+| B | XOR2xp5_ASAP7_75t_R:A:B | +141.38 ps | -48.46 ps | +104.82 ps | -39.11 ps | 55.27 | 43.35 |
+| !B | XOR2xp5_ASAP7_75t_R:A:!B | +162.37 ps | -41.40 ps | +79.03 ps | -23.98 ps | 63.64 | 40.82 |
+
+| Victim edge | Carried by the group without `when` | Worst slowdown | Carried state slows most | Worst speedup | Carried state speeds up most |
+|---|---|---|---|---|---|
+| rise | !B (63.64 ps) | !B | yes | B | no |
+| fall | B (43.35 ps) | B | yes | B | yes |
+
+### XOR2xp5_ASAP7_75t_R pin A at 125 C
+
+The victim driver sees 6.233 fF at `tt_hot`: 3.691 fF of wire, 2.000 fF of coupling and 0.542 fF at the input of BUFx4_ASAP7_75t_R. The nearest table point is 20 ps (index_1 position 2) and 5.76 fF (index_2 position 6). The tables are read from `build/runs/tt_hot/XOR2xp5_ASAP7_75t_R/model.json`, made by `./target/release/prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8` (PRONG 0.1.0, commit e320295a2e24), and the receiver's capacitance from `build/runs/tt_hot/BUFx4_ASAP7_75t_R/model.json`.
+
+| State | Arc | Slowdown, rise | Speedup, rise | Slowdown, fall | Speedup, fall | cell_rise (ps) | cell_fall (ps) |
+|---|---|---|---|---|---|---|---|
+| B | XOR2xp5_ASAP7_75t_R:A:B | +139.72 ps | -54.17 ps | +96.17 ps | -43.66 ps | 63.07 | 47.88 |
+| !B | XOR2xp5_ASAP7_75t_R:A:!B | +162.84 ps | -45.73 ps | +70.23 ps | -24.34 ps | 73.05 | 44.67 |
+
+| Victim edge | Carried by the group without `when` | Worst slowdown | Carried state slows most | Worst speedup | Carried state speeds up most |
+|---|---|---|---|---|---|
+| rise | !B (73.05 ps) | !B | yes | B | no |
+| fall | B (47.88 ps) | B | yes | B | yes |
+
+### XOR2xp5_ASAP7_75t_R pin B at -40 C
+
+The victim driver sees 6.226 fF at `tt_cold`: 3.691 fF of wire, 2.000 fF of coupling and 0.535 fF at the input of BUFx4_ASAP7_75t_R. The nearest table point is 20 ps (index_1 position 2) and 5.76 fF (index_2 position 6). The tables are read from `build/runs/tt_cold/XOR2xp5_ASAP7_75t_R/model.json`, made by `./target/release/prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8` (PRONG 0.1.0, commit e320295a2e24), and the receiver's capacitance from `build/runs/tt_cold/BUFx4_ASAP7_75t_R/model.json`.
+
+| State | Arc | Slowdown, rise | Speedup, rise | Slowdown, fall | Speedup, fall | cell_rise (ps) | cell_fall (ps) |
+|---|---|---|---|---|---|---|---|
+| A | XOR2xp5_ASAP7_75t_R:B:A | +141.41 ps | -48.44 ps | +89.26 ps | -40.92 ps | 54.99 | 44.86 |
+| !A | XOR2xp5_ASAP7_75t_R:B:!A | +162.57 ps | -41.58 ps | +76.69 ps | -23.34 ps | 62.53 | 40.79 |
+
+| Victim edge | Carried by the group without `when` | Worst slowdown | Carried state slows most | Worst speedup | Carried state speeds up most |
+|---|---|---|---|---|---|
+| rise | !A (62.53 ps) | !A | yes | A | no |
+| fall | A (44.86 ps) | A | yes | A | yes |
+
+### XOR2xp5_ASAP7_75t_R pin B at 125 C
+
+The victim driver sees 6.233 fF at `tt_hot`: 3.691 fF of wire, 2.000 fF of coupling and 0.542 fF at the input of BUFx4_ASAP7_75t_R. The nearest table point is 20 ps (index_1 position 2) and 5.76 fF (index_2 position 5). The tables are read from `build/runs/tt_hot/XOR2xp5_ASAP7_75t_R/model.json`, made by `./target/release/prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8` (PRONG 0.1.0, commit e320295a2e24), and the receiver's capacitance from `build/runs/tt_hot/BUFx4_ASAP7_75t_R/model.json`.
+
+| State | Arc | Slowdown, rise | Speedup, rise | Slowdown, fall | Speedup, fall | cell_rise (ps) | cell_fall (ps) |
+|---|---|---|---|---|---|---|---|
+| A | XOR2xp5_ASAP7_75t_R:B:A | +140.66 ps | -54.15 ps | +84.34 ps | -44.90 ps | 62.83 | 49.45 |
+| !A | XOR2xp5_ASAP7_75t_R:B:!A | +162.96 ps | -45.88 ps | +68.84 ps | -23.70 ps | 71.62 | 44.61 |
+
+| Victim edge | Carried by the group without `when` | Worst slowdown | Carried state slows most | Worst speedup | Carried state speeds up most |
+|---|---|---|---|---|---|
+| rise | !A (71.62 ps) | !A | yes | A | no |
+| fall | A (49.45 ps) | A | yes | A | yes |
 
 ## Crosstalk alone at zero skew
 
@@ -117,13 +220,13 @@ At nominal rails and the middle skew, where both wires cross together, the refer
 | XOR2xp5_ASAP7_75t_R:B:A | -40 C | yes (rise +25.02 %, fall +21.34 %) | yes (rise -19.25 %, fall -18.30 %) |
 | XOR2xp5_ASAP7_75t_R:B:A | 125 C | yes (rise +27.16 %, fall +22.40 %) | yes (rise -18.54 %, fall -16.77 %) |
 | XOR2xp5_ASAP7_75t_R:B:!A | -40 C | yes (rise +23.53 %, fall +14.22 %) | yes (rise -18.16 %, fall -13.04 %) |
-| XOR2xp5_ASAP7_75t_R:B:!A | 125 C | yes (rise +25.41 %, fall +14.25 %) | yes (rise -17.47 %, fall -12.05 %) |
+| XOR2xp5_ASAP7_75t_R:B:!A | 125 C | yes (rise +25.41 %, fall +14.25 %) | yes (rise -17.46 %, fall -12.05 %) |
 | NAND3xp33_ASAP7_75t_R:A | -40 C | yes (rise +22.61 %, fall +25.16 %) | yes (rise -18.43 %, fall -20.38 %) |
 | NAND3xp33_ASAP7_75t_R:A | 125 C | yes (rise +24.66 %, fall +26.86 %) | yes (rise -17.84 %, fall -18.35 %) |
 | NAND3xp33_ASAP7_75t_R:B | -40 C | yes (rise +22.47 %, fall +25.19 %) | yes (rise -18.36 %, fall -20.41 %) |
-| NAND3xp33_ASAP7_75t_R:B | 125 C | yes (rise +24.49 %, fall +26.88 %) | yes (rise -17.78 %, fall -18.36 %) |
+| NAND3xp33_ASAP7_75t_R:B | 125 C | yes (rise +24.49 %, fall +26.87 %) | yes (rise -17.78 %, fall -18.36 %) |
 | NAND3xp33_ASAP7_75t_R:C | -40 C | yes (rise +22.29 %, fall +25.27 %) | yes (rise -18.25 %, fall -20.46 %) |
-| NAND3xp33_ASAP7_75t_R:C | 125 C | yes (rise +24.27 %, fall +26.91 %) | yes (rise -17.69 %, fall -18.38 %) |
+| NAND3xp33_ASAP7_75t_R:C | 125 C | yes (rise +24.27 %, fall +26.91 %) | yes (rise -17.69 %, fall -18.39 %) |
 | BUFx4_ASAP7_75t_R:A | -40 C | yes (rise +6.20 %, fall +5.33 %) | yes (rise -6.22 %, fall -5.74 %) |
 | BUFx4_ASAP7_75t_R:A | 125 C | yes (rise +6.50 %, fall +5.09 %) | yes (rise -6.37 %, fall -5.44 %) |
 | INVx1_ASAP7_75t_R:A | -40 C | yes (rise +18.73 %, fall +16.52 %) | yes (rise -16.09 %, fall -14.99 %) |
@@ -158,7 +261,7 @@ Each finding of Motivational Experiments, section 2.4.1, is judged on each arc a
 | AOI22xp33_ASAP7_75t_R:B2 | -40 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
 | AOI22xp33_ASAP7_75t_R:B2 | 125 C | yes | yes | yes | no | not judged | not judged | not judged | no | no |
 | OAI21xp5_ASAP7_75t_R:A1 | -40 C | yes | yes | yes | no | not judged | not judged | not judged | no | no |
-| OAI21xp5_ASAP7_75t_R:A1 | 125 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
+| OAI21xp5_ASAP7_75t_R:A1 | 125 C | yes | yes | yes | no | not judged | not judged | not judged | no | no |
 | OAI21xp5_ASAP7_75t_R:A2 | -40 C | yes | yes | yes | no | not judged | not judged | not judged | yes | no |
 | OAI21xp5_ASAP7_75t_R:A2 | 125 C | yes | yes | yes | no | not judged | not judged | not judged | no | no |
 | OAI21xp5_ASAP7_75t_R:B | -40 C | yes | yes | yes | yes | not judged | not judged | not judged | yes | no |
@@ -173,7 +276,7 @@ Each finding of Motivational Experiments, section 2.4.1, is judged on each arc a
 | XOR2xp5_ASAP7_75t_R:A:B | 125 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
 | XOR2xp5_ASAP7_75t_R:A:!B | -40 C | yes | yes | yes | yes | not judged | not judged | not judged | yes | no |
 | XOR2xp5_ASAP7_75t_R:A:!B | 125 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
-| XOR2xp5_ASAP7_75t_R:B:A | -40 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
+| XOR2xp5_ASAP7_75t_R:B:A | -40 C | yes | yes | yes | no | not judged | not judged | not judged | no | no |
 | XOR2xp5_ASAP7_75t_R:B:A | 125 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
 | XOR2xp5_ASAP7_75t_R:B:!A | -40 C | yes | yes | yes | yes | not judged | not judged | not judged | yes | no |
 | XOR2xp5_ASAP7_75t_R:B:!A | 125 C | yes | yes | yes | yes | not judged | not judged | not judged | no | no |
@@ -259,7 +362,7 @@ Side inputs (A1 * !B1 * B2), corner `tt_hot`. The victim wire takes 197.14 ps ri
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
 | slowdown, rise | +200.03 ps (+118.7 %) | {10 10} | rise, fall | +147.9 ps | VDD 0.9 1.1 1.1 0.9 / ground 0.1 0.1 0 0.1 | finished, 5 passes |
-| slowdown, fall | +117.58 ps (+82.0 %) | {01 01} | fall, rise | +49.3 ps | VDD 1.1 0.9 1.1 0.9 / ground 0.1 0 0 0 | finished, 5 passes |
+| slowdown, fall | +117.58 ps (+82.0 %) | {01 01} | fall, rise | +49.3 ps | VDD 1.1 0.9 1.1 1 / ground 0.1 0 0 0 | finished, 6 passes |
 | speedup, rise | -78.91 ps (-46.8 %) | {10 01} | rise, rise | -98.6 ps | VDD 1.1 0.9 1.1 0.9 / ground 0.1 0 0 0.1 | finished, 5 passes |
 | speedup, fall | -64.57 ps (-45.0 %) | {01 10} | fall, fall | -49.3 ps | VDD 0.9 1.1 1.1 0.9 / ground 0 0.1 0 0.1 | finished, 5 passes |
 
@@ -331,7 +434,7 @@ Side inputs (!A1 * A2 * B1), corner `tt_hot`. The victim wire takes 197.14 ps ri
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
 | slowdown, rise | +181.23 ps (+107.3 %) | {10 10} | rise, fall | +98.6 ps | VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0 | finished, 5 passes |
-| slowdown, fall | +117.17 ps (+82.3 %) | {01 01} | fall, rise | +49.3 ps | VDD 1.1 0.9 1.1 0.9 / ground 0.1 0 0 0 | finished, 5 passes |
+| slowdown, fall | +117.17 ps (+82.3 %) | {01 01} | fall, rise | +49.3 ps | VDD 1.1 0.9 1.1 1 / ground 0.1 0 0 0 | finished, 6 passes |
 | speedup, rise | -80.41 ps (-47.6 %) | {10 01} | rise, rise | -98.6 ps | VDD 1.1 0.9 1.1 0.9 / ground 0.1 0 0 0.1 | finished, 5 passes |
 | speedup, fall | -64.22 ps (-45.1 %) | {01 10} | fall, fall | -49.3 ps | VDD 0.9 1.1 1.1 0.9 / ground 0 0.1 0 0.1 | finished, 5 passes |
 
@@ -348,7 +451,7 @@ Side inputs (!A2 * B), corner `tt_cold`. The victim wire takes 105.22 ps rising 
 
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
-| slowdown, rise | +140.17 ps (+119.8 %) | {10 10} | rise, fall | +78.9 ps | VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0.1 | finished, 6 passes |
+| slowdown, rise | +140.17 ps (+119.8 %) | {10 10} | rise, fall | +78.9 ps | VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0.05 | finished, 5 passes |
 | slowdown, fall | +88.79 ps (+84.2 %) | {01 01} | fall, rise | +52.6 ps | VDD 1.1 0.9 1.1 0.9 / ground 0.1 0.1 0 0 | finished, 5 passes |
 | speedup, rise | -47.95 ps (-41.0 %) | {10 01} | rise, rise | -52.6 ps | VDD 1.1 1.1 1.1 0.9 / ground 0.1 0 0 0.1 | finished, 6 passes |
 | speedup, fall | -40.71 ps (-38.6 %) | {01 10} | fall, fall | -26.3 ps | VDD 0.9 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 5 passes |
@@ -384,7 +487,7 @@ Side inputs (!A1 * B), corner `tt_cold`. The victim wire takes 105.22 ps rising 
 
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
-| slowdown, rise | +116.51 ps (+98.8 %) | {10 10} | rise, fall | +52.6 ps | VDD 0.9 0.9 1.1 1.1 / ground 0.1 0.1 0 0 | finished, 5 passes |
+| slowdown, rise | +116.50 ps (+98.8 %) | {10 10} | rise, fall | +52.6 ps | VDD 0.9 0.9 1.1 1.1 / ground 0.1 0.1 0 0.05 | finished, 4 passes |
 | slowdown, fall | +88.70 ps (+84.5 %) | {01 01} | fall, rise | +52.6 ps | VDD 1.1 0.9 1.1 0.9 / ground 0.1 0.1 0 0 | finished, 5 passes |
 | speedup, rise | -49.35 ps (-41.9 %) | {10 01} | rise, rise | -52.6 ps | VDD 1.1 1.1 1.1 0.9 / ground 0.1 0 0 0.1 | finished, 7 passes |
 | speedup, fall | -40.52 ps (-38.6 %) | {01 10} | fall, fall | -26.3 ps | VDD 0.9 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 5 passes |
@@ -511,7 +614,7 @@ Side inputs (!A * C), corner `tt_hot`. The victim wire takes 41.86 ps rising and
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
 | slowdown, rise | +55.59 ps (+60.0 %) | {01 10} | rise, fall | +31.4 ps | VDD 0.9 0.9 1.1 1.1 / ground 0.1 0.1 0 0.1 | finished, 6 passes |
-| slowdown, fall | +55.01 ps (+57.5 %) | {10 01} | fall, rise | +20.9 ps | VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0.1 | finished, 4 passes |
+| slowdown, fall | +55.01 ps (+57.5 %) | {10 01} | fall, rise | +20.9 ps | VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0 | finished, 5 passes |
 | speedup, rise | -15.47 ps (-16.7 %) | {01 01} | rise, rise | -10.5 ps | VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 7 passes |
 | speedup, fall | -19.85 ps (-20.7 %) | {10 10} | fall, fall | -10.5 ps | VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 7 passes |
 
@@ -529,7 +632,7 @@ Side inputs (!A * B), corner `tt_cold`. The victim wire takes 33.11 ps rising an
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
 | slowdown, rise | +64.60 ps (+80.3 %) | {01 10} | rise, fall | +41.4 ps (past the span) | VDD 0.9 0.9 1.1 1.1 / ground 0.1 0.1 0 0.1 | finished, 7 passes |
-| slowdown, fall | +61.69 ps (+72.6 %) | {10 01} | fall, rise | +41.4 ps (past the span) | VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0 | finished, 5 passes |
+| slowdown, fall | +61.70 ps (+72.6 %) | {10 01} | fall, rise | +41.4 ps (past the span) | VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0 | finished, 5 passes |
 | speedup, rise | -15.18 ps (-18.9 %) | {01 01} | rise, rise | -8.3 ps | VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 9 passes |
 | speedup, fall | -18.90 ps (-22.2 %) | {10 10} | fall, fall | -8.3 ps | VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 7 passes |
 
@@ -546,7 +649,7 @@ Side inputs (!A * B), corner `tt_hot`. The victim wire takes 41.87 ps rising and
 
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
-| slowdown, rise | +57.04 ps (+63.5 %) | {01 10} | rise, fall | +31.4 ps | VDD 0.9 0.9 1.1 1.1 / ground 0.1 0.1 0 0.1 | finished, 6 passes |
+| slowdown, rise | +57.04 ps (+63.5 %) | {01 10} | rise, fall | +31.4 ps | VDD 0.9 0.9 1.1 1.1 / ground 0.1 0.1 0 0.1 | finished, 7 passes |
 | slowdown, fall | +52.86 ps (+55.7 %) | {10 01} | fall, rise | +20.9 ps | VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0.1 | finished, 3 passes |
 | speedup, rise | -16.29 ps (-18.1 %) | {01 01} | rise, rise | -10.5 ps | VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 8 passes |
 | speedup, fall | -19.43 ps (-20.5 %) | {10 10} | fall, fall | -10.5 ps | VDD 1.1 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 7 passes |
@@ -564,7 +667,7 @@ Side inputs B, corner `tt_cold`. The victim wire takes 107.96 ps rising and 82.1
 
 | Worst | Change | Input pattern | Wire edges (victim, aggressor) | Skew | Rails | Search |
 |---|---|---|---|---|---|---|
-| slowdown, rise | +141.38 ps (+118.7 %) | {10 10} | rise, fall | +81.0 ps | VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0.1 | finished, 6 passes |
+| slowdown, rise | +141.38 ps (+118.7 %) | {10 10} | rise, fall | +81.0 ps | VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0.05 | finished, 5 passes |
 | slowdown, fall | +104.82 ps (+100.0 %) | {01 01} | fall, rise | +54.0 ps | VDD 0.9 0.9 1.1 0.9 / ground 0.1 0.1 0 0 | finished, 4 passes |
 | speedup, rise | -48.46 ps (-40.7 %) | {10 01} | rise, rise | -54.0 ps | VDD 1.1 1.1 1.1 0.9 / ground 0.1 0 0 0.05 | finished, 7 passes |
 | speedup, fall | -39.11 ps (-37.3 %) | {01 10} | fall, fall | -27.0 ps | VDD 0.9 1.1 1.1 0.9 / ground 0 0 0 0.1 | finished, 5 passes |
@@ -972,8 +1075,8 @@ Every point has a value.
 
 - AOI22xp33_ASAP7_75t_R:A1 at 125 C, search_slowdown: rise, fall +149.3 ps, VDD 0.9 1.1 1.1 0.9 / ground 0 0.1 0 0.05: +138.54 ps, 3 crossings
 - AOI22xp33_ASAP7_75t_R:A1 at 125 C, search_slowdown: rise, fall +149.3 ps, VDD 0.9 1.1 1.1 0.9 / ground 0 0.1 0 0.1: +138.63 ps, 3 crossings
-- AOI22xp33_ASAP7_75t_R:B2 at 125 C, search_slowdown: rise, fall +147.9 ps, VDD 0.9 1.1 1.1 0.9 / ground 0.1 0.1 0 0.05: +136.28 ps, 3 crossings
-- AOI22xp33_ASAP7_75t_R:B2 at 125 C, search_slowdown: rise, fall +147.9 ps, VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0.05: +133.33 ps, 3 crossings
+- AOI22xp33_ASAP7_75t_R:B2 at 125 C, search_slowdown: rise, fall +147.9 ps, VDD 0.9 1.1 1.1 0.9 / ground 0.1 0.1 0 0.05: +136.26 ps, 3 crossings
+- AOI22xp33_ASAP7_75t_R:B2 at 125 C, search_slowdown: rise, fall +147.9 ps, VDD 0.9 1.1 1.1 1.1 / ground 0.1 0.1 0 0.05: +133.24 ps, 3 crossings
 
 ## Faults
 
