@@ -11,6 +11,7 @@ The library holds the eight kinds (AOI22xp33, OAI21xp5, MAJx2, XOR2xp5, NAND3xp3
 | sign-off | `taskset -c 2-7 signoff run signoff/asap7.toml` on that build | 8df07b2 (the sources of 4497828, with the pending rows of this report) | about 7.5 min |
 | Yosys | `synth/map.sh` with the five libraries | c3d593f | 1.4 s |
 | samples | `samples/make.sh`, which collects INVx1_ASAP7_75t_R from that build's session records | 2f7b0a7 | |
+| samples again | `prong characterise --cells INVx1_ASAP7_75t_R --session-only --jobs 5`, then `samples/make.sh`, so that each header names the command without a folder of this machine; every table is the same as at 2f7b0a7 | 6077af3 | 7 s |
 | build, under the memory benchmark | `python3 bench/peak_memory.py`, which runs `prong characterise` on 8 workers | the sources of 3ca2aa3 | 549 s |
 | sign-off, with both planted faults | `taskset -c 2-7 signoff run signoff/asap7.toml` on that build | 7a61c3c | about 8.5 min |
 
