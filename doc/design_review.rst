@@ -237,7 +237,7 @@ These findings were made on the window of each study point, the job list for a f
      - A window whose stop time took the largest slowdown met so far would follow the order in which workers finish, so a batch run with ``--jobs 8`` and with ``--jobs 1`` would run different windows, reruns and counts.
      - medium
      - Each point runs in its own window. The earlier of its two input edges starts at the settle and the other follows at the skew. The transient stops after the later edge by the slower nominal path delay, the largest slowdown of every point measured before the point's stage began, and a margin of the whole input edge and twice the slower receiver output tail of the calibration. The stages run in a fixed order, so the bound does not depend on the workers. A point whose receiver output (or, for a glitch point, whose victim wire) lies more than 2 % of its swing from its final level at the stop time measures nothing and runs again with its window doubled, then four times as long, and then has no value.
-     - ``src/noise/sweep.rs::window_follows_the_later_edge_and_the_slowdown_so_far``, ``an_unsettled_point_runs_again_with_its_window_doubled`` (2.1 % runs again, 1.9 % and 2 % do not, one unsettled at four times fails) and ``a_missing_or_garbled_gap_fails_and_a_failed_run_is_not_widened``. ``noise::a_point_gives_the_same_delay_in_its_own_window_and_at_the_fixed_placement`` (NAND2xp33_R pin A at ``tt_hot``, a rising and a falling victim on noisy rails, within 0.001 ps) and ``noise::a_short_window_runs_again_and_one_unsettled_at_four_times_fails``. CI's step "study cut, 8 and 1 workers" (``tests/ci/study_workers.sh``). Four batches of ``studies/arcs_r.toml`` run with ``--jobs 8`` wrote the same points files as with ``--jobs 1`` (``reports/budget.md``).
+     - ``src/noise/sweep.rs::window_follows_the_later_edge_and_the_slowdown_so_far``, ``an_unsettled_point_runs_again_with_its_window_doubled`` (2.1 % runs again, 1.9 % and 2 % do not, one unsettled at four times fails) and ``a_missing_or_garbled_gap_fails_and_a_failed_run_is_not_widened``. ``noise::a_point_gives_the_same_delay_in_its_own_window_and_at_the_fixed_placement`` (NAND2xp33_R pin A at ``tt_hot``, a rising and a falling victim on noisy rails, within 0.001 ps) and ``noise::a_short_window_runs_again_and_one_unsettled_at_four_times_fails``. ``noise_jobs::a_jobs_file_line_runs_its_batch_and_report_only_writes_its_row`` runs a batch cut from CI's study (``tests/cases/noise/batch.toml``) with ``--jobs 1`` and then ``--jobs 8``, and both write the same points file and glitch points file. CI's whole study cut wrote the same points with ``--jobs 8`` and ``--jobs 1`` in the CI rehearsal of ``reports/budget.md``. Four batches of ``studies/arcs_r.toml`` run with ``--jobs 8`` wrote the same points files as with ``--jobs 1`` (``reports/budget.md``).
    * - MR9
      - ``nproc`` ignores a container's CPU quota, so a runner with 2 CPUs on a large host would start one ngspice per host thread.
      - low

@@ -92,6 +92,19 @@ fn a_jobs_file_line_runs_its_batch_and_report_only_writes_its_row() -> Result<()
     let report = root.join("build/noise/batch/report/batch.md");
     assert!(!report.exists(), "--batch-only wrote {}", report.display());
 
+    // the same batch on 8 workers writes the same points, because each stage's windows come
+    // only from the stages before it (design review MR8)
+    let glitch_path = sweep::glitch_path(&root, &study, &victim, "tt_hot");
+    let data = |path: &Path| -> Result<String> { Ok(std::fs::read_to_string(path)?.lines().filter(|line| !line.starts_with('#')).map(|line| format!("{line}\n")).collect()) };
+    let one_worker = [data(&points_path)?, data(&glitch_path)?];
+    let eight = prong(&root, "batch", &["--victims", BUFFER, "--corners", "tt_hot", "--jobs", "8", "--batch-only"])?;
+    assert!(eight.status.success(), "{}", stderr(&eight));
+    let eight_workers = [data(&points_path)?, data(&glitch_path)?];
+    eprintln!("batch: {} point lines and {} glitch lines with 1 worker and with 8", one_worker[0].lines().count(), one_worker[1].lines().count());
+    assert!(one_worker[0].lines().count() > 40 && one_worker[1].lines().count() > 4);
+    assert_eq!(one_worker[0], eight_workers[0], "the points file differs between --jobs 1 and --jobs 8");
+    assert_eq!(one_worker[1], eight_workers[1], "the glitch points file differs between --jobs 1 and --jobs 8");
+
     // write the report from the batch's files
     let reported = prong(&root, "batch", &["--report-only"])?;
     assert!(reported.status.success(), "{}", stderr(&reported));
