@@ -430,7 +430,7 @@ pub fn settle_windows(runs: &[Run], run: &mut dyn FnMut(f64, &[Run]) -> Result<V
     }
     let mut reruns = vec![0usize; runs.len()];
     for (attempt, &factor) in WINDOW_FACTORS.iter().enumerate().skip(1) {
-        let unsettled: Vec<usize> = (0..runs.len()).filter(|&index| runs[index].checks_settling() && matches!(settling(&printed[index]), Some(gap) if gap > circuit::SETTLE_SHARE)).collect();
+        let unsettled: Vec<usize> = (0..runs.len()).filter(|&index| runs[index].checks_settling() && matches!(printed[index].as_ref().ok().and_then(final_gap), Some(gap) if gap > circuit::SETTLE_SHARE)).collect();
         if unsettled.is_empty() {
             break;
         }
@@ -449,7 +449,7 @@ pub fn settle_windows(runs: &[Run], run: &mut dyn FnMut(f64, &[Run]) -> Result<V
         let run = &runs[index];
         let Ok(values) = result else { continue };
         if run.checks_settling() {
-            match settling(&Ok(values.clone())) {
+            match final_gap(values) {
                 None => {
                     *result = Err(format!("{} printed no final gap", run.id));
                     continue;
@@ -471,8 +471,8 @@ pub fn settle_windows(runs: &[Run], run: &mut dyn FnMut(f64, &[Run]) -> Result<V
 }
 
 /// The gap of a run's settling node from its final level, as a share of its swing.
-fn settling(printed: &Printed) -> Option<f64> {
-    printed.as_ref().ok().and_then(|values| values.get("final_gap")).copied().filter(|gap| gap.is_finite() && *gap >= 0.0)
+fn final_gap(values: &HashMap<String, f64>) -> Option<f64> {
+    values.get("final_gap").copied().filter(|gap| gap.is_finite() && *gap >= 0.0)
 }
 
 /// A study point's row from what its run printed.
