@@ -236,21 +236,7 @@ mod tests {
     }
 
     fn garble(row: usize, column: usize, value: &str) -> (String, usize) {
-        let text = text();
-        let target = text.lines().position(|line| line == HEADER).unwrap() + 1 + row;
-        let lines: Vec<String> = text
-            .lines()
-            .enumerate()
-            .map(|(index, line)| {
-                if index != target {
-                    return line.to_string();
-                }
-                let mut fields: Vec<&str> = line.split(',').collect();
-                fields[column] = value;
-                fields.join(",")
-            })
-            .collect();
-        (lines.join("\n") + "\n", target + 1)
+        super::super::points::with_field(&text(), HEADER, row, column, value)
     }
 
     #[test]

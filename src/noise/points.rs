@@ -254,6 +254,26 @@ pub(super) fn level_index(column: &str, text: &str, list: &[f64]) -> Result<usiz
     })
 }
 
+/// A file's text with one field of data row `row` (0 based, after the header) replaced, and the
+/// file line of that row, for the tests of each reader.
+#[cfg(test)]
+pub(super) fn with_field(text: &str, header: &str, row: usize, column: usize, value: &str) -> (String, usize) {
+    let target = text.lines().position(|line| line == header).expect("the text has its header") + 1 + row;
+    let lines: Vec<String> = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| {
+            if index != target {
+                return line.to_string();
+            }
+            let mut fields: Vec<&str> = line.split(',').collect();
+            fields[column] = value;
+            fields.join(",")
+        })
+        .collect();
+    (lines.join("\n") + "\n", target + 1)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -287,24 +307,8 @@ mod tests {
         format_points(&["made by prong noise".into(), "arc BUFx2 A rise\ncommit abc123".into()], &levels(), &rows())
     }
 
-    /// Replace one field of data row `row` (0 based) and return the text and its file line.
     fn garble(row: usize, column: usize, value: &str) -> (String, usize) {
-        let text = good_text();
-        let header_line = text.lines().position(|line| line == HEADER).unwrap();
-        let target = header_line + 1 + row;
-        let lines: Vec<String> = text
-            .lines()
-            .enumerate()
-            .map(|(index, line)| {
-                if index != target {
-                    return line.to_string();
-                }
-                let mut fields: Vec<&str> = line.split(',').collect();
-                fields[column] = value;
-                fields.join(",")
-            })
-            .collect();
-        (lines.join("\n") + "\n", target + 1)
+        with_field(&good_text(), HEADER, row, column, value)
     }
 
     fn expect_failure(text: &str, line: usize, words: &str) {

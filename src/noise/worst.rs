@@ -979,21 +979,7 @@ mod tests {
     }
 
     fn column_text(row: usize, name: &str, value: &str) -> (String, usize) {
-        let text = format_worst("made by a test", &sample_rows());
-        let target = 2 + row;
-        let lines: Vec<String> = text
-            .lines()
-            .enumerate()
-            .map(|(index, line)| {
-                if index != target {
-                    return line.to_string();
-                }
-                let mut fields: Vec<&str> = line.split(',').collect();
-                fields[column(name)] = value;
-                fields.join(",")
-            })
-            .collect();
-        (lines.join("\n") + "\n", target + 1)
+        super::super::points::with_field(&format_worst("made by a test", &sample_rows()), HEADER, row, column(name), value)
     }
 
     fn expect_refusal(text: &str, line: usize, words: &str) {
