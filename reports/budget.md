@@ -178,6 +178,6 @@ The run at d88980f had the machine to itself. Its study cut has the glitch runs 
 
 At 7a61c3c the sample holds MAJx2_ASAP7_75t_R, the cell of the second planted fault, at both corners (1,176 more edges), and sign-off rebuilds its sessions for that fault's entry as well. The tests step gained the test of that fault's patch (`tests/faults.rs` took 179 s, as it characterises MAJx2_ASAP7_75t_R at `tt` with the product's binary and the patched one), the build stopped midway in `tests/jobs.rs` and the self-test of `bench/peak_memory.py`. The whole-library sign-off held cores 2 to 7 during the first 8.5 minutes of that run. Sign-off caught the second fault, and its verdict was open only on the first fault's 'tool:' row, as before.
 
-At 98f69ac each study point runs in its own window, and the study cut took 250 s against 367 s at 7a61c3c. That run also had a step that ran the whole cut again with `--jobs 8` (242 s) and with `--jobs 1` (500 s). Both wrote the same points file and glitch points file (1,103 and 312 lines), but the step left the run at 45 minutes, so the check of 8 and 1 workers now runs in the jobs-file test on a batch cut from the study, and the step is gone. The tests step grew with the tests of the jobs file and report step (about 150 s), the window tests and the states tests. The study of every state held cores 2 to 7 during the first 27 minutes of that run. The run at 21f39bb, without that step and with the check of 8 and 1 workers in the jobs-file test, took 1,972 s (33 minutes) with nothing else on the machine, inside the 45 minutes that CI may take on 2 cores.
+At 98f69ac each study point runs in its own window, and the study cut took 250 s against 367 s at 7a61c3c. That run also had a step that ran the whole cut again with `--jobs 8` (242 s) and with `--jobs 1` (500 s). Both wrote the same points file and glitch points file (1,103 and 312 lines), but the step left the run at 45 minutes, so the check of 8 and 1 workers now runs in the jobs-file test on a batch cut from the study, and the step is gone. The tests step grew with the tests of the jobs file and report step (about 150 s), the window tests and the states tests. The study of every state held cores 2 to 7 during the first 27 minutes of that run. The run at 21f39bb, without that step and with the check of 8 and 1 workers in the jobs-file test, took 1,972 s (33 minutes), with only a build of the library's unit tests beside it in its first minutes, inside the 45 minutes that CI may take on 2 cores.
 
 The tests step grew with the tests added since 4dc4f17: the start vectors and leakage ladder of all 24 cells at `tt_cold`, the solver ladders, the jobs file, and `tests/signoff_netlist.rs`, which characterises MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at two corners and runs sign-off twice (112 s of the step). The sample grew by 252 edges on the refined grids of XOR2xp5_ASAP7_75t_L. The same steps took up to 70 % longer at 4dc4f17 than at 14f7ff2, although the machine was otherwise idle then, and the cause was not found. Every run stays well inside the 60 minutes on 2 cores.
