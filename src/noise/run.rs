@@ -62,9 +62,7 @@ pub fn resolve(kit: &Kit, study: &Study, project: &Project, victims: Option<Vec<
     }
     for victim in &victims {
         let (_, logic) = characterise::load_cell(kit, &victim.cell).with_context(|| format!("victim {}", victim.label()))?;
-        if !logic.arcs.iter().any(|arc| arc.pin == victim.pin) {
-            bail!("victim {}: {} has no arc from pin {} (its inputs are {})", victim.label(), victim.cell, victim.pin, logic.inputs.join(", "));
-        }
+        states::pin_arc(&logic, victim)?;
         let buffer = sweep::buffer_of(&victim.cell)?;
         characterise::load_cell(kit, &buffer).with_context(|| format!("buffer {buffer} of victim {}", victim.label()))?;
     }

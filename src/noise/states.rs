@@ -33,7 +33,8 @@ fn levels_text(levels: &[(String, bool)]) -> String {
     levels.iter().map(|(name, level)| format!("{name}={}", *level as u8)).collect::<Vec<_>>().join(" ")
 }
 
-fn pin_arc<'a>(logic: &'a Logic, victim: &VictimName) -> Result<&'a Arc> {
+/// The arc from a victim's pin, or an error that names the cell's inputs.
+pub fn pin_arc<'a>(logic: &'a Logic, victim: &VictimName) -> Result<&'a Arc> {
     logic
         .arcs
         .iter()

@@ -4,6 +4,7 @@ use super::circuit::{self, Circuit, Measure, Run};
 use super::glitch::{self, GlitchOutcome, GlitchRow};
 use super::points::{self, Levels, Row};
 use super::search::{self, GlitchObjective, GlitchSearch, Objective, RailCheck, SearchRun};
+use super::states;
 use super::study::{Study, VictimName};
 use super::{Edge, GlitchPoint, Point, STAGES, Space};
 use crate::characterise::{self, Kit};
@@ -206,22 +207,13 @@ pub fn glitch_row_of(study: &Study, circuit: &Circuit, part: &str, point: &Glitc
 /// The state of a pin whose `when` is given, as the Liberty writes it.
 pub fn state_named(kit: &Kit, victim: &VictimName, when: &str) -> Result<usize> {
     let (_, logic) = characterise::load_cell(kit, &victim.cell)?;
-    let arc = logic.arcs.iter().find(|arc| arc.pin == victim.pin).ok_or_else(|| anyhow!("{} has no arc from pin {} (its inputs are {})", victim.cell, victim.pin, logic.inputs.join(", ")))?;
-    let normal = |text: &str| text.chars().filter(|character| !character.is_whitespace()).collect::<String>();
-    arc.states.iter().position(|state| normal(&state.when) == normal(when)).ok_or_else(|| {
-        let names: Vec<&str> = arc.states.iter().map(|state| state.when.as_str()).collect();
-        anyhow!("victim {}: pin {} has no state '{when}' (its states are {})", victim.label(), victim.pin, names.join(", "))
-    })
+    states::named_state(&victim.cell, states::pin_arc(&logic, victim)?, when).with_context(|| format!("victim {}", victim.label()))
 }
 
 /// The circuit of a victim arc at a corner, with the victim's side inputs in a given state.
 pub fn victim_circuit(kit: &Kit, study: &Study, victim: &VictimName, corner: &Corner, state: usize) -> Result<(Circuit, String, usize)> {
     let (flat, logic) = characterise::load_cell(kit, &victim.cell)?;
-    let arc = logic
-        .arcs
-        .iter()
-        .find(|arc| arc.pin == victim.pin)
-        .ok_or_else(|| anyhow!("{} has no arc from pin {} (its inputs are {})", victim.cell, victim.pin, logic.inputs.join(", ")))?;
+    let arc = states::pin_arc(&logic, victim)?;
     let chosen = arc.states.get(state).ok_or_else(|| anyhow!("{} has no state {state}", victim.label()))?;
     let inverting = match chosen.sense {
         Sense::PositiveUnate => false,
