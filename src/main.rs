@@ -61,7 +61,7 @@ enum Command {
         project: PathBuf,
     },
     /// Run the coupled-path study: crosstalk, supply noise and ground bounce on victim arcs
-    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them. A batch is one victim arc at one corner.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/arcs_r.toml --jobs-file build/noise_jobs.txt\n  prong noise --study studies/arcs_r.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only\n  prong noise --study studies/states.toml --states --report reports/noise\n  prong noise --study studies/states.toml --states --victims 'MAJx2_ASAP7_75t_R:B:(!A * C)' --corners tt_cold")]
+    #[command(after_help = "Points go to build/noise/NAME/ as CSV, with a summary of each arc beside them. A batch is one victim arc at one corner.\n\nExample:\n  prong noise --study studies/coupled_paths.toml --report reports/noise\n  prong noise --study studies/ci.toml --jobs 2\n  prong noise --study studies/coupled_paths.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot\n  prong noise --study studies/arcs_r.toml --jobs-file build/noise_jobs.txt\n  prong noise --study studies/arcs_r.toml --victims BUFx4_ASAP7_75t_R:A --corners tt_hot --jobs 1 --batch-only\n  prong noise --study studies/coupled_paths.toml --report reports/noise --report-only\n  prong noise --study studies/states.toml --states --report reports/noise\n  prong noise --study studies/states.toml --states --victims 'MAJx2_ASAP7_75t_R:B:(!A * C)' --corners tt_cold\n  prong noise --summary --report reports/noise")]
     Noise {
         /// Study file
         #[arg(long, default_value = "studies/coupled_paths.toml")]
@@ -90,6 +90,9 @@ enum Command {
         /// Run nothing; write one shell line a batch to FILE, for GNU parallel or a job array
         #[arg(long, value_name = "FILE", conflicts_with_all = ["report_only", "batch_only"])]
         jobs_file: Option<PathBuf>,
+        /// Run nothing; write summary.md and summary.svg from the R, L and SL flavours' worst-points files (arcs_r_worst.csv, arcs_l_worst.csv, arcs_sl_worst.csv) in the --report folder (default: reports/noise)
+        #[arg(long, conflicts_with_all = ["study", "report_only", "batch_only", "jobs_file", "victims", "corners", "states", "jobs"])]
+        summary: bool,
         /// Project folder that holds prong.toml
         #[arg(long, default_value = ".")]
         project: PathBuf,
@@ -165,7 +168,8 @@ fn main() {
             };
             characterise(cells, corners, sample, mode, jobs, &project)
         }
-        Command::Noise { study, victims, corners, states, jobs, report, report_only, batch_only, jobs_file, project } => {
+        Command::Noise { study: _, victims: _, corners: _, states: _, jobs: _, report, summary: true, project, .. } => prong::noise::summary::summary(&project, report),
+        Command::Noise { study, victims, corners, states, jobs, report, report_only, batch_only, jobs_file, summary: false, project } => {
             use prong::noise::run::Mode;
             let mode = if let Some(path) = jobs_file {
                 Mode::JobsFile(path)

@@ -251,6 +251,16 @@ fn extreme_rails_converge_for_every_r_arc_at_minus_40() -> Result<()> {
     extreme_rails_converge(&Study::read(&project().join("studies/arcs_r.toml"))?)
 }
 
+#[test]
+fn extreme_rails_converge_for_every_l_arc_at_minus_40() -> Result<()> {
+    extreme_rails_converge(&Study::read(&project().join("studies/arcs_l.toml"))?)
+}
+
+#[test]
+fn extreme_rails_converge_for_every_sl_arc_at_minus_40() -> Result<()> {
+    extreme_rails_converge(&Study::read(&project().join("studies/arcs_sl.toml"))?)
+}
+
 /// Every victim of a study at tt_cold, both edges, opposite wires aligned, at the four rail
 /// vectors furthest apart, in the side state that the study takes.
 fn extreme_rails_converge(study: &Study) -> Result<()> {

@@ -9,6 +9,7 @@ pub mod run;
 pub mod search;
 pub mod states;
 pub mod study;
+pub mod summary;
 pub mod sweep;
 pub mod worst;
 

@@ -33,7 +33,7 @@ Run the tests:
 cargo test --release --locked
 ```
 
-The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), times the paths of `tests/cases/paths/ci.toml` (`prong paths`), reads every library and SPEF with `sta/read_all.tcl`, maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
+The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), writes the summary across flavours again from the committed worst-points files and compares it with `reports/noise/summary.md` and `summary.svg` (every line but the one naming the command and commit), times the paths of `tests/cases/paths/ci.toml` (`prong paths`), reads every library and SPEF with `sta/read_all.tcl`, maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
 Every step of CI that takes a worker count (the test threads, `prong characterise`, `prong noise` and `prong paths`) gets the smaller of `nproc` and the CPU quota of the run's cgroup, which `.ci/run` prints as it starts. The quota is read from `cpu.max` under cgroup v2 and from `cpu.cfs_quota_us` over `cpu.cfs_period_us` under v1, in the run's own cgroup and each parent, and is rounded up to whole CPUs. A file that cannot be parsed stops CI. The step "cpu limit self-test" (`.ci/cores_test`) checks the reading against made-up files in `tests/cases/cores/`.
 
@@ -210,12 +210,25 @@ A column that a row's kind does not use is empty, and a quiet pattern carries th
 | Study file | Arcs | Report |
 |---|---|---|
 | `studies/arcs_r.toml` | the 19 pin arcs of the R flavour, XOR2xp5 in both states of each pin (21 study arcs), with the glitch runs, and the supply-only search for BUFx4 alone | `reports/noise/arcs_r.md` and `arcs_r_worst.csv`, with `arcs_r_rerun.md`, which sets its worst cases against the run before each point had its own window |
+| `studies/arcs_l.toml`, `studies/arcs_sl.toml` | the same 21 study arcs in the L and the SL flavour, with the same sample seed | `reports/noise/arcs_l.md` and `arcs_l_worst.csv`, `reports/noise/arcs_sl.md` and `arcs_sl_worst.csv` |
 | `studies/coupled_paths.toml` | BUFx4 of the three flavours, with the rail check | `reports/noise/bufx4.md`, run before the per-edge search, the skew past the span and the window of each point were built |
 | `studies/skew_probe.toml` | one BUFx4 arc with skews that reach twice as far (`skew_span = 2.0`) | `reports/noise/skew_probe.md`, run before the per-edge search and the window of each point were built |
 | `studies/ci.toml` | BUFx4_ASAP7_75t_R pin A at `tt_cold`, 20 sample points and 10 glitch points, which CI runs | none |
 | `studies/states.toml` | AOI22xp33_ASAP7_75t_R pin A1 and MAJx2_ASAP7_75t_R pin B in every state with `--states` (5 study arcs, 10 batches), with the glitch runs | `reports/noise/states.md` and `states_worst.csv` |
 
-Every study file runs at `tt_cold` and `tt_hot`, except CI's. The arcs of the L and SL flavours have no study file yet, and they stand in `signoff/pending`.
+Every study file runs at `tt_cold` and `tt_hot`, except CI's.
+
+### The flavours side by side
+
+A cell is often swapped for the same cell of another flavour to fix a path, so `prong noise --summary` sets the three flavours' studies side by side. It reads `arcs_r_worst.csv`, `arcs_l_worst.csv` and `arcs_sl_worst.csv` from the `--report` folder (default `reports/noise`) and writes `summary.md` and `summary.svg` there. It runs no ngspice.
+
+```
+./target/release/prong noise --summary --report reports/noise
+```
+
+`reports/noise/summary.md` opens with the worst of each flavour at each temperature over every pin: the worst slowdown, the worst speedup and the largest glitch at the receiver input, each with its pin and edge. Three tables follow, one line a pin and victim edge (or quiet level for a glitch): the worst slowdown, the worst speedup and the largest glitch at the receiver input, with a column for each flavour at -40 C and then at 125 C. Read a line across: the same pin in the same circuit, driven and received by cells of one flavour. A delay change is in ps and in % of that flavour's own nominal delay, so a faster flavour can slow by fewer ps and by more %. Under each value is its cause in short form: the wires' pattern and the aggressor's skew (positive when the aggressor comes late), or the aggressor edge of a glitch, and then the VDD and ground of stages 1 to 4 as shares of nominal VDD. XOR2xp5's pins were studied in both side states, and a line shows the worse of the two, with the state in its cause. Every other pin with side inputs was studied in the state of the slowest nominal path of its own flavour, which need not be the same state in every flavour, so check the side inputs in each flavour's report before you read a difference as the flavour's alone. The figure plots the worst slowdown of every pin and edge, one bar a flavour, one panel a temperature. For a worst point's whole cause, its search and its histograms, open that flavour's report.
+
+The summary fails, and writes nothing, when a flavour's file is missing or garbled, when it holds cells of another flavour, when one flavour lacks a pin or temperature that another holds, or when a row has no value because its arc stopped. The message names the flavour and the file.
 
 ### Every side state
 
