@@ -89,7 +89,7 @@ Review of later changes
      - ``abstol=1e-9`` alone did not converge MAJx2_R at -40 C.
      - high
      - Every timing run uses ``.option klu abstol=1e-9``, and the study ``.option noopiter klu abstol=1e-9`` with a retry ladder (T6).
-     - ``operating_points::start_vectors_solve_at_tt_cold`` on INVx1, NAND2xp33, AOI22xp33 and MAJx2, and ``noise::extreme_rails_converge_for_every_study_arc`` on the three BUFx4 study arcs at ``tt_cold`` with four extreme rail vectors on each edge. The other study arcs are not run yet (``prong:study:other_arcs``).
+     - ``operating_points::start_vectors_solve_at_tt_cold`` on INVx1, NAND2xp33, AOI22xp33 and MAJx2, and ``noise::extreme_rails_converge_for_every_study_arc`` on the three BUFx4 study arcs at ``tt_cold`` with four extreme rail vectors on each edge, and ``noise::extreme_rails_converge_for_every_r_arc_at_minus_40``, ``..._l_arc_...`` and ``..._sl_arc_...`` with the same vectors on the 21 study arcs of each flavour.
    * - DR13
      - The planned 'tool:' row for sign-off at -40 C rested on a netlist difference.
      - high
@@ -167,7 +167,7 @@ Review of the study plan
      - The budgets did not close: one arc can need 1,904 transients, a point has 28 neighbours, and xp33 victims run longer.
      - medium
      - Measured points are never run again, a skew move at a quiet pattern is not made (20 neighbours there, 28 elsewhere), and the budget is written from measured times.
-     - ``src/noise/search.rs::search_shares_measurements`` and ``neighbour_counts``. The BUFx4 times are in ``reports/budget.md``. An xp33 victim has not been timed as a batch (``prong:study:other_arcs``).
+     - ``src/noise/search.rs::search_shares_measurements`` and ``neighbour_counts``. The batch times of every study arc of the three flavours, xp33 victims included, are in ``reports/budget.md``.
    * - RS4
      - A floating victim wire has no DC solution at -40 C, and a 1 TOhm tie sits at 0.307 V through the receiver's gate tunnelling.
      - medium
