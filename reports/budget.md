@@ -135,6 +135,34 @@ Four of its batches then ran again one after another with `--jobs 8`, with nothi
 
 On one machine of 8 cores the two ways cost about the same: the four batches took 285 s one after another with `--jobs 8`, and 296 s of the machine's time (their batch times over the 8 batches that ran at once) in the job list. A batch with `--jobs 8` leaves workers idle while a search round holds fewer points than workers, and eight single batches at once slow each other down. The job list pays off on a farm, where each batch has a machine or a core of its own.
 
+### Every arc of the L and SL flavours
+
+`studies/arcs_l.toml` and `studies/arcs_sl.toml` run the same 21 study arcs as `studies/arcs_r.toml`, in the L and the SL flavour, with the same sample seed. Both ran whole at commit 04f300e through one job list of their 84 lines, the L lines first, under `parallel -j 7` on cores 1 to 7 while development work (builds, unit tests and the extreme-rail tests of both flavours, 9 min 8 s) held core 0:
+
+```
+prong characterise --cells XOR2xp5_ASAP7_75t_L,BUFx4_ASAP7_75t_L,XOR2xp5_ASAP7_75t_SL,BUFx4_ASAP7_75t_SL --corners tt_cold,tt_hot --session-only --jobs 8
+prong noise --study studies/arcs_l.toml --jobs-file build/arcs_l_jobs.txt
+prong noise --study studies/arcs_sl.toml --jobs-file build/arcs_sl_jobs.txt
+cat build/arcs_l_jobs.txt build/arcs_sl_jobs.txt > build/arcs_lsl_jobs.txt
+taskset -c 1-7 parallel -j 7 --joblog build/arcs_lsl_joblog.txt < build/arcs_lsl_jobs.txt
+prong noise --study studies/arcs_l.toml --report reports/noise --report-only
+prong noise --study studies/arcs_sl.toml --report reports/noise --report-only
+prong noise --summary --report reports/noise
+```
+
+The library records that the side-states section reads came from the first line (8 sessions, 2,268 points, 0 failed, 45 s). The reports were written at commit 9ee7807 from the points files of the run, and the summary over the three flavours from the worst-points files.
+
+| Flavour | Commit | Batches | Transients | Longer windows | On a retry | Without a value | Sum of batch times (s) | From the first batch's start to the last one's end |
+|---|---|---|---|---|---|---|---|---|
+| L | 04f300e | 42 | 42,145 | 774 | 478 | 0 | 14,220 | 36 min 30 s |
+| SL | 04f300e | 42 | 43,402 | 1,032 | 300 | 0 | 13,680 | 37 min 54 s |
+
+The two flavours overlapped for 4 min 15 s, while the last L batches and the first SL batches ran together, and the whole list took 1 h 10 min 9 s. The largest resident set of any process of the run was 145 MB, as `/usr/bin/time -v` gave it. Every batch exited with status 0, every search finished, and no point was left without a value. A batch took 244 s to 464 s in L and 254 s to 427 s in SL, and a transient 0.34 s and 0.32 s of one worker with seven batches at once, against 0.56 s for the R flavour with eight at once. The L and SL paths are faster, so each point's window is shorter (AOI22xp33 pin A1's nominal rising path at -40 C takes 112.5 ps in L and 90.6 ps in SL against 151.2 ps in R), and fewer points ran on a retry (478 and 300 against 1,600); the runs also differ in batches at once, so the two causes are not measured apart. Of the points run again with their window doubled, 772 in L and all 1,032 in SL were glitch points, the victim wire coming back to its level more slowly than the margin after a large glitch, as in the R flavour; 2 in L were delay points. No point needed four times its window.
+
+At zero skew and nominal rails, on every one of the 42 study arcs of each flavour, at both temperatures and on both victim edges, the opposite pattern slows the victim and the same pattern speeds it up (the section "Crosstalk alone at zero skew" of `reports/noise/arcs_l.md` and `arcs_sl.md` gives each arc's figures). The opposite pattern slows by 5.18 % to 35.07 % in L and 5.22 % to 36.30 % in SL, and the same pattern speeds up by 5.39 % to 19.35 % in L and 5.27 % to 18.81 % in SL, against 5.09 % to 33.00 % and 5.44 % to 21.73 % in R.
+
+Each flavour's study takes the side state of the slowest nominal path of its own flavour where the study file names none. It is the same state in the three flavours for every such pin but MAJx2 pin A, which is studied with side inputs (!B * C) in R and (B * !C) in L and SL.
+
 ### Every state of two pins
 
 `studies/states.toml` runs AOI22xp33_ASAP7_75t_R pin A1 in its three states and MAJx2_ASAP7_75t_R pin B in its two, at `tt_cold` and `tt_hot`, with `--states`: 10 batches through the job list, `parallel -j 6` on cores 2 to 7 at commit e320295 while a CI run held cores 0 and 1. It took 24 min 22 s of wall time and 5,609 s of batch time for 10,808 transients (0.52 s a transient on one worker), with 187 points run again with a longer window, 447 on a retry and 2 without a value. The library records that its report reads, and that the report of `studies/arcs_r.toml` reads for XOR2xp5_R, came from `prong characterise --cells AOI22xp33_ASAP7_75t_R,MAJx2_ASAP7_75t_R,BUFx4_ASAP7_75t_R,XOR2xp5_ASAP7_75t_R --corners tt_cold,tt_hot --session-only --jobs 8` (8 sessions, 4,676 points, 1 min 47 s). An AOI22xp33 batch took 337 s to 464 s with six batches at once, against 741 s to 806 s with eight at once in the study of every R arc.
