@@ -275,7 +275,7 @@ The report step refuses a batch whose files are missing or cut short. Each summa
 
 The binary and the project folder must be at the same paths on every machine that runs a line, and `PDK_ROOT` and `FLOW_HOME` must be set there as for a whole run. `--jobs-file` cannot be given with `--report-only` or `--batch-only`, and `--batch-only` cannot be given with `--report-only` or `--report`.
 
-The whole of `studies/arcs_r.toml` ran this way at commit 983797b, 42 lines under `parallel -j 8` in 55 min 56 s on this machine (`reports/budget.md`), and `studies/states.toml` ran with `--states` the same way. No Slurm is installed here, so the job array has not been run. Its line was run by hand with `SLURM_ARRAY_TASK_ID=2` set, and it wrote the same rows to the points file as the run under parallel.
+The whole of `studies/arcs_r.toml` ran this way at commit 983797b, 42 lines under `parallel -j 8` in 55 min 56 s on this machine (`reports/budget.md`), `studies/states.toml` ran with `--states` the same way, and `studies/arcs_l.toml` and `studies/arcs_sl.toml` ran at commit 04f300e as one list of 84 lines under `parallel -j 7` in 1 h 10 min 9 s. No Slurm is installed here, so the job array has not been run. Its line was run by hand with `SLURM_ARRAY_TASK_ID=2` set, and it wrote the same rows to the points file as the run under parallel.
 
 ## Wire parasitics
 
