@@ -183,22 +183,23 @@ The library's paths ran over the whole library built at commit a24e511 (`prong c
 
 Command: `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone, with `HOME` an empty folder. The verdict of the sign-off step was `SIGNOFF OPEN sample` in every run below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the runs at 4dc4f17 and 2ddb0b5. During the run at 14f7ff2 a study run held cores 2 to 7.
 
-| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 | Time (s), commit ca14387 | Time (s), commit d88980f | Time (s), commit 7a61c3c | Time (s), commit 98f69ac | Time (s), commit 21f39bb |
-|---|---|---|---|---|---|---|---|---|
-| packages | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| cpu limit self-test | | | | | | | 0 | 0 |
-| build (with crate downloads) | 38 | 51 | 56 | 110 | 87 | 102 | 95 | 109 |
-| tests | 127 | 188 | 347 | 572 | 580 | 717 | 945 | 943 |
-| accuracy guard | | | | 0 | 0 | 0 | 0 | 0 |
-| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) | 188 (4,172 edges) | 178 (4,172 edges) | 356 (5,348 edges) | 249 (5,348 edges) | 285 (5,348 edges) |
-| noise study (ci cut, 591 transients until ca14387) | 70 | 115 | 119 | 174 | 405 (1,417 transients) | 367 (1,417 transients) | 250 (1,417 transients) | 250 (1,417 transients) |
-| study cut, 8 and 1 workers (98f69ac only) | | | | | | | 742 |  |
-| timed paths (8 path runs) | | | | 29 | 24 | 22 | 21 | 23 |
-| opensta read all | | | | 1 | 0 | 0 | 0 | 0 |
-| yosys map | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 1 |
-| sign-off, with every fault entry rebuilt | 80 | 120 | 146 | 262 | 238 | 425 | 401 | 352 |
-| whole run | 409 | 632 | 796 | 1,337 | 1,514 | 1,991 | 2,704 | 1,972 |
+| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 | Time (s), commit ca14387 | Time (s), commit d88980f | Time (s), commit 7a61c3c | Time (s), commit 98f69ac | Time (s), commit 21f39bb | Time (s), commit bf5adec |
+|---|---|---|---|---|---|---|---|---|---|
+| packages | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cpu limit self-test | | | | | | | 0 | 0 | 0 |
+| build (with crate downloads) | 38 | 51 | 56 | 110 | 87 | 102 | 95 | 109 | 97 |
+| tests | 127 | 188 | 347 | 572 | 580 | 717 | 945 | 943 | 1,084 |
+| accuracy guard | | | | 0 | 0 | 0 | 0 | 0 | 0 |
+| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) | 188 (4,172 edges) | 178 (4,172 edges) | 356 (5,348 edges) | 249 (5,348 edges) | 285 (5,348 edges) | 257 (5,348 edges) |
+| noise study (ci cut, 591 transients until ca14387) | 70 | 115 | 119 | 174 | 405 (1,417 transients) | 367 (1,417 transients) | 250 (1,417 transients) | 250 (1,417 transients) | 260 (1,417 transients) |
+| study cut, 8 and 1 workers (98f69ac only) | | | | | | | 742 |  |  |
+| flavour summary (from bf5adec) | | | | | | | | | 0 |
+| timed paths (8 path runs) | | | | 29 | 24 | 22 | 21 | 23 | 16 |
+| opensta read all | | | | 1 | 0 | 0 | 0 | 0 | 0 |
+| yosys map | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
+| sign-off, with every fault entry rebuilt | 80 | 120 | 146 | 262 | 238 | 425 | 401 | 352 | 414 |
+| whole run | 409 | 632 | 796 | 1,337 | 1,514 | 1,991 | 2,704 | 1,972 | 2,140 |
 
 During the run at ca14387 a second CI run of an earlier commit held cores 0 and 1 for most of its time, and other runs of PRONG used cores 4 to 7, so its steps ran slower than on an idle machine. Of its tests step, `tests/paths.rs` took 26 s (it characterises INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at `tt` and times the pair path eight times) and `tests/spef.rs` 1 s.
 
@@ -207,5 +208,7 @@ The run at d88980f had the machine to itself. Its study cut has the glitch runs 
 At 7a61c3c the sample holds MAJx2_ASAP7_75t_R, the cell of the second planted fault, at both corners (1,176 more edges), and sign-off rebuilds its sessions for that fault's entry as well. The tests step gained the test of that fault's patch (`tests/faults.rs` took 179 s, as it characterises MAJx2_ASAP7_75t_R at `tt` with the product's binary and the patched one), the build stopped midway in `tests/jobs.rs` and the self-test of `bench/peak_memory.py`. The whole-library sign-off held cores 2 to 7 during the first 8.5 minutes of that run. Sign-off caught the second fault, and its verdict was open only on the first fault's 'tool:' row, as before.
 
 At 98f69ac each study point runs in its own window, and the study cut took 250 s against 367 s at 7a61c3c. That run also had a step that ran the whole cut again with `--jobs 8` (242 s) and with `--jobs 1` (500 s). Both wrote the same points file and glitch points file (1,103 and 312 lines), but the step left the run at 45 minutes, so the check of 8 and 1 workers now runs in the jobs-file test on a batch cut from the study, and the step is gone. The tests step grew with the tests of the jobs file and report step (about 150 s), the window tests and the states tests. The study of every state held cores 2 to 7 during the first 27 minutes of that run. The run at 21f39bb, without that step and with the check of 8 and 1 workers in the jobs-file test, took 1,972 s (33 minutes), with only a build of the library's unit tests beside it in its first minutes, inside the 45 minutes that CI may take on 2 cores.
+
+At bf5adec the tests step holds the extreme-rail tests of the 21 study arcs of the L and of the SL flavour as well as the R flavour's, and the step "flavour summary" writes the summary across flavours again from the committed worst-points files and compares it with the committed one. Nothing else ran on the machine during that run. Its tests step took 1,084 s, against 943 s at 21f39bb, and the whole run 2,140 s (36 minutes).
 
 The tests step grew with the tests added since 4dc4f17: the start vectors and leakage ladder of all 24 cells at `tt_cold`, the solver ladders, the jobs file, and `tests/signoff_netlist.rs`, which characterises MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at two corners and runs sign-off twice (112 s of the step). The sample grew by 252 edges on the refined grids of XOR2xp5_ASAP7_75t_L. The same steps took up to 70 % longer at 4dc4f17 than at 14f7ff2, although the machine was otherwise idle then, and the cause was not found. Every run stays well inside the 60 minutes on 2 cores.
