@@ -1,6 +1,8 @@
 // The flavours side by side: the worst of each pin, read from each flavour's worst-points file
 
 use super::document::without_machine_paths;
+use super::points::write_text;
+use super::report::xml_escape;
 use super::search::{GlitchObjective, Objective};
 use super::study::VictimName;
 use super::worst::{Case, SearchState, SkewPosition, Worst, WorstFile, WorstRow, read_worst};
@@ -21,6 +23,10 @@ pub struct Flavour {
 
 /// The kit's three flavours, in the order the summary shows them.
 pub const FLAVOURS: [Flavour; 3] = [Flavour { name: "R", study: "arcs_r" }, Flavour { name: "L", study: "arcs_l" }, Flavour { name: "SL", study: "arcs_sl" }];
+
+/// The name the summary gives the state of a victim labelled without one, where the same pin is
+/// also studied in named states.
+const SLOWEST_STATE: &str = "of the slowest nominal path";
 
 /// The part of a cell name that comes before the flavour's suffix.
 const FLAVOUR_MARK: &str = "_ASAP7_75t_";
@@ -171,7 +177,7 @@ pub fn pick_flavour(flavour: Flavour, source: &str, file: &WorstFile) -> Result<
     let suffix = format!("{FLAVOUR_MARK}{}", flavour.name);
     let mut pins: Vec<Pin> = Vec::new();
     let mut temps: Vec<(i64, String)> = Vec::new();
-    let mut rows_of: HashMap<(Pin, Entry, i64), Vec<(&WorstRow, Option<String>)>> = HashMap::new();
+    let mut rows_of: HashMap<(Pin, Entry, i64), Vec<(&WorstRow, String)>> = HashMap::new();
     let mut states_of: HashMap<Pin, Vec<String>> = HashMap::new();
     for row in &file.rows {
         let victim = VictimName::parse(&row.victim).ok_or_else(|| anyhow!("victim '{}' is not CELL:PIN or CELL:PIN:WHEN", row.victim))?;
@@ -186,11 +192,11 @@ pub fn pick_flavour(flavour: Flavour, source: &str, file: &WorstFile) -> Result<
             Some(_) => {}
             None => temps.push((key, row.corner.clone())),
         }
-        let state = victim.when.clone();
+        // a victim without a state was studied in the state of its slowest nominal path
+        let state = victim.when.clone().unwrap_or_else(|| SLOWEST_STATE.to_string());
         let states = states_of.entry(pin.clone()).or_default();
-        let state_name = state.clone().unwrap_or_default();
-        if !states.contains(&state_name) {
-            states.push(state_name);
+        if !states.contains(&state) {
+            states.push(state.clone());
         }
         if let Some(entry) = Entry::of(row.case) {
             rows_of.entry((pin, entry, key)).or_default().push((row, state));
@@ -211,7 +217,7 @@ pub fn pick_flavour(flavour: Flavour, source: &str, file: &WorstFile) -> Result<
                 };
                 let mut best: Option<Pick> = None;
                 for (row, state) in rows {
-                    let shown = if states.len() > 1 { state.as_deref() } else { None };
+                    let shown = if states.len() > 1 { Some(state.as_str()) } else { None };
                     let (value, pct, cause) = cause_of(row, shown).with_context(|| format!("{} at {}: {} has no value", row.victim, row.corner, entry.name()))?;
                     if best.as_ref().is_none_or(|held| entry.worse(value, held.value)) {
                         best = Some(Pick { victim: row.victim.clone(), corner: row.corner.clone(), value, pct, cause });
@@ -380,10 +386,6 @@ pub fn format_summary(made_by: &str, flavours: &[FlavourWorst], figure: &str) ->
     Ok(text)
 }
 
-fn xml_escape(text: &str) -> String {
-    text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;").replace('"', "&quot;").replace('\'', "&apos;")
-}
-
 /// Fill colours of the flavours' bars, in the order of `FLAVOURS`.
 const COLOURS: [&str; 3] = ["steelblue", "darkorange", "seagreen"];
 
@@ -489,8 +491,8 @@ pub fn write_summary(dir: &Path, made_by: &str) -> Result<Vec<PathBuf>> {
     let text = format_summary(made_by, &flavours, FIGURE)?;
     let figure = format_figure(made_by, &flavours)?;
     let (text_path, figure_path) = (dir.join(SUMMARY), dir.join(FIGURE));
-    std::fs::write(&text_path, text).with_context(|| format!("cannot write {}", text_path.display()))?;
-    std::fs::write(&figure_path, figure).with_context(|| format!("cannot write {}", figure_path.display()))?;
+    write_text(&text_path, &text)?;
+    write_text(&figure_path, &figure)?;
     Ok(vec![text_path, figure_path])
 }
 
@@ -580,6 +582,17 @@ mod tests {
             assert_eq!(at(Entry::Speedup(Edge::Fall)).value, -27.0);
             assert_eq!(at(Entry::Glitch(Level::Low)).value, 107.0);
         }
+    }
+
+    #[test]
+    fn a_victim_without_a_state_beside_named_ones_is_named_by_its_slowest_path() {
+        let plain = arc_rows("XOR2xp5_ASAP7_75t_R:A", -40.0, 5.0);
+        let named = arc_rows("XOR2xp5_ASAP7_75t_R:A:B", -40.0, 0.0);
+        let picked = pick_flavour(R, "test", &file([named, plain].concat())).unwrap();
+        assert_eq!(picked.states[&pin("XOR2xp5", "A")], vec!["B".to_string(), SLOWEST_STATE.to_string()]);
+        assert_eq!(pin_text(&picked, &pin("XOR2xp5", "A")), "A (worst of states B, of the slowest nominal path)");
+        let slow = &picked.picks[&(pin("XOR2xp5", "A"), Entry::Slowdown(Edge::Rise), -4000)];
+        assert!(slow.cause.ends_with(", state of the slowest nominal path"), "{}", slow.cause);
     }
 
     #[test]
