@@ -168,7 +168,7 @@ fn main() {
             };
             characterise(cells, corners, sample, mode, jobs, &project)
         }
-        Command::Noise { study: _, victims: _, corners: _, states: _, jobs: _, report, summary: true, project, .. } => prong::noise::summary::summary(&project, report),
+        Command::Noise { report, summary: true, project, .. } => prong::noise::summary::summary(&project, report),
         Command::Noise { study, victims, corners, states, jobs, report, report_only, batch_only, jobs_file, summary: false, project } => {
             use prong::noise::run::Mode;
             let mode = if let Some(path) = jobs_file {
