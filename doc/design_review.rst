@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, a review of the timed paths five more, and a review of the study window, job list and states three more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
+The plan of PRONG was reviewed before any design work, in one round that hunted failures of ordinary operation, of limits and errors, and of budgets, and again after later changes to the solver options and the sign-off hazards. A second reading of the plan added five cases, a review of the study plan five more, a review of the timed paths five more, a review of the study window, job list and states three more, and a review of the MIS tables two more. Each finding is listed below with the fix in PRONG and the test or run that covers it. A finding whose part is not built yet names that part, and its rule stands in ``signoff/pending`` under the key given.
 
 Tests are named as ``FILE::TEST`` under ``tests/`` or ``src/``. You run all of them with ``cargo test --release --locked``.
 
@@ -248,6 +248,31 @@ These findings were made on the window of each study point, the job list for a f
      - low
      - ``prong noise --states`` studies each sensitising state of a pin as its own arc. Where a report holds two or more states of one pin, its section "Side states" names, for each temperature and victim edge, the state that the group without ``when`` of PRONG's own library carries at the table point nearest the study's load and input slew, and says whether that state is also the one with the worst slowdown and the one with the worst speedup. A state that does not sensitise its pin is refused before any run.
      - ``src/noise/states.rs::carried_state_is_the_slowest_of_each_edge_in_either_order``, ``worst_state_in_either_order``, ``nearest_index_either_side_of_a_midpoint``, ``comparison_judges_each_edge_against_the_record`` and ``a_named_state_is_found_or_refused_by_cause``. ``states::one_state_pins_study_exactly_that_state`` and ``states_that_do_not_sensitise_are_refused_before_any_run``. The section in ``reports/noise/arcs_r.md`` (XOR2xp5_R pins A and B) and ``reports/noise/states.md``.
+
+Review of the MIS tables
+------------------------
+
+These findings were made on the plan's multi-input switching tables before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in PRONG
+     - Test or run
+   * - MR4
+     - Where either input alone switches the output, the output follows the earlier input. Timed from the later one, NAND2xp33 rising (both inputs falling) shrinks from 27.09 ps at zero skew to 5.57 ps at 40 ps and goes negative beyond, and never tends to a single-input arc. XOR2xp5 has no pair at all, since two inputs that switch together leave its output where it was, so its playback would fail at every landing.
+     - high
+     - ``mis::switching_pairs`` classifies each pair, side state and direction from the truth table: ``either`` where each input alone gives the final output, ``both`` where neither does. A double switch that leaves the output where it was gets no table, so XOR2xp5 has none, and the report names it. ``Pair::reference`` times an ``either`` pair from the earlier input and a ``both`` pair from the later one, and ``Pair::far_arc`` names the single-input arc that each end of the skew axis must meet (the earlier input with the other at its start, or the later input with the other already switched).
+     - ``src/mis.rs::reference_input_on_nand2_in_both_directions_and_both_orders``, ``nand2_has_one_pair_a_direction_and_both_classes``, ``xor2_has_no_pair`` and ``pairs_of_the_five_kinds_are_counted``. ``mis::reference_input_in_both_directions_and_both_orders`` (ngspice on NAND2xp33_R at ``tt``: at 60 ps of skew in either order the delay from the reference input lies within the bound of the delay at 300 ps on the same side, where timing from the other input would move it by 60 ps). ``mis::table_point_matches_the_hand_deck`` (B 40 ps after A, both falling, against ``tests/cases/mis/nand2_r_tt_fall_skew40.sp``). NAND2xp33_R's zero-skew figures in ``reports/mis.md``: @MR4_RUN@
+   * - MR7
+     - The MIS budget counted one flavour, and CI's MIS step had no row.
+     - low
+     - The budget counts the three flavours at ``tt`` and ``ss``, and CI's step "mis tables and playback" has its own row in the CI table.
+     - ``reports/budget.md``, section "MIS tables": @MR7_RUN@
 
 Found while testing
 -------------------

@@ -932,6 +932,12 @@ impl<'a> Writer<'a> {
         let path = library_path(self.root, &corner.name);
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        // MIS tables were held to the library they were written beside; `prong mis` writes them again
+        let mis = path.with_extension("mis");
+        if mis.exists() {
+            std::fs::remove_file(&mis).with_context(|| format!("cannot remove {}", mis.display()))?;
+            eprintln!("removed {}, which was held to the library before this one; run `prong mis` again", mis.display());
+        }
         self.written.push(path);
 
         // Verilog once a cell, its delays from the first corner that built it

@@ -97,6 +97,31 @@ enum Command {
         #[arg(long, default_value = ".")]
         project: PathBuf,
     },
+    /// Multi-input switching tables: delay and output transition of each pair of inputs that switch an output together, against skew and input slew, with their ngspice playback
+    #[command(after_help = "The tables go to build/lib/CORNER/prong_CORNER.mis, beside each corner's Liberty, which must be written first: the far ends of each table are held to its single-input arcs. A table is written only where its playback and far ends lie within the specification's bound. `--refine` writes the skew axes to grids/mis.toml instead.\n\nExample:\n  prong mis --sample --jobs 2\n  prong mis --cells NAND2xp33_ASAP7_75t_R --corners tt --report build/mis/nand2.md\n  prong mis --refine --cells NAND2xp33_ASAP7_75t_R,AOI22xp33_ASAP7_75t_R --corners tt,ss")]
+    Mis {
+        /// Cells, comma separated (default: prong.toml)
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+        /// Corners, comma separated (default: prong.toml)
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+        /// Take the default cells and corners from prong.toml's [sample], CI's sample
+        #[arg(long)]
+        sample: bool,
+        /// Refine each pair's skew axis by midpoint checks and write grids/mis.toml; writes no table
+        #[arg(long, conflicts_with = "report")]
+        refine: bool,
+        /// Parallel ngspice sessions (default: prong.toml, else one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Report file (default: build/mis/report.md)
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Project folder that holds prong.toml
+        #[arg(long, default_value = ".")]
+        project: PathBuf,
+    },
     /// Write SPEF of a gate-level netlist's wires, each net as three pi segments
     #[command(after_help = "The wire file gives each net's length in um and its layer, one net a line:\n  # net  length_um  layer\n  n1  12.5  M2\n  y   5     M3\nEvery net that an instance drives needs a line, and a wired net must have exactly one driver and one load.\n\nExample:\n  prong spef --verilog tests/cases/spef/chain.v --wires tests/cases/spef/chain.wires --output build/paths/chain.spef\n  prong spef --verilog tests/cases/spef/chain.v --wires tests/cases/spef/chain.wires --output build/paths/chain.spef --rc $FLOW_HOME/platforms/asap7/setRC.tcl")]
     Spef {
@@ -181,6 +206,9 @@ fn main() {
                 Mode::Whole
             };
             prong::noise::run::noise(&project, &study, victims, corners, states, jobs, report, mode)
+        }
+        Command::Mis { cells, corners, sample, refine, jobs, report, project } => {
+            prong::playback::command(prong::playback::Request { root: project, cells, corners, sample, jobs, refine, report })
         }
         Command::Spef { verilog, wires, output, rc } => spef(&verilog, &wires, &output, rc),
         Command::Pending { file, gates, test_log } => pending(&file, &gates, test_log.as_deref()),

@@ -88,7 +88,6 @@ pub struct Pin {
 pub struct Pick {
     /// The victim label of the row picked, `CELL:PIN` or `CELL:PIN:WHEN`
     pub victim: String,
-    pub corner: String,
     /// The change in ps or the peak in mV
     pub value: f64,
     /// The change in % of the edge's nominal delay, or the peak in % of the receiver's VDD
@@ -220,7 +219,7 @@ pub fn pick_flavour(flavour: Flavour, source: &str, file: &WorstFile) -> Result<
                     let shown = if states.len() > 1 { Some(state.as_str()) } else { None };
                     let (value, pct, cause) = cause_of(row, shown).with_context(|| format!("{} at {}: {} has no value", row.victim, row.corner, entry.name()))?;
                     if best.as_ref().is_none_or(|held| entry.worse(value, held.value)) {
-                        best = Some(Pick { victim: row.victim.clone(), corner: row.corner.clone(), value, pct, cause });
+                        best = Some(Pick { victim: row.victim.clone(), value, pct, cause });
                     }
                 }
                 picks.insert((pin.clone(), entry, *key), best.expect("a key holds at least one row"));

@@ -33,7 +33,7 @@ Run the tests:
 cargo test --release --locked
 ```
 
-The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), writes the summary across flavours again from the committed worst-points files and compares it with `reports/noise/summary.md` and `summary.svg` (every line but the one naming the command and commit), times the paths of `tests/cases/paths/ci.toml` (`prong paths`), reads every library and SPEF with `sta/read_all.tcl`, maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
+The tests run ngspice on the kit, so they take a few minutes. CI runs `.ci/run`, which installs what it needs, builds, runs the tests, characterises CI's sample (`prong characterise --sample`), builds the sample's MIS tables at `tt` and `ss` and plays them back (`prong mis --sample`), runs the study cut of `studies/ci.toml` (`prong noise`), writes the summary across flavours again from the committed worst-points files and compares it with `reports/noise/summary.md` and `summary.svg` (every line but the one naming the command and commit), times the paths of `tests/cases/paths/ci.toml` (`prong paths`), reads every library and SPEF with `sta/read_all.tcl`, maps the adder with Yosys, runs `signoff run signoff/sample.toml` and prints `signoff/pending`.
 
 Every step of CI that takes a worker count (the test threads, `prong characterise`, `prong noise` and `prong paths`) gets the smaller of `nproc` and the CPU quota of the run's cgroup, which `.ci/run` prints as it starts. The quota is read from `cpu.max` under cgroup v2 and from `cpu.cfs_quota_us` over `cpu.cfs_period_us` under v1, in the run's own cgroup and each parent, and is rounded up to whole CPUs. A file that cannot be parsed stops CI. The step "cpu limit self-test" (`.ci/cores_test`) checks the reading against made-up files in `tests/cases/cores/`.
 
@@ -353,6 +353,40 @@ You can rerun a path by hand in its folder, `sta -no_splash -exit timed_paths.tc
 sta -no_splash -exit sta/read_all.tcl
 ```
 
+## Multi-input switching tables
+
+A single-input arc holds every other input steady. When two inputs of a cell switch together, the output can move much sooner or a little later than either arc says. On NAND2xp33_ASAP7_75t_R at `tt`, 20 ps and 2.88 fF, both inputs falling together raise the output in @NAND_EITHER@ ps, where A alone with B high takes @NAND_SINGLE@ ps (`reports/mis.md`). `prong mis` tables the delay and output transition of each such pair against the skew between the two inputs and their common input slew, and proves each table by ngspice playback at points off its grid. Neither OpenSTA nor Yosys reads these tables.
+
+```
+./target/release/prong characterise --cells NAND2xp33_ASAP7_75t_R --corners tt,ss
+./target/release/prong mis --cells NAND2xp33_ASAP7_75t_R --corners tt,ss --report build/mis/nand2.md
+./target/release/prong mis --sample --jobs 2
+```
+
+**Which pairs.** From each cell's truth table PRONG takes every pair of inputs that switch together, each from its level to the other, with the other inputs held at each level where that changes the output. It keeps the pairs in which either input alone would switch the output (`either`: the inputs move to the controlling value, as both inputs of a NAND2 falling) and those in which both are needed (`both`, as both rising). A double switch that leaves the output where it was gets no table. The output then makes only a pulse as wide as the skew. So XOR2xp5 has no pair at all, and neither have INVx1 and BUFx4, which have one input. The report names every cell without a pair. NAND2xp33 has 2 pairs, NAND3xp33 6, OAI21xp5 6, MAJx2 12 and AOI22xp33 20, counting each held state of the side inputs apart.
+
+**Delay and reference input.** The skew is the second input's crossing less the first's, in the cell's input order, so a positive skew means the second input arrives later. Where either input alone switches the output, the output follows the earlier input. The delay then runs from the earlier input's crossing, and at a large skew it tends to that input's single-input arc, with the other input still at its starting level. Where both are needed, the output waits for the later input, so the delay runs from the later input's crossing and tends to the later input's arc, with the earlier one already switched. Timed from the later input, the first kind would shrink and then go negative as the skew grows, and never meet an arc. Each point runs from the DC operating point with both edges of the shipped driver waveform at the point's slew, and the earlier one starts 10 ps into the transient. The delay runs from the reference input's crossing to the output's last crossing in its final direction, at the Liberty's thresholds. The transition is the output's last passage between the slew thresholds. The load is the middle index of the first input's own load grid. The slews are the union of the two pins' slew grids.
+
+**The time step and stop** follow the arc session's rule. The step is a tenth of the smaller of the input slew and half the smaller single-input transition, since two inputs together may switch the output twice as fast, and it is at most 2 ps. A `stop when` breakpoint ends each run once both input edges are over and the output has passed 99 % of its swing. A point that fails on KLU runs again on the sparse solver, and a point that fails both gives no value, so its table is left out.
+
+**Skew axes.** `prong mis --refine` writes each pair's skew axis to `grids/mis.toml`, which is committed, and every other run reads it, so CI simulates only the final grids. The first axis is 0 and ±20 ps doubling on each side until it reaches the larger single-input delay at the largest slew plus half that slew. For each interval, the refinement simulates the midpoint at every slew and compares the delay and the transition with linear interpolation between the interval's ends. An interval that misses by more than half the specification's bound is split, and the check runs again on its halves. It stops when none misses, when the axis holds 33 skews, or when an interval is narrower than 2.5 ps. Once the inside holds, it checks the delay at both ends, at every slew, against the single-input arc of that end in the written Liberty. If the delay lies outside the bound there, the axis doubles on both sides. The intervals that still miss when refinement stops are listed as comments at the top of `grids/mis.toml`. Playback then judges the table at points that refinement never ran.
+
+**The gate.** `prong mis` simulates each table on its committed grid in one session per cell and corner (`build/mis/CORNER/CELL/mis.sp`), and then the playback points in a second session (`playback.sp`). Each table has up to eight fixed points off its grid: at 0.6 of the first, middle and last slew interval, and at 0.35 of the skew intervals next to zero on each side, in the middle of each side and last on each side (`mis::playback_points`). No refinement midpoint ever lies there. Every point's delay and transition must lie within the specification's bound (5 % or 2 ps) of the table's bilinear interpolation. Both ends of the skew axis must also lie within that bound of their single-input arcs in the written Liberty, at every slew. A table that misses either check, or has a failed point, is left out of the file, and the command exits with status 1 and names it. The written tables go to `build/lib/CORNER/prong_CORNER.mis` beside each corner's Liberty, which `prong characterise` must have written first. Interpolation refuses a slew or a skew past its table's axes. Each cell's results are kept in `build/mis/CORNER/CELL/result.json`, and `--report FILE` (default `build/mis/report.md`) writes the report. This is an accuracy gate: its key, `prong:mis:playback`, is in `.ci/run`'s list, and CI runs it on the sample's cells at `tt` and `ss`.
+
+The `.mis` file is plain text. Its first line names the command and commit that wrote it, and comment lines explain every field. The header gives the library and its units (`time_unit 1ps`, `capacitive_load_unit 1ff`) and the Liberty's thresholds. Each table is a block from `table` to `end`, with these lines.
+
+| Line | Holds |
+|---|---|
+| `cell`, `output` | the cell, and the output with its edge |
+| `inputs` | the two inputs in the cell's order, each with its edge |
+| `when` | the held inputs, as the Liberty writes `when`, or `-` |
+| `need` | `either` (delay from the earlier input) or `both` (from the later input) |
+| `load` | the output load of every point, in fF |
+| `slews`, `skews` | index_1 and index_2, in ps |
+| `delay`, `transition` | one row a slew, one value a skew, in ps |
+
+`mis::read_file` reads it back, and fails with the file and line on a missing line, a garbled value, a row that does not match its axes or an axis that does not increase.
+
 ## Measurement
 
 Each cell at each corner runs three ngspice sessions in its run folder, each loading the models once: the arc session (`arc.sp`), the pin-capacitance session (`pin_cap.sp`) and the leakage session (`leakage_RUNG.sp`). Their templates are in `decks/`. Every swept value is a `.param` that the control loop changes with `alterparam` and `reset`, and every result is printed as `name = value`. You can rerun a deck by hand in its run folder with `ngspice -b arc.sp` and read the same numbers that PRONG parsed.
@@ -412,9 +446,9 @@ synth/map.sh build/lib/tt/prong_tt.lib build/lib/ss/prong_ss.lib
 
 `signoff/pending` is the one list of what is not met or not built yet, a row each with its reason. No release is cut while it holds a row. `doc/design_review.rst` records each finding of the design review and the test or run that covers it.
 
-Some checks are accuracy gates, and a model that misses one must fail CI. Their keys are `*:arcs`, `*:reference` and `prong:consumer:timed_paths`, kept in the `accuracy_keys` array near the top of `.ci/run`, and each new gate's key is added there. A row stands under a gate when each part of the gate's key matches the row's part at the same place (`*` matches any one part) and the row has at least as many parts. For example `*:arcs` covers `sample:arcs` and `asap7:arcs:MAJx2_ASAP7_75t_R/tt_cold/run` but not `asap7:arcsx:X`. Such a row may stand only as a true tool row, whose reason starts with `tool:` and names its stand-in tests as `FILE_STEM::TEST` (`lib::TEST` for the library's unit tests), every one of which passed. CI keeps the output of its tests step in `build/ci/tests.log` and runs `prong pending` on it in the step after. The command prints each row under a gate with its verdict and exits with status 1 on any other row, on a garbled line of the list and on a log that holds no test. You can run it by hand after the tests:
+Some checks are accuracy gates, and a model that misses one must fail CI. Their keys are `*:arcs`, `*:reference`, `prong:consumer:timed_paths` and `prong:mis:playback`, kept in the `accuracy_keys` array near the top of `.ci/run`, and each new gate's key is added there. A row stands under a gate when each part of the gate's key matches the row's part at the same place (`*` matches any one part) and the row has at least as many parts. For example `*:arcs` covers `sample:arcs` and `asap7:arcs:MAJx2_ASAP7_75t_R/tt_cold/run` but not `asap7:arcsx:X`. Such a row may stand only as a true tool row, whose reason starts with `tool:` and names its stand-in tests as `FILE_STEM::TEST` (`lib::TEST` for the library's unit tests), every one of which passed. CI keeps the output of its tests step in `build/ci/tests.log` and runs `prong pending` on it in the step after. The command prints each row under a gate with its verdict and exits with status 1 on any other row, on a garbled line of the list and on a log that holds no test. You can run it by hand after the tests:
 
 ```
 mkdir -p build/ci && cargo test --release --locked 2>&1 | tee build/ci/tests.log
-./target/release/prong pending --file signoff/pending --gate '*:arcs' --gate '*:reference' --gate prong:consumer:timed_paths --test-log build/ci/tests.log
+./target/release/prong pending --file signoff/pending --gate '*:arcs' --gate '*:reference' --gate prong:consumer:timed_paths --gate prong:mis:playback --test-log build/ci/tests.log
 ```

@@ -159,7 +159,7 @@ The library records that the side-states section reads came from the first line 
 
 The two flavours overlapped for 4 min 15 s, while the last L batches and the first SL batches ran together, and the whole list took 1 h 10 min 9 s. The largest resident set of any process of the run was 145 MB, as `/usr/bin/time -v` gave it. Every batch exited with status 0, every search finished, and no point was left without a value. A batch took 244 s to 464 s in L and 254 s to 427 s in SL, and a transient 0.34 s and 0.32 s of one worker with seven batches at once, against 0.56 s for the R flavour with eight at once. The L and SL paths are faster, so each point's window is shorter (AOI22xp33 pin A1's nominal rising path at -40 C takes 112.5 ps in L and 90.6 ps in SL against 151.2 ps in R), and fewer points ran on a retry (478 and 300 against 1,600); the runs also differ in batches at once, so the two causes are not measured apart. Of the points run again with their window doubled, 772 in L and all 1,032 in SL were glitch points, the victim wire coming back to its level more slowly than the margin after a large glitch, as in the R flavour; 2 in L were delay points. No point needed four times its window.
 
-At zero skew and nominal rails, on every one of the 42 study arcs of each flavour, at both temperatures and on both victim edges, the opposite pattern slows the victim and the same pattern speeds it up (the section "Crosstalk alone at zero skew" of `reports/noise/arcs_l.md` and `arcs_sl.md` gives each arc's figures). The opposite pattern slows by 5.18 % to 35.07 % in L and 5.22 % to 36.30 % in SL, and the same pattern speeds up by 5.39 % to 19.35 % in L and 5.27 % to 18.81 % in SL, against 5.09 % to 33.00 % and 5.44 % to 21.73 % in R.
+At zero skew and nominal rails, on every one of the 21 study arcs of each flavour, at both temperatures (42 rows of each report) and on both victim edges, the opposite pattern slows the victim and the same pattern speeds it up (the section "Crosstalk alone at zero skew" of `reports/noise/arcs_l.md` and `arcs_sl.md` gives each arc's figures). The opposite pattern slows by 5.18 % to 35.07 % in L and 5.22 % to 36.30 % in SL, and the same pattern speeds up by 5.39 % to 19.35 % in L and 5.27 % to 18.81 % in SL, against 5.09 % to 33.00 % and 5.44 % to 21.73 % in R.
 
 Each flavour's study takes the side state of the slowest nominal path of its own flavour where the study file names none. It is the same state in the three flavours for every such pin but MAJx2 pin A, which is studied with side inputs (!B * C) in R and (B * !C) in L and SL.
 
@@ -207,8 +207,10 @@ The run at d88980f had the machine to itself. Its study cut has the glitch runs 
 
 At 7a61c3c the sample holds MAJx2_ASAP7_75t_R, the cell of the second planted fault, at both corners (1,176 more edges), and sign-off rebuilds its sessions for that fault's entry as well. The tests step gained the test of that fault's patch (`tests/faults.rs` took 179 s, as it characterises MAJx2_ASAP7_75t_R at `tt` with the product's binary and the patched one), the build stopped midway in `tests/jobs.rs` and the self-test of `bench/peak_memory.py`. The whole-library sign-off held cores 2 to 7 during the first 8.5 minutes of that run. Sign-off caught the second fault, and its verdict was open only on the first fault's 'tool:' row, as before.
 
-At 98f69ac each study point runs in its own window, and the study cut took 250 s against 367 s at 7a61c3c. That run also had a step that ran the whole cut again with `--jobs 8` (242 s) and with `--jobs 1` (500 s). Both wrote the same points file and glitch points file (1,103 and 312 lines), but the step left the run at 45 minutes, so the check of 8 and 1 workers now runs in the jobs-file test on a batch cut from the study, and the step is gone. The tests step grew with the tests of the jobs file and report step (about 150 s), the window tests and the states tests. The study of every state held cores 2 to 7 during the first 27 minutes of that run. The run at 21f39bb, without that step and with the check of 8 and 1 workers in the jobs-file test, took 1,972 s (33 minutes), with only a build of the library's unit tests beside it in its first minutes, inside the 45 minutes that CI may take on 2 cores.
+At 98f69ac each study point runs in its own window, and the study cut took 250 s against 367 s at 7a61c3c. That run also had a step that ran the whole cut again with `--jobs 8` (242 s) and with `--jobs 1` (500 s). Both wrote the same points file and glitch points file (1,103 and 312 lines), but the step left the run at 45 minutes, so the check of 8 and 1 workers now runs in the jobs-file test on a batch cut from the study, and the step is gone. The tests step grew with the tests of the jobs file and report step (about 150 s), the window tests and the states tests. The study of every state held cores 2 to 7 during the first 27 minutes of that run. The run at 21f39bb, without that step and with the check of 8 and 1 workers in the jobs-file test, took 1,972 s (33 minutes), with only a build of the library's unit tests beside it in its first minutes, inside the 60 minutes that CI may take on 2 cores.
 
 At bf5adec the tests step holds the extreme-rail tests of the 21 study arcs of the L and of the SL flavour as well as the R flavour's, and the step "flavour summary" writes the summary across flavours again from the committed worst-points files and compares it with the committed one. Nothing else ran on the machine during that run. Its tests step took 1,084 s, against 943 s at 21f39bb, and the whole run 2,140 s (36 minutes).
+
+Two later runs at ef98b91, which changed only the summary's code, a comment of `.ci/run` and the README since bf5adec, took 3,403 s and 3,134 s with nothing else on the machine. Their step times were not kept here; every step was slower than at bf5adec, and the cause was not found.
 
 The tests step grew with the tests added since 4dc4f17: the start vectors and leakage ladder of all 24 cells at `tt_cold`, the solver ladders, the jobs file, and `tests/signoff_netlist.rs`, which characterises MAJx2_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at two corners and runs sign-off twice (112 s of the step). The sample grew by 252 edges on the refined grids of XOR2xp5_ASAP7_75t_L. The same steps took up to 70 % longer at 4dc4f17 than at 14f7ff2, although the machine was otherwise idle then, and the cause was not found. Every run stays well inside the 60 minutes on 2 cores.
