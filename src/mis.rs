@@ -720,8 +720,15 @@ impl SkewFile {
 /// Whether the midpoint of a skew interval misses linear interpolation between its ends by
 /// more than half the bound, in the delay or in the transition. Each value is (delay, transition) in ps.
 pub fn midpoint_misses(low: (f64, f64), high: (f64, f64), mid: (f64, f64), limits: &ArcLimits) -> bool {
-    let miss = |a: f64, c: f64, m: f64| ((a + c) / 2.0 - m).abs() > limits.bound_ps(m) / 2.0;
-    miss(low.0, high.0, mid.0) || miss(low.1, high.1, mid.1)
+    let (delay, transition) = midpoint_shares(low, high, mid, limits);
+    delay > 0.5 || transition > 0.5
+}
+
+/// How far linear interpolation between an interval's ends misses its midpoint, in the delay
+/// and in the transition, each as a share of the whole bound at the midpoint's value.
+pub fn midpoint_shares(low: (f64, f64), high: (f64, f64), mid: (f64, f64), limits: &ArcLimits) -> (f64, f64) {
+    let share = |a: f64, c: f64, m: f64| ((a + c) / 2.0 - m).abs() / limits.bound_ps(m);
+    (share(low.0, high.0, mid.0), share(low.1, high.1, mid.1))
 }
 
 /// The fixed playback points of a table, off the grid in both axes: at 0.6 of a slew interval
@@ -1070,6 +1077,9 @@ mod tests {
         // above 40 ps the half bound is 2.5 %: 100 ps against 102.6 ps misses, 102.4 ps does not
         assert!(midpoint_misses((100.0, 10.0), (100.0, 10.0), (102.6, 10.0), &l));
         assert!(!midpoint_misses((100.0, 10.0), (100.0, 10.0), (102.4, 10.0), &l));
+        // the shares themselves: 1.5 ps of a 2 ps bound in the delay, 4 ps of 5.2 ps (5 % of 104 ps) in the transition
+        let (delay, transition) = midpoint_shares((20.0, 100.0), (30.0, 100.0), (23.5, 104.0), &l);
+        assert!((delay - 0.75).abs() < 1e-12 && (transition - 4.0 / 5.2).abs() < 1e-12, "{delay} {transition}");
     }
 
     #[test]

@@ -573,10 +573,29 @@ pub fn refine_cell(kit: &Kit, root: &Path, plan: &CellPlan, corner: &Corner, lim
                     next.push((mid, high));
                     changed = true;
                 } else if misses {
+                    // the worst slew of the delay and of the transition, as shares of the whole bound
+                    let mut worst = ((0.0, 0.0), (0.0, 0.0));
+                    for slew in &pair.slews_ps {
+                        let pick = |skew: f64| {
+                            let point = value(*slew, skew);
+                            (point.delay_ps, point.transition_ps)
+                        };
+                        let (delay, transition) = mis::midpoint_shares(pick(low), pick(high), pick(mid), limits);
+                        if delay > worst.0.0 {
+                            worst.0 = (delay, *slew);
+                        }
+                        if transition > worst.1.0 {
+                            worst.1 = (transition, *slew);
+                        }
+                    }
                     notes.push(format!(
-                        "{cell} {} at {}: the interval {low} to {high} ps still misses, with {} of at most {} skews and intervals split down to {} ps",
+                        "{cell} {} at {}: the interval {low} to {high} ps still misses (midpoint delay {:.2} of the bound at slew {} ps, transition {:.2} at slew {} ps), with {} of at most {} skews and intervals split down to {} ps",
                         pair.pair.name(),
                         corner.name,
+                        worst.0.0,
+                        worst.0.1,
+                        worst.1.0,
+                        worst.1.1,
                         axes[b].len(),
                         mis::MAX_SKEWS,
                         mis::MIN_SPLIT_PS

@@ -387,6 +387,8 @@ The `.mis` file is plain text. Its first line names the command and commit that 
 
 `mis::read_file` reads it back, and fails with the file and line on a missing line, a garbled value, a row that does not match its axes or an axis that does not increase.
 
+The tables were held to the Liberty beside them, so `prong characterise` removes a corner's `.mis` file whenever it writes that corner's Liberty again, and says so. Run `prong mis` again after it.
+
 ## Measurement
 
 Each cell at each corner runs three ngspice sessions in its run folder, each loading the models once: the arc session (`arc.sp`), the pin-capacitance session (`pin_cap.sp`) and the leakage session (`leakage_RUNG.sp`). Their templates are in `decks/`. Every swept value is a `.param` that the control loop changes with `alterparam` and `reset`, and every result is printed as `name = value`. You can rerun a deck by hand in its run folder with `ngspice -b arc.sp` and read the same numbers that PRONG parsed.
