@@ -339,6 +339,8 @@ pub struct FarEnd {
     pub slew_ps: f64,
     pub skew_ps: f64,
     pub pin: String,
+    /// The side state of the single-input arc, as the Liberty writes `when`
+    pub when: String,
     pub table_ps: f64,
     pub liberty_ps: f64,
     pub bound_ps: f64,
@@ -366,7 +368,7 @@ pub fn far_ends(table: &MisTable, arcs: [&SingleArc; 2], pins: [&str; 2], limits
             // arcs[0] holds the negative end, arcs[1] the positive
             let liberty_ps = arcs[k].delay_at(*slew, table.load_ff)?;
             let table_ps = table.delay_ps[i][column];
-            ends.push(FarEnd { slew_ps: *slew, skew_ps: skew, pin: pins[k].to_string(), table_ps, liberty_ps, bound_ps: limits.bound_ps(liberty_ps) });
+            ends.push(FarEnd { slew_ps: *slew, skew_ps: skew, pin: pins[k].to_string(), when: arcs[k].when.clone(), table_ps, liberty_ps, bound_ps: limits.bound_ps(liberty_ps) });
         }
     }
     Ok(ends)
@@ -741,7 +743,7 @@ pub fn playback_points(slews: &[f64], skews: &[f64]) -> Result<Vec<(f64, f64)>> 
     }
     let at = |axis: &[f64], k: usize, share: f64| axis[k] + (axis[k + 1] - axis[k]) * share;
     let (ns, nk) = (slews.len() - 1, skews.len() - 1);
-    let zero = skews.iter().position(|skew| *skew >= 0.0).unwrap_or(0);
+    let zero = skews.iter().position(|skew| *skew == 0.0).ok_or_else(|| anyhow!("the skew axis {skews:?} holds no zero skew"))?;
     // intervals on the negative side are 0..zero, on the positive side zero..nk
     let negative_near = zero.saturating_sub(1);
     let positive_near = zero.min(nk - 1);
@@ -1094,6 +1096,7 @@ mod tests {
         assert!(points.iter().any(|(_, skew)| *skew > 160.0) && points.iter().any(|(_, skew)| *skew < -160.0));
         assert!(points.iter().any(|(_, skew)| *skew > 0.0 && *skew < 20.0) && points.iter().any(|(_, skew)| *skew < 0.0 && *skew > -20.0));
         assert!(playback_points(&[5.0], &skews).is_err());
+        assert!(playback_points(&slews, &[-20.0, 10.0, 20.0]).unwrap_err().to_string().contains("no zero skew"));
     }
 
     #[test]
@@ -1138,7 +1141,7 @@ mod tests {
         let reversed: Vec<FarEnd> = ends.iter().rev().cloned().collect();
         assert_eq!(worst_end(&reversed), Some(&worst));
         // 5 % of 60 ps is 3 ps: 63 ps lies on the bound, 63.01 ps just past it
-        let end = |table_ps: f64| FarEnd { slew_ps: 10.0, skew_ps: 60.0, pin: "A".into(), table_ps, liberty_ps: 60.0, bound_ps: limits().bound_ps(60.0) };
+        let end = |table_ps: f64| FarEnd { slew_ps: 10.0, skew_ps: 60.0, pin: "A".into(), when: "B".into(), table_ps, liberty_ps: 60.0, bound_ps: limits().bound_ps(60.0) };
         assert!(end(63.0).ratio() <= 1.0 && end(63.01).ratio() > 1.0 && end(56.99).ratio() > 1.0);
     }
 

@@ -57,7 +57,7 @@ fn table_row(out: &mut String, table: &TableResult, limits: &ArcLimits) {
 fn nand2_zero_skew(out: &mut String, results: &[CellResult], slew: f64) {
     for result in results.iter().filter(|result| result.cell == "NAND2xp33_ASAP7_75t_R") {
         let _ = writeln!(out, "\nNAND2xp33_ASAP7_75t_R at {}, both inputs switching together at zero skew, {slew} ps input slew:\n", result.corner);
-        let _ = writeln!(out, "| Pair | Load (fF) | Delay (ps) | Output transition (ps) | Single-input arc, delay at that load (ps) |");
+        let _ = writeln!(out, "| Pair | Load (fF) | Delay (ps) | Output transition (ps) | Single-input arcs of the two ends, delay at that load (ps) |");
         let _ = writeln!(out, "|---|---|---|---|---|");
         for table in &result.tables {
             let t = &table.table;
@@ -66,7 +66,7 @@ fn nand2_zero_skew(out: &mut String, results: &[CellResult], slew: f64) {
                 .ends
                 .iter()
                 .filter(|end| end.slew_ps == slew)
-                .map(|end| format!("{} {:.2}", end.pin, end.liberty_ps))
+                .map(|end| format!("{} when {}: {:.2}", end.pin, end.when, end.liberty_ps))
                 .collect();
             match (delay, transition) {
                 (Ok(delay), Ok(transition)) => {
@@ -155,8 +155,14 @@ pub fn report(results: &[CellResult], cells: &[String], corners: &[String], miss
     let _ = writeln!(out, "\n## Every table\n");
     for result in results.iter().filter(|result| !result.tables.is_empty()) {
         let _ = writeln!(out, "### {} at {}\n", result.cell, result.corner);
-        let load = result.tables.first().map(|table| table.table.load_ff).unwrap_or(0.0);
-        let _ = writeln!(out, "Load {load} fF.\n");
+        // every table of a cell takes the middle load of its first input's grid
+        let loads: Vec<String> = result.tables.iter().map(|table| format!("{}", table.table.load_ff)).fold(Vec::new(), |mut seen, load| {
+            if !seen.contains(&load) {
+                seen.push(load);
+            }
+            seen
+        });
+        let _ = writeln!(out, "Load {} fF.\n", loads.join(" and "));
         let _ = writeln!(out, "| Pair | Need | Largest MIS effect | Worst far end | Playback delay | Playback transition | Worst playback (share of bound) | Verdict |");
         let _ = writeln!(out, "|---|---|---|---|---|---|---|---|");
         for table in &result.tables {

@@ -192,14 +192,21 @@ fn level_params(inputs: &[String]) -> String {
     line
 }
 
-/// PWL sources that follow the driver waveform from level 0 to level 1 of each input.
+/// PWL sources that follow the driver waveform from level 0 to level 1 of each input, every
+/// edge from `tstart`.
 fn input_sources(inputs: &[String], shape: &EdgeShape) -> String {
+    timed_input_sources(inputs, shape, &|_| "tstart".to_string())
+}
+
+/// As `input_sources`, each input's edge from the parameter that `start` names for it.
+pub(crate) fn timed_input_sources(inputs: &[String], shape: &EdgeShape, start: &dyn Fn(&str) -> String) -> String {
     let mut out = String::new();
     for pin in inputs {
         let name = spice_name(pin);
-        out.push_str(&format!("v{name} {name} 0 pwl(0 {{v_{name}_0}} {{tstart}} {{v_{name}_0}}"));
+        let t = start(&name);
+        out.push_str(&format!("v{name} {name} 0 pwl(0 {{v_{name}_0}} {{{t}}} {{v_{name}_0}}"));
         for (time, share) in shape.times.iter().zip(&shape.shares).skip(1) {
-            out.push_str(&format!("\n+ {{tstart+slew*{time:.9}}} {{v_{name}_0+(v_{name}_1-v_{name}_0)*{share:.9}}}"));
+            out.push_str(&format!("\n+ {{{t}+slew*{time:.9}}} {{v_{name}_0+(v_{name}_1-v_{name}_0)*{share:.9}}}"));
         }
         out.push_str(")\n");
     }

@@ -70,19 +70,6 @@ fn spice(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
 
-fn input_sources(inputs: &[String], shape: &plan::EdgeShape) -> String {
-    let mut out = String::new();
-    for pin in inputs {
-        let name = spice(pin);
-        out.push_str(&format!("v{name} {name} 0 pwl(0 {{v_{name}_0}} {{t_{name}}} {{v_{name}_0}}"));
-        for (time, share) in shape.times.iter().zip(&shape.shares).skip(1) {
-            out.push_str(&format!("\n+ {{t_{name}+slew*{time:.9}}} {{v_{name}_0+(v_{name}_1-v_{name}_0)*{share:.9}}}"));
-        }
-        out.push_str(")\n");
-    }
-    out
-}
-
 fn level_params(inputs: &[String]) -> String {
     let mut line = String::from(".param");
     for pin in inputs {
@@ -194,7 +181,7 @@ pub fn mis_deck(flat: &FlatCell, logic: &Logic, blocks: &[Block], header: &Heade
             ("VDD", format!("{vdd}")),
             ("LOAD", plan::sci(1e-15)),
             ("LEVEL_PARAMS", level_params(&logic.inputs)),
-            ("INPUT_SOURCES", input_sources(&logic.inputs, &shape)),
+            ("INPUT_SOURCES", plan::timed_input_sources(&logic.inputs, &shape, &|name| format!("t_{name}"))),
             ("PORTS", plan::ports_line(flat)),
             ("LOADS", flat.outputs.iter().map(|out| format!("cload_{0} {0} 0 {{load}}\n", spice(out))).collect()),
             ("BLOCKS", text),
