@@ -60,11 +60,14 @@ foreach k @POINTS@
     let settled = 1
   end
   if settled = 1
-    * each input's crossing, and the output's last crossing and transition in its final direction
+    * each input's crossing, the output's last crossing in its final direction, and its
+    * transition between the first crossings of the slew thresholds, as the arc session
+    * measures it: the later input's edge can kick the output back over the far threshold
+    * just after it passed, and a last crossing would then jump with the skew
     meas tran tin1 when v(@P1@)=@VIN1@ @DIR1@=1
     meas tran tin2 when v(@P2@)=@VIN2@ @DIR2@=1
     meas tran tout when v(@OUT@)=@VOUT@ @OUT_DIR@=last
-    meas tran slew trig v(@OUT@) val=@VSLEW_FROM@ @OUT_DIR@=last targ v(@OUT@) val=@VSLEW_TO@ @OUT_DIR@=last
+    meas tran slew trig v(@OUT@) val=@VSLEW_FROM@ @OUT_DIR@=1 targ v(@OUT@) val=@VSLEW_TO@ @OUT_DIR@=1
     echo "@BLOCK@_tin1[$k] = $&tin1"
     echo "@BLOCK@_tin2[$k] = $&tin2"
     echo "@BLOCK@_tout[$k] = $&tout"

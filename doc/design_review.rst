@@ -361,3 +361,14 @@ Found while testing
      - high
      - The study's ladder gains a fourth rung, ``.option klu abstol=1e-9 rshunt=1e11``, which ties every node to ground through 100 GOhm. With 1 TOhm the falling start of MAJx2_R pin C still failed. The arcs whose points had failed were run again with the four rungs, and an arc without a failed point is the same on either ladder, because a later rung runs only for a point that every earlier rung failed.
      - ``noise::retry_rungs_agree_where_the_study_options_fail`` (the fourth rung within 0.0001 ps of the second and third on three BUFx4_R points at ``tt_cold`` that the study's own options fail) and ``noise::extreme_rails_converge_for_every_r_arc_at_minus_40`` (all 21 arcs, 8 points each). The retried points of ``reports/noise/arcs_r.md``.
+
+   * - T16
+     - The first MIS tables measured the output transition between the last crossings of the slew thresholds. Where the later input's edge came just after the output had passed the far threshold, it kicked the output back over it, so the last crossing jumped with the skew. Refinement then split intervals down to 1.25 ps without meeting linear interpolation: 85 intervals were left, all in the transition, 27 of them with a midpoint outside the whole bound (OAI21xp5_ASAP7_75t_R at ``tt``, A1 and A2 rising at 5 ps: 48.89 ps at 52.5 ps of skew and 42.08 ps at 53.125 ps). Playback at its fixed points passed every table, so it did not see them.
+     - high
+     - The transition runs between the first crossings of the slew thresholds, as in the arc session, which gives 42.08 ps at both skews. Refinement names, for every interval it leaves missing, its midpoint's share of the whole bound in delay and transition, in the comments of ``grids/mis.toml``.
+     - ``src/mis.rs::a_midpoint_just_past_half_the_bound_misses`` (the shares). The refinement and tables of ``reports/budget.md``, section "MIS tables".
+   * - T17
+     - The skew grid file wrote each skew with one decimal, and refinement splits intervals down to 1.25 ps and below, so two skews of one axis could read back equal and the file was refused as not increasing.
+     - medium
+     - Skews are written with every digit of their value, and refinement splits no interval narrower than 2.5 ps.
+     - ``src/mis.rs::the_skew_file_reads_its_text_and_names_the_refine_command`` (an axis with 112.6171875, 112.63671875 and 112.65625 ps reads back exactly).

@@ -365,7 +365,7 @@ A single-input arc holds every other input steady. When two inputs of a cell swi
 
 **Which pairs.** From each cell's truth table PRONG takes every pair of inputs that switch together, each from its level to the other, with the other inputs held at each level where that changes the output. It keeps the pairs in which either input alone would switch the output (`either`: the inputs move to the controlling value, as both inputs of a NAND2 falling) and those in which both are needed (`both`, as both rising). A double switch that leaves the output where it was gets no table. The output then makes only a pulse as wide as the skew. So XOR2xp5 has no pair at all, and neither have INVx1 and BUFx4, which have one input. The report names every cell without a pair. NAND2xp33 has 2 pairs, NAND3xp33 6, OAI21xp5 6, MAJx2 12 and AOI22xp33 20, counting each held state of the side inputs apart.
 
-**Delay and reference input.** The skew is the second input's crossing less the first's, in the cell's input order, so a positive skew means the second input arrives later. Where either input alone switches the output, the output follows the earlier input. The delay then runs from the earlier input's crossing, and at a large skew it tends to that input's single-input arc, with the other input still at its starting level. Where both are needed, the output waits for the later input, so the delay runs from the later input's crossing and tends to the later input's arc, with the earlier one already switched. Timed from the later input, the first kind would shrink and then go negative as the skew grows, and never meet an arc. Each point runs from the DC operating point with both edges of the shipped driver waveform at the point's slew, and the earlier one starts 10 ps into the transient. The delay runs from the reference input's crossing to the output's last crossing in its final direction, at the Liberty's thresholds. The transition is the output's last passage between the slew thresholds. The load is the middle index of the first input's own load grid. The slews are the union of the two pins' slew grids.
+**Delay and reference input.** The skew is the second input's crossing less the first's, in the cell's input order, so a positive skew means the second input arrives later. Where either input alone switches the output, the output follows the earlier input. The delay then runs from the earlier input's crossing, and at a large skew it tends to that input's single-input arc, with the other input still at its starting level. Where both are needed, the output waits for the later input, so the delay runs from the later input's crossing and tends to the later input's arc, with the earlier one already switched. Timed from the later input, the first kind would shrink and then go negative as the skew grows, and never meet an arc. Each point runs from the DC operating point with both edges of the shipped driver waveform at the point's slew, and the earlier one starts 10 ps into the transient. The delay runs from the reference input's crossing to the output's last crossing in its final direction, at the Liberty's thresholds. The transition runs between the output's first crossings of the two slew thresholds, as in the arc session. The later input's edge can kick the output back over the far threshold just after it has passed it, and a last crossing would then jump with the skew: OAI21xp5_ASAP7_75t_R at `tt`, A1 and A2 rising at 5 ps, gave 48.89 ps at 52.5 ps of skew and 42.08 ps at 53.125 ps when timed to the last crossing of 10 %, and 42.08 ps at both when timed to the first (PRONG's deck of that pair run at those skews with a 0.25 ps step, from the run at commit b027292). The load is the middle index of the first input's own load grid. The slews are the union of the two pins' slew grids.
 
 **The time step and stop** follow the arc session's rule. The step is a tenth of the smaller of the input slew and half the smaller single-input transition, since two inputs together may switch the output twice as fast, and it is at most 2 ps. A `stop when` breakpoint ends each run once both input edges are over and the output has passed 99 % of its swing. A point that fails on KLU runs again on the sparse solver, and a point that fails both gives no value, so its table is left out.
 
