@@ -365,8 +365,8 @@ Found while testing
    * - T16
      - The first MIS tables measured the output transition between the last crossings of the slew thresholds. Where the later input's edge came just after the output had passed the far threshold, it kicked the output back over it, so the last crossing jumped with the skew. Refinement then split intervals down to 1.25 ps without meeting linear interpolation: 85 intervals were left, all in the transition, 27 of them with a midpoint outside the whole bound (OAI21xp5_ASAP7_75t_R at ``tt``, A1 and A2 rising at 5 ps: 48.89 ps at 52.5 ps of skew and 42.08 ps at 53.125 ps). Playback at its fixed points passed every table, so it did not see them.
      - high
-     - The transition runs between the first crossings of the slew thresholds, as in the arc session, which gives 42.08 ps at both skews. Refinement names, for every interval it leaves missing, its midpoint's share of the whole bound in delay and transition, in the comments of ``grids/mis.toml``.
-     - ``src/mis.rs::a_midpoint_just_past_half_the_bound_misses`` (the shares). The refinement and tables of ``reports/budget.md``, section "MIS tables".
+     - The transition runs between the first crossings of the slew thresholds, as in the arc session, which gives 42.08 ps at both skews. Refinement names, for every interval it leaves missing, its midpoint's share of the whole bound in delay and transition, in the comments of ``grids/mis.toml``, and the report lists them. The jump does not go away: the kick can also come just before the output's first crossing of the far threshold. Refinement at commit 57bda05 still left 98 intervals, all in the transition, and 28 of them (24 tables) beyond the whole bound, the worst 1.55 of it on OAI21xp5_ASAP7_75t_R. A trial split down to 0.3125 ps still gave 1.51. This is not mended. It stands in ``signoff/pending`` as ``prong:miss:mis_transition_jump``.
+     - ``src/mis.rs::a_midpoint_just_past_half_the_bound_misses`` (the shares). ``mis::transition_between_two_skews_of_a_committed_axis_meets_the_midpoint``, a listed miss that fails (42.09 ps at 51.875 ps of skew against 45.35 ps interpolated, bound 2.10 ps). The section "Intervals that refinement left" of ``reports/mis.md``.
    * - T17
      - The skew grid file wrote each skew with one decimal, and refinement splits intervals down to 1.25 ps and below, so two skews of one axis could read back equal and the file was refused as not increasing.
      - medium

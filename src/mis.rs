@@ -660,10 +660,13 @@ struct SkewFileText {
 #[derive(Debug, Default, Clone)]
 pub struct SkewFile {
     pub entries: Vec<SkewEntry>,
+    /// The intervals that the last refinement left missing, as its comments name them
+    pub residual: Vec<String>,
 }
 
 impl SkewFile {
     pub fn parse(text: &str) -> Result<SkewFile> {
+        let residual = text.lines().filter_map(|line| line.strip_prefix("#   ")).map(str::to_string).collect();
         let file: SkewFileText = toml::from_str(text)?;
         for (k, entry) in file.axis.iter().enumerate() {
             increasing(&entry.skews, "skews").with_context(|| format!("{} {} {}", entry.cell, entry.corner, entry.pair))?;
@@ -671,7 +674,7 @@ impl SkewFile {
                 bail!("{} {} {} is given twice", entry.cell, entry.corner, entry.pair);
             }
         }
-        Ok(SkewFile { entries: file.axis })
+        Ok(SkewFile { entries: file.axis, residual })
     }
 
     pub fn read(path: &std::path::Path) -> Result<SkewFile> {
@@ -1222,6 +1225,7 @@ mod tests {
             }],
         );
         let again = SkewFile::parse(&file.text("prong mis --refine", &["a note".to_string()])).unwrap();
+        assert_eq!(again.residual, vec!["a note".to_string()]);
         assert_eq!(again.skews("NAND2xp33_ASAP7_75t_R", "tt", "A fall B fall to Y rise").unwrap(), vec![-20.0, 0.0, 20.0, 112.6171875, 112.63671875, 112.65625]);
         let error = again.skews("NAND2xp33_ASAP7_75t_R", "ss", "A fall B fall to Y rise").unwrap_err().to_string();
         assert!(error.contains("prong mis --refine --cells NAND2xp33_ASAP7_75t_R --corners ss"), "{error}");

@@ -82,7 +82,17 @@ fn nand2_zero_skew(out: &mut String, results: &[CellResult], slew: f64) {
 
 /// The report's text.
 #[allow(clippy::too_many_arguments)]
-pub fn report(results: &[CellResult], cells: &[String], corners: &[String], misses: &[String], limits: &ArcLimits, command: &str, commit: &str, seconds: f64) -> String {
+pub fn report(
+    results: &[CellResult],
+    cells: &[String],
+    corners: &[String],
+    misses: &[String],
+    residual: &[String],
+    limits: &ArcLimits,
+    command: &str,
+    commit: &str,
+    seconds: f64,
+) -> String {
     let mut out = String::new();
     let _ = writeln!(out, "# Multi-input switching tables\n");
     let _ = writeln!(out, "Written by `{command}` at {commit}, in {:.0} s.\n", seconds);
@@ -174,6 +184,22 @@ pub fn report(results: &[CellResult], cells: &[String], corners: &[String], miss
         let _ = writeln!(out);
     }
 
+    let _ = writeln!(out, "## Intervals that refinement left\n");
+    if residual.is_empty() {
+        let _ = writeln!(out, "None: at every interval of these axes, the midpoint that refinement ran met linear interpolation within half the bound.\n");
+    } else {
+        let over = residual.iter().filter(|note| note_share(note).is_some_and(|share| share > 1.0)).count();
+        let _ = writeln!(
+            out,
+            "Refinement ran the midpoint of every interval and left {} intervals of these axes whose midpoint missed linear interpolation between its ends by more than half the bound; {over} of them by more than the whole bound. Playback does not run there, so the tables are not proved inside these intervals. The comments of `grids/mis.toml` list them too.\n",
+            residual.len()
+        );
+        for note in residual {
+            let _ = writeln!(out, "- {note}");
+        }
+        let _ = writeln!(out);
+    }
+
     let _ = writeln!(out, "## Misses\n");
     if misses.is_empty() {
         let _ = writeln!(out, "None: every table's playback and far ends lie within the bound.");
@@ -183,4 +209,29 @@ pub fn report(results: &[CellResult], cells: &[String], corners: &[String], miss
         }
     }
     out
+}
+
+/// The larger of a refinement note's two shares of the bound, or None for a note without them.
+pub fn note_share(note: &str) -> Option<f64> {
+    let number_after = |key: &str| -> Option<f64> {
+        let rest = &note[note.find(key)? + key.len()..];
+        rest.split_whitespace().next()?.parse().ok()
+    };
+    Some(number_after("midpoint delay ")?.max(number_after("transition ")?))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn note_share_takes_the_larger_share_in_both_orders_and_refuses_a_garbled_note() {
+        let note = |delay: &str, transition: &str| {
+            format!("X A rise B rise to Y fall at tt: the interval 1 to 2 ps still misses (midpoint delay {delay} of the bound at slew 5 ps, transition {transition} at slew 10 ps), with 3 of at most 33 skews")
+        };
+        assert_eq!(note_share(&note("0.20", "1.55")), Some(1.55));
+        assert_eq!(note_share(&note("1.55", "0.20")), Some(1.55));
+        assert_eq!(note_share(&note("0.20", "x")), None);
+        assert_eq!(note_share("X at tt: the interval 1 to 2 ps still misses"), None);
+    }
 }

@@ -849,7 +849,14 @@ pub fn command(request: Request) -> Result<()> {
     if let Some(parent) = report.parent() {
         std::fs::create_dir_all(parent).with_context(|| format!("cannot make {}", parent.display()))?;
     }
-    let text = crate::mis_report::report(&kept, &cells, &corner_names, &failures, &limits, &command, &characterise::commit_note(), started.elapsed().as_secs_f64());
+    // the intervals that refinement left missing, for the cells and corners of this run
+    let residual: Vec<String> = skews
+        .residual
+        .iter()
+        .filter(|note| cells.iter().any(|cell| note.starts_with(&format!("{cell} "))) && corner_names.iter().any(|corner| note.contains(&format!(" at {corner}: "))))
+        .cloned()
+        .collect();
+    let text = crate::mis_report::report(&kept, &cells, &corner_names, &failures, &residual, &limits, &command, &characterise::commit_note(), started.elapsed().as_secs_f64());
     std::fs::write(&report, text).with_context(|| format!("cannot write {}", report.display()))?;
     eprintln!("report: {}", report.display());
     let transients: usize = kept.iter().map(|result| result.transients).sum();

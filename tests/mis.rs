@@ -26,14 +26,28 @@ fn nand2_pair(need: Need) -> Result<(prong::netlist::FlatCell, prong::logic::Log
 
 /// PRONG's own MIS deck at the given points of one NAND2xp33_R pair at tt.
 fn run_points(test: &str, need: Need, at: &[(f64, f64)]) -> Result<(Vec<f64>, Vec<f64>, RunFolder)> {
+    let (flat, logic, pair) = nand2_pair(need)?;
+    run_pair(test, &flat, &logic, pair, 2.88, HINT, at)
+}
+
+/// PRONG's own MIS deck at the given points of a pair at tt.
+fn run_pair(
+    test: &str,
+    flat: &prong::netlist::FlatCell,
+    logic: &prong::logic::Logic,
+    pair: Pair,
+    load_ff: f64,
+    hint: Hint,
+    at: &[(f64, f64)],
+) -> Result<(Vec<f64>, Vec<f64>, RunFolder)> {
     let kit = Kit::from_env()?;
     let tt = corner("tt")?;
-    let (flat, logic, pair) = nand2_pair(need)?;
-    let (header, _, _) = characterise::cell_grid(&kit, CELL, &tt)?;
+    let (header, _, _) = characterise::cell_grid(&kit, &flat.name, &tt)?;
     let (models, osdi) = prong::config::model_files(&kit.pdk_root, tt.process)?;
     let folder = RunFolder::prepare(&run_dir(test), &flat.spice, &prong::plan::spiceinit(&osdi))?;
-    let points: Vec<Point> = at.iter().map(|(slew_ps, skew_ps)| Point { slew_ps: *slew_ps, skew_ps: *skew_ps, hint: HINT }).collect();
-    let block = Block { id: "b0".into(), pair, load_ff: 2.88, points };
+    let points: Vec<Point> = at.iter().map(|(slew_ps, skew_ps)| Point { slew_ps: *slew_ps, skew_ps: *skew_ps, hint }).collect();
+    let block = Block { id: "b0".into(), pair, load_ff, points };
+    let (flat, logic) = (flat.clone(), logic.clone());
     let counter = AtomicUsize::new(0);
     let results = playback::run_blocks(&folder, "mis", &flat, &logic, &[block], &header, &tt, &models, &counter)?;
     let mut delays = Vec::new();
@@ -164,5 +178,32 @@ fn a_missing_skew_axis_fails_and_names_the_refine_command() -> Result<()> {
     std::fs::write(folder.join("build/lib/tt/prong_tt.lib"), "library (prong_tt) {\n}\n")?;
     let (ok, stderr) = run_mis(&folder)?;
     assert!(!ok && stderr.contains(&format!("prong mis --refine --cells {CELL} --corners tt")), "{stderr}");
+    Ok(())
+}
+
+/// A listed miss (`prong:miss:mis_transition_jump`). On OAI21xp5_ASAP7_75t_R at tt, A1 and A2
+/// rising with B high and a 5 ps input slew, A2's edge kicks Y back up near the end of its fall.
+/// Across a skew where that kick meets Y's crossing of 10 %, the transition jumps, and the
+/// committed axis holds 51.25 ps and 52.5 ps with the jump between them. Linear interpolation
+/// then misses the midpoint's transition by more than the bound, which refinement found (1.55 of
+/// the bound) and playback's fixed points do not reach.
+#[test]
+#[ignore = "listed miss prong:miss:mis_transition_jump in signoff/pending"]
+fn transition_between_two_skews_of_a_committed_axis_meets_the_midpoint() -> Result<()> {
+    let kit = Kit::from_env()?;
+    let (flat, logic) = characterise::load_cell(&kit, "OAI21xp5_ASAP7_75t_R")?;
+    let pair = mis::switching_pairs(&logic)
+        .pairs
+        .into_iter()
+        .find(|pair| pair.first == "A1" && pair.second == "A2" && pair.first_rise)
+        .ok_or_else(|| anyhow!("no A1 A2 rising pair"))?;
+    // the middle load of the pin's grid; the hint keeps the step at a tenth of the slew, as in the table's run
+    let hint = Hint { delay_ps: 40.0, transition_min_ps: 40.0, transition_max_ps: 80.0 };
+    let at = [(5.0, 51.25), (5.0, 51.875), (5.0, 52.5)];
+    let (_, transitions, _) = run_pair("mis_transition_jump", &flat, &logic, pair, 2.88, hint, &at)?;
+    let linear = (transitions[0] + transitions[2]) / 2.0;
+    let bound = (0.05 * transitions[1]).max(2.0);
+    eprintln!("transitions {transitions:?}: linear {linear:.2} ps against {:.2} ps, bound {bound:.2} ps", transitions[1]);
+    assert!((linear - transitions[1]).abs() <= bound, "the midpoint's transition {:.2} ps lies {:.2} ps from linear interpolation, past the bound of {bound:.2} ps", transitions[1], (linear - transitions[1]).abs());
     Ok(())
 }

@@ -365,11 +365,13 @@ A single-input arc holds every other input steady. When two inputs of a cell swi
 
 **Which pairs.** From each cell's truth table PRONG takes every pair of inputs that switch together, each from its level to the other, with the other inputs held at each level where that changes the output. It keeps the pairs in which either input alone would switch the output (`either`: the inputs move to the controlling value, as both inputs of a NAND2 falling) and those in which both are needed (`both`, as both rising). A double switch that leaves the output where it was gets no table. The output then makes only a pulse as wide as the skew. So XOR2xp5 has no pair at all, and neither have INVx1 and BUFx4, which have one input. The report names every cell without a pair. NAND2xp33 has 2 pairs, NAND3xp33 6, OAI21xp5 6, MAJx2 12 and AOI22xp33 20, counting each held state of the side inputs apart.
 
-**Delay and reference input.** The skew is the second input's crossing less the first's, in the cell's input order, so a positive skew means the second input arrives later. Where either input alone switches the output, the output follows the earlier input. The delay then runs from the earlier input's crossing, and at a large skew it tends to that input's single-input arc, with the other input still at its starting level. Where both are needed, the output waits for the later input, so the delay runs from the later input's crossing and tends to the later input's arc, with the earlier one already switched. Timed from the later input, the first kind would shrink and then go negative as the skew grows, and never meet an arc. Each point runs from the DC operating point with both edges of the shipped driver waveform at the point's slew, and the earlier one starts 10 ps into the transient. The delay runs from the reference input's crossing to the output's last crossing in its final direction, at the Liberty's thresholds. The transition runs between the output's first crossings of the two slew thresholds, as in the arc session. The later input's edge can kick the output back over the far threshold just after it has passed it, and a last crossing would then jump with the skew: OAI21xp5_ASAP7_75t_R at `tt`, A1 and A2 rising at 5 ps, gave 48.89 ps at 52.5 ps of skew and 42.08 ps at 53.125 ps when timed to the last crossing of 10 %, and 42.08 ps at both when timed to the first (PRONG's deck of that pair run at those skews with a 0.25 ps step, from the run at commit b027292). The load is the middle index of the first input's own load grid. The slews are the union of the two pins' slew grids.
+**Delay and reference input.** The skew is the second input's crossing less the first's, in the cell's input order, so a positive skew means the second input arrives later. Where either input alone switches the output, the output follows the earlier input. The delay then runs from the earlier input's crossing, and at a large skew it tends to that input's single-input arc, with the other input still at its starting level. Where both are needed, the output waits for the later input, so the delay runs from the later input's crossing and tends to the later input's arc, with the earlier one already switched. Timed from the later input, the first kind would shrink and then go negative as the skew grows, and never meet an arc. Each point runs from the DC operating point with both edges of the shipped driver waveform at the point's slew, and the earlier one starts 10 ps into the transient. The delay runs from the reference input's crossing to the output's last crossing in its final direction, at the Liberty's thresholds. The transition runs between the output's first crossings of the two slew thresholds, as in the arc session. The later input's edge can kick the output back over the far threshold just after it has passed it. A last crossing then jumps with the skew even where the first crossing does not: OAI21xp5_ASAP7_75t_R at `tt`, A1 and A2 rising at 5 ps, gave 48.89 ps at 52.5 ps of skew and 42.08 ps at 53.125 ps when timed to the last crossing of 10 %, and 42.08 ps at both when timed to the first (PRONG's deck of that pair run at those skews with a 0.25 ps step, from the run at commit b027292). The load is the middle index of the first input's own load grid. The slews are the union of the two pins' slew grids.
 
 **The time step and stop** follow the arc session's rule. The step is a tenth of the smaller of the input slew and half the smaller single-input transition, since two inputs together may switch the output twice as fast, and it is at most 2 ps. A `stop when` breakpoint ends each run once both input edges are over and the output has passed 99 % of its swing. A point that fails on KLU runs again on the sparse solver, and a point that fails both gives no value, so its table is left out.
 
-**Skew axes.** `prong mis --refine` writes each pair's skew axis to `grids/mis.toml`, which is committed, and every other run reads it, so CI simulates only the final grids. The first axis is 0 and ±20 ps doubling on each side until it reaches the larger single-input delay at the largest slew plus half that slew. For each interval, the refinement simulates the midpoint at every slew and compares the delay and the transition with linear interpolation between the interval's ends. An interval that misses by more than half the specification's bound is split, and the check runs again on its halves. It stops when none misses, when the axis holds 33 skews, or when an interval is narrower than 2.5 ps. Once the inside holds, it checks the delay at both ends, at every slew, against the single-input arc of that end in the written Liberty. If the delay lies outside the bound there, the axis doubles on both sides. The intervals that still miss when refinement stops are listed as comments at the top of `grids/mis.toml`. Playback then judges the table at points that refinement never ran.
+**Skew axes.** `prong mis --refine` writes each pair's skew axis to `grids/mis.toml`, which is committed, and every other run reads it, so CI simulates only the final grids. The first axis is 0 and ±20 ps doubling on each side until it reaches the larger single-input delay at the largest slew plus half that slew. For each interval, the refinement simulates the midpoint at every slew and compares the delay and the transition with linear interpolation between the interval's ends. An interval that misses by more than half the specification's bound is split, and the check runs again on its halves. It stops when none misses, when the axis holds 33 skews, or when an interval is narrower than 2.5 ps. Once the inside holds, it checks the delay at both ends, at every slew, against the single-input arc of that end in the written Liberty. If the delay lies outside the bound there, the axis doubles on both sides. The intervals that still miss when refinement stops are listed as comments at the top of `grids/mis.toml`, each with its midpoint's share of the whole bound in delay and transition, and the report lists those of its cells. Playback then judges the table at points that refinement never ran.
+
+**A known miss.** Refinement at commit 57bda05 left 98 intervals, all in the transition and at input slews of 5 to 20 ps, and 28 of them, in 24 tables, miss by more than the whole bound. There the later input's edge kicks the output back over the far slew threshold, so the transition jumps with the skew, and no split of the axis meets it. The worst is OAI21xp5_ASAP7_75t_R at `tt` with A1 and A2 rising at 5 ps: 42.09 ps at 51.875 ps of skew, against 45.35 ps interpolated, which is 1.55 of the bound. Playback's fixed points do not fall in these intervals, so the gate passes with them. They stand in `signoff/pending` as `prong:miss:mis_transition_jump`, and `mis::transition_between_two_skews_of_a_committed_axis_meets_the_midpoint` fails on the worst of them. Within those intervals, use the tables' transition at 5 to 20 ps only with that error in mind. The delay met half the bound at every midpoint.
 
 **The gate.** `prong mis` simulates each table on its committed grid in one session per cell and corner (`build/mis/CORNER/CELL/mis.sp`), and then the playback points in a second session (`playback.sp`). Each table has up to eight fixed points off its grid: at 0.6 of the first, middle and last slew interval, and at 0.35 of the skew intervals next to zero on each side, in the middle of each side and last on each side (`mis::playback_points`). No refinement midpoint ever lies there. Every point's delay and transition must lie within the specification's bound (5 % or 2 ps) of the table's bilinear interpolation. Both ends of the skew axis must also lie within that bound of their single-input arcs in the written Liberty, at every slew. A table that misses either check, or has a failed point, is left out of the file, and the command exits with status 1 and names it. The written tables go to `build/lib/CORNER/prong_CORNER.mis` beside each corner's Liberty, which `prong characterise` must have written first. Interpolation refuses a slew or a skew past its table's axes. Each cell's results are kept in `build/mis/CORNER/CELL/result.json`, and `--report FILE` (default `build/mis/report.md`) writes the report. This is an accuracy gate: its key, `prong:mis:playback`, is in `.ci/run`'s list, and CI runs it on the sample's cells at `tt` and `ss`.
 
