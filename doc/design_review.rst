@@ -267,12 +267,12 @@ These findings were made on the plan's multi-input switching tables before they 
      - Where either input alone switches the output, the output follows the earlier input. Timed from the later one, NAND2xp33 rising (both inputs falling) shrinks from 27.09 ps at zero skew to 5.57 ps at 40 ps and goes negative beyond, and never tends to a single-input arc. XOR2xp5 has no pair at all, since two inputs that switch together leave its output where it was, so its playback would fail at every landing.
      - high
      - ``mis::switching_pairs`` classifies each pair, side state and direction from the truth table: ``either`` where each input alone gives the final output, ``both`` where neither does. A double switch that leaves the output where it was gets no table, so XOR2xp5 has none, and the report names it. ``Pair::reference`` times an ``either`` pair from the earlier input and a ``both`` pair from the later one, and ``Pair::far_arc`` names the single-input arc that each end of the skew axis must meet (the earlier input with the other at its start, or the later input with the other already switched).
-     - ``src/mis.rs::reference_input_on_nand2_in_both_directions_and_both_orders``, ``nand2_has_one_pair_a_direction_and_both_classes``, ``xor2_has_no_pair`` and ``pairs_of_the_five_kinds_are_counted``. ``mis::reference_input_in_both_directions_and_both_orders`` (ngspice on NAND2xp33_R at ``tt``: at 60 ps of skew in either order the delay from the reference input lies within the bound of the delay at 300 ps on the same side, where timing from the other input would move it by 60 ps). ``mis::table_point_matches_the_hand_deck`` (B 40 ps after A, both falling, against ``tests/cases/mis/nand2_r_tt_fall_skew40.sp``). NAND2xp33_R's zero-skew figures in ``reports/mis.md`` (run at commit b027292): at ``tt``, 20 ps and 2.88 fF, both inputs falling raise Y 28.54 ps after them, against 48.38 ps for A alone with B high and 47.70 ps for B alone with A high; both rising lower it in 39.01 ps, against 35.50 ps and 36.68 ps. The same report names XOR2xp5 of each flavour as having no pair. Every one of its 276 tables met its far ends and its playback.
+     - ``src/mis.rs::reference_input_on_nand2_in_both_directions_and_both_orders``, ``nand2_has_one_pair_a_direction_and_both_classes``, ``xor2_has_no_pair`` and ``pairs_of_the_five_kinds_are_counted``. ``mis::reference_input_in_both_directions_and_both_orders`` (ngspice on NAND2xp33_R at ``tt``: at 60 ps of skew in either order the delay from the reference input lies within the bound of the delay at 300 ps on the same side, where timing from the other input would move it by 60 ps). ``mis::table_point_matches_the_hand_deck`` (B 40 ps after A, both falling, against ``tests/cases/mis/nand2_r_tt_fall_skew40.sp``). NAND2xp33_R's zero-skew figures in ``reports/mis.md`` (run at commit eee324b): at ``tt``, 20 ps and 2.88 fF, both inputs falling raise Y 28.54 ps after them, against 48.38 ps for A alone with B high and 47.70 ps for B alone with A high; both rising lower it in 39.01 ps, against 35.50 ps and 36.68 ps. The same report names XOR2xp5 of each flavour as having no pair. Every one of its 276 tables met its far ends and its playback.
    * - MR7
      - The MIS budget counted one flavour, and CI's MIS step had no row.
      - low
      - The budget counts the three flavours at ``tt`` and ``ss``, and CI's step "mis tables and playback" has its own row in the CI table.
-     - ``reports/budget.md``, section "MIS tables": @MR7_RUN@
+     - ``reports/budget.md``, section "MIS tables": the run at commit eee324b took 17,813 transients at ``tt`` and 18,219 at ``ss`` for the 276 tables of the three flavours, more than three times the plan's 5,000, because the refined skew axes hold 17.5 skews on average against the plan's 7. CI's step runs the sample's 68 tables, 8,160 transients in 605 s on 2 workers in the rehearsal at commit b027292, against the plan's 2,500 transients and 5 minutes. The row of that step in the CI table.
 
 Found while testing
 -------------------

@@ -355,7 +355,7 @@ sta -no_splash -exit sta/read_all.tcl
 
 ## Multi-input switching tables
 
-A single-input arc holds every other input steady. When two inputs of a cell switch together, the output can move much sooner or a little later than either arc says. On NAND2xp33_ASAP7_75t_R at `tt`, 20 ps and 2.88 fF, both inputs falling together raise the output in 28.54 ps, where A alone with B high takes 48.38 ps. Both rising together lower it in 39.01 ps, against 35.50 ps for A alone with B high (`reports/mis.md`, run at commit b027292). `prong mis` tables the delay and output transition of each such pair against the skew between the two inputs and their common input slew, and proves each table by ngspice playback at points off its grid. Neither OpenSTA nor Yosys reads these tables.
+A single-input arc holds every other input steady. When two inputs of a cell switch together, the output can move much sooner or a little later than either arc says. On NAND2xp33_ASAP7_75t_R at `tt`, 20 ps and 2.88 fF, both inputs falling together raise the output in 28.54 ps, where A alone with B high takes 48.38 ps. Both rising together lower it in 39.01 ps, against 35.50 ps for A alone with B high (`reports/mis.md`, run at commit eee324b). `prong mis` tables the delay and output transition of each such pair against the skew between the two inputs and their common input slew, and proves each table by ngspice playback at points off its grid. Neither OpenSTA nor Yosys reads these tables.
 
 ```
 ./target/release/prong characterise --cells NAND2xp33_ASAP7_75t_R --corners tt,ss

@@ -179,27 +179,44 @@ A path at a corner costs one OpenSTA run, which reports both edges and writes bo
 
 The library's paths ran over the whole library built at commit a24e511 (`prong characterise --jobs 5`, 120 sessions, 51,156 points, 0 failed, 1,178 s on 5 workers while other work held the rest of the machine).
 
+## MIS tables
+
+Every run below was at `tt` and `ss` on NAND2xp33, NAND3xp33, AOI22xp33, OAI21xp5 and MAJx2 in the R, L and SL flavours (276 tables: 46 a flavour and corner), with XOR2xp5 of each flavour named as having no pair. The Liberty that each table's far ends meet came from `prong characterise --cells` of those 18 cells `--corners tt,ss --jobs 6` at commit ef98b91 (36 sessions, 19,404 points, 0 failed, 11 min 49 s).
+
+| Run | Command | Commit | Workers | Transients | Wall time |
+|---|---|---|---|---|---|
+| skew axes | `prong mis --refine` on the 18 cells | the working tree that became b027292 | 7 | 65,199 | 22 min 17 s |
+| skew axes again, transition to the last crossings | the same | 7607813 | 6, with a CI run on the other two cores | 65,199, the same axes | 27 min 41 s |
+| skew axes, transition between the first crossings (`grids/mis.toml`) | the same | 57bda05 | 6, with a CI run on the other two cores for most of it | 63,437 | 24 min 9 s |
+| tables and playback, the first axes | `prong mis` on the 18 cells | b027292 | 6, with a CI run on the other two cores | 35,773 | 13 min 35 s |
+| tables and playback (`reports/mis.md`) | the same | eee324b | 8 | 36,032 | 10 min 4 s |
+
+The refinement is the same at both commits where its deck was the same, to the skew, and it is run once when the deck or the grids change; CI simulates only the committed axes. The largest resident set of the table run at eee324b was 228 MB. Its 276 tables took 17,813 transients at `tt` and 18,219 at `ss`, in 1,831 s and 2,063 s of session time. Each cell and corner runs in one session for the grid and one for playback, so its time runs from 16.5 s for NAND2xp33_SL at `tt` to 294 s for AOI22xp33_R at `ss` (2,771 transients, with 20 tables). A transient took 0.05 s to 0.11 s of one worker for the xp33 and xp5 cells, and 0.19 s to 0.24 s for MAJx2.
+
+The plan counted about 5,000 transients a corner for the three flavours on 7 skews by 7 slews. The refined axes hold 11 to 33 skews, 17.5 on average, so a corner takes about 18,000 transients, more than three times the plan's count. CI's step plays back the sample's cells at `tt` and `ss`: AOI22xp33_R, MAJx2_R and NAND2xp33_R have 68 tables on the committed axes, and XOR2xp5_L, BUFx4_SL and INVx1_R have none. At eee324b these came to 8,251 transients, against the plan's 2,500. In the CI rehearsal at b027292 the step ran 8,160 transients in 605 s on 2 workers, against the plan's 5 minutes.
+
 ## CI
 
 Command: `env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow taskset -c 0,1 .ci/run` in a fresh clone, with `HOME` an empty folder. The verdict of the sign-off step was `SIGNOFF OPEN sample` in every run below, open only on the planted fault's 'tool:' row. Nothing else ran on the machine during the runs at 4dc4f17 and 2ddb0b5. During the run at 14f7ff2 a study run held cores 2 to 7.
 
-| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 | Time (s), commit ca14387 | Time (s), commit d88980f | Time (s), commit 7a61c3c | Time (s), commit 98f69ac | Time (s), commit 21f39bb | Time (s), commit bf5adec |
-|---|---|---|---|---|---|---|---|---|---|
-| packages | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| cpu limit self-test | | | | | | | 0 | 0 | 0 |
-| build (with crate downloads) | 38 | 51 | 56 | 110 | 87 | 102 | 95 | 109 | 97 |
-| tests | 127 | 188 | 347 | 572 | 580 | 717 | 945 | 943 | 1,084 |
-| accuracy guard | | | | 0 | 0 | 0 | 0 | 0 | 0 |
-| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) | 188 (4,172 edges) | 178 (4,172 edges) | 356 (5,348 edges) | 249 (5,348 edges) | 285 (5,348 edges) | 257 (5,348 edges) |
-| noise study (ci cut, 591 transients until ca14387) | 70 | 115 | 119 | 174 | 405 (1,417 transients) | 367 (1,417 transients) | 250 (1,417 transients) | 250 (1,417 transients) | 260 (1,417 transients) |
-| study cut, 8 and 1 workers (98f69ac only) | | | | | | | 742 |  |  |
-| flavour summary (from bf5adec) | | | | | | | | | 0 |
-| timed paths (8 path runs) | | | | 29 | 24 | 22 | 21 | 23 | 16 |
-| opensta read all | | | | 1 | 0 | 0 | 0 | 0 | 0 |
-| yosys map | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
-| sign-off, with every fault entry rebuilt | 80 | 120 | 146 | 262 | 238 | 425 | 401 | 352 | 414 |
-| whole run | 409 | 632 | 796 | 1,337 | 1,514 | 1,991 | 2,704 | 1,972 | 2,140 |
+| Step | Time (s), commit 14f7ff2 | Time (s), commit 4dc4f17 | Time (s), commit 2ddb0b5 | Time (s), commit ca14387 | Time (s), commit d88980f | Time (s), commit 7a61c3c | Time (s), commit 98f69ac | Time (s), commit 21f39bb | Time (s), commit bf5adec | Time (s), commit b027292 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| packages | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| cpu limit self-test | | | | | | | 0 | 0 | 0 | 0 |
+| build (with crate downloads) | 38 | 51 | 56 | 110 | 87 | 102 | 95 | 109 | 97 | 135 |
+| tests | 127 | 188 | 347 | 572 | 580 | 717 | 945 | 943 | 1,084 | 1,755 |
+| accuracy guard | | | | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| characterise sample | 92 (3,920 edges) | 157 (3,920 edges) | 126 (4,172 edges) | 188 (4,172 edges) | 178 (4,172 edges) | 356 (5,348 edges) | 249 (5,348 edges) | 285 (5,348 edges) | 257 (5,348 edges) | 504 (5,348 edges) |
+| mis tables and playback (from b027292) | | | | | | | | | | 605 (8,160 transients) |
+| noise study (ci cut, 591 transients until ca14387) | 70 | 115 | 119 | 174 | 405 (1,417 transients) | 367 (1,417 transients) | 250 (1,417 transients) | 250 (1,417 transients) | 260 (1,417 transients) | 414 (1,417 transients) |
+| study cut, 8 and 1 workers (98f69ac only) | | | | | | | 742 | | | |
+| flavour summary (from bf5adec) | | | | | | | | | 0 | 0 |
+| timed paths (8 path runs) | | | | 29 | 24 | 22 | 21 | 23 | 16 | 28 |
+| opensta read all | | | | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| yosys map | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 1 |
+| sign-off, with every fault entry rebuilt | 80 | 120 | 146 | 262 | 238 | 425 | 401 | 352 | 414 | 579 |
+| whole run | 409 | 632 | 796 | 1,337 | 1,514 | 1,991 | 2,704 | 1,972 | 2,140 | 4,048 |
 
 During the run at ca14387 a second CI run of an earlier commit held cores 0 and 1 for most of its time, and other runs of PRONG used cores 4 to 7, so its steps ran slower than on an idle machine. Of its tests step, `tests/paths.rs` took 26 s (it characterises INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at `tt` and times the pair path eight times) and `tests/spef.rs` 1 s.
 
@@ -210,6 +227,8 @@ At 7a61c3c the sample holds MAJx2_ASAP7_75t_R, the cell of the second planted fa
 At 98f69ac each study point runs in its own window, and the study cut took 250 s against 367 s at 7a61c3c. That run also had a step that ran the whole cut again with `--jobs 8` (242 s) and with `--jobs 1` (500 s). Both wrote the same points file and glitch points file (1,103 and 312 lines), but the step left the run at 45 minutes, so the check of 8 and 1 workers now runs in the jobs-file test on a batch cut from the study, and the step is gone. The tests step grew with the tests of the jobs file and report step (about 150 s), the window tests and the states tests. The study of every state held cores 2 to 7 during the first 27 minutes of that run. The run at 21f39bb, without that step and with the check of 8 and 1 workers in the jobs-file test, took 1,972 s (33 minutes), with only a build of the library's unit tests beside it in its first minutes, inside the 60 minutes that CI may take on 2 cores.
 
 At bf5adec the tests step holds the extreme-rail tests of the 21 study arcs of the L and of the SL flavour as well as the R flavour's, and the step "flavour summary" writes the summary across flavours again from the committed worst-points files and compares it with the committed one. Nothing else ran on the machine during that run. Its tests step took 1,084 s, against 943 s at 21f39bb, and the whole run 2,140 s (36 minutes).
+
+The run at b027292 adds the step "mis tables and playback", which builds the 68 MIS tables of the sample's cells at `tt` and `ss` on the committed skew axes and plays them back (605 s). During the whole run, a refinement of the skew axes held cores 2 to 7, and every other step ran slower than when the machine was idle: the tests took 1,755 s against 1,084 s at bf5adec, and the whole run 4,048 s. That is more than the 60 minutes that CI may take on 2 cores, so this run does not show that CI keeps inside them; the run at the closing commit of the issue is named in its closing note.
 
 Two later runs at ef98b91, which changed only the summary's code, a comment of `.ci/run` and the README since bf5adec, took 3,403 s and 3,134 s with nothing else on the machine. Their step times were not kept here; every step was slower than at bf5adec, and the cause was not found.
 
