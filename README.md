@@ -319,7 +319,7 @@ The path written goes to standard output, and the number of nets with their tota
 ./target/release/prong paths --list tests/cases/paths/ci.toml --jobs 2
 ```
 
-The gate asks that OpenSTA's path delay lie within 10 % of ngspice's, for a rising and for a falling input, on every path at every corner of the list. `prong paths` exits with status 1 on any miss and on any path that could not be timed, which never gets a value. Each path at each corner runs these steps in its own folder, `build/paths/LIST/CORNER/NAME/`.
+The gate asks that OpenSTA's path delay lie within 10 % of ngspice's, for a rising and for a falling input, on every path at every corner of the list. In the listed paths every net from one cell to the next, and every output net, carries 5 um to 50 um of wire. A path of cells joined with no wire, where input pins are the whole load of each stage, can miss the 10 % bound, the library giving the longer delay, because the written pin capacitance holds the Miller charge that a slow input edge draws after a fast driver has passed its 50 % point. No list in `tests/cases/paths/` holds such a path. `prong paths` exits with status 1 on any miss and on any path that could not be timed, which never gets a value. Each path at each corner runs these steps in its own folder, `build/paths/LIST/CORNER/NAME/`.
 
 1. PRONG traces the chain from the free input to the output, and finds each cell's arc and the state that the case analysis holds. A path that is not a chain, a side input that no case analysis holds, and levels that do not sensitise a cell are refused.
 2. It writes the path's SPEF and each of its cells as one flat subcircuit (`cells.sp`), because `write_path_spice` cannot read a cell whose parasitic nets are subcircuit instances.
